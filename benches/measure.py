@@ -1,0 +1,185 @@
+"""Measurements that the humslice benches make: bisection, code checks, aperture fit, power average,
+and reading numbers and words from ngspice's output. Each is product code, tested in
+tests/test_measure.py against known answers."""
+
+import math
+import re
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made from what it was given; never read as a pass or a zero."""
+
+
+# ---- Bisection -----------------------------------------------------------------------------
+
+class Bisection:
+    """Parallel bisection of trip points. Each lane holds an interval [lo, hi] that should contain
+    the trip: the decision is 1 (q high) above the trip and 0 below it. probe() gives the
+    mid-points; update() narrows each lane with the decisions taken there. A lane whose interval
+    still touches an edge of its first window may have its trip outside it: at_edge() names them."""
+
+    def __init__(self, lo, hi):
+        self.lo = np.array(lo, dtype=float)
+        self.hi = np.array(hi, dtype=float)
+        if self.lo.shape != self.hi.shape or np.any(self.hi <= self.lo):
+            raise MeasureError("bisection needs windows with hi > lo, lane by lane")
+        self.first = (self.lo.copy(), self.hi.copy())
+
+    def probe(self):
+        return (self.lo + self.hi) / 2
+
+    def update(self, decisions):
+        q = np.asarray(decisions)
+        if q.shape != self.lo.shape or not np.all(np.isin(q, (0, 1))):
+            raise MeasureError(f"bisection needs one 0/1 decision a lane, got {decisions!r}")
+        mid = self.probe()
+        above = q == 1  # q = 1 at mid: the trip lies below mid
+        self.hi = np.where(above, mid, self.hi)
+        self.lo = np.where(above, self.lo, mid)
+
+    def trip(self):
+        return (self.lo + self.hi) / 2
+
+    def at_edge(self):
+        return (self.lo <= self.first[0]) | (self.hi >= self.first[1])
+
+
+def rounds_for(window, resolution):
+    """The number of halvings that bring a window down to the resolution (or finer)."""
+    if window <= 0 or resolution <= 0:
+        raise MeasureError("window and resolution must be positive")
+    return max(0, math.ceil(math.log2(window / resolution)))
+
+
+# ---- Codes ---------------------------------------------------------------------------------
+
+def levels(vfs, bits=4):
+    """Ideal decision levels of the flash, in volts: (k - 8) * vfs / 16 for k = 1..15."""
+    n = 2 ** bits
+    return np.array([(k - n // 2) * vfs / n for k in range(1, n)])
+
+
+def thermometer(word):
+    """The code of a thermometer word (bit k-1 is level k's output, 1 = input above it), or None
+    when the word is no thermometer code (a 1 above a 0)."""
+    bits = [int(b) for b in word]
+    if any(b not in (0, 1) for b in bits):
+        raise MeasureError(f"a word holds only 0 and 1: {word!r}")
+    ones = sum(bits)
+    return ones if all(bits[:ones]) and not any(bits[ones:]) else None
+
+
+def ideal_code(x, level_volts):
+    """The code an ideal flash gives for input x: the number of levels below x."""
+    return int(np.sum(np.asarray(level_volts) < x))
+
+
+def code_errors(words, inputs, level_volts, tolerance=1):
+    """Words that are no thermometer code, or lie more than `tolerance` levels from the ideal code
+    of the matching input. Returns (count, list of (index, word, code, ideal))."""
+    if len(words) != len(inputs):
+        raise MeasureError(f"{len(words)} words for {len(inputs)} inputs")
+    if not len(words):
+        raise MeasureError("no words to check")
+    bad = []
+    for n, (word, x) in enumerate(zip(words, inputs)):
+        code, ideal = thermometer(word), ideal_code(x, level_volts)
+        if code is None or abs(code - ideal) > tolerance:
+            bad.append((n, "".join(map(str, word)), code, ideal))
+    return len(bad), bad
+
+
+def fit_aperture(words, signal, edges, level_volts, grid):
+    """The delay tau, from the grid, at which the ideal codes of signal(edge + tau) best match the
+    words' codes (least squares; words that are no thermometer code are left out; a tie keeps the
+    smaller tau). signal is a function of time, edges the clock edges in seconds."""
+    codes = [thermometer(w) for w in words]
+    use = [n for n, c in enumerate(codes) if c is not None]
+    if len(use) < len(words) / 2 or not len(grid):
+        raise MeasureError("too few thermometer words, or no grid, to fit an aperture")
+    best = None
+    for tau in grid:
+        cost = sum((codes[n] - ideal_code(signal(edges[n] + tau), level_volts)) ** 2 for n in use)
+        if best is None or cost < best[1]:
+            best = (tau, cost)
+    return best[0]
+
+
+# ---- Power ---------------------------------------------------------------------------------
+
+def average_power(time, current, volts, start, stop):
+    """Average power delivered by a supply of `volts` whose branch current (ngspice's sign: negative
+    when the source delivers) is sampled at `time`, over [start, stop], trapezoidal on the samples."""
+    t, i = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if t.shape != i.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("power needs matching, increasing time and current samples")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start}..{stop} lies outside the run {t[0]}..{t[-1]}")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    ig = np.interp(grid, t, i)
+    charge = np.sum((ig[1:] + ig[:-1]) / 2 * np.diff(grid))
+    return -volts * charge / (stop - start)
+
+
+# ---- Reading ngspice's output --------------------------------------------------------------
+
+def value(text, name):
+    """The last 'name = number' that ngspice printed for name (case-insensitive)."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
+    if not found:
+        raise MeasureError(f"ngspice printed no value for {name}")
+    return float(found[-1])
+
+
+def vector(text, name):
+    """The numbers of 'print name' for a vector, in the form 'name = ( a b c )' or a table."""
+    match = re.search(rf"(?ims)^\s*{re.escape(name)}\s*=\s*\(\s*(.*?)\)", text)
+    if not match:
+        raise MeasureError(f"ngspice printed no vector {name}")
+    words = match[1].split()
+    if not words or not all(re.fullmatch(NUMBER, w) for w in words):
+        raise MeasureError(f"vector {name} is garbled: {match[1][:80]!r}")
+    return np.array([float(w) for w in words])
+
+
+def decisions(volts, vdd, margin=0.3):
+    """Logic values of sampled outputs: 1 above (1 - margin) vdd, 0 below margin vdd. A level in
+    between is an unfinished decision and raises, since it would read as a stale or random bit."""
+    v = np.asarray(volts, dtype=float)
+    if v.size == 0 or np.any(~np.isfinite(v)):
+        raise MeasureError("no finite output samples")
+    high, low = v > (1 - margin) * vdd, v < margin * vdd
+    if not np.all(high | low):
+        raise MeasureError(f"outputs between the logic levels: {v[~(high | low)]}")
+    return high.astype(int)
+
+
+# ---- The calibration search (architecture section 5), one decision a step -----------------
+
+def search(decide, lanes, bits=5):
+    """decide(codes) sets the signed codes (+m on the dp bank, -m on the dn bank), runs one decision
+    at zero input in cal mode and returns q for every lane. q = 1 at code zero means the trip point
+    lies below zero, so capacitance goes on dp (which raises it); each bit from the top is kept
+    unless the decision flips. Returns the signed codes."""
+    first = np.asarray(decide(np.zeros(lanes, dtype=int)))
+    sign = np.where(first == 1, 1, -1)
+    mag = np.zeros(lanes, dtype=int)
+    for b in range(bits - 1, -1, -1):
+        trial = mag | (1 << b)
+        q = np.asarray(decide(sign * trial))
+        mag = np.where(q == first, trial, mag)
+    return sign * mag
+
+
+def last_step(codes, trip_m, trip_m1, top=31):
+    """Keep m or m + 1, whichever cal-mode trip lies nearer zero (a tie keeps m); at m = top there is
+    no m + 1: keep top and flag the lane out of range (DR3, DR10). Returns (codes, flags)."""
+    codes = np.asarray(codes)
+    mag, sign = np.abs(codes), np.where(codes < 0, -1, 1)
+    flagged = mag >= top
+    take = (np.abs(np.asarray(trip_m1)) < np.abs(np.asarray(trip_m))) & ~flagged
+    return sign * np.where(take, mag + 1, mag), flagged

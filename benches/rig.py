@@ -1,0 +1,149 @@
+"""What the array benches (calibrate, convert) share: the corner from signoff's environment, the
+sources around the array (architecture section 6), one-cycle decisions, the trim pins and the
+calibration search of section 5, decided one cycle a step as transistors are silent in transient."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from spicepipe import Ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+N = 15
+BITS = (4, 3, 2, 1, 0)
+PERIOD = 4e-9
+FIRST_EDGE = 0.5e-9     # the bench clock's first rising edge; the operating point before it is the reset state
+READ_AFTER = 1.95e-9    # a one-cycle decision is read this long after the edge: end of evaluation
+
+
+class Corner:
+    """The corner that signoff gives a command bench through its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vcm = float(environ["SIGNOFF_VCM"])
+            self.vfs = float(environ["SIGNOFF_VFS"])
+            self.seed = environ.get("SIGNOFF_SEED", "")
+            self.dir = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        except KeyError as missing:
+            raise SystemExit(f"this bench runs under signoff, which sets {missing}") from None
+        except ValueError as garbled:
+            raise SystemExit(f"a corner figure from signoff is no number: {garbled}") from None
+
+
+def supplies(c):
+    """Supply, ladder ends through 1 ohm (DR2), and the bench clock through 50 ohm with 50 ps edges."""
+    high = PERIOD / 2 - 50e-12
+    return [
+        # Supply nodes avdd, avss: ngspice 45 puts a .param's value in place of a node of the same
+        # name (vdd) on a line of about 100 nodes or more, as the array's instance lines are.
+        f"vdd avdd 0 dc {{vdd}}",
+        "vss avss 0 dc 0",
+        "vrt_src vrt_s 0 dc {vcm+vfs/4}",
+        "rrt vrt_s vrt 1",
+        "vrb_src vrb_s 0 dc {vcm-vfs/4}",
+        "rrb vrb_s vrb 1",
+        f"vclk clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {high} {PERIOD})",
+        "rclk clk_s clk 50",
+        "vcal cal_s 0 dc 0",
+        "rcal cal_s cal 1k",
+    ]
+
+
+def trim_sources(c):
+    """Every trim pin from its own source through 1 kohm; all start at vdd (active low: no capacitor)."""
+    lines = []
+    for k in range(1, N + 1):
+        for side in ("tp", "tn"):
+            for b in BITS:
+                pin = f"{side}b{k}_{b}"
+                lines += [f"v{pin} {pin}_s 0 dc {{vdd}}", f"r{pin} {pin}_s {pin} 1k"]
+    return lines
+
+
+def trim_pins():
+    return " ".join(f"{side}b{k}_{b}" for k in range(1, N + 1) for side in ("tp", "tn") for b in BITS)
+
+
+def q_loads():
+    """Each q drives a logic input: an inverter of kit devices (the size of a small standard cell's
+    input), plus the wire that is in the SR latch's own estimate."""
+    lines = []
+    for k in range(1, N + 1):
+        lines += [f"xlq{k}n qb{k} q{k} avss avss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                  f"xlq{k}p qb{k} q{k} avdd avdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86",
+                  f"cwqb{k} qb{k} avss 1f  $ the load gate's own output wire"]
+    return lines
+
+
+def write_deck(c, name, body, save=()):
+    deck = c.dir / f"{name}.sp"
+    text = [f"* {name} at {c.name} {c.seed}", f".include {c.header}", f".include {c.netlist}",
+            f".include {ROOT / 'cells' / 'humslice.spice'}", *body,
+            ".options method=gear", ".save i(vdd) " + " ".join([f"v(q{k})" for k in range(1, N + 1)] + list(save)), ".end"]
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+class Array:
+    """A running ngspice process of an array bench, with one-cycle decisions and trim setting."""
+
+    def __init__(self, c, deck, log):
+        self.c, self.sim = c, Ngspice(deck, log)
+        self.cycles = 0
+        self.codes = np.zeros(N, dtype=int)  # sign and magnitude: + on dp (tp), - on dn (tn)
+
+    def set(self, source, volts):
+        self.sim.run(f"alter {source} dc = {volts:.9g}")
+
+    def set_codes(self, codes):
+        """Signed codes, one a slice: +m puts magnitude m on the dp bank, -m on the dn bank."""
+        lines = []
+        for k, code in enumerate(codes, start=1):
+            if abs(code) > 31:
+                raise ValueError(f"slice {k}: code {code} is out of the 5-bit range")
+            for side, mag in (("tp", max(code, 0)), ("tn", max(-code, 0))):
+                for b in BITS:
+                    on = (mag >> b) & 1
+                    lines.append(f"alter v{side}b{k}_{b} dc = {0 if on else self.c.vdd}")
+        self.sim.run(*lines)
+        self.codes = np.array(codes, dtype=int)
+
+    def decide(self):
+        """One cycle from the reset state (the operating point with clk low): every slice's q."""
+        t = FIRST_EDGE + READ_AFTER
+        lines = [f"tran 10p {t + 50e-12:.4g} 0 20p"]
+        lines += [f"meas tran qv{k} find v(q{k}) at={t:.4g}" for k in range(1, N + 1)]
+        lines += [f"print qv{k}" for k in range(1, N + 1)]
+        lines += ["destroy all"]
+        text = self.sim.run(*lines)
+        volts = [measure.value(text, f"qv{k}") for k in range(1, N + 1)]
+        self.cycles += 1
+        return measure.decisions(volts, self.c.vdd)
+
+    def search(self):
+        """The search of architecture section 5 in cal mode, one decision a step. Returns the codes."""
+        self.set("vcal", self.c.vdd)
+
+        def decide(codes):
+            self.set_codes(codes)
+            return self.decide()
+
+        codes = measure.search(decide, N)
+        self.set_codes(codes)
+        return codes
+
+    def close(self):
+        self.sim.close()
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    raise SystemExit(1)

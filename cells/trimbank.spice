@@ -1,0 +1,9 @@
+* trimbank: 5-bit binary NMOS-capacitor offset trim on one comparator drain node.
+.subckt trimbank d t4 t3 t2 t1 t0 vss
+* UNIT (header derivation to be filled in)
+XC4 t4 d t4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
+XC3 t3 d t3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+XC2 t2 d t2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+XC1 t1 d t1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+XC0 t0 d t0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends trimbank

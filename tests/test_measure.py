@@ -1,0 +1,203 @@
+"""Known-answer tests of the benches' measurements (benches/measure.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+LEVELS = measure.levels(0.4)
+
+
+# ---- bisection ----
+
+def run_bisection(trips, lo, hi, rounds):
+    search = measure.Bisection(lo, hi)
+    for _ in range(rounds):
+        search.update((search.probe() > np.asarray(trips)).astype(int))
+    return search
+
+
+def test_bisection_finds_unequal_trips_in_both_orders():
+    for trips in ([-0.0123, 0.0311], [0.0311, -0.0123]):
+        search = run_bisection(trips, [-0.064, -0.064], [0.064, 0.064], 10)
+        assert np.allclose(search.trip(), trips, atol=0.128 / 2 ** 10)
+        assert not search.at_edge().any()
+
+
+def test_bisection_sign_of_decision():
+    # q = 1 above the trip: a trip at +10 mV must not be found at -10 mV (a swapped sign would)
+    search = run_bisection([0.010], [-0.064], [0.064], 12)
+    assert abs(search.trip()[0] - 0.010) < 1e-4
+
+
+def test_bisection_flags_a_trip_outside_its_window():
+    search = run_bisection([0.1, 0.0], [-0.064, -0.064], [0.064, 0.064], 8)
+    assert list(search.at_edge()) == [True, False]
+
+
+def test_bisection_refuses_garbled_decisions():
+    search = measure.Bisection([0.0], [1.0])
+    with pytest.raises(MeasureError):
+        search.update([2])
+    with pytest.raises(MeasureError):
+        search.update([1, 0])
+    with pytest.raises(MeasureError):
+        measure.Bisection([1.0], [0.0])
+
+
+def test_rounds_for():
+    assert measure.rounds_for(0.128, 0.00025) == 9
+    assert measure.rounds_for(0.016, 0.00025) == 6
+    with pytest.raises(MeasureError):
+        measure.rounds_for(0, 1)
+
+
+# ---- codes ----
+
+def test_levels():
+    assert len(LEVELS) == 15
+    assert LEVELS[0] == pytest.approx(-0.175) and LEVELS[7] == pytest.approx(0) and LEVELS[14] == pytest.approx(0.175)
+
+
+def test_thermometer():
+    assert measure.thermometer([1, 1, 1, 0, 0]) == 3
+    assert measure.thermometer([0] * 15) == 0
+    assert measure.thermometer([1] * 15) == 15
+    assert measure.thermometer([1, 0, 1, 0, 0]) is None     # a bubble
+    assert measure.thermometer([0, 0, 1, 1, 1]) is None     # reversed order is no code
+    with pytest.raises(MeasureError):
+        measure.thermometer([1, 2, 0])
+
+
+def test_ideal_code():
+    assert measure.ideal_code(0.0, LEVELS) == 7            # level 8 lies at 0: not below
+    assert measure.ideal_code(0.001, LEVELS) == 8
+    assert measure.ideal_code(-0.2, LEVELS) == 0
+    assert measure.ideal_code(0.2, LEVELS) == 15
+    assert measure.ideal_code(0.051, LEVELS) == 10
+
+
+def word(code):
+    return [1] * code + [0] * (15 - code)
+
+
+def test_code_errors_counts_far_codes_and_bubbles():
+    inputs = [0.051, 0.051, 0.051, 0.051]
+    words = [word(10), word(11), word(12), [1] * 9 + [0, 1] + [0] * 4]
+    count, bad = measure.code_errors(words, inputs, LEVELS)
+    assert count == 2
+    assert [b[0] for b in bad] == [2, 3]
+
+
+def test_code_errors_refuses_mismatched_or_empty_input():
+    with pytest.raises(MeasureError):
+        measure.code_errors([word(3)], [0.0, 0.1], LEVELS)
+    with pytest.raises(MeasureError):
+        measure.code_errors([], [], LEVELS)
+
+
+def test_aperture_fit_finds_a_known_delay():
+    f, period, tau = 58.59375e6, 4e-9, 0.35e-9
+    x = lambda t: 0.18 * math.sin(2 * math.pi * f * t)
+    edges = 0.5e-9 + period * np.arange(64)
+    words = [word(measure.ideal_code(x(e + tau), LEVELS)) for e in edges]
+    found = measure.fit_aperture(words, x, edges, LEVELS, np.arange(0, 1.0001e-9, 5e-12))
+    assert abs(found - tau) < 0.1e-9
+    # an early sampler (a swapped edge) must not fit the same delay
+    words = [word(measure.ideal_code(x(e - tau + 1e-9), LEVELS)) for e in edges]
+    assert abs(measure.fit_aperture(words, x, edges, LEVELS, np.arange(0, 1.0001e-9, 5e-12)) - (1e-9 - tau)) < 0.1e-9
+
+
+def test_aperture_fit_refuses_garbage():
+    with pytest.raises(MeasureError):
+        measure.fit_aperture([[1, 0, 1]] * 4, lambda t: 0, [0, 1, 2, 3], LEVELS, [0])
+
+
+# ---- power ----
+
+def test_average_power_known_answer():
+    t = np.linspace(0, 8e-9, 801)
+    i = -1e-3 * (1 + np.sin(2 * math.pi * t / 4e-9))      # 1 mA average drawn from the source
+    assert measure.average_power(t, i, 1.8, 0, 8e-9) == pytest.approx(1.8e-3, rel=1e-3)
+    assert measure.average_power(t, i, 1.8, 1e-9, 5e-9) == pytest.approx(1.8e-3, rel=1e-3)
+    # ngspice's sign: a source that takes current in is no power delivered
+    assert measure.average_power(t, -i, 1.8, 0, 8e-9) == pytest.approx(-1.8e-3, rel=1e-3)
+
+
+def test_average_power_refuses_bad_windows():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, np.zeros(11), 1.8, 0, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, np.zeros(10), 1.8, 0, 1e-9)
+
+
+# ---- reading ngspice ----
+
+def test_value_reads_the_last_one():
+    text = "qv3                 =  1.790000e+00\nqv3 = 2.0e-03\n"
+    assert measure.value(text, "qv3") == pytest.approx(2e-3)
+    assert measure.value("V(T3) = 1.1250e+00", "v(t3)") == pytest.approx(1.125)
+
+
+def test_value_missing_or_failed_raises():
+    with pytest.raises(MeasureError):
+        measure.value("qv1 = failed\n", "qv1")
+    with pytest.raises(MeasureError):
+        measure.value("", "qv1")
+
+
+def test_vector():
+    assert list(measure.vector("v = ( 1 2.5e-3 -3 )", "v")) == [1, 2.5e-3, -3]
+    with pytest.raises(MeasureError):
+        measure.vector("v = ( 1 x 3 )", "v")
+
+
+def test_decisions():
+    assert list(measure.decisions([1.79, 0.01, 1.6], 1.8)) == [1, 0, 1]
+    with pytest.raises(MeasureError):
+        measure.decisions([0.9], 1.8)                          # unfinished: neither level
+    with pytest.raises(MeasureError):
+        measure.decisions([], 1.8)
+    with pytest.raises(MeasureError):
+        measure.decisions([float("nan")], 1.8)
+
+
+# ---- the search and its last step ----
+
+def fake_slices(offsets, step):
+    """Slices whose cal-mode trip at signed code c is offset + c * step: q = 1 when 0 > trip."""
+    def decide(codes):
+        return (0 > np.asarray(offsets) + np.asarray(codes) * step).astype(int)
+    return decide
+
+
+def test_search_known_codes_both_signs():
+    step = 0.0026
+    offsets = np.array([-0.0150, 0.0150, -0.0011, 0.0302, -0.0700])
+    codes = measure.search(fake_slices(offsets, step), len(offsets))
+    # the largest magnitude that does not flip the decision: floor(|offset| / step), sign against it
+    assert list(codes) == [5, -5, 0, -11, 26]
+
+
+def test_search_saturates_out_of_range():
+    codes = measure.search(fake_slices([-0.2], 0.0026), 1)
+    assert list(codes) == [31]
+
+
+def test_search_weights_in_order():
+    # a slice needing 16 units must get bit 4 alone, not bit 0 (a reversed weight order would)
+    codes = measure.search(fake_slices([-0.0026 * 16.5], 0.0026), 1)
+    assert list(codes) == [16]
+
+
+def test_last_step_keeps_the_nearer_and_ties_keep_m():
+    codes, flags = measure.last_step([5, -5, 3, 31], [-0.002, 0.0005, 0.001, -0.004], [0.0015, -0.002, -0.001, 0.0])
+    assert list(codes) == [6, -5, 3, 31]
+    assert list(flags) == [False, False, False, True]
