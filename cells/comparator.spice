@@ -1,21 +1,73 @@
-* comparator: four-input current-controlled latch (draft sizes)
+* comparator: four-input current-controlled dynamic latch (Kobayashi-style), 13 MOS. Hand-written.
+*
+* Ports
+*   gp gn   signal inputs (from insel)
+*   rp rn   reference inputs (the slice's ladder taps: rp = t_k, rn = t_(16-k))
+*   clk     high: evaluate (tail on, resets off); low: reset (op, on, dp, dn pulled to vdd)
+*   dp dn   the drain nodes: dp is discharged by the gp and rn devices, dn by the gn and rp devices;
+*           a trimbank hangs on each (capacitance on dp raises the trip point, on dn lowers it)
+*   op on   latch outputs, both at vdd in reset; when v(gp) - v(gn) > v(rp) - v(rn) (plus the
+*           trimmed offset) dp discharges faster, on falls to 0 and op stays at vdd
+*   vdd vss supply
+*
+* Operation. With clk high the tail conducts and the four input devices discharge dp and dn. Each
+* drain node carries the current I_x of one signal and one reference device, and only the signal
+* device carries the signal. When dp, dn have fallen by about a threshold the latch NMOS (sources on
+* dp, dn, gates at vdd) pull on, op down, and the cross-coupled inverters regenerate.
+*
+* Trim law (four inputs, DR1): dV = (I_x/gm_s)(1 + delta^2/Vov^2)(dC/Cx). Figures from runs of this
+* cell with two trimbanks and the loads of benches/blocks/comparator.sp, at tt unless named:
+*   I_x/gm_s = 0.229 V (ss_cold 0.197, ff_hot 0.251) with I_x = 115 uA, at v(dp) = 1.5 V, level 8
+*   drain-node capacitance 20.8 fF at code 0 and 30.9 fF with a bank at 31 (I_x over the slope of
+*   v(dp) at 1.5 V), so one trim unit adds 0.324 fF
+*   step at level 8 = 2.56 to 2.58 mV (dn, dp bank), so Cx in the law is 0.229 V * 0.324 fF / 2.57 mV
+*   = 29 fF: the drain node plus about 8 fF of the output node, which the same current discharges
+*   through the latch NMOS
+*   step at levels 1 and 15 = 2.92 and 2.94 mV; the law with Vov = I_x/gm_s gives
+*   2.56 * (1 + 0.0875^2/0.229^2) = 2.94 mV
+* The unit is the kit's smallest nfet_01v8 finger, so the step is set by Cx and I_x/gm_s rather than by
+* the unit: the input width and the drain-node devices below set Cx, and the tail sets I_x/gm_s.
+* kT/Cx on each drain node is 0.45 mV rms at 20.8 fF and 300 K (not input-referred).
+*
+* Figures of benches/blocks/comparator.sp and of sizing runs are in the comments below; the worst
+* corner is named where it matters.
 .subckt comparator gp gn rp rn clk dp dn op on vdd vss
-XM0  tail clk vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM1  dp   gp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM2  dp   rn  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM3  dn   gn  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM4  dn   rp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* tail: a narrow switch, in triode when on, that limits the current: with the input width it sets
+* I_x/gm_s = 0.23 V and so the step (W = 0.8 gave 2.52 mV in a sizing run, W = 0.84 gives 2.56 to
+* 2.58 mV), and it keeps decision time at ss_hot, 5 mV, worst code at 0.74 ns
+XM0  tail clk vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* input devices, alike, two fingers each for a common-centroid quad: W*L = 1.6 um^2 gives an untrimmed
+* offset of 7.0 mV (standard deviation of 20 seeds at tt, bisected; the bench's 3 samples: -1.8, 7.5,
+* -3.2 mV); wider or longer lowered the offset in sizing runs
+* but raised the kick on the taps (7.5 fC a device at tt here) and the gate load on insel. Drains on
+* the two outer strips: more drain-node capacitance (Cx) and less on the tail node, whose slow
+* charging through these devices in reset is what dp and dn droop by
+XM1  dp   gp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+XM2  dp   rn  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+XM3  dn   gn  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+XM4  dn   rp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+* latch NMOS (source on the drain node): L = 0.3 rather than 0.15 because their threshold mismatch
+* enters the offset through the phase-1 gain (lower offset in 10-seed sizing runs); W = 2 keeps the
+* regeneration fast (0.5 mV decides in 0.87 ns at ss_hot)
 XM5  on   op  dp   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6  on   op  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7  op   on  dn   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch PMOS: small; W from 0.6 to 2 moved decision time by under 0.03 ns in sizing runs, and a small
+* drain keeps the output node light
+XM6  on   op  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8  op   on  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output resets: op and on meet within 0.001 mV before the next edge at every corner
 XM9  op   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 on   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11 dp   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM12 dn   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWT  tail vss 0.5f
-CWDP dp   vss 1.5f
-CWDN dn   vss 1.5f
-CWOP op   vss 1f
-CWON on   vss 1f
+* drain-node resets: in reset the tail node still charges through the input devices, and that current
+* droops dp and dn through these on-resistances, unequally when the inputs are apart (code 31 trips at
+* 55 to 73 mV): W = 2 left 0.41 mV and W = 3 0.23 mV between dp and dn at ss_cold in sizing runs,
+* W = 4 leaves 0.16 mV; their drains also add to Cx
+XM11 dp   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM12 dn   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* estimated wire loads inside the comparator (met1 at about 0.1 fF/um), until it is drawn
+CWT  tail vss 0.5f  $ 5 um met1, the input-pair sources to the tail drain
+CWDP dp   vss 1.5f  $ 15 um met1, input drains, latch NMOS source and reset drain of dp
+CWDN dn   vss 1.5f  $ 15 um met1, input drains, latch NMOS source and reset drain of dn
+CWOP op   vss 1f    $ 10 um met1, across the cross-coupled pair
+CWON on   vss 1f    $ 10 um met1, across the cross-coupled pair
 .ends comparator

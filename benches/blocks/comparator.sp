@@ -17,10 +17,16 @@ comparator block check: trip points against trim code, decision time, reset resi
 *   tdec_small_ns  the same at 0.5 mV
 *   reset_dpdn_mv, reset_opon_mv   |v(dp) - v(dn)| and |v(op) - v(on)| just before the next rising
 *                  edge after each of those decisions, with the inputs moved to the trip point during
-*                  the reset phase (what is left of the decision): the worst
-*   hyst_mv        trip after a decided 1 minus trip after a decided 0 (level 8, code 0)
+*                  the reset phase: what the decision leaves plus the static droop that the inputs'
+*                  difference causes (largest at codes 31): the worst
+*   hyst_mv        |trip after a decided 1 - trip after a decided 0| (second cycle; level 8, codes 0
+*                  and dp 31): the worst
+*   cyc_shift_mv   |mean of those two second-cycle trips - the one-cycle trip| (how far a trip point
+*                  measured from the settled reset state is from one in running operation): the worst
 *   energy_pj      energy a cycle from vdd and the trim pins (comparator plus both banks), the worst
-*                  of the decision runs; energy_clk_pj is what the clock source puts into the clk pin
+*                  of the decision runs
+*   clk_load_ff    charge drawn through the clk pin on a rising edge over vdd (the load on the clock
+*                  buffer)
 
 .include ../../cells/comparator.spice
 .include ../../cells/trimbank.spice
@@ -210,14 +216,14 @@ while li < 3
         meas tran ro1 find v(op) at=4.5n > /dev/null
         meas tran ro2 find v(on) at=4.5n > /dev/null
         let ptot = -(v(vdd)*i(vdd) + v(tp4s)*i(vtp4) + v(tp3s)*i(vtp3) + v(tp2s)*i(vtp2) + v(tp1s)*i(vtp1) + v(tp0s)*i(vtp0) + v(tn4s)*i(vtn4) + v(tn3s)*i(vtn3) + v(tn2s)*i(vtn2) + v(tn1s)*i(vtn1) + v(tn0s)*i(vtn0))
-        let pclk = -v(clks)*i(vclk)
+        let iclk = -i(vclk)
         meas tran ecyc integ ptot from=0.53n to=4.53n > /dev/null
-        meas tran eclk integ pclk from=0.53n to=4.53n > /dev/null
+        meas tran qclk integ iclk from=0.4n to=1.0n > /dev/null
         let tdv = (tf - tc)*1e9
         let rdv = abs(rd1 - rd2)*1000
         let rov = abs(ro1 - ro2)*1000
         let env = ecyc*1e12
-        let ecv = eclk*1e12
+        let ecv = qclk/vddv*1e15
         set s1 = "$&tdv"
         set s2 = "$&rdv"
         set s3 = "$&rov"
@@ -251,60 +257,76 @@ while li < 3
   let li = li + 1
 end
 
-* hysteresis: level 8, code 0; a first cycle 20 mV above (a 1) or below (a 0) the trip point, then
-* the trip point of the second cycle, bisected over +-2 mV
+* hysteresis and the cycle-to-cycle shift: level 8, codes 0 and dp 31; a first cycle 20 mV above
+* (a 1) or below (a 0) that code's trip point, then the trip point of the second cycle, bisected over
+* +-2 mV about the one-cycle trip point
 alter vrp dc = $&vcmv
 alter vrn dc = $&vcmv
-alter vtp4 dc = $&vddv
-alter vtp3 dc = $&vddv
-alter vtp2 dc = $&vddv
-alter vtp1 dc = $&vddv
-alter vtp0 dc = $&vddv
 alter vtn4 dc = $&vddv
 alter vtn3 dc = $&vddv
 alter vtn2 dc = $&vddv
 alter vtn1 dc = $&vddv
 alter vtn0 dc = $&vddv
-let t0 = trips[0]
-let hys = vector(2)*0
-let h = 0
-while h < 2
-  let xpre = t0 + 0.02*(1 - 2*h)
-  let vpp = vcmv + xpre/2
-  let vnp = vcmv - xpre/2
-  let lo = t0 - 0.002
-  let hi = t0 + 0.002
-  let n = 0
-  while n < 12
-    let x = (lo + hi)/2
-    let vp = vcmv + x/2
-    let vn = vcmv - x/2
-    alter @vgp[pulse] = [ $&vpp $&vp 2.8n 50p 50p 10n 20n ]
-    alter @vgn[pulse] = [ $&vnp $&vn 2.8n 50p 50p 10n 20n ]
-    tran 5p 6.47n
-    meas tran d1 find v(op) at=6.45n > /dev/null
-    meas tran d2 find v(on) at=6.45n > /dev/null
-    meas tran e1 find v(op) at=2.45n > /dev/null
-    meas tran e2 find v(on) at=2.45n > /dev/null
-    let dd = d1 - d2
-    let ee = (e1 - e2)*(1 - 2*h)
-    set ddv = "$&dd"
-    set eev = "$&ee"
-    setplot const
-    destroy all
-    if $eev < 0
-      echo "priming cycle decided the wrong way"
-      quit 1
+let hysw = 0
+let cycw = 0
+let hc = 0
+while hc < 2
+  let bb = vddv*(1 - hc)
+  alter vtp4 dc = $&bb
+  alter vtp3 dc = $&bb
+  alter vtp2 dc = $&bb
+  alter vtp1 dc = $&bb
+  alter vtp0 dc = $&bb
+  let t0 = trips[2*hc]
+  let hys = vector(2)*0
+  let h = 0
+  while h < 2
+    let xpre = t0 + 0.02*(1 - 2*h)
+    let vpp = vcmv + xpre/2
+    let vnp = vcmv - xpre/2
+    let lo = t0 - 0.002
+    let hi = t0 + 0.002
+    let n = 0
+    while n < 12
+      let x = (lo + hi)/2
+      let vp = vcmv + x/2
+      let vn = vcmv - x/2
+      alter @vgp[pulse] = [ $&vpp $&vp 2.8n 50p 50p 10n 20n ]
+      alter @vgn[pulse] = [ $&vnp $&vn 2.8n 50p 50p 10n 20n ]
+      tran 5p 6.47n
+      meas tran d1 find v(op) at=6.45n > /dev/null
+      meas tran d2 find v(on) at=6.45n > /dev/null
+      meas tran e1 find v(op) at=2.45n > /dev/null
+      meas tran e2 find v(on) at=2.45n > /dev/null
+      let dd = d1 - d2
+      let ee = (e1 - e2)*(1 - 2*h)
+      set ddv = "$&dd"
+      set eev = "$&ee"
+      setplot const
+      destroy all
+      if $eev < 0
+        echo "priming cycle decided the wrong way"
+        quit 1
+      end
+      if $ddv > 0
+        let hi = x
+      else
+        let lo = x
+      end
+      let n = n + 1
     end
-    if $ddv > 0
-      let hi = x
-    else
-      let lo = x
-    end
-    let n = n + 1
+    let hys[h] = (lo + hi)/2
+    let h = h + 1
   end
-  let hys[h] = (lo + hi)/2
-  let h = h + 1
+  let hy = abs(hys[0] - hys[1])*1000
+  let cy = abs((hys[0] + hys[1])/2 - t0)*1000
+  if hy > hysw
+    let hysw = hy
+  end
+  if cy > cycw
+    let cycw = cy
+  end
+  let hc = hc + 1
 end
 
 * figures
@@ -329,7 +351,6 @@ compose rp values $&range_p_l8_mv $&range_p_l1_mv $&range_p_l15_mv
 compose rn values $&range_n_l8_mv $&range_n_l1_mv $&range_n_l15_mv
 let range_p_mv = vecmin(rp)
 let range_n_mv = vecmin(rn)
-let hyst_mv = 1000*(hys[0] - hys[1])
 echo "trip_mv = $&trip_mv"
 echo "trip_l1_mv = $&trip_l1_mv"
 echo "trip_l15_mv = $&trip_l15_mv"
@@ -350,8 +371,9 @@ echo "tdec_ns = $&tdw"
 echo "tdec_small_ns = $&tdsw"
 echo "reset_dpdn_mv = $&rdw"
 echo "reset_opon_mv = $&row"
-echo "hyst_mv = $&hyst_mv"
+echo "hyst_mv = $&hysw"
+echo "cyc_shift_mv = $&cycw"
 echo "energy_pj = $&enw"
-echo "energy_clk_pj = $&enclk"
+echo "clk_load_ff = $&enclk"
 .endc
 .end
