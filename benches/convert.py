@@ -43,10 +43,10 @@ def stimulus(c):
         return a * math.sin(2 * math.pi * f * (t - t_sine))
 
     # Half of x on each side, about vcm: a PWL ramp in series with a delayed sine.
-    ramp = f"pwl(0 {-c.vfs / 4} {t_ramp:.6g} {c.vfs / 4} {t_ramp + 50e-12:.6g} 0)"
-    ramp_n = f"pwl(0 {c.vfs / 4} {t_ramp:.6g} {-c.vfs / 4} {t_ramp + 50e-12:.6g} 0)"
-    lines = [f"vrp busp_s rp_mid {ramp}", f"vsp rp_mid 0 sin({{vcm}} {a / 2} {f:.9g} {t_sine:.6g} 0 0)",
-             f"vrn busn_s rn_mid {ramp_n}", f"vsn rn_mid 0 sin({{vcm}} {-a / 2} {f:.9g} {t_sine:.6g} 0 0)",
+    ramp = f"pwl(0 {-c.vfs / 4:.6g} {t_ramp:.6g} {c.vfs / 4:.6g} {t_ramp + 50e-12:.6g} 0)"
+    ramp_n = f"pwl(0 {c.vfs / 4:.6g} {t_ramp:.6g} {-c.vfs / 4:.6g} {t_ramp + 50e-12:.6g} 0)"
+    lines = [f"vrp busp_s rp_mid {ramp}", f"vsp rp_mid 0 sin({{vcm}} {a / 2:.6g} {f:.9g} {t_sine:.6g} 0 0)",
+             f"vrn busn_s rn_mid {ramp_n}", f"vsn rn_mid 0 sin({{vcm}} {-a / 2:.6g} {f:.9g} {t_sine:.6g} 0 0)",
              "rbp busp_s inp 100", "rbn busn_s inn 100"]
     return x, lines
 

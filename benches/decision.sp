@@ -1,7 +1,8 @@
 * decision: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive (DR12)
 *
-* For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.02 mV; then two
-* cycles a run: the first at trip - od (or + od), the measured one at trip + od (or - od), so the
+* For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.02 mV on the
+* second of two cycles at the same input, as in running operation (a trip taken from the settled
+* reset state of the operating point differs from it); then two cycles a run: the first at trip - od (or + od), the measured one at trip + od (or - od), so the
 * measured decision follows one of the other sign. tdec is from the bench clock at the clock
 * buffer's input (50 %, second rising edge) to q at vdd/2; a decision not done when the evaluate
 * phase ends counts as 10 ns. tdec_ns: worst at 5 mV over slices, codes and signs; tdec_small_ns:
@@ -32,6 +33,8 @@ let undone = 0
 let th = 0
 let m = 0
 let pre = 0
+let ph = 0
+let nh = 0
 let ta = 0
 let tb = 0
 let tc = 0
@@ -68,7 +71,7 @@ while c lt 3
     let lo = lev - 0.256
     let hi = lev + 0.064
   end
-  * ---- the trip point at this code, one-cycle decisions ----
+  * ---- the trip point at this code, second of two cycles ----
   repeat 14
     let mid = (lo + hi) / 2
     let d = mid[0]
@@ -86,10 +89,10 @@ while c lt 3
     alter vip15 dc = $&a
     let a = vcm - d/2
     alter vin15 dc = $&a
-    tran 10p 2.5n 0 20p
-    meas tran qa find v(q1) at=2.45n
-    meas tran qb find v(q8) at=2.45n
-    meas tran qc find v(q15) at=2.45n
+    tran 10p 6.5n 0 20p
+    meas tran qa find v(q1) at=6.45n
+    meas tran qb find v(q8) at=6.45n
+    meas tran qc find v(q15) at=6.45n
     let q[0] = qa gt th
     let q[1] = qb gt th
     let q[2] = qc gt th
@@ -114,9 +117,14 @@ while c lt 3
       let sg = -1
     end
     let pre = -2 * sg * od
-    alter @vpre1[pulse] = [ $&pre 0 4.3n 10p 10p 1u 2u ]
-    alter @vpre8[pulse] = [ $&pre 0 4.3n 10p 10p 1u 2u ]
-    alter @vpre15[pulse] = [ $&pre 0 4.3n 10p 10p 1u 2u ]
+    let ph = pre / 2
+    let nh = -pre / 2
+    alter @vpre1[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+    alter @vpren1[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+    alter @vpre8[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+    alter @vpren8[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+    alter @vpre15[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+    alter @vpren15[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
     let d = trip[0] + sg*od
     let a = vcm + d/2
     alter vip1 dc = $&a
@@ -132,7 +140,7 @@ while c lt 3
     alter vip15 dc = $&a
     let a = vcm - d/2
     alter vin15 dc = $&a
-    tran 5p 6.5n 0 10p
+    tran 10p 6.5n 0 20p
     meas tran tck when v(clk)=th rise=2
     meas tran qa find v(q1) at=6.45n
     meas tran qb find v(q8) at=6.45n
@@ -169,8 +177,11 @@ while c lt 3
     let n = n + 1
   end
   alter @vpre1[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren1[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
   alter @vpre8[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren8[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
   alter @vpre15[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren15[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
   let c = c + 1
 end
 let tdec = big * 1e9

@@ -5,8 +5,10 @@
 * Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's
 * source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns;
 * trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal through 1 kohm.
-* Each input side has a pulse source in series, vpre*, that holds an overdrive for the first cycle
-* only (0 V unless a deck sets it): a decision before the measured one.
+* Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that
+* holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the
+* measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the
+* signal pair's common mode against the reference pair's, most at levels 1 and 15.
 vdd vdd 0 dc {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clk_s clk 50
@@ -25,7 +27,8 @@ rddref ddref 0 1meg
 vip1 ip1_s pre1 dc {vcm}
 vpre1 pre1 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rip1 ip1_s ip1 100
-vin1 in1_s 0 dc {vcm}
+vin1 in1_s pren1 dc {vcm}
+vpren1 pren1 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rin1 in1_s in1 100
 vrp1 rp1_s 0 dc {vcm-7*vfs/32}
 rrp1 rp1_s rp1 300
@@ -52,7 +55,8 @@ cwqb1 qb1 0 1f  $ the load gate's output wire
 vip8 ip8_s pre8 dc {vcm}
 vpre8 pre8 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rip8 ip8_s ip8 100
-vin8 in8_s 0 dc {vcm}
+vin8 in8_s pren8 dc {vcm}
+vpren8 pren8 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rin8 in8_s in8 100
 vrp8 rp8_s 0 dc {vcm}
 rrp8 rp8_s rp8 300
@@ -79,7 +83,8 @@ cwqb8 qb8 0 1f  $ the load gate's output wire
 vip15 ip15_s pre15 dc {vcm}
 vpre15 pre15 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rip15 ip15_s ip15 100
-vin15 in15_s 0 dc {vcm}
+vin15 in15_s pren15 dc {vcm}
+vpren15 pren15 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rin15 in15_s in15 100
 vrp15 rp15_s 0 dc {vcm+7*vfs/32}
 rrp15 rp15_s rp15 300

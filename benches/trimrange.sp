@@ -21,6 +21,8 @@ let q = vector(3)
 let trip = vector(9)
 let hys = vector(6)
 let pre = 0
+let ph = 0
+let nh = 0
 let d = 0
 let a = 0
 let c = 0
@@ -108,9 +110,14 @@ while n lt 2
   else
     let pre = -0.05
   end
-  alter @vpre1[pulse] = [ $&pre 0 4.3n 10p 10p 1u 2u ]
-  alter @vpre8[pulse] = [ $&pre 0 4.3n 10p 10p 1u 2u ]
-  alter @vpre15[pulse] = [ $&pre 0 4.3n 10p 10p 1u 2u ]
+  let ph = pre / 2
+  let nh = -pre / 2
+  alter @vpre1[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren1[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+  alter @vpre8[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren8[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+  alter @vpre15[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren15[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
   let lo[0] = trip[0] - 0.004
   let lo[1] = trip[1] - 0.004
   let lo[2] = trip[2] - 0.004

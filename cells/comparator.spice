@@ -1,4 +1,4 @@
-* comparator: four-input current-controlled dynamic latch (Kobayashi-style), 13 MOS. Hand-written.
+* comparator: four-input current-controlled dynamic latch (Kobayashi-style), 14 MOS. Hand-written.
 *
 * Ports
 *   gp gn   signal inputs (from insel)
@@ -35,6 +35,13 @@
 * tail: a narrow switch, in triode when on, that limits the current: with the input width it sets
 * I_x/gm_s = 0.23 V and so the step (W = 0.8 gave 2.52 mV in a sizing run, W = 0.84 gives 2.56 to
 * 2.58 mV), and it keeps decision time at ss_hot, 5 mV, worst code at 0.74 ns
+* tail reset: pulls the tail node to vdd while clk is low, so that every evaluation starts from the
+* same tail level. Without it the tail floats in reset, charged through the input devices, and is
+* still moving at the next edge: a trip taken in running operation then differed from one taken
+* from the settled operating point (by more than 0.5 mV at levels 1 and 15, ss_cold, decision
+* bench), and dp, dn were 0.16 mV apart before the edge at ss_cold. With it: 0.02 mV and 0 mV
+* (blk_comparator, ss_cold). Minimum size: it only has to charge the tail node within the reset phase
+XM13 tail clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0  tail clk vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * input devices, alike, two fingers each for a common-centroid quad: W*L = 1.6 um^2 gives an untrimmed
 * offset of 7.0 mV (standard deviation of 20 seeds at tt, bisected; the bench's 3 samples: -1.8, 7.5,

@@ -1,0 +1,66 @@
+"""Tests of the array benches' own pieces: the corner from signoff's environment, the stimulus of
+convert, and the trim pin levels (active low)."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import convert  # noqa: E402
+import rig  # noqa: E402
+
+ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4",
+       "SIGNOFF_SEED": "", "SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice"}
+
+
+def test_corner_reads_signoff_environment():
+    c = rig.Corner(ENV)
+    assert (c.name, c.vdd, c.vcm, c.vfs) == ("tt", 1.8, 1.2, 0.4)
+
+
+def test_corner_missing_or_garbled_fails():
+    with pytest.raises(SystemExit):
+        rig.Corner({k: v for k, v in ENV.items() if k != "SIGNOFF_VFS"})
+    with pytest.raises(SystemExit):
+        rig.Corner(ENV | {"SIGNOFF_VDD": "1.8V"})
+
+
+def test_stimulus_known_values():
+    c = rig.Corner(ENV)
+    x, lines = convert.stimulus(c)
+    assert x(0) == pytest.approx(-0.2)
+    assert x(64e-9) == pytest.approx(0.0)                       # half way up the ramp
+    assert x(127e-9) == pytest.approx(-0.2 + 0.4 * 127 / 128)
+    t_sine = rig.FIRST_EDGE + 32 * rig.PERIOD
+    f = 15 / (64 * rig.PERIOD)
+    assert x(t_sine) == pytest.approx(0.0, abs=1e-12)
+    assert x(t_sine + 1 / (4 * f)) == pytest.approx(0.18)       # 0.9 of the 0.2 V peak, rising first
+    assert f == pytest.approx(58.59375e6)
+    # the sources: a ramp in series with a sine on each side, opposite signs
+    assert any(l.startswith("vrp ") and "pwl(0 -0.1 " in l for l in lines)
+    assert any(l.startswith("vsn ") and "sin({vcm} -0.09 " in l for l in lines)
+
+
+class FakeSim:
+    def __init__(self):
+        self.lines = []
+
+    def run(self, *lines):
+        self.lines += lines
+        return ""
+
+
+def test_set_codes_active_low_levels():
+    array = rig.Array.__new__(rig.Array)
+    array.c, array.sim = rig.Corner(ENV), FakeSim()
+    array.set_codes([5] + [0] * 13 + [-16])
+    assert "alter vtpb1_0 dc = 0" in array.sim.lines            # bit 0 of +5: on, 0 V
+    assert "alter vtpb1_1 dc = 1.8" in array.sim.lines          # bit 1 of +5: off, at vdd
+    assert "alter vtpb1_2 dc = 0" in array.sim.lines
+    assert "alter vtnb1_0 dc = 1.8" in array.sim.lines          # the other bank all off
+    assert "alter vtnb15_4 dc = 0" in array.sim.lines           # -16: bit 4 of the dn bank
+    assert "alter vtpb15_4 dc = 1.8" in array.sim.lines
+    with pytest.raises(ValueError):
+        array.set_codes([32] + [0] * 14)

@@ -44,3 +44,31 @@ Each entry: what failed, where it was seen (bench, corner), the cause, the fix.
 - trimrange bisected nothing in its first run: `repeat $&rnd` ran no pass. Fix: fixed counts.
 - The control sections' comparisons wrote files: in ngspice's control language `>` and `<`
   redirect output. Fix: gt, lt, ge, le.
+- calibrate's untrimmed offsets sat at the -64 mV window edge for levels 1 to 4: the offset source was
+  in the inp line only, so the signal pair's common mode moved by half the level against the
+  reference pair's. Cause: the four-input latch's trip moves with that common-mode difference, by
+  about 2 delta/Vov = 0.76 mV a mV at levels 1 and 15 (delta = 87.5 mV, Vov = 0.229 V). Fix: offset
+  sources half on each side (calibrate), and the first-cycle sources of slices3.inc likewise.
+- decision printed 10 ns (decisions counted as not done) at every corner: the same one-sided
+  first-cycle source, then a finer time step in the timed runs than in the bisection that found
+  the trip. Fix: symmetric sources; the same transient settings in both.
+
+## Threshold error (open: threshold_error and cal_normal)
+Post-trim threshold error is 10 to 16 mV at every corner against the 5 mV limit (whole run of
+2026-12-25), worst at levels 1 and 15, with the same sign pattern at every sample; the cal/normal
+difference is 6.5 to 8.3 mV against its 0.5 mV budget. Cause, from a one-cycle run of the top cell at
+tt with the bus at +175 mV (gp, gn, t15, t1 of slice 15 saved): when the tails turn on, the 30 signal
+gates on the shared bus draw their channel charge through the 100 ohm source, so the bus common mode
+dips by 28 mV (0.65-0.7 ns) and is still 10 mV down when the drain nodes reach 1.3 V; the reference
+gates sit on decoupled taps, which dip by 11 mV. The common-mode difference of the two pairs moves
+the trip by about 0.76 mV a mV at levels 1 and 15 (above), and cal mode, whose gates sit on the taps,
+does not see it. The integral of a dip is the gate charge times the source resistance, so more
+capacitance on the bus or the taps does not remove it.
+- Attempt 1 (first cut, whole run): 13.4 to 15.1 mV at tt over the three samples.
+- Attempt 2 (calibrate at tt, three samples): neutralizing capacitors, an nfet of W = 2 um a side
+  from dp to gn and to rp, and from dn to gp and to rn: 11.1 to 13.4 mV, cal/normal 7.0 to 7.3 mV.
+  The differential part of the kick shrank; the common-mode part, which dominates, did not. Not kept.
+- Next: sample all four gates of a slice on matched switches that open at the clock edge (insel
+  followed by a sampling PMOS on gp, gn and the same on rp, rn: 49 MOS), so that the kick stays on
+  matched local nodes and the signal and reference pairs see the same common mode in both modes;
+  or lower the common-mode sensitivity with a larger pair overdrive.
