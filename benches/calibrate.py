@@ -141,6 +141,7 @@ def main():
     print(f"out_of_range = {int(np.sum(flagged))}")
     print(f"window_edges = {int(np.sum(edge0 | edge_m | (edge_m1 & ~flagged) | edge_n))}")
     print(f"cycles = {array.cycles}")
+    print(f"unfinished_decisions = {array.unfinished}")
     print(f"minutes_run = {(time.time() - start) / 60:.2f}")
     for k in range(1, N + 1):
         print(f"code_{k} = {final_codes[k - 1]}")

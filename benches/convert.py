@@ -81,11 +81,15 @@ def main():
     edges = FIRST_EDGE + PERIOD * np.arange(cycles)
     reads = edges + PERIOD - READ_BEFORE_NEXT
     volts = np.array([np.interp(reads, t, table[:, 2 * k + 1]) for k in range(1, N + 1)]).T
-    words = [measure.decisions(row, c.vdd) for row in volts]
+    read = [measure.decisions(row, c.vdd) for row in volts]
+    words = [bits for bits, _ in read]
+    unfinished = [n for n, (_, mask) in enumerate(read) if mask.any()]
 
     tau = measure.fit_aperture(words, x, edges, measure.levels(c.vfs), APERTURE_GRID)
     inputs = [x(e + tau) for e in edges]
     errors, bad = measure.code_errors(words, inputs, measure.levels(c.vfs))
+    # a word with an output between the logic levels when read is an error too
+    errors += len([n for n in unfinished if n not in {b[0] for b in bad}])
     sine_from, sine_to = edges[RAMP_CYCLES], edges[RAMP_CYCLES] + SINE_CYCLES * PERIOD
     power = measure.average_power(t, table[:, 1], c.vdd, sine_from, min(sine_to, t[-1]))
 
@@ -93,6 +97,7 @@ def main():
     print(f"aperture_ns = {tau * 1e9:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"words = {len(words)}")
+    print(f"unfinished_words = {len(unfinished)}")
     print(f"search_cycles = {array.cycles}")
     print(f"minutes_run = {(time.time() - start) / 60:.2f}")
     for k in range(1, N + 1):

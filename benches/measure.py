@@ -147,15 +147,14 @@ def vector(text, name):
 
 
 def decisions(volts, vdd, margin=0.3):
-    """Logic values of sampled outputs: 1 above (1 - margin) vdd, 0 below margin vdd. A level in
-    between is an unfinished decision and raises, since it would read as a stale or random bit."""
+    """Logic values of sampled outputs: 1 above vdd/2, 0 below, and a mask of the outputs that lay
+    between margin vdd and (1 - margin) vdd, i.e. a decision not finished when it was read (a
+    metastable one at a bisection probe that fell on the trip point). The caller counts those."""
     v = np.asarray(volts, dtype=float)
     if v.size == 0 or np.any(~np.isfinite(v)):
         raise MeasureError("no finite output samples")
-    high, low = v > (1 - margin) * vdd, v < margin * vdd
-    if not np.all(high | low):
-        raise MeasureError(f"outputs between the logic levels: {v[~(high | low)]}")
-    return high.astype(int)
+    unfinished = (v > margin * vdd) & (v < (1 - margin) * vdd)
+    return (v > vdd / 2).astype(int), unfinished
 
 
 # ---- The calibration search (architecture section 5), one decision a step -----------------

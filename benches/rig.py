@@ -98,6 +98,7 @@ class Array:
     def __init__(self, c, deck, log):
         self.c, self.sim = c, Ngspice(deck, log)
         self.cycles = 0
+        self.unfinished = 0   # decisions read between the logic levels (taken by vdd/2, counted)
         self.codes = np.zeros(N, dtype=int)  # sign and magnitude: + on dp (tp), - on dn (tn)
 
     def set(self, source, volts):
@@ -126,7 +127,9 @@ class Array:
         text = self.sim.run(*lines)
         volts = [measure.value(text, f"qv{k}") for k in range(1, N + 1)]
         self.cycles += 1
-        return measure.decisions(volts, self.c.vdd)
+        bits, unfinished = measure.decisions(volts, self.c.vdd)
+        self.unfinished += int(np.sum(unfinished))
+        return bits
 
     def search(self):
         """The search of architecture section 5 in cal mode, one decision a step. Returns the codes."""

@@ -160,9 +160,10 @@ def test_vector():
 
 
 def test_decisions():
-    assert list(measure.decisions([1.79, 0.01, 1.6], 1.8)) == [1, 0, 1]
-    with pytest.raises(MeasureError):
-        measure.decisions([0.9], 1.8)                          # unfinished: neither level
+    bits, unfinished = measure.decisions([1.79, 0.01, 1.6], 1.8)
+    assert list(bits) == [1, 0, 1] and not unfinished.any()
+    bits, unfinished = measure.decisions([0.95, 0.85, 0.3], 1.8)      # two between the levels
+    assert list(bits) == [1, 0, 0] and list(unfinished) == [True, True, False]
     with pytest.raises(MeasureError):
         measure.decisions([], 1.8)
     with pytest.raises(MeasureError):

@@ -72,3 +72,7 @@ capacitance on the bus or the taps does not remove it.
   followed by a sampling PMOS on gp, gn and the same on rp, rn: 49 MOS), so that the kick stays on
   matched local nodes and the signal and reference pairs see the same common mode in both modes;
   or lower the common-mode sensitivity with a larger pair overdrive.
+- calibrate stopped at ss_cold, sample 1 (whole run): a bisection probe fell on a slice's trip point
+  and its q was at 0.89 V when read, which the bench took for a failure. A probe on the trip point is
+  a metastable decision, not a bench fault. Fix: such an output is taken by vdd/2 and counted
+  (unfinished_decisions; convert counts a word with one as a code error).
