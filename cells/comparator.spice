@@ -1,4 +1,4 @@
-* comparator: four-input current-controlled dynamic latch (Kobayashi-style), 14 MOS. Hand-written.
+* comparator: four-input current-controlled dynamic latch (Kobayashi-style), 18 MOS. Hand-written.
 *
 * Ports
 *   gp gn   signal inputs (from insel)
@@ -53,6 +53,21 @@ XM1  dp   gp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd
 XM2  dp   rn  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 XM3  dn   gn  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 XM4  dn   rp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
+* gate-charge dummies, one on each input gate, source and drain on clk: inverted while clk is low,
+* they give back their channel charge to the gate's node as clk rises, against the charge that the input
+* devices draw when the tail falls. Without them the bus (100 ohm, 15 gates a line) and the taps sagged
+* by different amounts at the decision, and cal mode (signal gates on the taps) could not see it
+* (whole-array runs at tt: 13-16 mV post-trim error, cal/normal 7-8 mV). Widths from mismatch-free
+* runs of the array at tt (cal/normal difference per level, 0.25 mV resolution): the reference-gate
+* dummy sets how much the taps sag and the signal-gate dummy how much the bus sags; with both at 2 um
+* the worst level was 2.75 mV, with 1.7 um (signal) and 2.1 um (reference) 0.75 mV. With these and the
+* bus decoupling of cells/humslice.spice, a one-cycle run of the top cell at tt, level 15, has the bus
+* common mode 6.0 mV and the taps' 1.7 mV down when dp reaches 1.3 V (19.4 and 9.4 mV without either).
+* They load the clock (cells/clkbuf.spice) and bring the slice to 50 MOS
+XD1  clk  gp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=1.7 nf=2 ad=0.2465 as=0.493 pd=2.28 ps=4.56
+XD2  clk  gn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=1.7 nf=2 ad=0.2465 as=0.493 pd=2.28 ps=4.56
+XD3  clk  rp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36
+XD4  clk  rn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36
 * latch NMOS (source on the drain node): L = 0.3 rather than 0.15 because their threshold mismatch
 * enters the offset through the phase-1 gain (lower offset in 10-seed sizing runs); W = 2 keeps the
 * regeneration fast (0.5 mV decides in 0.87 ns at ss_hot)

@@ -36,6 +36,18 @@ def main():
     out.append("cwcal cal avss 30f  $ cal line, 300 um met2")
     for k in range(1, N + 1):
         out.append(f"cwt{k} t{k} avss 15f  $ tap {k} to its two slices, 150 um met2")
+    out.append("* Input-bus decoupling, one nfet_01v8 a slice on each line, the ladder's tap device (W 8 L 2, 16 um2,")
+    out.append("* inverted at 1.1-1.3 V): about 2 pF a line (estimate from the oxide capacitance). What the 15 signal")
+    out.append("* gates of a line draw through the 100 ohm source then sags the bus more like the taps, which are")
+    out.append("* capacitive and which the signal gates sit on in cal mode. One-cycle runs of the top cell at tt,")
+    out.append("* level 15: the signal pair's common mode against the reference pair's at dp = 1.3 V, normal mode")
+    out.append("* against cal mode, differed by 7.2 mV with the 30 fF wire alone, 0.0 mV with 4 pF a line and no")
+    out.append("* dummies, 1.4 mV with 3 pF and 2 um dummies; levels 4 and 12, whose taps sag more, want less.")
+    out.append("* The comparator's dummy widths were set with this device (cells/comparator.spice). It adds a")
+    out.append("* 100 ohm x 2 pF (0.2 ns) pole to the input.")
+    for k in range(1, N + 1):
+        out.append(f"xcbp{k} avss inp{k} avss avss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16")
+        out.append(f"xcbn{k} avss inn{k} avss avss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16")
     out.append(".ends humslice_array")
     out.append("")
     out.append("* humslice: the whole circuit. inp, inn: the input bus; vrt, vrb: ladder ends; clk: the clock;")

@@ -1,5 +1,5 @@
 * slice: one humslice decision level, the drawn unit. Hand-written.
-* insel (10 MOS) + comparator (14) + trimbank on dp (5) + trimbank on dn (5) + srlatch (12) = 46 MOS.
+* insel (10 MOS) + comparator (18) + trimbank on dp (5) + trimbank on dn (5) + srlatch (12) = 50 MOS.
 *
 * Ports
 *   inp inn     the input bus (normal mode, cal = 0)

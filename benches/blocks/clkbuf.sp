@@ -4,18 +4,27 @@
 * (charge into ck over its rising edge, divided by vdd).
 .include ../../cells/clkbuf.spice
 
-* One slice's clock load: the comparator's clocked NMOS tail and its four reset PMOS (on op, on, dp,
-* dn). Tail drain and source on vss (its drain node is low while it conducts); reset PMOS drains on
-* vdd (the reset nodes sit at vdd while the clock is low).
-.subckt slclk ck vdd vss
-XT vss ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One slice's clock load, as in cells/comparator.spice: the clocked NMOS tail (W 0.84), the tail reset
+* PMOS (W 0.42), the four reset PMOS (op, on: W 1; dp, dn: W 4) and the four gate-charge dummies
+* (source and drain on ck, gates on the input and reference gates, here at vcm: W 1.7 and 2.1, L 0.4).
+* Tail drain and source on vss (its drain node is low while it conducts); reset PMOS drains on vdd
+* (the reset nodes sit at vdd while the clock is low).
+.subckt slclk ck vdd vss cm
+XT vss ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTR vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR2 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR3 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR4 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD1 ck cm ck vss sky130_fd_pr__nfet_01v8 L=0.4 W=1.7 nf=2 ad=0.2465 as=0.493 pd=2.28 ps=4.56
+XD2 ck cm ck vss sky130_fd_pr__nfet_01v8 L=0.4 W=1.7 nf=2 ad=0.2465 as=0.493 pd=2.28 ps=4.56
+XD3 ck cm ck vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36
+XD4 ck cm ck vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36
 .ends slclk
 
 vdd vdd 0 {vdd}
+* the dummies' gates: the input bus and the taps, at the common mode
+vcm cm 0 {vcm}
 * clk: 0 to vdd, 50 ps edges, 4 ns period, high 2.0 ns between the 50% points, through 50 ohm
 vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clks clk 50
@@ -26,21 +35,21 @@ vprb ckd ck 0
 
 * Spine wire: 400 um of met2 along the 15 slices, about 60 fF lumped on ck
 cspine ck 0 60f
-xl1  ck vdd 0 slclk
-xl2  ck vdd 0 slclk
-xl3  ck vdd 0 slclk
-xl4  ck vdd 0 slclk
-xl5  ck vdd 0 slclk
-xl6  ck vdd 0 slclk
-xl7  ck vdd 0 slclk
-xl8  ck vdd 0 slclk
-xl9  ck vdd 0 slclk
-xl10 ck vdd 0 slclk
-xl11 ck vdd 0 slclk
-xl12 ck vdd 0 slclk
-xl13 ck vdd 0 slclk
-xl14 ck vdd 0 slclk
-xl15 ck vdd 0 slclk
+xl1  ck vdd 0 cm slclk
+xl2  ck vdd 0 cm slclk
+xl3  ck vdd 0 cm slclk
+xl4  ck vdd 0 cm slclk
+xl5  ck vdd 0 cm slclk
+xl6  ck vdd 0 cm slclk
+xl7  ck vdd 0 cm slclk
+xl8  ck vdd 0 cm slclk
+xl9  ck vdd 0 cm slclk
+xl10 ck vdd 0 cm slclk
+xl11 ck vdd 0 cm slclk
+xl12 ck vdd 0 cm slclk
+xl13 ck vdd 0 cm slclk
+xl14 ck vdd 0 cm slclk
+xl15 ck vdd 0 cm slclk
 
 .save v(clk) v(ck) i(vdd) i(vprb)
 .tran 2p 9n

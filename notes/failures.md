@@ -53,7 +53,12 @@ Each entry: what failed, where it was seen (bench, corner), the cause, the fix.
   first-cycle source, then a finer time step in the timed runs than in the bisection that found
   the trip. Fix: symmetric sources; the same transient settings in both.
 
-## Threshold error (open: threshold_error and cal_normal)
+- calibrate stopped at ss_cold, sample 1 (whole run): a bisection probe fell on a slice's trip point
+  and its q was at 0.89 V when read, which the bench took for a failure. A probe on the trip point is
+  a metastable decision, not a bench fault. Fix: such an output is taken by vdd/2 and counted
+  (unfinished_decisions; convert counts a word with one as a code error).
+
+## Threshold error (threshold_error met at tt; cal_normal open)
 Post-trim threshold error is 10 to 16 mV at every corner against the 5 mV limit (whole run of
 2026-12-25), worst at levels 1 and 15, with the same sign pattern at every sample; the cal/normal
 difference is 6.5 to 8.3 mV against its 0.5 mV budget. Cause, from a one-cycle run of the top cell at
@@ -68,11 +73,38 @@ capacitance on the bus or the taps does not remove it.
 - Attempt 2 (calibrate at tt, three samples): neutralizing capacitors, an nfet of W = 2 um a side
   from dp to gn and to rp, and from dn to gp and to rn: 11.1 to 13.4 mV, cal/normal 7.0 to 7.3 mV.
   The differential part of the kick shrank; the common-mode part, which dominates, did not. Not kept.
-- Next: sample all four gates of a slice on matched switches that open at the clock edge (insel
-  followed by a sampling PMOS on gp, gn and the same on rp, rn: 49 MOS), so that the kick stays on
-  matched local nodes and the signal and reference pairs see the same common mode in both modes;
-  or lower the common-mode sensitivity with a larger pair overdrive.
-- calibrate stopped at ss_cold, sample 1 (whole run): a bisection probe fell on a slice's trip point
-  and its q was at 0.89 V when read, which the bench took for a failure. A probe on the trip point is
-  a metastable decision, not a bench fault. Fix: such an output is taken by vdd/2 and counted
-  (unfinished_decisions; convert counts a word with one as a code error).
+- What calibration cannot remove is the difference between normal and cal mode. In cal mode the signal
+  gates sit (through insel) on the same taps as the reference gates, so the insel drop and the taps'
+  sag are common to both pairs; what is left is the bus's sag from the signal gates against the taps'
+  sag from the reference gates alone, in normal mode. One-cycle runs of the top cell at tt, both modes,
+  common mode and difference of each pair at dp = 1.3 V: level 15, bus 16.6 mV down against taps
+  9.4 mV; level 12, bus about the same against taps 31 mV (the middle of the ladder is soft, its ends
+  are held through 1 ohm). A second part is differential: in normal mode the other slices decide at
+  large overdrive and their falling drain nodes pull the taps they share with the measured slice
+  through Cgd (normal against cal mode, the signal pair's difference against the reference pair's at
+  dp = 1.3 V: 0.5 mV at level 12 in the first circuit, 1.5 to 1.9 mV at levels 11 to 13 with attempt 4).
+- Attempt 3 (tried in one-cycle runs only): gate-charge dummies alone, an nfet on each input gate with
+  source and drain on ck (inverted while ck is low, giving back its channel charge as ck rises), W 2 to
+  4 um, L 0.4: bus and tap sags both fell, their difference did not (the bus is resistive and follows
+  the present gate current, the taps are capacitive and integrate it); ck rise 113 to 164 ps at tt.
+- Attempt 4 (calibrate at tt, three samples): dummies of W 2 um on all four gates, one nfet W 8 L 2
+  (the ladder's tap device, about 130 fF) a slice on each bus line in the array, and the clock buffer
+  doubled: threshold error 2.1 to 3.1 mV, cal/normal 2.5 to 2.75 mV. The per-level residual of normal
+  against cal mode (the same at every sample) ran from +2 mV at levels 2 and 3 to -1.75 mV at 13 and 14.
+- Fix (attempt 5, calibrate at tt, three samples): the signal-gate dummies at W 1.7 um and the
+  reference-gate ones at 2.1 um (set with a mismatch-free copy of calibrate at tt; the reference
+  dummy moves the taps' sag, the signal dummy the bus's; a linear fit of three runs gave these widths):
+  threshold error 1.6 to 2.9 mV, cal/normal 0.75 to 1.0 mV; again with the final clock buffer (below):
+  1.6 to 2.9 mV and 0.75 mV at all three samples, untrimmed rms 6.7 to 7.8 mV. The slice is at 50 MOS.
+  The bus decoupling adds a 0.2 ns pole (100 ohm x about 2 pF) at the input.
+- cal/normal is still over its 0.5 mV budget. Left: the differential kick of decided slices on shared
+  taps, and the level dependence of the taps' sag (ends stiffer than the middle), which one pair of
+  dummy widths cannot flatten.
+
+## Clock buffer (dummies)
+- With the dummies (W 2 um) on the former buffer (stages 8/18 and 20/52 um), ck rise went from 65 to
+  113 ps at tt in a one-cycle run of the top cell. With stages 16/36 and 40/104, blk_clkbuf (its slice
+  load model brought up to the comparator's clock load: tail 0.84, tail reset 0.42, resets 1, 1, 4, 4,
+  dummies) gave rise 75 ps and fall 82 ps at ss_hot: the dummies are inverted at the low end of the
+  edge and load the fall's end most. Fix: stages 20/44 and 48/112 um: rise 70.2 ps, fall 70.4 ps at
+  ss_hot; the bench's power 0.62 to 0.75 mW.
