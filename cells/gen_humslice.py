@@ -41,8 +41,8 @@ def main():
     out.append("* gates of a line draw through the 100 ohm source then sags the bus more like the taps, which are")
     out.append("* capacitive and which the signal gates sit on in cal mode. One-cycle runs of the top cell at tt,")
     out.append("* level 15: the signal pair's common mode against the reference pair's at dp = 1.3 V, normal mode")
-    out.append("* against cal mode, differed by 7.2 mV with the 30 fF wire alone, 0.0 mV with 4 pF a line and no")
-    out.append("* dummies, 1.4 mV with 3 pF and 2 um dummies; levels 4 and 12, whose taps sag more, want less.")
+    out.append("* against cal mode, differed by 7.2 mV with the 30 fF wire alone, 0.0 mV with a 4 pF capacitor a line")
+    out.append("* and no dummies, 1.4 mV with 3 pF and 2 um dummies; levels 4 and 12, whose taps sag more, want less.")
     out.append("* The comparator's dummy widths were set with this device (cells/comparator.spice). It adds a")
     out.append("* 100 ohm x 2 pF (0.2 ns) pole to the input.")
     for k in range(1, N + 1):
