@@ -95,18 +95,20 @@ def code_errors(words, inputs, level_volts, tolerance=1):
 
 def fit_aperture(words, signal, edges, level_volts, grid):
     """The delay tau, from the grid, at which the ideal codes of signal(edge + tau) best match the
-    words' codes (least squares; words that are no thermometer code are left out; a tie keeps the
-    smaller tau). signal is a function of time, edges the clock edges in seconds."""
+    words' codes (least squares; words that are no thermometer code are left out). With 4-bit codes
+    a span of the grid often ties for the least cost: the middle of that span is taken (the first
+    span, where there are several). signal is a function of time, edges the clock edges in seconds."""
     codes = [thermometer(w) for w in words]
     use = [n for n, c in enumerate(codes) if c is not None]
     if len(use) < len(words) / 2 or not len(grid):
         raise MeasureError("too few thermometer words, or no grid, to fit an aperture")
-    best = None
-    for tau in grid:
-        cost = sum((codes[n] - ideal_code(signal(edges[n] + tau), level_volts)) ** 2 for n in use)
-        if best is None or cost < best[1]:
-            best = (tau, cost)
-    return best[0]
+    cost = np.array([sum((codes[n] - ideal_code(signal(edges[n] + tau), level_volts)) ** 2 for n in use)
+                     for tau in grid])
+    first = int(np.argmin(cost))
+    last = first
+    while last + 1 < len(grid) and cost[last + 1] == cost[first]:
+        last += 1
+    return grid[(first + last) // 2]
 
 
 # ---- Power ---------------------------------------------------------------------------------

@@ -202,3 +202,12 @@ def test_last_step_keeps_the_nearer_and_ties_keep_m():
     codes, flags = measure.last_step([5, -5, 3, 31], [-0.002, 0.0005, 0.001, -0.004], [0.0015, -0.002, -0.001, 0.0])
     assert list(codes) == [6, -5, 3, 31]
     assert list(flags) == [False, False, False, True]
+
+
+def test_aperture_fit_takes_the_middle_of_a_tie():
+    # a step input: every tau from 0.2 to 0.6 ns gives the same codes, so the middle, 0.4 ns, is taken
+    x = lambda t: 0.1 if t >= 1.0e-9 else -0.1
+    edges = np.array([0.4e-9, 0.8e-9, 1.6e-9, 2.0e-9])
+    words = [word(measure.ideal_code(v, LEVELS)) for v in (-0.1, 0.1, 0.1, 0.1)]
+    tau = measure.fit_aperture(words, x, edges, LEVELS, np.arange(0, 1.0001e-9, 10e-12))
+    assert abs(tau - 0.4e-9) < 0.02e-9

@@ -52,7 +52,6 @@ Each entry: what failed, where it was seen (bench, corner), the cause, the fix.
 - decision printed 10 ns (decisions counted as not done) at every corner: the same one-sided
   first-cycle source, then a finer time step in the timed runs than in the bisection that found
   the trip. Fix: symmetric sources; the same transient settings in both.
-
 - calibrate stopped at ss_cold, sample 1 (whole run): a bisection probe fell on a slice's trip point
   and its q was at 0.89 V when read, which the bench took for a failure. A probe on the trip point is
   a metastable decision, not a bench fault. Fix: such an output is taken by vdd/2 and counted
@@ -67,8 +66,8 @@ gates on the shared bus draw their channel charge through the 100 ohm source, so
 dips by 28 mV (0.65-0.7 ns) and is still 10 mV down when the drain nodes reach 1.3 V; the reference
 gates sit on decoupled taps, which dip by 11 mV. The common-mode difference of the two pairs moves
 the trip by about 0.76 mV a mV at levels 1 and 15 (above), and cal mode, whose gates sit on the taps,
-does not see it. The integral of a dip is the gate charge times the source resistance, so more
-capacitance on the bus or the taps does not remove it.
+does not see it. The integral of a dip is the gate charge times the source resistance, so capacitance
+alone does not change it; what it changes is the dip's shape, which the fix below matches.
 - Attempt 1 (first cut, whole run): 13.4 to 15.1 mV at tt over the three samples.
 - Attempt 2 (calibrate at tt, three samples): neutralizing capacitors, an nfet of W = 2 um a side
   from dp to gn and to rp, and from dn to gp and to rn: 11.1 to 13.4 mV, cal/normal 7.0 to 7.3 mV.
