@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """convert: the whole circuit, the top cell humslice, converting at one corner (architecture
 section 6). The search runs on the top cell in cal mode, one decision a step (no last step); then,
-with the codes found, the clock runs on for a differential ramp over the full scale (32 cycles) and
-a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods).
+with the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one
+settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The
+ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge;
+a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns),
+so that cycle's word is not judged, and the sine starts one cycle later.
 
 A word is an error if it is no thermometer code or lies more than one level from the ideal code of
 the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the
@@ -20,18 +23,20 @@ from rig import N, PERIOD, FIRST_EDGE
 from spicepipe import SimError
 
 RAMP_CYCLES = 32
+SETTLE_CYCLES = 1                    # after the ramp's step back to zero; its word is not judged
 SINE_CYCLES = 64
 SINE_PERIODS = 15                    # coherent: 15 periods in 64 samples, 58.6 MHz at 250 MS/s
 AMPLITUDE = 0.9                      # of full scale
 READ_BEFORE_NEXT = 0.2e-9            # q is read this long before the next rising edge
-APERTURE_GRID = np.arange(0, 1.0001e-9, 5e-12)
+APERTURE_GRID = np.arange(-0.5e-9, 1.0001e-9, 5e-12)   # from before the edge: the fit has about 0.1 ns
+                                                       # of resolution and must not be clipped at zero
 
 
 def stimulus(c):
     """The differential input x(t): a ramp from -vfs/2 to +vfs/2 over the ramp cycles, then the sine
     starting at the first sine edge. Returns the function and the ngspice sources that make it."""
     t_ramp = RAMP_CYCLES * PERIOD
-    t_sine = FIRST_EDGE + RAMP_CYCLES * PERIOD
+    t_sine = FIRST_EDGE + (RAMP_CYCLES + SETTLE_CYCLES) * PERIOD
     f = SINE_PERIODS / (SINE_CYCLES * PERIOD)
     a = AMPLITUDE * c.vfs / 2
 
@@ -68,7 +73,7 @@ def main():
     codes = array.search()                      # ends with the codes set
     array.set("vcal", 0)
 
-    cycles = RAMP_CYCLES + SINE_CYCLES
+    cycles = RAMP_CYCLES + SETTLE_CYCLES + SINE_CYCLES
     stop = FIRST_EDGE + cycles * PERIOD
     data = c.dir / "convert.data"
     array.sim.run(f"tran 10p {stop:.6g} 0 20p", f"wrdata {data} i(vdd) " + " ".join(f"v(q{k})" for k in range(1, N + 1)),
@@ -78,7 +83,8 @@ def main():
     if table.ndim != 2 or table.shape[1] != 2 * (N + 1):
         raise measure.MeasureError(f"{data} has {table.shape} columns, not {2 * (N + 1)}")
     t = table[:, 0]
-    edges = FIRST_EDGE + PERIOD * np.arange(cycles)
+    judged = [n for n in range(cycles) if not RAMP_CYCLES <= n < RAMP_CYCLES + SETTLE_CYCLES]
+    edges = FIRST_EDGE + PERIOD * np.array(judged)
     reads = edges + PERIOD - READ_BEFORE_NEXT
     volts = np.array([np.interp(reads, t, table[:, 2 * k + 1]) for k in range(1, N + 1)]).T
     read = [measure.decisions(row, c.vdd) for row in volts]
@@ -90,7 +96,8 @@ def main():
     errors, bad = measure.code_errors(words, inputs, measure.levels(c.vfs))
     # a word with an output between the logic levels when read is an error too
     errors += len([n for n in unfinished if n not in {b[0] for b in bad}])
-    sine_from, sine_to = edges[RAMP_CYCLES], edges[RAMP_CYCLES] + SINE_CYCLES * PERIOD
+    sine_from = FIRST_EDGE + (RAMP_CYCLES + SETTLE_CYCLES) * PERIOD
+    sine_to = sine_from + SINE_CYCLES * PERIOD
     power = measure.average_power(t, table[:, 1], c.vdd, sine_from, min(sine_to, t[-1]))
 
     print(f"code_errors = {errors}")

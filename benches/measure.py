@@ -97,7 +97,8 @@ def fit_aperture(words, signal, edges, level_volts, grid):
     """The delay tau, from the grid, at which the ideal codes of signal(edge + tau) best match the
     words' codes (least squares; words that are no thermometer code are left out). With 4-bit codes
     a span of the grid often ties for the least cost: the middle of that span is taken (the first
-    span, where there are several). signal is a function of time, edges the clock edges in seconds."""
+    span, where there are several). signal is a function of time, edges the clock edges in seconds.
+    A best span that touches either end of the grid is no fit: the best may lie beyond it."""
     codes = [thermometer(w) for w in words]
     use = [n for n, c in enumerate(codes) if c is not None]
     if len(use) < len(words) / 2 or not len(grid):
@@ -108,6 +109,8 @@ def fit_aperture(words, signal, edges, level_volts, grid):
     last = first
     while last + 1 < len(grid) and cost[last + 1] == cost[first]:
         last += 1
+    if first == 0 or last == len(grid) - 1:
+        raise MeasureError(f"the best aperture fit lies at the grid's edge ({grid[first]:.3g} to {grid[last]:.3g} s)")
     return grid[(first + last) // 2]
 
 

@@ -34,7 +34,8 @@
 .subckt comparator gp gn rp rn clk dp dn op on vdd vss
 * tail: a narrow switch, in triode when on, that limits the current: with the input width it sets
 * I_x/gm_s = 0.23 V and so the step (W = 0.8 gave 2.52 mV in a sizing run, W = 0.84 gives 2.56 to
-* 2.58 mV), and it keeps decision time at ss_hot, 5 mV, worst code at 0.74 ns
+* 2.58 mV), and it keeps decision time at ss_hot, 5 mV, worst code at 0.74 ns in sizing runs before
+* the dummies XD1-XD4; with them, 1.03 ns in the slice (decision bench, whole run 3 of 2026-12-25)
 * tail reset: pulls the tail node to vdd while clk is low, so that every evaluation starts from the
 * same tail level. Without it the tail floats in reset, charged through the input devices, and is
 * still moving at the next edge: a trip taken in running operation then differed from one taken
@@ -70,7 +71,8 @@ XD3  clk  rp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.6
 XD4  clk  rn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36
 * latch NMOS (source on the drain node): L = 0.3 rather than 0.15 because their threshold mismatch
 * enters the offset through the phase-1 gain (lower offset in 10-seed sizing runs); W = 2 keeps the
-* regeneration fast (0.5 mV decides in 0.87 ns at ss_hot)
+* regeneration fast (0.5 mV decided in 0.87 ns at ss_hot in sizing runs before the dummies; 1.18 ns
+* in the slice with them, decision bench, whole run 3 of 2026-12-25)
 XM5  on   op  dp   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7  op   on  dn   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * latch PMOS: small; W from 0.6 to 2 moved decision time by under 0.03 ns in sizing runs, and a small

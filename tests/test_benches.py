@@ -33,9 +33,10 @@ def test_stimulus_known_values():
     assert x(0) == pytest.approx(-0.2)
     assert x(64e-9) == pytest.approx(0.0)                       # half way up the ramp
     assert x(127e-9) == pytest.approx(-0.2 + 0.4 * 127 / 128)
-    t_sine = rig.FIRST_EDGE + 32 * rig.PERIOD
+    t_sine = rig.FIRST_EDGE + 33 * rig.PERIOD                  # one settling cycle after the ramp
     f = 15 / (64 * rig.PERIOD)
     assert x(t_sine) == pytest.approx(0.0, abs=1e-12)
+    assert x(rig.FIRST_EDGE + 32 * rig.PERIOD) == 0.0           # the settling cycle: back at zero
     assert x(t_sine + 1 / (4 * f)) == pytest.approx(0.18)       # 0.9 of the 0.2 V peak, rising first
     assert f == pytest.approx(58.59375e6)
     # the sources: a ramp in series with a sine on each side, opposite signs

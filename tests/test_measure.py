@@ -211,3 +211,16 @@ def test_aperture_fit_takes_the_middle_of_a_tie():
     words = [word(measure.ideal_code(v, LEVELS)) for v in (-0.1, 0.1, 0.1, 0.1)]
     tau = measure.fit_aperture(words, x, edges, LEVELS, np.arange(0, 1.0001e-9, 10e-12))
     assert abs(tau - 0.4e-9) < 0.02e-9
+
+
+def test_aperture_fit_at_the_grid_edge_fails():
+    # a sampler 0.1 ns before the edge: found on a grid from -0.5 ns, refused on one that starts at 0
+    f, period = 58.59375e6, 4e-9
+    x = lambda t: 0.18 * math.sin(2 * math.pi * f * t)
+    edges = 0.5e-9 + period * np.arange(64)
+    words = [word(measure.ideal_code(x(e - 0.1e-9), LEVELS)) for e in edges]
+    assert abs(measure.fit_aperture(words, x, edges, LEVELS, np.arange(-0.5e-9, 1.0001e-9, 5e-12)) + 0.1e-9) < 0.1e-9
+    with pytest.raises(MeasureError):
+        measure.fit_aperture(words, x, edges, LEVELS, np.arange(0, 1.0001e-9, 5e-12))
+    with pytest.raises(MeasureError):
+        measure.fit_aperture(words, x, edges, LEVELS, np.arange(-1e-9, -0.3e-9, 5e-12))

@@ -25,7 +25,38 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 12:10 UTC ("run 3"), on the
+transistor schematics with estimated wire loads: nothing is drawn or extracted yet, and the model is
+not built. Run 3 ended SIGNOFF FAIL on two items: one convert word at ff_cold, a fault of the
+bench's stimulus (Design failures met, with cause and fix: Benches), and a pending row for
+threshold_error under which nothing failed any more (removed); the function, power and aperture figures below come
+from `signoff sim signoff/humslice.toml convert --corner tt` and `--corner ff_cold` of the same day
+after that fix, and from run 3 at the other three corners. (own) marks the project's own rows from
+the design reviews; the rest are the specification's locked rows.
+
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| threshold_error | <= 5 mV | 3.625 mV (least 1.375) | ff_hot sample 3 | schematic | met at 5 corners x 3 samples |
+| trim_range | >= 40 mV | 55.96 mV (up to 74.36) | ss_cold | schematic | met on the schematic; pending on the extracted layout (not drawn) |
+| decision_time | <= 1.7 ns | 1.034 ns | ss_hot | schematic | met on the schematic; pending on the extracted layout (not drawn) |
+| noise, noise_stretch | <= 1.5, 1 mV rms | - | - | - | pending: the noise bench is not built |
+| power | <= 4 mW | 1.873 mW | tt | schematic | met (1.68 to 1.99 mW over the corners) |
+| enob, enob_stretch | >= 3.5, 3.7 bits | - | - | model | pending: the model is not built |
+| function_tt | 0 errors | 0 | tt | schematic | met |
+| function | 0 errors | 0 | every corner | schematic | met (ff_cold after the bench fix) |
+| model_agreement | <= 1.5 mV | - | - | model | pending: the model is not built |
+| logic_bench, logic_reset | 0, 0 | - | - | - | pending: calsearch is not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | - | - | - | pending: the flow is not built |
+| decision_small (own) | <= 1.9 ns | 1.180 ns | ss_hot | schematic | met |
+| hysteresis (own) | <= 0.25 mV | 0.031 mV | ss_cold | schematic | met |
+| cal_normal (own) | <= 0.5 mV | 1.25 mV (least 0.5) | ff_cold, all 3 samples | schematic | missed: open after five recorded attempts |
+
+Other figures of run 3 (schematic): trim step at levels 1, 8, 15 of 2.17, 1.81, 2.17 mV (ss_cold)
+to 2.72, 2.40, 2.72 mV (ff_hot); span loss 0.21 to 0.30 mV; untrimmed offsets of 14.4 to 23.0 mV
+worst and 6.6 to 8.1 mV rms over the 15 slices; 5 mV decision from 0.57 ns (ff_cold) to 1.03 ns
+(ss_hot). Fitted aperture against the input source: -0.005 ns at tt and -0.11 ns at ff_cold (the
+convert runs after the fix; the fit resolves about 0.1 ns). signoff/pending lists everything that
+is not met or not built.
 
 ## Set-up
 
@@ -59,6 +90,9 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
   its trip point), tnb<k>_<b> at 0 V on dn (lowers it). A code is sign and magnitude: one bank is
   all at vdd. The slice has no room in its 50-device budget for ten drive inverters; the logic that
   holds the codes drives the inverted levels.
-- The supply ports of humslice and its array core are avdd and avss (see notes/failures.md).
+- The supply ports of humslice and its array core are avdd and avss (Design failures met, with cause and fix: Array).
+- The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling (about 2 pF a line
+  in all): with a 100 ohm source it is a 0.2 ns pole, and the gates' signal lags the source by about
+  0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back.
 - Slice k has a calibration-path tap pair (cp, cn) apart from its comparator's reference taps
   (rp, rn); in humslice both are the ladder's t_k and t_(16-k).

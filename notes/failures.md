@@ -56,8 +56,25 @@ Each entry: what failed, where it was seen (bench, corner), the cause, the fix.
   and its q was at 0.89 V when read, which the bench took for a failure. A probe on the trip point is
   a metastable decision, not a bench fault. Fix: such an output is taken by vdd/2 and counted
   (unfinished_decisions; convert counts a word with one as a code error).
+- convert at ff_cold gave one code error in whole run 3 of 2026-12-25: word 32, code 9 against 7.
+  Cause: the bench's ramp ended at +full scale/2 and stepped back to zero 0.45 ns before the first
+  sine edge, a full-scale step in 50 ps behind the input's 100 ohm and its bus decoupling, which is
+  no signal of the specification (the 0.9 full-scale sine's steepest slope is 66 mV a ns). Fix: one
+  settling cycle between ramp and sine, whose word is not judged (convert at ff_cold: 0 errors).
+- The same run fitted an aperture of 0.000 ns at ff_cold: the fit's grid began at 0, and the least
+  squares cost, read off the run's data offline, was least near -0.1 ns (17 at 0, 13 at -0.1 ns); at
+  tt it was tied at -0.1 and 0 ns. Cause: a grid clipped at zero, on the belief that an aperture
+  cannot be negative. It can, against the source: a one-off run of the top cell at tt (a 62-cycle
+  sine, no ramp, codes at zero; the deck was not kept) saved the source and the gates. The gates' sine
+  crossed zero 0.31 ns after the source's (the 100 ohm source with the bus decoupling and wire), and
+  the codes fitted the gates' signal best 0.3 ns after the bench clock edge (least squares cost 4,
+  against 15 at best for the source's signal): the clock buffer's 0.08 ns and phase 1. The two
+  nearly cancel, so the aperture against the source is about 0 ns, with about 0.1 ns of resolution
+  (a 0.1 ns shift moves the sine by 0.26 of a level at its steepest). Fix: the grid runs from
+  -0.5 ns, and a fit whose best span touches either end of the grid fails (measure.fit_aperture,
+  tested); convert at tt then fitted -0.005 ns and at ff_cold -0.11 ns, 0 code errors at both.
 
-## Threshold error (threshold_error met at tt; cal_normal open)
+## Threshold error (threshold_error met at every corner; cal_normal open)
 Post-trim threshold error is 10 to 16 mV at every corner against the 5 mV limit (whole run of
 2026-12-25), worst at levels 1 and 15, with the same sign pattern at every sample; the cal/normal
 difference is 6.5 to 8.3 mV against its 0.5 mV budget. Cause, from a one-cycle run of the top cell at
@@ -95,7 +112,9 @@ alone does not change it; what it changes is the dip's shape, which the fix belo
   dummy moves the taps' sag, the signal dummy the bus's; a linear fit of three runs gave these widths):
   threshold error 1.6 to 2.9 mV, cal/normal 0.75 to 1.0 mV; again with the final clock buffer (below):
   1.6 to 2.9 mV and 0.75 mV at all three samples, untrimmed rms 6.7 to 7.8 mV. The slice is at 50 MOS.
-  The bus decoupling adds a 0.2 ns pole (100 ohm x about 2 pF) at the input.
+  The bus decoupling adds a 0.2 ns pole (100 ohm x about 2 pF) at the input. Whole run 3 of
+  2026-12-25, 5 corners x 3 samples: threshold error 1.375 to 3.625 mV (worst ff_hot sample 3),
+  cal/normal 0.5 to 1.25 mV (worst ff_cold, all three samples).
 - cal/normal is still over its 0.5 mV budget. Left: the differential kick of decided slices on shared
   taps, and the level dependence of the taps' sag (ends stiffer than the middle), which one pair of
   dummy widths cannot flatten.
