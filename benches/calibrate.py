@@ -57,7 +57,7 @@ def body(c):
     cals = " ".join(f"cp{k} cn{k}" for k in range(1, N + 1))
     taps = " ".join(f"t{k}" for k in range(1, N + 1))
     qs = " ".join(f"q{k}" for k in range(1, N + 1))
-    lines.append(f"xarr {ins} {cals} {taps} vrt vrb clk cal {rig.trim_pins()} {qs} avdd avss humslice_array")
+    lines.append(f"xarr {ins} {cals} {taps} vrt vrb clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice_array")
     return lines
 
 

@@ -60,7 +60,7 @@ def body(c):
     x, lines = stimulus(c)
     qs = " ".join(f"q{k}" for k in range(1, N + 1))
     lines += rig.supplies(c) + rig.trim_sources(c) + rig.q_loads()
-    lines.append(f"xtop inp inn vrt vrb clk cal {rig.trim_pins()} {qs} avdd avss humslice")
+    lines.append(f"xtop inp inn vrt vrb clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice")
     return x, lines
 
 

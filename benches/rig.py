@@ -54,6 +54,8 @@ def supplies(c):
         "rclk clk_s clk 50",
         "vcal cal_s 0 dc 0",
         "rcal cal_s cal 1k",
+        "vfineb fineb_s 0 dc {vdd}",
+        "rfineb fineb_s fineb 1k",
     ]
 
 

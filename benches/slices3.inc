@@ -16,6 +16,8 @@ xclk clk ck vdd 0 clkbuf
 cwck ck 0 60f  $ clock spine of the array, 400 um met2
 vcal cal_s 0 dc 0
 rcal cal_s cal 1k
+vfineb fineb_s 0 dc {vdd}
+rfineb fineb_s fineb 1k
 vcmref cmref 0 dc {vcm}
 rcmref cmref 0 1meg
 vfsref fsref 0 dc {vfs}
@@ -46,7 +48,7 @@ rtn1_3 tn1_s tn1_3 1k
 rtn1_2 tn1_s tn1_2 1k
 rtn1_1 tn1_s tn1_1 1k
 rtn1_0 tn1_s tn1_0 1k
-xs1 ip1 in1 rp1 rn1 rp1 rn1 ck cal tp1_4 tp1_3 tp1_2 tp1_1 tp1_0 tn1_4 tn1_3 tn1_2 tn1_1 tn1_0 q1 vdd 0 slice
+xs1 ip1 in1 rp1 rn1 rp1 rn1 ck cal fineb tp1_4 tp1_3 tp1_2 tp1_1 tp1_0 tn1_4 tn1_3 tn1_2 tn1_1 tn1_0 q1 vdd 0 slice
 xlq1n qb1 q1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlq1p qb1 q1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb1 qb1 0 1f  $ the load gate's output wire
@@ -74,7 +76,7 @@ rtn8_3 tn8_s tn8_3 1k
 rtn8_2 tn8_s tn8_2 1k
 rtn8_1 tn8_s tn8_1 1k
 rtn8_0 tn8_s tn8_0 1k
-xs8 ip8 in8 rp8 rn8 rp8 rn8 ck cal tp8_4 tp8_3 tp8_2 tp8_1 tp8_0 tn8_4 tn8_3 tn8_2 tn8_1 tn8_0 q8 vdd 0 slice
+xs8 ip8 in8 rp8 rn8 rp8 rn8 ck cal fineb tp8_4 tp8_3 tp8_2 tp8_1 tp8_0 tn8_4 tn8_3 tn8_2 tn8_1 tn8_0 q8 vdd 0 slice
 xlq8n qb8 q8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlq8p qb8 q8 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb8 qb8 0 1f  $ the load gate's output wire
@@ -102,7 +104,7 @@ rtn15_3 tn15_s tn15_3 1k
 rtn15_2 tn15_s tn15_2 1k
 rtn15_1 tn15_s tn15_1 1k
 rtn15_0 tn15_s tn15_0 1k
-xs15 ip15 in15 rp15 rn15 rp15 rn15 ck cal tp15_4 tp15_3 tp15_2 tp15_1 tp15_0 tn15_4 tn15_3 tn15_2 tn15_1 tn15_0 q15 vdd 0 slice
+xs15 ip15 in15 rp15 rn15 rp15 rn15 ck cal fineb tp15_4 tp15_3 tp15_2 tp15_1 tp15_0 tn15_4 tn15_3 tn15_2 tn15_1 tn15_0 q15 vdd 0 slice
 xlq15n qb15 q15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlq15p qb15 q15 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb15 qb15 0 1f  $ the load gate's output wire
@@ -116,18 +118,18 @@ vidr idr_s 0 dc {vcm}
 ridr idr_s idr 300
 vidt idt_s 0 dc {vdd}
 ridt idt_s idt 1k
-xd1 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd1 vdd 0 slice
-xd2 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd2 vdd 0 slice
-xd3 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd3 vdd 0 slice
-xd4 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd4 vdd 0 slice
-xd5 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd5 vdd 0 slice
-xd6 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd6 vdd 0 slice
-xd7 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd7 vdd 0 slice
-xd8 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd8 vdd 0 slice
-xd9 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd9 vdd 0 slice
-xd10 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd10 vdd 0 slice
-xd11 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd11 vdd 0 slice
-xd12 idp idn idr idr idr idr ck cal idt idt idt idt idt idt idt idt idt idt qd12 vdd 0 slice
+xd1 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd1 vdd 0 slice
+xd2 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd2 vdd 0 slice
+xd3 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd3 vdd 0 slice
+xd4 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd4 vdd 0 slice
+xd5 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd5 vdd 0 slice
+xd6 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd6 vdd 0 slice
+xd7 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd7 vdd 0 slice
+xd8 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd8 vdd 0 slice
+xd9 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd9 vdd 0 slice
+xd10 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd10 vdd 0 slice
+xd11 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd11 vdd 0 slice
+xd12 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd12 vdd 0 slice
 cwqd qd1 0 1f  $ idle outputs: a short stub each
 cwqd2 qd2 0 1f
 cwqd3 qd3 0 1f

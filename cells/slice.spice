@@ -11,12 +11,13 @@
 *   tpb4..tpb0  trim capacitors on dp, ACTIVE LOW: a bit at 0 V adds its capacitor (raises the trip point)
 *   tnb4..tnb0  trim capacitors on dn, active low (lowers the trip point)
 *   q           1 when v(inp) - v(inn) > v(rp) - v(rn) (plus the trimmed offset); held through reset
-.subckt slice inp inn cp cn rp rn clk cal tpb4 tpb3 tpb2 tpb1 tpb0 tnb4 tnb3 tnb2 tnb1 tnb0 q vdd vss
+.subckt slice inp inn cp cn rp rn clk cal fineb tpb4 tpb3 tpb2 tpb1 tpb0 tnb4 tnb3 tnb2 tnb1 tnb0 q vdd vss
 xsel inp inn cp cn cal gp gn vdd vss insel
 xcmp gp gn rp rn clk dp dn op on vdd vss comparator
 xtp dp tpb4 tpb3 tpb2 tpb1 tpb0 vss trimbank
 xtn dn tnb4 tnb3 tnb2 tnb1 tnb0 vss trimbank
 xsr op on q vdd vss srlatch
+xfc dp dn fineb vdd vss finecap
 * Estimated wire loads inside the unit, until it is drawn.
 cwgp gp vss 0.5f  $ 5 um met1, insel to the signal gate
 cwgn gn vss 0.5f  $ 5 um met1, insel to the signal gate
