@@ -1,24 +1,6 @@
 #!/usr/bin/env python3
-"""calibrate: the transistor part of the calibration record (architecture section 6), at one corner
-and one mismatch sample, in one ngspice process so that the sample's draw holds throughout.
-
-The array core (ladder, clock buffer, 15 slices, trim wiring) is driven as in the product: one input
-bus through 100 ohm with the top cell's wire load. Series sources in each slice's inp and inn (0 V in
-normal use) move one slice alone, and series sources in each slice's calibration taps cp, cn move what
-cal mode sees alone (comparator rp, rn untouched). Steps, all slices at once, one-cycle decisions:
-  1. taps from the operating point; span loss of the ladder (DR2)
-  2. trip at code zero by bisection on the inp sources: the untrimmed offsets       (9 cycles)
-  3. the search in cal mode through insel                                            (6 cycles)
-  4. cal-mode trips at m and m+1 by bisection on the cp sources; keep the one nearer zero,
-     which is what cal mode can see (DR3); a tie keeps m; m = 31 keeps 31 and flags (DR10)  (12 cycles)
-     then the kept code's trip in normal mode on the inp sources: the cal/normal difference (6 cycles)
-  5. each level's final trip in normal mode with the inp and cp sources at zero and the bus alone
-     moving, one level a cycle, so the other 14 slices decide at their real overdrive (DR4) (105 cycles)
-Prints threshold_error_mv (worst |trip - ideal level| of the 15), span_loss_mv, level_error_mv, the
-codes, the untrimmed offsets, out_of_range and the count of cycles. enob_bits and model_error_mv come
-from the model, which this bench does not run yet."""
-
 import re
+import sys
 import time
 
 import numpy as np
@@ -30,7 +12,7 @@ from spicepipe import SimError
 
 CODE_ZERO_WINDOW = 0.064   # +-64 mV about each level: four times the untrimmed offset budget's sigma and more
 LAST_WINDOW = 0.008        # +-8 mV about zero in cal mode: a step (<= 3.8 mV) and margin
-FINAL_WINDOW = 0.016       # +-16 mV about each ideal level: three times the limit
+FINAL_WINDOW = 0.006       # +-6 mV about the trip of step 4b: wider than the 5 mV limit
 RESOLUTION = 0.00025       # 0.25 mV (DR5)
 
 
@@ -76,6 +58,11 @@ def bisect(array, pair, centre, window, rounds):
 
 def main():
     c = rig.Corner()
+    options = sys.argv[1:]
+    if options == ["--fine"]:
+        c.use_fine_range()
+    elif options:
+        rig.fail(f"calibrate takes --fine or nothing, not {' '.join(options)}")
     start = time.time()
     deck = rig.write_deck(c, "calibrate", body(c), [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)"])
     array = rig.Array(c, deck, c.dir / "calibrate.ngspice.log")
@@ -95,39 +82,38 @@ def main():
     untrimmed = trip0 - tapdiff
 
     # 3. The search in cal mode.
-    codes = array.search()
+    side, mag = array.search()
 
-    # 4. Last step in cal mode: trips at m and m+1 on the cp sources, nearer zero kept.
-    mag, sign = np.abs(codes), np.where(codes < 0, -1, 1)
+    # 4. Last step in cal mode: trips at m and m+1 on the side the search chose, on the cp sources.
     rounds = measure.rounds_for(2 * LAST_WINDOW, RESOLUTION)
-    array.set_codes(codes)
     trip_m, edge_m = bisect(array, "vcs", np.zeros(N), LAST_WINDOW, rounds)
-    array.set_codes(sign * np.minimum(mag + 1, 31))
+    array.set_codes(side, np.minimum(mag + 1, 31))
     trip_m1, edge_m1 = bisect(array, "vcs", np.zeros(N), LAST_WINDOW, rounds)
-    final_codes, flagged = measure.last_step(codes, trip_m, trip_m1)
-    take = np.abs(final_codes) != mag
-    array.set_codes(final_codes)
+    final_mag, flagged = measure.last_step(mag, trip_m, trip_m1)
+    array.set_codes(side, final_mag)
     array.set("vcal", 0)
-    kept = np.where(take, trip_m1, trip_m)
+    kept = np.where(final_mag != mag, trip_m1, trip_m)
 
     # 4b. The same code's trip in normal mode, on the inp sources with the bus at zero: what cal
     # mode saw against what conversion gets (the cal/normal difference, budget 0.5 mV).
     trip_n, edge_n = bisect(array, "vos", tapdiff, LAST_WINDOW, measure.rounds_for(2 * LAST_WINDOW, RESOLUTION))
     cal_normal = (trip_n - tapdiff) - kept
 
-    # 5. Final trips in normal mode: the bus alone moves, one level a cycle.
-    rounds = measure.rounds_for(2 * FINAL_WINDOW, RESOLUTION)
-    search = measure.Bisection(ideal - FINAL_WINDOW, ideal + FINAL_WINDOW)
-    for _ in range(rounds):
-        probe, q = search.probe(), np.zeros(N, dtype=int)
-        for k in range(N):
-            array.set("vbp", c.vcm + probe[k] / 2)
-            array.set("vbn", c.vcm - probe[k] / 2)
-            q[k] = array.decide()[k]
-        search.update(q)
-    error = search.trip() - ideal
-    # A trip at the window's edge may lie beyond it: report at least the window there.
-    worst = np.where(search.at_edge(), np.maximum(np.abs(error), FINAL_WINDOW), np.abs(error))
+    # 5. Final trips in normal mode: the bus alone moves, one level a cycle. The window sits about
+    # the trip of 4b; a level that ends at its edge is bisected again over the code-zero window.
+    def decide(lanes, probe):
+        q = np.zeros(len(lanes), dtype=int)
+        for n, k in enumerate(lanes):
+            array.set("vbp", c.vcm + probe[n] / 2)
+            array.set("vbn", c.vcm - probe[n] / 2)
+            q[n] = array.decide()[k]
+        return q
+
+    trips, edge_final, redone = measure.windowed_trips(decide, trip_n, FINAL_WINDOW, ideal - CODE_ZERO_WINDOW,
+                                                       ideal + CODE_ZERO_WINDOW, RESOLUTION)
+    error = trips - ideal
+    # A trip at the edge of the whole range may lie beyond it: report at least that window there.
+    worst = np.where(edge_final, np.maximum(np.abs(error), CODE_ZERO_WINDOW), np.abs(error))
     array.close()
 
     mv = 1e3
@@ -139,12 +125,14 @@ def main():
     print(f"untrimmed_rms_mv = {np.sqrt(np.mean(untrimmed ** 2)) * mv:.4f}")
     print(f"cal_normal_mv = {np.max(np.abs(cal_normal)) * mv:.4f}")
     print(f"out_of_range = {int(np.sum(flagged))}")
-    print(f"window_edges = {int(np.sum(edge0 | edge_m | (edge_m1 & ~flagged) | edge_n))}")
+    print(f"window_edges = {int(np.sum(edge0 | edge_m | (edge_m1 & ~flagged) | edge_n | edge_final))}")
+    print(f"final_redone = {int(np.sum(redone))}")
     print(f"cycles = {array.cycles}")
     print(f"unfinished_decisions = {array.unfinished}")
     print(f"minutes_run = {(time.time() - start) / 60:.2f}")
     for k in range(1, N + 1):
-        print(f"code_{k} = {final_codes[k - 1]}")
+        print(f"code_{k} = {measure.signed(side, final_mag)[k - 1]}")
+        print(f"side_{k} = {side[k - 1]}")
         print(f"untrimmed_{k}_mv = {untrimmed[k - 1] * mv:.3f}")
         print(f"cal_residual_{k}_mv = {kept[k - 1] * mv:.3f}")
         print(f"error_{k}_mv = {error[k - 1] * mv:.3f}")

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""convert: the whole circuit, the top cell humslice, converting at one corner (architecture
-section 6). The search runs on the top cell in cal mode, one decision a step (no last step); then,
-with the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one
-settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The
-ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge;
-a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns),
-so that cycle's word is not judged, and the sine starts one cycle later.
-
-A word is an error if it is no thermometer code or lies more than one level from the ideal code of
-the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the
-average power from the vdd source over the sine's whole cycles; the bench sources of the input,
-references, clock, cal and trim pins are excluded."""
-
 import math
 import time
 
@@ -70,7 +57,7 @@ def main():
     x, lines = body(c)
     deck = rig.write_deck(c, "convert", lines)
     array = rig.Array(c, deck, c.dir / "convert.ngspice.log")
-    codes = array.search()                      # ends with the codes set
+    side, mag = array.search()                  # ends with the codes set
     array.set("vcal", 0)
 
     cycles = RAMP_CYCLES + SETTLE_CYCLES + SINE_CYCLES
@@ -108,7 +95,8 @@ def main():
     print(f"search_cycles = {array.cycles}")
     print(f"minutes_run = {(time.time() - start) / 60:.2f}")
     for k in range(1, N + 1):
-        print(f"code_{k} = {codes[k - 1]}")
+        print(f"code_{k} = {measure.signed(side, mag)[k - 1]}")
+        print(f"side_{k} = {side[k - 1]}")
     for n, word, code, ideal in bad[:10]:
         print(f"# error at word {n}: {word} code {code} ideal {ideal}")
 

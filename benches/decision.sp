@@ -1,12 +1,4 @@
 * decision: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive (DR12)
-*
-* For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.02 mV on the
-* second of two cycles at the same input, as in running operation (a trip taken from the settled
-* reset state of the operating point differs from it); then two cycles a run: the first at trip - od (or + od), the measured one at trip + od (or - od), so the
-* measured decision follows one of the other sign. tdec is from the bench clock at the clock
-* buffer's input (50 %, second rising edge) to q at vdd/2; a decision not done when the evaluate
-* phase ends counts as 10 ns. tdec_ns: worst at 5 mV over slices, codes and signs; tdec_small_ns:
-* worst at 0.5 mV.
 .include slices3.inc
 
 .control

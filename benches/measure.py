@@ -1,7 +1,3 @@
-"""Measurements that the humslice benches make: bisection, code checks, aperture fit, power average,
-and reading numbers and words from ngspice's output. Each is product code, tested in
-tests/test_measure.py against known answers."""
-
 import math
 import re
 
@@ -164,26 +160,65 @@ def decisions(volts, vdd, margin=0.3):
 
 # ---- The calibration search (architecture section 5), one decision a step -----------------
 
+DP, DN = 1, -1   # the side of a code: capacitance on dp raises the trip point, on dn lowers it
+
+
 def search(decide, lanes, bits=5):
-    """decide(codes) sets the signed codes (+m on the dp bank, -m on the dn bank), runs one decision
-    at zero input in cal mode and returns q for every lane. q = 1 at code zero means the trip point
-    lies below zero, so capacitance goes on dp (which raises it); each bit from the top is kept
-    unless the decision flips. Returns the signed codes."""
-    first = np.asarray(decide(np.zeros(lanes, dtype=int)))
-    sign = np.where(first == 1, 1, -1)
+    """decide(side, mag) sets each lane's code (side DP or DN, magnitude 0..31 on that side's bank),
+    runs one decision at zero input in cal mode and returns q for every lane. q = 1 at code zero
+    means the trip point lies below zero, so the side is dp (which raises it), else dn. Each bit from
+    the top is kept unless the decision flips. Returns (side, mag): the side is kept even where the
+    magnitude ends at 0, because the last step tries m + 1 on it."""
+    first = np.asarray(decide(np.full(lanes, DP), np.zeros(lanes, dtype=int)))
+    side = np.where(first == 1, DP, DN)
     mag = np.zeros(lanes, dtype=int)
     for b in range(bits - 1, -1, -1):
         trial = mag | (1 << b)
-        q = np.asarray(decide(sign * trial))
+        q = np.asarray(decide(side, trial))
         mag = np.where(q == first, trial, mag)
-    return sign * mag
+    return side, mag
 
 
-def last_step(codes, trip_m, trip_m1, top=31):
-    """Keep m or m + 1, whichever cal-mode trip lies nearer zero (a tie keeps m); at m = top there is
-    no m + 1: keep top and flag the lane out of range (DR3, DR10). Returns (codes, flags)."""
-    codes = np.asarray(codes)
-    mag, sign = np.abs(codes), np.where(codes < 0, -1, 1)
+def last_step(mag, trip_m, trip_m1, top=31):
+    """Keep m or m + 1 (on the side the search chose), whichever cal-mode trip lies nearer zero; a
+    tie keeps m. At m = top there is no m + 1: keep top and flag the lane out of range (DR3, DR10).
+    Returns (mag, flags)."""
+    mag = np.asarray(mag)
     flagged = mag >= top
     take = (np.abs(np.asarray(trip_m1)) < np.abs(np.asarray(trip_m))) & ~flagged
-    return sign * np.where(take, mag + 1, mag), flagged
+    return np.where(take, mag + 1, mag), flagged
+
+
+def signed(side, mag):
+    """A code as one signed number for reports: +m on dp, -m on dn (at m = 0 the side is lost)."""
+    return np.asarray(side) * np.asarray(mag)
+
+
+# ---- Windowed bisection with a second pass over the whole range -----------------------------
+
+def bisection(decide, lo, hi, resolution):
+    """Bisect every lane's trip inside [lo, hi] down to the resolution. decide(probe) returns the
+    decisions at the probe values, one a lane."""
+    search = Bisection(lo, hi)
+    for _ in range(rounds_for(float(np.max(search.hi - search.lo)), resolution)):
+        search.update(decide(search.probe()))
+    return search
+
+
+def windowed_trips(decide, centre, window, full_lo, full_hi, resolution):
+    """Trips bisected first in centre +- window; a lane that ends at that window's edge may lie
+    beyond it, so it is bisected again over [full_lo, full_hi] (R11). decide(lanes, probe) returns
+    the decisions of the listed lanes at their probe values. Returns (trips, at_edge of the second
+    pass, redone) with redone the lanes that needed the second pass."""
+    centre = np.asarray(centre, dtype=float)
+    every = np.arange(centre.size)
+    first = bisection(lambda probe: decide(every, probe), centre - window, centre + window, resolution)
+    trips, edge = first.trip(), np.zeros(centre.size, dtype=bool)
+    redone = first.at_edge()
+    if redone.any():
+        lanes = every[redone]
+        second = bisection(lambda probe: decide(lanes, probe), np.asarray(full_lo, dtype=float)[lanes],
+                           np.asarray(full_hi, dtype=float)[lanes], resolution)
+        trips[lanes] = second.trip()
+        edge[lanes] = second.at_edge()
+    return trips, edge, redone

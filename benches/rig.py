@@ -1,7 +1,3 @@
-"""What the array benches (calibrate, convert) share: the corner from signoff's environment, the
-sources around the array (architecture section 6), one-cycle decisions, the trim pins and the
-calibration search of section 5, decided one cycle a step as transistors are silent in transient."""
-
 import os
 import sys
 from pathlib import Path
@@ -36,25 +32,32 @@ class Corner:
             raise SystemExit(f"this bench runs under signoff, which sets {missing}") from None
         except ValueError as garbled:
             raise SystemExit(f"a corner figure from signoff is no number: {garbled}") from None
+        self.fine = False
+
+    def use_fine_range(self):
+        """The fine range: half the corner's full scale, fineb low (Cf on every drain node)."""
+        self.fine = True
+        self.vfs /= 2
 
 
 def supplies(c):
     """Supply, ladder ends through 1 ohm (DR2), and the bench clock through 50 ohm with 50 ps edges."""
     high = PERIOD / 2 - 50e-12
+    quarter = 8 if c.fine else 4     # ladder ends at vcm +- vfs/4 of the range in use
     return [
         # Supply nodes avdd, avss: ngspice 45 puts a .param's value in place of a node of the same
         # name (vdd) on a line of about 100 nodes or more, as the array's instance lines are.
         f"vdd avdd 0 dc {{vdd}}",
         "vss avss 0 dc 0",
-        "vrt_src vrt_s 0 dc {vcm+vfs/4}",
+        f"vrt_src vrt_s 0 dc {{vcm+vfs/{quarter}}}",
         "rrt vrt_s vrt 1",
-        "vrb_src vrb_s 0 dc {vcm-vfs/4}",
+        f"vrb_src vrb_s 0 dc {{vcm-vfs/{quarter}}}",
         "rrb vrb_s vrb 1",
         f"vclk clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {high} {PERIOD})",
         "rclk clk_s clk 50",
         "vcal cal_s 0 dc 0",
         "rcal cal_s cal 1k",
-        "vfineb fineb_s 0 dc {vdd}",
+        f"vfineb fineb_s 0 dc {0 if c.fine else '{vdd}'}",
         "rfineb fineb_s fineb 1k",
     ]
 
@@ -101,23 +104,25 @@ class Array:
         self.c, self.sim = c, Ngspice(deck, log)
         self.cycles = 0
         self.unfinished = 0   # decisions read between the logic levels (taken by vdd/2, counted)
-        self.codes = np.zeros(N, dtype=int)  # sign and magnitude: + on dp (tp), - on dn (tn)
+        self.side = np.full(N, measure.DP)
+        self.mag = np.zeros(N, dtype=int)
 
     def set(self, source, volts):
         self.sim.run(f"alter {source} dc = {volts:.9g}")
 
-    def set_codes(self, codes):
-        """Signed codes, one a slice: +m puts magnitude m on the dp bank, -m on the dn bank."""
+    def set_codes(self, side, mag):
+        """One code a slice: magnitude mag on the dp bank (side DP) or the dn bank (side DN); the
+        other bank stays all off."""
         lines = []
-        for k, code in enumerate(codes, start=1):
-            if abs(code) > 31:
-                raise ValueError(f"slice {k}: code {code} is out of the 5-bit range")
-            for side, mag in (("tp", max(code, 0)), ("tn", max(-code, 0))):
+        for k, (s, m) in enumerate(zip(side, mag), start=1):
+            if s not in (measure.DP, measure.DN) or not 0 <= m <= 31:
+                raise ValueError(f"slice {k}: side {s}, magnitude {m} is no 5-bit code")
+            for bank, bits in (("tp", m if s == measure.DP else 0), ("tn", m if s == measure.DN else 0)):
                 for b in BITS:
-                    on = (mag >> b) & 1
-                    lines.append(f"alter v{side}b{k}_{b} dc = {0 if on else self.c.vdd}")
+                    on = (bits >> b) & 1
+                    lines.append(f"alter v{bank}b{k}_{b} dc = {0 if on else self.c.vdd}")
         self.sim.run(*lines)
-        self.codes = np.array(codes, dtype=int)
+        self.side, self.mag = np.array(side), np.array(mag, dtype=int)
 
     def decide(self):
         """One cycle from the reset state (the operating point with clk low): every slice's q."""
@@ -134,16 +139,17 @@ class Array:
         return bits
 
     def search(self):
-        """The search of architecture section 5 in cal mode, one decision a step. Returns the codes."""
+        """The search of architecture section 5 in cal mode, one decision a step. Returns (side, mag)
+        and leaves that code set."""
         self.set("vcal", self.c.vdd)
 
-        def decide(codes):
-            self.set_codes(codes)
+        def decide(side, mag):
+            self.set_codes(side, mag)
             return self.decide()
 
-        codes = measure.search(decide, N)
-        self.set_codes(codes)
-        return codes
+        side, mag = measure.search(decide, N)
+        self.set_codes(side, mag)
+        return side, mag
 
     def close(self):
         self.sim.close()

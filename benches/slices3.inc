@@ -1,14 +1,4 @@
-* The circuit of the slice benches (trimrange, decision): slices k = 1, 8 and 15 with ideal-level
-* references, on a clock buffer that also drives 12 more slices as its real clock load (architecture
-* section 6). Included by the decks; their .control sections do the measuring.
-*
-* Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's
-* source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns;
-* trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal through 1 kohm.
-* Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that
-* holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the
-* measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the
-* signal pair's common mode against the reference pair's, most at levels 1 and 15.
+* slices 1, 8 and 15 on the clock buffer
 vdd vdd 0 dc {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clk_s clk 50

@@ -1,7 +1,3 @@
-"""One ngspice process driven through its pipe mode: the benches send control lines, read what
-ngspice prints, and decide the next step themselves. One process a run keeps the mismatch draw of
-its sample across every step of a search. Everything ngspice prints is kept in a log."""
-
 import re
 import subprocess
 from pathlib import Path

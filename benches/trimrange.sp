@@ -1,11 +1,4 @@
 * trimrange: trim range and step of slices 1, 8 and 15, and reset hysteresis (DR13)
-*
-* For each slice: the trip point at code 0, with its dp bank all on (tp = 31) and with its dn bank
-* all on (tn = 31), by bisection, one-cycle decisions from the reset state, the three slices in the
-* same cycles. range_mv is the smaller of trip(tp=31) - trip(0) and trip(0) - trip(tn=31), worst
-* slice; step_k_mv the mean step (trip(tp=31) - trip(tn=31))/62. hyst_mv: trip at code 0 after a
-* decision of 1 against after a 0 (a first cycle at +-50 mV), worst slice by magnitude.
-* Trip points are differential input in volts; q read at the end of the evaluate phase.
 .include slices3.inc
 
 .control

@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Types out cells/humslice.spice: the array core (ladder, clock buffer, 15 slices and the trim wiring)
-and the top cell humslice, which joins the per-slice inputs to one bus and the calibration taps to the
-ladder. Run: python3 cells/gen_humslice.py > cells/humslice.spice"""
-
 N = 15
 BITS = range(4, -1, -1)
 

@@ -1,6 +1,3 @@
-"""Tests of the array benches' own pieces: the corner from signoff's environment, the stimulus of
-convert, and the trim pin levels (active low)."""
-
 import math
 import sys
 from pathlib import Path
@@ -10,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import convert  # noqa: E402
 import rig  # noqa: E402
+from measure import DN, DP  # noqa: E402
 
 ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4",
        "SIGNOFF_SEED": "", "SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice"}
@@ -56,7 +54,7 @@ class FakeSim:
 def test_set_codes_active_low_levels():
     array = rig.Array.__new__(rig.Array)
     array.c, array.sim = rig.Corner(ENV), FakeSim()
-    array.set_codes([5] + [0] * 13 + [-16])
+    array.set_codes([DP] * 14 + [DN], [5] + [0] * 13 + [16])
     assert "alter vtpb1_0 dc = 0" in array.sim.lines            # bit 0 of +5: on, 0 V
     assert "alter vtpb1_1 dc = 1.8" in array.sim.lines          # bit 1 of +5: off, at vdd
     assert "alter vtpb1_2 dc = 0" in array.sim.lines
@@ -64,4 +62,16 @@ def test_set_codes_active_low_levels():
     assert "alter vtnb15_4 dc = 0" in array.sim.lines           # -16: bit 4 of the dn bank
     assert "alter vtpb15_4 dc = 1.8" in array.sim.lines
     with pytest.raises(ValueError):
-        array.set_codes([32] + [0] * 14)
+        array.set_codes([DP] * 15, [32] + [0] * 14)
+    with pytest.raises(ValueError):
+        array.set_codes([0] * 15, [0] * 15)
+
+
+def test_fine_range_halves_the_ladder_and_pulls_fineb_low():
+    normal, fine = rig.Corner(ENV), rig.Corner(ENV)
+    fine.use_fine_range()
+    assert fine.vfs == pytest.approx(0.2) and normal.vfs == pytest.approx(0.4)
+    assert "vrt_src vrt_s 0 dc {vcm+vfs/4}" in rig.supplies(normal)
+    assert "vrb_src vrb_s 0 dc {vcm-vfs/8}" in rig.supplies(fine)
+    assert "vfineb fineb_s 0 dc {vdd}" in rig.supplies(normal)
+    assert "vfineb fineb_s 0 dc 0" in rig.supplies(fine)

@@ -1,7 +1,4 @@
 * blk_clkbuf: clock buffer driving 15 slice clock loads and the spine wire, 250 MHz
-* Prints: ck 10-90 rise and fall time, clk-to-ck delay of both edges (clk pin at vdd/2 to ck at
-* vdd/2), ck duty cycle, the average power from vdd over one whole cycle, and the spine's load
-* (charge into ck over its rising edge, divided by vdd).
 .include ../../cells/clkbuf.spice
 
 * One slice's clock load, as in cells/comparator.spice: the clocked NMOS tail (W 0.84), the tail reset

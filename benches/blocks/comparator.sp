@@ -1,32 +1,4 @@
 comparator block check: trip points against trim code, decision time, reset residual, energy
-* One comparator with a trim bank on each drain node, loaded as in the slice. Every decision is one
-* cycle (two for the hysteresis check) started from the reset state (clk low at t = 0, so the
-* operating point has op, on, dp, dn pulled to vdd). The trip point is bisected on v(gp) - v(gn)
-* with `alter` on the sources inside one ngspice process.
-*
-* Levels 8, 1 and 15: rp - rn = (k - 8) * 25 mV about vcm. Codes: 0, dp bank 1, dp bank 31,
-* dn bank 31, dn bank 1 (a bank bit is on when its control pin is at 0 V).
-*
-* Printed (mV, ns, pJ):
-*   trip_mv        untrimmed trip point minus the level at level 8 (the offset); trip_l1_mv, trip_l15_mv
-*   step_mv        trip(dp = 1) - trip(0) at level 8; step_l1_mv, step_l15_mv; step_n_mv (dn = 1)
-*   step_max_mv    the largest first step, either bank, any of the three levels
-*   range_p_mv     trip(dp = 31) - trip(0), the smallest of the three levels; range_n_mv likewise for dn
-*   tdec_ns        clk rising 50% to the falling output at vdd/2, 5 mV from the trip point, both signs,
-*                  codes 0, dp = 31, dn = 31, levels 8, 1, 15: the worst
-*   tdec_small_ns  the same at 0.5 mV
-*   reset_dpdn_mv, reset_opon_mv   |v(dp) - v(dn)| and |v(op) - v(on)| just before the next rising
-*                  edge after each of those decisions, with the inputs moved to the trip point during
-*                  the reset phase: what the decision leaves plus the static droop that the inputs'
-*                  difference causes (largest at codes 31): the worst
-*   hyst_mv        |trip after a decided 1 - trip after a decided 0| (second cycle; level 8, codes 0
-*                  and dp 31): the worst
-*   cyc_shift_mv   |mean of those two second-cycle trips - the one-cycle trip| (how far a trip point
-*                  measured from the settled reset state is from one in running operation): the worst
-*   energy_pj      energy a cycle from vdd and the trim pins (comparator plus both banks), the worst
-*                  of the decision runs
-*   clk_load_ff    charge drawn through the clk pin on a rising edge over vdd (the load on the clock
-*                  buffer)
 
 .include ../../cells/comparator.spice
 .include ../../cells/trimbank.spice

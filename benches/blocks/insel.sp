@@ -1,7 +1,4 @@
 * humslice insel check: on-resistance, off-path leakage error, cal switch-over settling
-* Sources: inp, inn through 100 ohm (the bus), rp, rn through 400 ohm (a ladder tap), cal through
-* 1 kohm with 50 ps edges. Load on gp and gn: one comparator input gate (nfet W 2 L 0.3, channel
-* tied to vss: the larger-capacitance case) and 1 fF of wire.
 .include ../../cells/insel.spice
 
 vdd vdd 0 {vdd}

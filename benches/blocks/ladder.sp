@@ -1,7 +1,4 @@
 * humslice ladder check: resistance, level error, span loss, tap kick settling
-* vrt, vrb from ideal sources through 1 ohm (the reference drive); each tap loaded by its
-* next stage: two comparator input gates (nfet W 2 L 0.3, the rp gate of slice k and the rn
-* gate of slice 16-k; inverted channel tied to vss as the larger-capacitance case) and its route.
 .include ../../cells/ladder.spice
 
 vrts vrts 0 dc {vcm+vfs/4} ac 1

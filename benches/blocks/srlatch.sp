@@ -1,19 +1,4 @@
 * blk_srlatch: slice output latch driven by comparator-like outputs, six 4 ns cycles
-* Cycle k starts at tk = 0.5 + 4k ns (clk rises); the falling output starts at tk + 0.6 ns and falls
-* to 0 in 120 ps (96 ps 10-90), stays low to tk + 2.05 ns (clk fell at tk + 2.0 ns), then resets to
-* vdd in 120 ps. In some cycles the losing output dips to 0.65*vdd and back within 250 ps: a
-* stand-in, of assumed depth, for the losing side's dip while the comparator starts to regenerate.
-*   cycle  0: on falls           q 0 -> 1   (delay, q rising)
-*   cycle  1: on falls, op dips  q stays 1
-*   cycle  2: op falls           q 1 -> 0   (delay, q falling)
-*   cycle  3: op falls, on dips  q stays 0
-*   cycle  4: on falls, op dips  q 0 -> 1   (delay, q rising)
-*   cycle  5: op falls, on dips  q 1 -> 0   (delay, q falling)
-* Prints: worst delay each way (falling input at vdd/2 to q at vdd/2), q's lowest level while it
-* should be 1 and highest while it should be 0 (through every reset phase and the cycles that
-* keep q), the number of wrong q samples at the end of each evaluation and each reset phase, and
-* the input inverters' trip level (a second latch whose op falls slowly, about 0.09 V/ns: op when
-* its r crosses vdd/2).
 .include ../../cells/srlatch.spice
 
 vdd vdd 0 {vdd}

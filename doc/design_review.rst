@@ -1,0 +1,193 @@
+humslice design review
+======================
+
+The plan was reviewed before any circuit existed (DR1 to DR13), read again against the
+specification (C1 to C4), and the first circuit and the changed plan were reviewed after they landed
+(R1 to R13). Each finding below is a case that fails, with its severity, what was done about it and
+the test or run that covers it. Severity is *high* where a binding row fails or passes wrongly,
+*medium* where a budget or a figure is off but no row flips by itself, and *low* for form.
+
+Runs named here: "run 3" is the whole ``signoff run signoff/humslice.toml`` of 2026-12-25, 12:10
+UTC, on the schematic. "CI run" is the whole run of the landing that carries this table, whose
+figures are in the README's results table with their source (schematic, extracted or model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR1
+     - The two-input trim law used for a four-input latch: units sized from it give 5.2 mV steps
+       and a 2.6 to 3.2 mV residual.
+     - high
+     - Law dV = Vov (1 + delta^2/Vov^2) dC/Cx; unit, Cx and the energy line re-derived; noise
+       referred through the signal pair's gm alone.
+     - trimrange prints step1_mv, step8_mv, step15_mv at every corner; the noise bench refers its
+       estimate through the signal pair's gm.
+   * - DR2
+     - 10 ohm at each ladder end drops 1.2% of the span, 2.2 mV at levels 1 and 15, which cal mode
+       cannot see.
+     - high
+     - vrt, vrb driven through 1 ohm, a datasheet condition; span loss in the budget.
+     - calibrate prints span_loss_mv (0.21 to 0.30 mV in run 3).
+   * - DR3
+     - The last step judged with the trips against ideal, which the search never has: 0.2 mV
+       reported where the product keeps 3.4 mV.
+     - high
+     - m and m + 1 compared in cal mode, as the search sees them.
+     - tests/test_measure.py (last step); calibrate step 4.
+   * - DR4
+     - Threshold error measured without the shared bus's kick: 1 to 4 mV at the end levels.
+     - high
+     - One bus source through 100 ohm with the top cell's wire load; final trips one level a cycle
+       with the other 14 slices at their real overdrive.
+     - calibrate step 5; threshold_error row.
+   * - DR5
+     - Model agreement with a whole slice held out fails every run.
+     - high
+     - Hold out one point at a time.
+     - Open: the model is not built (signoff/pending, model).
+   * - DR6
+     - One trim curve for all levels: the end levels' step is 7 to 24% larger.
+     - medium
+     - Per-level scale in the model from the DR1 law or fitted at levels 1, 8, 15.
+     - trimrange's per-level steps; the model's scale is open with the model.
+   * - DR7
+     - The function row ignores the sampling instant: words near zero crossings land two levels
+       from the edge-time code at ss corners.
+     - high
+     - Ideal code at the edge plus the aperture delay measured in the same run.
+     - convert prints aperture_ns; measure.fit_aperture tested.
+   * - DR8
+     - 32 transients of 3 cycles on about 1,800 devices take 25 to 35 minutes a run.
+     - high
+     - Slice kept small, one-cycle decisions from a defined reset state, counts a bench.
+     - notes/cost.md (timed calibrate and convert); CI wall time.
+   * - DR9
+     - The calibration run has no noise figure of its corner.
+     - high
+     - calibrate runs the noise estimate itself.
+     - Open: the noise bench is built, its use inside calibrate comes with the model.
+   * - DR10
+     - m = 31 wraps to 0 and ties lose the trim.
+     - high
+     - Saturate at 31 with an out-of-range flag; a tie keeps m.
+     - tests/test_measure.py; calibrate prints out_of_range.
+   * - DR11
+     - The logic bench fails a correct RTL by chance in about 70% of runs.
+     - high
+     - Bit-exact comparison with the model's replay on the same seeded noise.
+     - Open: calsearch and its bench are not built.
+   * - DR12
+     - Decision time held at ss_hot only; PMOS-limited edges are slower cold.
+     - high
+     - decision at every corner; own row decision_small (0.5 mV within 1.9 ns).
+     - decision_small row, every corner.
+   * - DR13
+     - A 1 mV reset residual gives about 0.8 mV of hysteresis, not 0.2 mV.
+     - medium
+     - Reset brings the two sides within 0.25 mV; hysteresis measured.
+     - own row hysteresis (trimrange.hyst_mv <= 0.25 mV).
+   * - C1
+     - The bench chose the last step in normal mode and hid a 3.7 mV residual.
+     - high
+     - m, m + 1 measured in cal mode with offset sources in the calibration path only; own row
+       cal_normal.
+     - cal_normal row; unmet (0.5 to 1.25 mV in run 3) and printed in signoff/pending after five
+       recorded attempts (notes/failures.md).
+   * - C2
+     - No row drove the top cell's trim wiring with non-zero codes.
+     - high
+     - One array cell, humslice_array, used by calibrate and wrapped by humslice.
+     - calibrate (non-zero codes at every sample); convert_trimmed row (R7).
+   * - C3
+     - N sized for a majority while the last step compares two counts: the worse code kept one
+       time in five at ff_hot.
+     - high
+     - The last two counts get their own larger N for a stated allowance at probability 0.999.
+     - Open: calsearch is not built (rule in signoff/pending).
+   * - C4
+     - Slack rows with no clock period or interface times.
+     - medium
+     - 4 ns clock, q arrival from clkbuf and slice, cal and trim launched on the falling edge.
+     - Open: the flow is not built (constraints in signoff/pending).
+   * - R1
+     - The search loses its side at magnitude 0: a slice at +2.0 mV with a 2.6 mV step keeps
+       +2.0 mV where -1 leaves -0.6 mV.
+     - high
+     - Side and magnitude kept apart in measure.search, measure.last_step, calibrate and convert;
+       m + 1 tried on the side the first decision chose.
+     - tests/test_measure.py::test_search_and_last_step_end_at_dn_1_for_plus_2mv;
+       threshold_error at every corner and sample in the CI run.
+   * - R2
+     - Dummy widths fitted on the schematic: a 0.3 to 0.6 fF difference in the clock's coupling to
+       the signal and reference gates is 0.8 to 1.6 mV at levels 1 and 15.
+     - high
+     - Dummies drawn mirrored inside the common-centroid quad, gate routes shielded from the clock,
+       widths as parameters of the layout script.
+     - doc/layout.md (couplings from the extracted slice); calibrate on the extracted slice.
+   * - R3
+     - Nothing fixes the polarity of the logic's trim outputs: an RTL resetting to 0 puts 31 units
+       on both banks.
+     - high
+     - RTL outputs tpb, tnb, active low, reset to all ones.
+     - Open: calsearch is not built.
+   * - R4
+     - Trim pins carry the logic's switching into phase 1.
+     - medium
+     - cal, tpb, tnb launched on the falling edge.
+     - Open: comes with calsearch and its flow.
+   * - R5
+     - Magic's one-device-a-finger netlist more than doubles the array runs.
+     - high
+     - Sign off on a netlist with equal parallel fingers merged, keeping every capacitor.
+     - device counts in doc/layout.md; timed calibrate in notes/cost.md.
+   * - R6
+     - The review table was not where the specification puts it, and cells opened with port
+       summaries and derivations.
+     - low
+     - This table; cells open at .subckt with reasons beside the devices; derivations in
+       doc/design.md.
+     - Reading the files.
+   * - R7
+     - The whole circuit converted only with zero codes.
+     - high
+     - Own row on convert's code errors with mismatch at tt.
+     - convert_trimmed row (two samples, signoff's least).
+   * - R8
+     - No input capacitance or bandwidth stated.
+     - medium
+     - Measured and stated in the datasheet.
+     - Open: comes with the datasheet.
+   * - R9
+     - Cf's charge through one global fineb line makes fineb dip about 0.3 V.
+     - high
+     - Cf's charge returns inside the slice: a local inverter drives a series NMOS from the plate to
+       vss.
+     - fine benches print the plate's dip (doc/fine_range.md).
+   * - R10
+     - A range change keeps the other range's codes: a 23 mV slice ends 5 to 9 mV off.
+     - high
+     - calsearch registers fine, and a change clears done and sets every code to all ones.
+     - Open: calsearch is not built.
+   * - R11
+     - A +-4 mV final window reports 4 mV for a 5.5 mV error.
+     - high
+     - Window +-6 mV about the step-4b trip; a level at its edge is bisected again over +-64 mV.
+     - tests/test_measure.py::test_windowed_trips_redo_a_trip_outside_the_window; calibrate prints
+       final_redone.
+   * - R12
+     - A merged extraction may carry half of Magic's capacitance.
+     - high
+     - The merge joins devices only and keeps every capacitor.
+     - net totals from both netlists in doc/layout.md; one ss_cold trimrange on the unmerged
+       netlist.
+   * - R13
+     - The fine threshold rows sat at the easiest corners.
+     - medium
+     - fine_threshold at ff_hot and ff_cold.
+     - fine_threshold row.

@@ -82,7 +82,7 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 | signoff/ | humslice.toml (the configuration), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements; cases/, fixtures/, faults/ |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
-| docs/ | review.md (the design review's findings and how each is shown) |
+| doc/ | design_review.rst (the review's findings, each with its test or run), design.md (derivations and sizing runs of the cells), benches.md (what each bench does) |
 
 ## Interface notes
 

@@ -1,0 +1,70 @@
+# humslice benches
+What each bench does, and how. The rows that read them are in signoff/humslice.toml and the
+locked limits file. Every figure a bench prints comes from the transistors of the netlist that
+signoff gives it (schematic or extracted), never from the model, unless it says so.
+
+## trimrange.sp
+
+Trimrange: trim range and step of slices 1, 8 and 15, and reset hysteresis (DR13).
+
+For each slice: the trip point at code 0, with its dp bank all on (tp = 31) and with its dn bank all on (tn = 31), by bisection, one-cycle decisions from the reset state, the three slices in the same cycles. range_mv is the smaller of trip(tp=31) - trip(0) and trip(0) - trip(tn=31), worst slice; step_k_mv the mean step (trip(tp=31) - trip(tn=31))/62. hyst_mv: trip at code 0 after a decision of 1 against after a 0 (a first cycle at +-50 mV), worst slice by magnitude. Trip points are differential input in volts; q read at the end of the evaluate phase.
+
+
+## decision.sp
+
+Decision: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive (DR12).
+
+For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.02 mV on the second of two cycles at the same input, as in running operation (a trip taken from the settled reset state of the operating point differs from it); then two cycles a run: the first at trip - od (or + od), the measured one at trip + od (or - od), so the measured decision follows one of the other sign. tdec is from the bench clock at the clock buffer's input (50 %, second rising edge) to q at vdd/2; a decision not done when the evaluate phase ends counts as 10 ns. tdec_ns: worst at 5 mV over slices, codes and signs; tdec_small_ns: worst at 0.5 mV.
+
+
+## slices3.inc
+
+The circuit of the slice benches (trimrange, decision): slices k = 1, 8 and 15 with ideal-level
+
+references, on a clock buffer that also drives 12 more slices as its real clock load (architecture section 6). Included by the decks; their .control sections do the measuring.
+
+Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns; trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal through 1 kohm. Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the signal pair's common mode against the reference pair's, most at levels 1 and 15.
+
+
+## comparator.sp
+
+Comparator block check: trip points against trim code, decision time, reset residual, energy.
+
+One comparator with a trim bank on each drain node, loaded as in the slice. Every decision is one cycle (two for the hysteresis check) started from the reset state (clk low at t = 0, so the operating point has op, on, dp, dn pulled to vdd). The trip point is bisected on v(gp) - v(gn) with `alter` on the sources inside one ngspice process.
+
+Levels 8, 1 and 15: rp - rn = (k - 8) * 25 mV about vcm. Codes: 0, dp bank 1, dp bank 31, dn bank 31, dn bank 1 (a bank bit is on when its control pin is at 0 V).
+
+Printed (mV, ns, pJ): trip_mv        untrimmed trip point minus the level at level 8 (the offset); trip_l1_mv, trip_l15_mv step_mv        trip(dp = 1) - trip(0) at level 8; step_l1_mv, step_l15_mv; step_n_mv (dn = 1) step_max_mv    the largest first step, either bank, any of the three levels range_p_mv     trip(dp = 31) - trip(0), the smallest of the three levels; range_n_mv likewise for dn tdec_ns        clk rising 50% to the falling output at vdd/2, 5 mV from the trip point, both signs, codes 0, dp = 31, dn = 31, levels 8, 1, 15: the worst tdec_small_ns  the same at 0.5 mV reset_dpdn_mv, reset_opon_mv   |v(dp) - v(dn)| and |v(op) - v(on)| just before the next rising edge after each of those decisions, with the inputs moved to the trip point during the reset phase: what the decision leaves plus the static droop that the inputs' difference causes (largest at codes 31): the worst hyst_mv        |trip after a decided 1 - trip after a decided 0| (second cycle; level 8, codes 0 and dp 31): the worst cyc_shift_mv   |mean of those two second-cycle trips - the one-cycle trip| (how far a trip point measured from the settled reset state is from one in running operation): the worst energy_pj      energy a cycle from vdd and the trim pins (comparator plus both banks), the worst of the decision runs clk_load_ff    charge drawn through the clk pin on a rising edge over vdd (the load on the clock buffer)
+
+
+## ladder.sp
+
+Humslice ladder check: resistance, level error, span loss, tap kick settling.
+
+vrt, vrb from ideal sources through 1 ohm (the reference drive); each tap loaded by its next stage: two comparator input gates (nfet W 2 L 0.3, the rp gate of slice k and the rn gate of slice 16-k; inverted channel tied to vss as the larger-capacitance case) and its route.
+
+
+## insel.sp
+
+Humslice insel check: on-resistance, off-path leakage error, cal switch-over settling.
+
+Sources: inp, inn through 100 ohm (the bus), rp, rn through 400 ohm (a ladder tap), cal through 1 kohm with 50 ps edges. Load on gp and gn: one comparator input gate (nfet W 2 L 0.3, channel tied to vss: the larger-capacitance case) and 1 fF of wire.
+
+
+## clkbuf.sp
+
+Blk_clkbuf: clock buffer driving 15 slice clock loads and the spine wire, 250 MHz.
+
+Prints: ck 10-90 rise and fall time, clk-to-ck delay of both edges (clk pin at vdd/2 to ck at vdd/2), ck duty cycle, the average power from vdd over one whole cycle, and the spine's load (charge into ck over its rising edge, divided by vdd).
+
+
+## srlatch.sp
+
+Blk_srlatch: slice output latch driven by comparator-like outputs, six 4 ns cycles.
+
+Cycle k starts at tk = 0.5 + 4k ns (clk rises); the falling output starts at tk + 0.6 ns and falls to 0 in 120 ps (96 ps 10-90), stays low to tk + 2.05 ns (clk fell at tk + 2.0 ns), then resets to vdd in 120 ps. In some cycles the losing output dips to 0.65*vdd and back within 250 ps: a stand-in, of assumed depth, for the losing side's dip while the comparator starts to regenerate. cycle  0: on falls           q 0 -> 1   (delay, q rising) cycle  1: on falls, op dips  q stays 1 cycle  2: op falls           q 1 -> 0   (delay, q falling) cycle  3: op falls, on dips  q stays 0 cycle  4: on falls, op dips  q 0 -> 1   (delay, q rising) cycle  5: op falls, on dips  q 1 -> 0   (delay, q falling) Prints: worst delay each way (falling input at vdd/2 to q at vdd/2), q's lowest level while it should be 1 and highest while it should be 0 (through every reset phase and the cycles that keep q), the number of wrong q samples at the end of each evaluation and each reset phase, and the input inverters' trip level (a second latch whose op falls slowly, about 0.09 V/ns: op when its r crosses vdd/2).
+
+
+## convert.py
+
+convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6). The search runs on the top cell in cal mode, one decision a step (no last step); then, with the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
