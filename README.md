@@ -28,7 +28,7 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 12:10 UTC ("run 3"), on the
 transistor schematics with estimated wire loads: nothing is drawn or extracted yet, and the model is
 not built. Run 3 ended SIGNOFF FAIL on two items: one convert word at ff_cold, a fault of the
-bench's stimulus (Design failures met, with cause and fix: Benches), and a pending row for
+bench's stimulus (Design failures, Benches), and a pending row for
 threshold_error under which nothing failed any more (removed); the function, power and aperture figures below come
 from `signoff sim signoff/humslice.toml convert --corner tt` and `--corner ff_cold` of the same day
 after that fix, and from run 3 at the other three corners. (own) marks the project's own rows from
@@ -90,7 +90,7 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
   its trip point), tnb<k>_<b> at 0 V on dn (lowers it). A code is sign and magnitude: one bank is
   all at vdd. The slice has no room in its 50-device budget for ten drive inverters; the logic that
   holds the codes drives the inverted levels.
-- The supply ports of humslice and its array core are avdd and avss (Design failures met, with cause and fix: Array).
+- The supply ports of humslice and its array core are avdd and avss (Design failures, Array).
 - The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling (about 2 pF a line
   in all): with a 100 ohm source it is a 0.2 ns pole, and the gates' signal lags the source by about
   0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back.
