@@ -135,6 +135,7 @@ def main():
         print(f"side_{k} = {side[k - 1]}")
         print(f"untrimmed_{k}_mv = {untrimmed[k - 1] * mv:.3f}")
         print(f"cal_residual_{k}_mv = {kept[k - 1] * mv:.3f}")
+        print(f"cal_normal_{k}_mv = {cal_normal[k - 1] * mv:.3f}")
         print(f"error_{k}_mv = {error[k - 1] * mv:.3f}")
 
 
