@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+import calibrate
+import measure
+import rig
+import waveform
+from spicepipe import Ngspice, SimError
+
+sys.path.insert(0, str(rig.ROOT))
+from model.noise import NoiseModelError, estimate, worst  # noqa: E402
+
+SLICES = (8, 15)
+IMBALANCE = 0.001      # differential input beside each level: regeneration starts from a known side
+FREEZE_DROP = 0.15     # phase-1 operating point: the drain nodes this far below their peak
+STEP = 0.002           # differential steps for the transconductances
+TRANSRESISTANCE = 1e3  # current-sensing outputs of the noise runs
+SWEEP = "dec 5 1e7 1e11"
+LOW, HIGH = 1 / 64, 1 / 8  # stretch of exponential growth of op - on, as shares of vdd
+
+
+def level(c, k):
+    return (k - 8) * c.vfs / 16
+
+
+def node(k, name):
+    return f"xarr.xs{k}.{name}"
+
+
+def threshold(k, device, kind):
+    return f"@m.xarr.xs{k}.xcmp.{device}.msky130_fd_pr__{kind}fet_01v8[vth]"
+
+
+def offsets(c, k, extra):
+    """Slice k's own inputs at its level plus `extra`, half on each side."""
+    x = level(c, k) + extra
+    return [f"alter vosp{k} dc = {x / 2:.9g}", f"alter vosn{k} dc = {-x / 2:.9g}"]
+
+
+# ---- TRANSIENT ---------------------------------------------------------------------------------
+
+def transient_vectors():
+    names = ["v(xarr.ck)"]
+    for k in SLICES:
+        names += [f"v({node(k, n)})" for n in ("dp", "dn", "op", "on")]
+        names += [threshold(k, "xm5", "n"), threshold(k, "xm7", "n"), threshold(k, "xm6", "p"), threshold(k, "xm8", "p")]
+    return names
+
+
+def run_transient(c, sim, sign):
+    """One decision from the reset state with every watched slice at its level + sign * IMBALANCE."""
+    path = c.dir / f"noise_tran_{'plus' if sign > 0 else 'minus'}.dat"
+    lines = [line for k in SLICES for line in offsets(c, k, sign * IMBALANCE)]
+    names = transient_vectors()
+    sim.run(*lines, f"tran 2p {rig.FIRST_EDGE + 1.9e-9:.4g} 0 2p", f"wrdata {path} {' '.join(names)}", "destroy all")
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 2 * len(names):
+        raise measure.MeasureError(f"{path.name} holds {table.shape} numbers, not {len(names)} vectors")
+    data = {name: table[:, 2 * n + 1] for n, name in enumerate(names)}
+    data["time"] = table[:, 0]
+    return data
+
+
+def phases(c, data, k):
+    """Phase boundaries and the phase-1 slope of slice k (Nuzzo et al., section IV.A)."""
+    t = data["time"]
+    dp, dn = data[f"v({node(k, 'dp')})"], data[f"v({node(k, 'dn')})"]
+    op, on = data[f"v({node(k, 'op')})"], data[f"v({node(k, 'on')})"]
+    drain, out = (dp + dn) / 2, (op + on) / 2
+    vth_n = (data[threshold(k, "xm5", "n")] + data[threshold(k, "xm7", "n")]) / 2
+    vth_p = (np.abs(data[threshold(k, "xm6", "p")]) + np.abs(data[threshold(k, "xm8", "p")])) / 2
+
+    # Phase 1 starts at the drain nodes' peak after the clock edge
+    edge = waveform.crossing(t, data["v(xarr.ck)"], c.vdd / 2, "rise")
+    near = (t >= edge) & (t <= edge + 0.5e-9)
+    start = t[near][np.argmax(drain[near])]
+    freeze = waveform.crossing(t, drain, drain[near].max() - FREEZE_DROP, "fall", after=start)
+    slope = -waveform.slope(t, drain, freeze, 20e-12)
+
+    # Latch NMOS on, then latch PMOS on
+    end1 = waveform.crossing(t, out - drain - vth_n, 0, "rise", after=freeze)
+    end2 = waveform.crossing(t, c.vdd - out - vth_p, 0, "rise", after=end1)
+
+    # Regeneration
+    tau, _, deviation = waveform.growth(t, op - on, LOW * c.vdd, HIGH * c.vdd)
+    middle = waveform.crossing(t, np.abs(op - on), np.sqrt(LOW * HIGH) * c.vdd, "rise", after=end1)
+
+    def at(when):
+        return {n: float(np.interp(when, t, v)) for n, v in (("drain", drain), ("out", out))}
+
+    return {"edge": edge, "start": start, "freeze": freeze, "end1": end1, "end2": end2, "slope": slope,
+            "tau": tau, "fit_deviation": deviation, "middle": middle,
+            "hold1": at(freeze), "hold2": at((end1 + end2) / 2), "hold3": at(middle)}
+
+
+def difference_at(data, k, a, b, when):
+    return float(np.interp(when, data["time"], data[f"v({node(k, a)})"] - data[f"v({node(k, b)})"]))
+
+
+# ---- FROZEN OPERATING POINTS -------------------------------------------------------------------
+
+def frozen_body(c):
+    """The array with the clock held high through the clock buffer, the bus source as the noise
+    input, and slices 8 and 15 held at a point of their decision by sources on dp, dn, op, on. The
+    sources' current differences come out as voltages for .noise."""
+    body = []
+    for line in calibrate.body(c):
+        line = re.sub(r"^vclk clk_s 0 pulse\(.*\)$", "vclk clk_s 0 dc {vdd}", line)
+        line = re.sub(r"^vbp busp_s 0 dc \{vcm\}$", "vbp busp_s 0 dc {vcm} ac 1", line)
+        body.append(line)
+    if "vclk clk_s 0 dc {vdd}" not in body or "vbp busp_s 0 dc {vcm} ac 1" not in body:
+        rig.fail("calibrate's array body no longer has the clock and bus sources that the noise bench holds")
+    for k in SLICES:
+        for n in ("dp", "dn", "op", "on"):
+            body.append(f"vh{n}{k} {node(k, n)} 0 dc {{vdd}}")
+        body += [f"hx{k}a nx{k}a 0 vhdp{k} {TRANSRESISTANCE:g}", f"hx{k} nx{k} nx{k}a vhdn{k} {-TRANSRESISTANCE:g}",
+                 f"ho{k}a no{k}a 0 vhop{k} {TRANSRESISTANCE:g}", f"ho{k} no{k} no{k}a vhon{k} {-TRANSRESISTANCE:g}"]
+    return body
+
+
+def write_frozen_deck(c):
+    deck = c.dir / "noise_frozen.sp"
+    text = [f"* noise frozen operating points at {c.name}", f".include {c.header}", f".include {c.netlist}",
+            f".include {rig.ROOT / 'cells' / 'humslice.spice'}", *frozen_body(c), ".end"]
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+def hold(k, drain_p, drain_n, out_p, out_n):
+    return [f"alter vhdp{k} dc = {drain_p:.9g}", f"alter vhdn{k} dc = {drain_n:.9g}",
+            f"alter vhop{k} dc = {out_p:.9g}", f"alter vhon{k} dc = {out_n:.9g}"]
+
+
+def currents(sim, *lines):
+    names = [f"i(vh{n}{k})" for k in SLICES for n in ("dp", "dn", "op", "on")]
+    text = sim.run(*lines, "op", *(f"print {n}" for n in names), "destroy all")
+    return {n: measure.value(text, n) for n in names}
+
+
+def difference(i, k, side):
+    a, b = ("dp", "dn") if side == "x" else ("op", "on")
+    return i[f"i(vh{a}{k})"] - i[f"i(vh{b}{k})"]
+
+
+def noise_spectrum(c, sim, k, side, name):
+    path = c.dir / f"noise_{name}_{k}.raw"
+    sim.run("destroy all", f"noise v(n{side}{k}) vbp {SWEEP} 1", "setplot noise1", "set filetype=ascii",
+            f"write {path}", "destroy all")
+    vectors = waveform.read_raw(path.read_text())
+    path.unlink()
+    return vectors
+
+
+def groups(k):
+    comparator = f"xarr.xs{k}.xcmp."
+    return {"signal_pair": (comparator + "xm1.", comparator + "xm3."),
+            "reference_pair": (comparator + "xm2.", comparator + "xm4."),
+            "tail": (comparator + "xm0.", comparator + "xm13."),
+            "insel": (f"xarr.xs{k}.xsel.",),
+            "taps": ("xarr.xlad.",)}
+
+
+def densities(c, sim, k, side, name, duration):
+    """White current densities (A^2/Hz) by group, each the spectrum weighted as an integrator of the
+    given duration sees it."""
+    vectors = noise_spectrum(c, sim, k, side, name)
+    grouped = waveform.group_noise(waveform.device_noise(vectors), groups(k) if side == "x" else {})
+    f = vectors["frequency"]
+    return {g: waveform.window_density(f, s / TRANSRESISTANCE ** 2, duration) for g, s in grouped.items()}
+
+
+def temperature():
+    try:
+        return 273.15 + float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        rig.fail("this bench runs under signoff, which sets SIGNOFF_TEMP")
+    except ValueError:
+        rig.fail(f"SIGNOFF_TEMP is no number: {os.environ['SIGNOFF_TEMP']!r}")
+
+
+def main():
+    c = rig.Corner()
+    kelvin = temperature()
+    begin = time.time()
+
+    # Transient of the array
+    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors())
+    sim = Ngspice(deck, c.dir / "noise_tran.ngspice.log")
+    plus, minus = run_transient(c, sim, 1), run_transient(c, sim, -1)
+    sim.close()
+    timing = {k: phases(c, plus, k) for k in SLICES}
+
+    sim = Ngspice(write_frozen_deck(c), c.dir / "noise_frozen.ngspice.log")
+    sim.run("option sparse", "set sqrnoise", *(line for k in SLICES for line in offsets(c, k, 0)))
+    params, figures = {}, {}
+    for k in SLICES:
+        p = timing[k]
+        phase2 = p["end2"] - p["end1"]
+        gain1 = abs(difference_at(plus, k, "dp", "dn", p["end1"]) - difference_at(minus, k, "dp", "dn", p["end1"])) / (2 * IMBALANCE)
+        gain = abs(difference_at(plus, k, "op", "on", p["end2"]) - difference_at(minus, k, "op", "on", p["end2"])) / (2 * IMBALANCE)
+
+        # Phase 1: drain current, signal gm, drain-node densities
+        h = p["hold1"]
+        base = hold(k, h["drain"], h["drain"], h["out"], h["out"])
+        i0 = currents(sim, *base)
+        current = abs(i0[f"i(vhdp{k})"] + i0[f"i(vhdn{k})"]) / 2
+        up = currents(sim, *offsets(c, k, STEP / 2))
+        down = currents(sim, *offsets(c, k, -STEP / 2))
+        sim.run(*offsets(c, k, 0))
+        gm_signal = abs(difference(up, k, "x") - difference(down, k, "x")) / STEP
+        cx = current / p["slope"]
+
+        # The tail is still turning on early in phase 1, so gm is below its frozen value there. Signal
+        # and pair noise both follow gm, so phase 1 lasts the time that gives the transient's phase-1
+        # gain at the frozen gm.
+        phase1 = gain1 * cx / gm_signal
+        d1 = densities(c, sim, k, "x", "phase1", phase1)
+
+        # Phase 2: latch NMOS transconductance and output density
+        h = p["hold2"]
+        up = currents(sim, *hold(k, h["drain"] + STEP / 2, h["drain"] - STEP / 2, h["out"], h["out"]))
+        down = currents(sim, *hold(k, h["drain"] - STEP / 2, h["drain"] + STEP / 2, h["out"], h["out"]))
+        gm_latch_n = abs(difference(up, k, "o") - difference(down, k, "o")) / STEP
+        sim.run(*hold(k, h["drain"], h["drain"], h["out"], h["out"]))
+        d2 = densities(c, sim, k, "o", "phase2", phase2)
+
+        # Phase 3: the latch's negative conductance, output density
+        h = p["hold3"]
+        up = currents(sim, *hold(k, h["drain"], h["drain"], h["out"] + STEP / 2, h["out"] - STEP / 2))
+        down = currents(sim, *hold(k, h["drain"], h["drain"], h["out"] - STEP / 2, h["out"] + STEP / 2))
+        gm_latch = abs(difference(up, k, "o") - difference(down, k, "o")) / STEP
+        sim.run(*hold(k, h["drain"], h["drain"], h["out"], h["out"]))
+        d3 = densities(c, sim, k, "o", "phase3", p["tau"])
+
+        cout = gm_latch * p["tau"]
+        params[k] = {"temperature": kelvin, "cx": cx, "cout": cout, "gm_signal": gm_signal,
+                     "phase1": phase1, "phase2": phase2, "tau": p["tau"], "gm_latch_n": gm_latch_n,
+                     "densities_phase1": d1, "density_phase2": d2["other"], "density_phase3": d3["other"]}
+        figures[k] = {"current_ua": current * 1e6, "gm_latch_n_us": gm_latch_n * 1e6, "gm_latch_us": gm_latch * 1e6,
+                      "cout_ff": cout * 1e15, "phase1_ps": phase1 * 1e12,
+                      "discharge_ps": (p["end1"] - p["start"]) * 1e12, "phase2_ps": phase2 * 1e12,
+                      "tau_fit_deviation": p["fit_deviation"],
+                      "gain_phase1_transient": gain1, "gain_transient": gain}
+    sim.close()
+
+    results = {k: estimate(params[k]) for k in SLICES}
+    name, result = worst({f"slice{k}": results[k] for k in SLICES})
+    k = int(name[len("slice"):])
+    mv = 1e3
+    print("note: vn_mv is an estimate from .noise densities at frozen operating points of the schematic and the three-phase latch model")
+    print(f"vn_mv = {result['total'] * mv:.4f}")
+    print(f"worst_slice = {k}")
+    for contribution, value in result["contributions"].items():
+        print(f"{contribution}_mv = {value * mv:.4f}")
+    print(f"cx_ff = {params[k]['cx'] * 1e15:.3f}")
+    print(f"tau_ps = {params[k]['tau'] * 1e12:.3f}")
+    print(f"gm_signal_us = {params[k]['gm_signal'] * 1e6:.2f}")
+    for j in SLICES:
+        print(f"s{j}_vn_mv = {results[j]['total'] * mv:.4f}")
+        print(f"s{j}_cx_ff = {params[j]['cx'] * 1e15:.3f}")
+        print(f"s{j}_tau_ps = {params[j]['tau'] * 1e12:.3f}")
+        print(f"s{j}_gm_signal_us = {params[j]['gm_signal'] * 1e6:.2f}")
+        for figure, value in figures[j].items():
+            print(f"s{j}_{figure} = {value:.4g}")
+        print(f"s{j}_gain_model = {results[j]['gain_phase1'] * results[j]['gain_phase2']:.4g}")
+    print(f"minutes_run = {(time.time() - begin) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, SimError, NoiseModelError) as failure:
+        rig.fail(str(failure))
