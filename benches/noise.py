@@ -262,6 +262,8 @@ def main():
     print(f"gm_signal_us = {params[k]['gm_signal'] * 1e6:.2f}")
     for j in SLICES:
         print(f"s{j}_vn_mv = {results[j]['total'] * mv:.4f}")
+        for contribution, value in results[j]["contributions"].items():
+            print(f"s{j}_{contribution}_mv = {value * mv:.4f}")
         print(f"s{j}_cx_ff = {params[j]['cx'] * 1e15:.3f}")
         print(f"s{j}_tau_ps = {params[j]['tau'] * 1e12:.3f}")
         print(f"s{j}_gm_signal_us = {params[j]['gm_signal'] * 1e6:.2f}")
