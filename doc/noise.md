@@ -1,0 +1,97 @@
+# Input-referred noise of the slice
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the slice's
+noise is an estimate. We follow the latch through its three phases as in Nuzzo et al., "Noise
+analysis of regenerative comparators for reconfigurable ADC architectures", sections IV.B to IV.E,
+and take every parameter from simulations of the array at the corner in question. The bench is
+`benches/noise.py` (command bench `noise`), the estimate is `model/noise.py`, and the figure is
+`noise.vn_mv`, the worse of slices 8 and 15.
+
+## Method
+
+The bench runs the array as calibrate builds it (ladder, clock buffer, 15 slices, trim pins at all
+ones, the input bus through 100 ohm) with slices 8 and 15 at their own levels.
+
+- **Transient.** One decision from the reset state, run twice with each slice's differential
+  input 1 mV above and then 1 mV below its level. Phase 1 starts at the drain nodes' peak after the
+  clock edge and ends when the latch NMOS see their threshold between op and dp (`@m...[vth]`
+  along the run). Phase 2 ends when the latch PMOS see theirs. The regeneration time constant tau
+  is a straight-line fit of ln|v(op) - v(on)| while it grows from vdd/64 to vdd/8.
+- **Frozen operating points.** The same array with the clock held high through the clock buffer
+  (a DC source at {vdd} on its input through 50 ohm). Sources on dp, dn, op and on hold each slice
+  at three points of its decision, at the common mode of each node pair read from the transient: dp 0.15 V below its peak (phase 1),
+  the middle of phase 2 and the middle of the fitted stretch (phase 3). Current-controlled
+  sources turn the difference of the holding currents into a voltage for `.noise` (sparse
+  solver, 10 MHz to 100 GHz).
+- **Parameters.** Cx is the drain current over the slope of dp at the phase-1 point. The signal
+  pair's gm is a 2 mV differential step on the slice's own input sources, so only the signal gates
+  move (DR1). The latch NMOS gm is a step on the held drain nodes, and the latch's regenerative gm
+  is a step on the held outputs, so Cout = gm tau. Each density is the `.noise` spectrum weighted as
+  an integrator of the phase's length sees it, and phase 1's is split by device group.
+- **Phase-1 length.** The tail is still turning on at the start of phase 1, so gm is below its
+  frozen value there. Signal and pair noise both follow gm, so we take the length that gives the
+  transient's own phase-1 gain (the dp - dn difference of the two runs) at the frozen gm. It is
+  about 20% shorter than the time from the peak to the latch NMOS threshold.
+
+The estimate, with every variance differential (dp - dn, op - on):
+
+| phase | variance at its end | signal gain |
+|---|---|---|
+| 1, pairs discharge Cx | 2kT/Cx + Sx t1 / (2 Cx^2) | A1 = gm_s t1 / Cx |
+| 2, latch NMOS turn on | A2^2 (phase 1) + 2kT/Cout + S2 t2 / (2 Cout^2) | A2 = gm_n t2 / Cout |
+| 3, regeneration | adds S3 tau / (4 Cout^2), referred to its start | e^(t/tau), which cancels |
+
+The input-referred variance is the total over (A1 A2)^2. The model returns each term as a
+contribution in mV.
+
+## Results
+
+Schematic estimate, `signoff sim signoff/humslice.toml noise --corner C` for each corner, run on
+2026-12-25 (15:26 to 15:31 UTC). Slice 15 is the worse slice at every corner, and the table gives
+its figures.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vn_mv (slice 15) | 0.948 | 1.082 | 0.817 | 0.862 | 1.143 |
+| slice 8, mV | 0.901 | 1.028 | 0.763 | 0.819 | 1.099 |
+| signal pair, mV | 0.639 | 0.732 | 0.551 | 0.579 | 0.767 |
+| reference pair, mV | 0.639 | 0.732 | 0.550 | 0.579 | 0.767 |
+| drain reset kT/Cx, mV | 0.173 | 0.197 | 0.142 | 0.157 | 0.218 |
+| insel, mV | 0.155 | 0.154 | 0.154 | 0.155 | 0.157 |
+| ladder taps, mV | 0.080 | 0.085 | 0.075 | 0.077 | 0.085 |
+| latch, three terms together, mV | 0.111 | 0.138 | 0.077 | 0.101 | 0.193 |
+| Cx, fF | 25.6 | 26.4 | 26.0 | 25.0 | 25.9 |
+| tau, ps | 72.6 | 100.4 | 84.2 | 50.2 | 56.4 |
+| gm of the signal pair, uS | 455 | 326 | 446 | 601 | 413 |
+| phase 1 length, ps | 185 | 257 | 214 | 140 | 182 |
+
+The 1.5 mV row is met at every corner with 0.36 mV to spare at ff_hot. The 1.0 mV stretch row is
+missed at ss_hot and ff_hot.
+
+- The two pairs give about 90% of the variance, in equal parts. Each drain node carries a signal
+  and a reference device, and only the signal device gives gain (DR1), so the reference pair costs
+  as much noise as the signal pair.
+- The tail's noise is common mode and cancels. The ladder's res_high_po segments make noise in
+  `.noise`, but at slice 8 both reference gates sit on t8 and their noise cancels too. At slice 15
+  (t15 against t1) the taps add 0.08 mV.
+- The latch terms are small because they are divided by the whole gain. The model's phase-2 gain
+  lies below the transient's (tt, slice 15: A1 A2 = 15 against 60 at the end of phase 2), because
+  phase 2 lasts 2.8 to 4.4 tau here and already regenerates. The latch terms are therefore
+  overstated, which errs on the safe side.
+- Noise below 10 MHz, the low end of the sweep, is left out. A count of 32 decisions lasts 128 ns,
+  so such noise changes little within one count and acts there as a slow offset.
+
+The bench takes 0.65 to 0.83 minutes a corner (its own `minutes_run`).
+
+## Planted fault
+
+`tests/faults/fault_noise.patch` draws the comparator's four input devices at the kit's minimum
+(W 0.42 um, L 0.15 um, one finger) in place of W 4 um, L 0.4 um. We ran the bench on a patched copy
+of the project on 2026-12-25. At tt the signal pair's gm fell from 503 to 164 uS (slice 8) and vn_mv
+rose to 1.780 mV, and at ss_hot to 1.978 mV, so the noise row fails.
+
+## Not done
+
+- The estimate is on the schematic with estimated wire loads. Nothing is drawn or extracted.
+- Only the nominal draw was run. Mismatch samples were not run.
+- calibrate does not run this estimate for its own corner yet (DR9).
