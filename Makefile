@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist signoff pending convert calibrate trimrange decision blocks
+.PHONY: check test netlist signoff pending convert calibrate trimrange decision noise blocks
 
 # The test command: the project's own tests, the generated netlist, then sign-off whole, then
 # the list of what is not met.
@@ -31,7 +31,7 @@ convert:
 
 # One bench at one corner while working: make calibrate CORNER=ss_cold
 CORNER ?= tt
-calibrate trimrange decision:
+calibrate trimrange decision noise:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block check decks (no row reads them).

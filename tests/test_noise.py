@@ -218,3 +218,60 @@ def test_group_noise():
     assert (out["signal"][0], out["tail"][0], out["taps"][0], out["other"][0]) == (1.0, 2.0, 8.0, 4.0)
     with pytest.raises(MeasureError):
         waveform.group_noise(devices, groups | {"both": ("xarr.xs8.",)})
+
+
+# ---- the bench's phase points ----
+
+def synthetic_decision(vdd=1.8, sign=1):
+    """A made-up decision of slice 8: clock edge at 0.6 ns, drain nodes peak at 0.65 ns then fall at
+    4 V/ns, outputs hold at vdd until the drains are 0.8 V below them and then fall at 3 V/ns,
+    op - on grows with tau = 70 ps."""
+    import noise as bench
+    t = np.arange(0, 2e-9, 1e-12)
+    ck = np.clip((t - 0.55e-9) / 0.1e-9, 0, 1) * vdd
+    drain = np.where(t < 0.65e-9, vdd + 0.1 * np.clip((t - 0.55e-9) / 0.1e-9, 0, 1),
+                     vdd + 0.1 - 4e9 * (t - 0.65e-9))
+    drain = np.maximum(drain, 0.05)
+    turn_on = 0.65e-9 + (0.1 + 0.8) / 4e9           # out - drain = 0.8 V at 0.875 ns
+    out = np.where(t < turn_on, vdd, vdd - 3e9 * (t - turn_on))
+    out = np.maximum(out, vdd / 2)
+    diff = sign * 1e-4 * np.exp((t - 0.875e-9) / 70e-12)
+    diff = np.clip(diff, -vdd, vdd)
+    data = {"time": t, "v(xarr.ck)": ck,
+            "v(xarr.xs8.dp)": drain + diff / 200, "v(xarr.xs8.dn)": drain - diff / 200,
+            "v(xarr.xs8.op)": out + diff / 2, "v(xarr.xs8.on)": out - diff / 2,
+            bench.threshold(8, "xm5", "n"): np.full(t.size, 0.8), bench.threshold(8, "xm7", "n"): np.full(t.size, 0.8),
+            bench.threshold(8, "xm6", "p"): np.full(t.size, -0.5), bench.threshold(8, "xm8", "p"): np.full(t.size, -0.5)}
+    return bench, data
+
+
+class Corner:
+    vdd, vcm, vfs = 1.8, 1.2, 0.4
+
+
+def test_phase_points_of_a_made_up_decision():
+    for sign in (1, -1):
+        bench, data = synthetic_decision(sign=sign)
+        p = bench.phases(Corner, data, 8)
+        assert p["edge"] == pytest.approx(0.6e-9, abs=2e-12)
+        assert p["start"] == pytest.approx(0.65e-9, abs=2e-12)
+        assert p["freeze"] == pytest.approx(0.65e-9 + 0.15 / 4e9, abs=2e-12)
+        assert p["slope"] == pytest.approx(4e9, rel=1e-3)
+        assert p["end1"] == pytest.approx(0.875e-9, abs=2e-12)
+        assert p["end2"] == pytest.approx(0.875e-9 + 0.5 / 3e9, abs=2e-12)
+        assert p["tau"] == pytest.approx(70e-12, rel=1e-3)
+        assert p["hold1"]["drain"] == pytest.approx(1.9 - 0.15, abs=1e-3)
+
+
+def test_phase_points_fail_without_regeneration():
+    bench, data = synthetic_decision()
+    data["v(xarr.xs8.op)"] = data["v(xarr.xs8.on)"].copy()
+    with pytest.raises(MeasureError):
+        bench.phases(Corner, data, 8)
+
+
+def test_slice_levels_and_offsets():
+    import noise as bench
+    assert bench.level(Corner, 15) == pytest.approx(0.175)
+    assert bench.level(Corner, 1) == pytest.approx(-0.175)
+    assert bench.offsets(Corner, 15, 0.001) == ["alter vosp15 dc = 0.088", "alter vosn15 dc = -0.088"]
