@@ -87,8 +87,12 @@ The bench takes 0.65 to 0.83 minutes a corner (its own `minutes_run`).
 
 `tests/faults/fault_noise.patch` draws the comparator's four input devices at the kit's minimum
 (W 0.42 um, L 0.15 um, one finger) in place of W 4 um, L 0.4 um. We ran the bench on a patched copy
-of the project on 2026-12-25. At tt the signal pair's gm fell from 503 to 164 uS (slice 8) and vn_mv
-rose to 1.780 mV, and at ss_hot to 1.978 mV, so the noise row fails.
+of the project at each corner on 2026-12-25 (schematic). At tt the signal pair's gm fell from 503 to
+164 uS (slice 8), and the noise row fails at every corner.
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vn_mv with the fault | 1.780 | 1.978 | 1.652 | 1.756 | 2.005 |
 
 ## Not done
 
