@@ -19,10 +19,10 @@ ones, the input bus through 100 ohm) with slices 8 and 15 at their own levels.
   is a straight-line fit of ln|v(op) - v(on)| while it grows from vdd/64 to vdd/8.
 - **Frozen operating points.** The same array with the clock held high through the clock buffer
   (a DC source at {vdd} on its input through 50 ohm). Sources on dp, dn, op and on hold each slice
-  at three points of its decision, at the common mode of each node pair read from the transient: dp 0.15 V below its peak (phase 1),
-  the middle of phase 2 and the middle of the fitted stretch (phase 3). Current-controlled
-  sources turn the difference of the holding currents into a voltage for `.noise` (sparse
-  solver, 10 MHz to 100 GHz).
+  at three points of its decision, at the common mode of each node pair as the transient gives it.
+  The points are dp 0.15 V below its peak (phase 1), the middle of phase 2 and the middle of the
+  fitted stretch (phase 3). Current-controlled sources turn the difference of the holding currents
+  into a voltage for `.noise` (sparse solver, 10 MHz to 100 GHz).
 - **Parameters.** Cx is the drain current over the slope of dp at the phase-1 point. The signal
   pair's gm is a 2 mV differential step on the slice's own input sources, so only the signal gates
   move (DR1). The latch NMOS gm is a step on the held drain nodes, and the latch's regenerative gm
