@@ -93,7 +93,7 @@ def run_point(signal, reference, corner):
     set_widths(folder, signal, reference)
     log = folder / "refit.log"
     with open(log, "w") as out:
-        for command in (["make", "layout", "extracted"],
+        for command in (["make", "layout", "merged"],
                         ["signoff", "sim", "signoff/humslice.toml", "calibrate", "--corner", corner,
                          "--samples", "0", "--out", "build/sim"]):
             if subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode:
