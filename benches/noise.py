@@ -9,6 +9,7 @@ import numpy as np
 import calibrate
 import measure
 import rig
+import slice_devices
 import waveform
 from spicepipe import Ngspice, SimError
 
@@ -22,18 +23,23 @@ STEP = 0.002           # differential steps for the transconductances
 TRANSRESISTANCE = 1e3  # current-sensing outputs of the noise runs
 SWEEP = "dec 5 1e7 1e11"
 LOW, HIGH = 1 / 64, 1 / 8  # stretch of exponential growth of op - on, as shares of vdd
+NOISE_GROUPS = ("signal_pair", "reference_pair", "tail", "insel")
 
 
 def level(c, k):
     return (k - 8) * c.vfs / 16
 
 
-def node(k, name):
-    return f"xarr.xs{k}.{name}"
+def instance(k):
+    return f"xarr.xs{k}"
 
 
-def threshold(k, device, kind):
-    return f"@m.xarr.xs{k}.xcmp.{device}.msky130_fd_pr__{kind}fet_01v8[vth]"
+def node(cell, k, role):
+    return f"{instance(k)}.{cell.nets[role]}"
+
+
+def thresholds(cell, k, group):
+    return [f"@{d.probe(instance(k))}[vth]" for d in cell.groups[group]]
 
 
 def offsets(c, k, extra):
@@ -44,19 +50,19 @@ def offsets(c, k, extra):
 
 # ---- TRANSIENT ---------------------------------------------------------------------------------
 
-def transient_vectors():
+def transient_vectors(cell):
     names = ["v(xarr.ck)"]
     for k in SLICES:
-        names += [f"v({node(k, n)})" for n in ("dp", "dn", "op", "on")]
-        names += [threshold(k, "xm5", "n"), threshold(k, "xm7", "n"), threshold(k, "xm6", "p"), threshold(k, "xm8", "p")]
+        names += [f"v({node(cell, k, n)})" for n in ("dp", "dn", "op", "on")]
+        names += thresholds(cell, k, "latch_nmos") + thresholds(cell, k, "latch_pmos")
     return names
 
 
-def run_transient(c, sim, sign):
+def run_transient(c, cell, sim, sign):
     """One decision from the reset state with every watched slice at its level + sign * IMBALANCE."""
     path = c.dir / f"noise_tran_{'plus' if sign > 0 else 'minus'}.dat"
     lines = [line for k in SLICES for line in offsets(c, k, sign * IMBALANCE)]
-    names = transient_vectors()
+    names = transient_vectors(cell)
     sim.run(*lines, f"tran 2p {rig.FIRST_EDGE + 1.9e-9:.4g} 0 2p", f"wrdata {path} {' '.join(names)}", "destroy all")
     table = np.loadtxt(path)
     if table.ndim != 2 or table.shape[1] != 2 * len(names):
@@ -66,14 +72,14 @@ def run_transient(c, sim, sign):
     return data
 
 
-def phases(c, data, k):
+def phases(c, cell, data, k):
     """Phase boundaries and the phase-1 slope of slice k (Nuzzo et al., section IV.A)."""
     t = data["time"]
-    dp, dn = data[f"v({node(k, 'dp')})"], data[f"v({node(k, 'dn')})"]
-    op, on = data[f"v({node(k, 'op')})"], data[f"v({node(k, 'on')})"]
+    dp, dn = data[f"v({node(cell, k, 'dp')})"], data[f"v({node(cell, k, 'dn')})"]
+    op, on = data[f"v({node(cell, k, 'op')})"], data[f"v({node(cell, k, 'on')})"]
     drain, out = (dp + dn) / 2, (op + on) / 2
-    vth_n = (data[threshold(k, "xm5", "n")] + data[threshold(k, "xm7", "n")]) / 2
-    vth_p = (np.abs(data[threshold(k, "xm6", "p")]) + np.abs(data[threshold(k, "xm8", "p")])) / 2
+    vth_n = np.mean([data[name] for name in thresholds(cell, k, "latch_nmos")], axis=0)
+    vth_p = np.mean([np.abs(data[name]) for name in thresholds(cell, k, "latch_pmos")], axis=0)
 
     # Phase 1 starts at the drain nodes' peak after the clock edge
     edge = waveform.crossing(t, data["v(xarr.ck)"], c.vdd / 2, "rise")
@@ -98,13 +104,13 @@ def phases(c, data, k):
             "hold1": at(freeze), "hold2": at((end1 + end2) / 2), "hold3": at(middle)}
 
 
-def difference_at(data, k, a, b, when):
-    return float(np.interp(when, data["time"], data[f"v({node(k, a)})"] - data[f"v({node(k, b)})"]))
+def difference_at(cell, data, k, a, b, when):
+    return float(np.interp(when, data["time"], data[f"v({node(cell, k, a)})"] - data[f"v({node(cell, k, b)})"]))
 
 
 # ---- FROZEN OPERATING POINTS -------------------------------------------------------------------
 
-def frozen_body(c):
+def frozen_body(c, cell):
     """The array with the clock held high through the clock buffer, the bus source as the noise
     input, and slices 8 and 15 held at a point of their decision by sources on dp, dn, op, on. The
     sources' current differences come out as voltages for .noise."""
@@ -117,16 +123,16 @@ def frozen_body(c):
         rig.fail("calibrate's array body no longer has the clock and bus sources that the noise bench holds")
     for k in SLICES:
         for n in ("dp", "dn", "op", "on"):
-            body.append(f"vh{n}{k} {node(k, n)} 0 dc {{vdd}}")
+            body.append(f"vh{n}{k} {node(cell, k, n)} 0 dc {{vdd}}")
         body += [f"hx{k}a nx{k}a 0 vhdp{k} {TRANSRESISTANCE:g}", f"hx{k} nx{k} nx{k}a vhdn{k} {-TRANSRESISTANCE:g}",
                  f"ho{k}a no{k}a 0 vhop{k} {TRANSRESISTANCE:g}", f"ho{k} no{k} no{k}a vhon{k} {-TRANSRESISTANCE:g}"]
     return body
 
 
-def write_frozen_deck(c):
+def write_frozen_deck(c, cell):
     deck = c.dir / "noise_frozen.sp"
     text = [f"* noise frozen operating points at {c.name}", f".include {c.header}", f".include {c.netlist}",
-            f".include {rig.ROOT / 'cells' / 'humslice.spice'}", *frozen_body(c), ".end"]
+            f".include {rig.ROOT / 'cells' / 'humslice.spice'}", *frozen_body(c, cell), ".end"]
     deck.write_text("\n".join(text) + "\n")
     return deck
 
@@ -156,22 +162,18 @@ def noise_spectrum(c, sim, k, side, name):
     return vectors
 
 
-def groups(k):
-    comparator = f"xarr.xs{k}.xcmp."
-    return {"signal_pair": (comparator + "xm1.", comparator + "xm3."),
-            "reference_pair": (comparator + "xm2.", comparator + "xm4."),
-            "tail": (comparator + "xm0.", comparator + "xm13."),
-            "insel": (f"xarr.xs{k}.xsel.",),
-            "taps": ("xarr.xlad.",)}
+def groups(cell, k):
+    found = {g: tuple(d.probe(instance(k)) for d in cell.groups[g]) for g in NOISE_GROUPS}
+    return found | {"taps": ("xarr.xlad.",)}
 
 
-def densities(c, sim, k, side, name, duration):
+def densities(c, cell, sim, k, side, name, duration):
     """White current densities (A^2/Hz) by group, each the spectrum weighted as an integrator of the
     given duration sees it."""
     vectors = noise_spectrum(c, sim, k, side, name)
-    grouped = waveform.group_noise(waveform.device_noise(vectors), groups(k) if side == "x" else {})
+    grouped = waveform.group_noise(waveform.device_noise(vectors), groups(cell, k) if side == "x" else {})
     f = vectors["frequency"]
-    return {g: waveform.window_density(f, s / TRANSRESISTANCE ** 2, duration) for g, s in grouped.items()}
+    return {g: waveform.window_density(f, density / TRANSRESISTANCE ** 2, duration) for g, density in grouped.items()}
 
 
 def temperature():
@@ -188,21 +190,26 @@ def main():
     kelvin = temperature()
     begin = time.time()
 
-    # Transient of the array
-    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors())
-    sim = Ngspice(deck, c.dir / "noise_tran.ngspice.log")
-    plus, minus = run_transient(c, sim, 1), run_transient(c, sim, -1)
-    sim.close()
-    timing = {k: phases(c, plus, k) for k in SLICES}
+    # Slice nets and devices by their connections
+    cell = slice_devices.find(c.netlist.read_text())
+    print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
+    print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
 
-    sim = Ngspice(write_frozen_deck(c), c.dir / "noise_frozen.ngspice.log")
+    # Transient of the array
+    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
+    sim = Ngspice(deck, c.dir / "noise_tran.ngspice.log")
+    plus, minus = run_transient(c, cell, sim, 1), run_transient(c, cell, sim, -1)
+    sim.close()
+    timing = {k: phases(c, cell, plus, k) for k in SLICES}
+
+    sim = Ngspice(write_frozen_deck(c, cell), c.dir / "noise_frozen.ngspice.log")
     sim.run("option sparse", "set sqrnoise", *(line for k in SLICES for line in offsets(c, k, 0)))
     params, figures = {}, {}
     for k in SLICES:
         p = timing[k]
         phase2 = p["end2"] - p["end1"]
-        gain1 = abs(difference_at(plus, k, "dp", "dn", p["end1"]) - difference_at(minus, k, "dp", "dn", p["end1"])) / (2 * IMBALANCE)
-        gain = abs(difference_at(plus, k, "op", "on", p["end2"]) - difference_at(minus, k, "op", "on", p["end2"])) / (2 * IMBALANCE)
+        gain1 = abs(difference_at(cell, plus, k, "dp", "dn", p["end1"]) - difference_at(cell, minus, k, "dp", "dn", p["end1"])) / (2 * IMBALANCE)
+        gain = abs(difference_at(cell, plus, k, "op", "on", p["end2"]) - difference_at(cell, minus, k, "op", "on", p["end2"])) / (2 * IMBALANCE)
 
         # Phase 1: drain current, signal gm, drain-node densities
         h = p["hold1"]
@@ -219,7 +226,7 @@ def main():
         # and pair noise both follow gm, so phase 1 lasts the time that gives the transient's phase-1
         # gain at the frozen gm.
         phase1 = gain1 * cx / gm_signal
-        d1 = densities(c, sim, k, "x", "phase1", phase1)
+        d1 = densities(c, cell, sim, k, "x", "phase1", phase1)
 
         # Phase 2: latch NMOS transconductance and output density
         h = p["hold2"]
@@ -227,7 +234,7 @@ def main():
         down = currents(sim, *hold(k, h["drain"] - STEP / 2, h["drain"] + STEP / 2, h["out"], h["out"]))
         gm_latch_n = abs(difference(up, k, "o") - difference(down, k, "o")) / STEP
         sim.run(*hold(k, h["drain"], h["drain"], h["out"], h["out"]))
-        d2 = densities(c, sim, k, "o", "phase2", phase2)
+        d2 = densities(c, cell, sim, k, "o", "phase2", phase2)
 
         # Phase 3: the latch's negative conductance, output density
         h = p["hold3"]
@@ -235,7 +242,7 @@ def main():
         down = currents(sim, *hold(k, h["drain"], h["drain"], h["out"] - STEP / 2, h["out"] + STEP / 2))
         gm_latch = abs(difference(up, k, "o") - difference(down, k, "o")) / STEP
         sim.run(*hold(k, h["drain"], h["drain"], h["out"], h["out"]))
-        d3 = densities(c, sim, k, "o", "phase3", p["tau"])
+        d3 = densities(c, cell, sim, k, "o", "phase3", p["tau"])
 
         cout = gm_latch * p["tau"]
         params[k] = {"temperature": kelvin, "cx": cx, "cout": cout, "gm_signal": gm_signal,
@@ -252,7 +259,7 @@ def main():
     name, result = worst({f"slice{k}": results[k] for k in SLICES})
     k = int(name[len("slice"):])
     mv = 1e3
-    print("note: vn_mv is an estimate from .noise densities at frozen operating points of the schematic and the three-phase latch model")
+    print("note: vn_mv is an estimate from .noise densities at frozen operating points and the three-phase latch model")
     print(f"vn_mv = {result['total'] * mv:.4f}")
     print(f"worst_slice = {k}")
     for contribution, value in result["contributions"].items():
@@ -276,5 +283,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, SimError, NoiseModelError) as failure:
+    except (measure.MeasureError, SimError, NoiseModelError, OSError) as failure:
         rig.fail(str(failure))

@@ -124,7 +124,11 @@ def device_noise(vectors):
 
 def group_noise(devices, groups):
     """Densities added up by group: groups maps a name to the path pieces that mark its devices
-    (e.g. 'xarr.xs8.xcmp.xm1.'); a device in no group goes to 'other', and one in two is an error."""
+    (e.g. 'xarr.xs8.xcmp.xm1.'); a device in no group goes to 'other', and one in two is an error,
+    as is a mark that no device carries."""
+    unmatched = [mark for marks in groups.values() for mark in marks if not any(mark in path for path in devices)]
+    if unmatched:
+        raise MeasureError(f"no noise source carries {', '.join(unmatched)}")
     out = {name: 0 for name in groups}
     out["other"] = 0
     for path, density in devices.items():

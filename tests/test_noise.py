@@ -218,15 +218,19 @@ def test_group_noise():
     assert (out["signal"][0], out["tail"][0], out["taps"][0], out["other"][0]) == (1.0, 2.0, 8.0, 4.0)
     with pytest.raises(MeasureError):
         waveform.group_noise(devices, groups | {"both": ("xarr.xs8.",)})
+    with pytest.raises(MeasureError, match="xarr.xs8.xcmp.xm2."):
+        waveform.group_noise(devices, groups | {"reference": ("xarr.xs8.xcmp.xm2.",)})
 
 
 # ---- the bench's phase points ----
 
-def synthetic_decision(vdd=1.8, sign=1):
-    """A made-up decision of slice 8: clock edge at 0.6 ns, drain nodes peak at 0.65 ns then fall at
-    4 V/ns, outputs hold at vdd until the drains are 0.8 V below them and then fall at 3 V/ns,
-    op - on grows with tau = 70 ps."""
+def synthetic_decision(form="schematic", vdd=1.8, sign=1):
+    """A made-up decision of slice 8 of the made-up slice: clock edge at 0.6 ns, drain nodes peak at
+    0.65 ns then fall at 4 V/ns, outputs hold at vdd until the drains are 0.8 V below them (the
+    latch NMOS thresholds 0.7 and 0.9 V) and then fall at 3 V/ns, op - on grows with tau = 70 ps."""
     import noise as bench
+    import slice_devices
+    cell = slice_devices.find((CASES / f"slice_{form}.spice").read_text())
     t = np.arange(0, 2e-9, 1e-12)
     ck = np.clip((t - 0.55e-9) / 0.1e-9, 0, 1) * vdd
     drain = np.where(t < 0.65e-9, vdd + 0.1 * np.clip((t - 0.55e-9) / 0.1e-9, 0, 1),
@@ -237,22 +241,24 @@ def synthetic_decision(vdd=1.8, sign=1):
     out = np.maximum(out, vdd / 2)
     diff = sign * 1e-4 * np.exp((t - 0.875e-9) / 70e-12)
     diff = np.clip(diff, -vdd, vdd)
+    latch_n, latch_p = bench.thresholds(cell, 8, "latch_nmos"), bench.thresholds(cell, 8, "latch_pmos")
     data = {"time": t, "v(xarr.ck)": ck,
-            "v(xarr.xs8.dp)": drain + diff / 200, "v(xarr.xs8.dn)": drain - diff / 200,
-            "v(xarr.xs8.op)": out + diff / 2, "v(xarr.xs8.on)": out - diff / 2,
-            bench.threshold(8, "xm5", "n"): np.full(t.size, 0.8), bench.threshold(8, "xm7", "n"): np.full(t.size, 0.8),
-            bench.threshold(8, "xm6", "p"): np.full(t.size, -0.5), bench.threshold(8, "xm8", "p"): np.full(t.size, -0.5)}
-    return bench, data
+            f"v({bench.node(cell, 8, 'dp')})": drain + diff / 200, f"v({bench.node(cell, 8, 'dn')})": drain - diff / 200,
+            f"v({bench.node(cell, 8, 'op')})": out + diff / 2, f"v({bench.node(cell, 8, 'on')})": out - diff / 2,
+            latch_n[0]: np.full(t.size, 0.7), latch_n[1]: np.full(t.size, 0.9),
+            latch_p[0]: np.full(t.size, -0.5), latch_p[1]: np.full(t.size, -0.5)}
+    return bench, cell, data
 
 
 class Corner:
     vdd, vcm, vfs = 1.8, 1.2, 0.4
 
 
-def test_phase_points_of_a_made_up_decision():
+@pytest.mark.parametrize("form", ["schematic", "extracted"])
+def test_phase_points_of_a_made_up_decision(form):
     for sign in (1, -1):
-        bench, data = synthetic_decision(sign=sign)
-        p = bench.phases(Corner, data, 8)
+        bench, cell, data = synthetic_decision(form, sign=sign)
+        p = bench.phases(Corner, cell, data, 8)
         assert p["edge"] == pytest.approx(0.6e-9, abs=2e-12)
         assert p["start"] == pytest.approx(0.65e-9, abs=2e-12)
         assert p["freeze"] == pytest.approx(0.65e-9 + 0.15 / 4e9, abs=2e-12)
@@ -264,10 +270,10 @@ def test_phase_points_of_a_made_up_decision():
 
 
 def test_phase_points_fail_without_regeneration():
-    bench, data = synthetic_decision()
-    data["v(xarr.xs8.op)"] = data["v(xarr.xs8.on)"].copy()
+    bench, cell, data = synthetic_decision("extracted")
+    data[f"v({bench.node(cell, 8, 'op')})"] = data[f"v({bench.node(cell, 8, 'on')})"].copy()
     with pytest.raises(MeasureError):
-        bench.phases(Corner, data, 8)
+        bench.phases(Corner, cell, data, 8)
 
 
 def test_slice_levels_and_offsets():
