@@ -191,7 +191,7 @@ def main():
     begin = time.time()
 
     # Slice nets and devices by their connections
-    cell = slice_devices.find(c.netlist.read_text())
+    cell = slice_devices.find(slice_devices.read(c.netlist))
     print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
     print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
 

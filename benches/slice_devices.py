@@ -1,5 +1,6 @@
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from measure import MeasureError
 
@@ -32,6 +33,25 @@ class SliceDevices:
 
 
 # ---- NETLIST ---------------------------------------------------------------------------------
+
+def read(path, depth=0):
+    """A netlist's text with its .include files put in place, relative paths from the including file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as missing:
+        raise MeasureError(f"netlist {path} can't be read: {missing.strerror}") from None
+    out = []
+    for line in lines:
+        included = re.match(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", line, re.I)
+        if not included:
+            out.append(line)
+        elif depth >= 8:
+            raise MeasureError(f"{path} nests .include more than 8 deep")
+        else:
+            out.append(read(path.parent / included[1], depth + 1))
+    return "\n".join(out) + "\n"
+
 
 def statements(text):
     """The lines of a SPICE netlist in lower case, with comments dropped and continuations joined."""

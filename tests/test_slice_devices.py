@@ -138,3 +138,11 @@ def test_garbled_netlist_fails(text, message):
 def test_statements_join_continuations_and_drop_comments():
     text = "* title\nXA d g s b sky130_fd_pr__nfet_01v8 L = 0.4 $ note\n+ W=3\n* between\n+ nf=2 ; more\n"
     assert slice_devices.statements(text) == ["xa d g s b sky130_fd_pr__nfet_01v8 l=0.4 w=3 nf=2"]
+
+
+def test_included_slice_is_read(tmp_path):
+    found = slice_devices.find(slice_devices.read(CASES / "cells_include.spice"))
+    assert signature(found) == signature(slice_devices.find(EXTRACTED))
+    (tmp_path / "cells.spice").write_text(".include missing.spice\n")
+    with pytest.raises(MeasureError, match="missing.spice"):
+        slice_devices.read(tmp_path / "cells.spice")
