@@ -17,17 +17,15 @@ sys.path.insert(0, str(rig.ROOT))
 from model.noise import NoiseModelError, estimate, worst  # noqa: E402
 
 SLICES = (8, 15)
-IMBALANCE = 0.001      # differential input beside each level: regeneration starts from a known side
+IMBALANCE = 0.001      # differential input beside each trip: regeneration starts from a known side
+TRIP_WINDOW = 0.064    # trip search about each level
+TRIP_RESOLUTION = 1e-4
 FREEZE_DROP = 0.15     # phase-1 operating point: the drain nodes this far below their peak
 STEP = 0.002           # differential steps for the transconductances
 TRANSRESISTANCE = 1e3  # current-sensing outputs of the noise runs
 SWEEP = "dec 5 1e7 1e11"
 LOW, HIGH = 1 / 64, 1 / 8  # stretch of exponential growth of op - on, as shares of vdd
 NOISE_GROUPS = ("signal_pair", "reference_pair", "tail", "insel")
-
-
-def level(c, k):
-    return (k - 8) * c.vfs / 16
 
 
 def instance(k):
@@ -42,10 +40,21 @@ def thresholds(cell, k, group):
     return [f"@{d.probe(instance(k))}[vth]" for d in cell.groups[group]]
 
 
-def offsets(c, k, extra):
-    """Slice k's own inputs at its level plus `extra`, half on each side."""
-    x = level(c, k) + extra
-    return [f"alter vosp{k} dc = {x / 2:.9g}", f"alter vosn{k} dc = {-x / 2:.9g}"]
+def offsets(k, volts):
+    """Slice k's own input sources at a differential input, half on each side."""
+    return [f"alter vosp{k} dc = {volts / 2:.9g}", f"alter vosn{k} dc = {-volts / 2:.9g}"]
+
+
+def trips(c, array):
+    """The watched slices' trips on their own input sources, the bus at zero. An extracted slice's
+    own offset at the nominal draw can exceed IMBALANCE, so the runs sit about the trip and not
+    about the level."""
+    rounds = measure.rounds_for(2 * TRIP_WINDOW, TRIP_RESOLUTION)
+    found, edge = calibrate.bisect(array, "vos", measure.levels(c.vfs), TRIP_WINDOW, rounds)
+    for k in SLICES:
+        if edge[k - 1]:
+            raise measure.MeasureError(f"slice {k} trips beyond its level +- {TRIP_WINDOW * 1e3:g} mV")
+    return {k: float(found[k - 1]) for k in SLICES}
 
 
 # ---- TRANSIENT ---------------------------------------------------------------------------------
@@ -58,10 +67,10 @@ def transient_vectors(cell):
     return names
 
 
-def run_transient(c, cell, sim, sign):
-    """One decision from the reset state with every watched slice at its level + sign * IMBALANCE."""
+def run_transient(c, cell, sim, trip, sign):
+    """One decision from the reset state with every watched slice at its trip + sign * IMBALANCE."""
     path = c.dir / f"noise_tran_{'plus' if sign > 0 else 'minus'}.dat"
-    lines = [line for k in SLICES for line in offsets(c, k, sign * IMBALANCE)]
+    lines = [line for k in SLICES for line in offsets(k, trip[k] + sign * IMBALANCE)]
     names = transient_vectors(cell)
     sim.run(*lines, f"tran 2p {rig.FIRST_EDGE + 1.9e-9:.4g} 0 2p", f"wrdata {path} {' '.join(names)}", "destroy all")
     table = np.loadtxt(path)
@@ -72,9 +81,18 @@ def run_transient(c, cell, sim, sign):
     return data
 
 
-def phases(c, cell, data, k):
-    """Phase boundaries and the phase-1 slope of slice k (Nuzzo et al., section IV.A)."""
-    t = data["time"]
+def differences(cell, data, k, a, b):
+    return data[f"v({node(cell, k, a)})"] - data[f"v({node(cell, k, b)})"]
+
+
+def difference_at(cell, data, k, a, b, when):
+    return float(np.interp(when, data["time"], differences(cell, data, k, a, b)))
+
+
+def phases(c, cell, plus, minus, k):
+    """Phase boundaries and the phase-1 slope of slice k (Nuzzo et al., section IV.A), from its
+    decisions either side of its trip."""
+    data, t = plus, plus["time"]
     dp, dn = data[f"v({node(cell, k, 'dp')})"], data[f"v({node(cell, k, 'dn')})"]
     op, on = data[f"v({node(cell, k, 'op')})"], data[f"v({node(cell, k, 'on')})"]
     drain, out = (dp + dn) / 2, (op + on) / 2
@@ -92,9 +110,11 @@ def phases(c, cell, data, k):
     end1 = waveform.crossing(t, out - drain - vth_n, 0, "rise", after=freeze)
     end2 = waveform.crossing(t, c.vdd - out - vth_p, 0, "rise", after=end1)
 
-    # Regeneration
-    tau, _, deviation = waveform.growth(t, op - on, LOW * c.vdd, HIGH * c.vdd)
-    middle = waveform.crossing(t, np.abs(op - on), np.sqrt(LOW * HIGH) * c.vdd, "rise", after=end1)
+    # Regeneration, on half the difference of the two decisions: an extracted slice's outputs
+    # take a kick from the clock that is the same in both and would spoil the fit.
+    grown = (op - on - np.interp(t, minus["time"], differences(cell, minus, k, "op", "on"))) / 2
+    tau, _, deviation = waveform.growth(t, grown, LOW * c.vdd, HIGH * c.vdd)
+    middle = waveform.crossing(t, np.abs(grown), np.sqrt(LOW * HIGH) * c.vdd, "rise", after=end1)
 
     def at(when):
         return {n: float(np.interp(when, t, v)) for n, v in (("drain", drain), ("out", out))}
@@ -102,10 +122,6 @@ def phases(c, cell, data, k):
     return {"edge": edge, "start": start, "freeze": freeze, "end1": end1, "end2": end2, "slope": slope,
             "tau": tau, "fit_deviation": deviation, "middle": middle,
             "hold1": at(freeze), "hold2": at((end1 + end2) / 2), "hold3": at(middle)}
-
-
-def difference_at(cell, data, k, a, b, when):
-    return float(np.interp(when, data["time"], data[f"v({node(cell, k, a)})"] - data[f"v({node(cell, k, b)})"]))
 
 
 # ---- FROZEN OPERATING POINTS -------------------------------------------------------------------
@@ -195,15 +211,16 @@ def main():
     print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
     print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
 
-    # Transient of the array
+    # Trips and transient of the array
     deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
-    sim = Ngspice(deck, c.dir / "noise_tran.ngspice.log")
-    plus, minus = run_transient(c, cell, sim, 1), run_transient(c, cell, sim, -1)
-    sim.close()
-    timing = {k: phases(c, cell, plus, k) for k in SLICES}
+    array = rig.Array(c, deck, c.dir / "noise_tran.ngspice.log")
+    trip = trips(c, array)
+    plus, minus = (run_transient(c, cell, array.sim, trip, sign) for sign in (1, -1))
+    array.close()
+    timing = {k: phases(c, cell, plus, minus, k) for k in SLICES}
 
     sim = Ngspice(write_frozen_deck(c, cell), c.dir / "noise_frozen.ngspice.log")
-    sim.run("option sparse", "set sqrnoise", *(line for k in SLICES for line in offsets(c, k, 0)))
+    sim.run("option sparse", "set sqrnoise", *(line for k in SLICES for line in offsets(k, trip[k])))
     params, figures = {}, {}
     for k in SLICES:
         p = timing[k]
@@ -216,9 +233,9 @@ def main():
         base = hold(k, h["drain"], h["drain"], h["out"], h["out"])
         i0 = currents(sim, *base)
         current = abs(i0[f"i(vhdp{k})"] + i0[f"i(vhdn{k})"]) / 2
-        up = currents(sim, *offsets(c, k, STEP / 2))
-        down = currents(sim, *offsets(c, k, -STEP / 2))
-        sim.run(*offsets(c, k, 0))
+        up = currents(sim, *offsets(k, trip[k] + STEP / 2))
+        down = currents(sim, *offsets(k, trip[k] - STEP / 2))
+        sim.run(*offsets(k, trip[k]))
         gm_signal = abs(difference(up, k, "x") - difference(down, k, "x")) / STEP
         cx = current / p["slope"]
 
@@ -248,7 +265,7 @@ def main():
         params[k] = {"temperature": kelvin, "cx": cx, "cout": cout, "gm_signal": gm_signal,
                      "phase1": phase1, "phase2": phase2, "tau": p["tau"], "gm_latch_n": gm_latch_n,
                      "densities_phase1": d1, "density_phase2": d2["other"], "density_phase3": d3["other"]}
-        figures[k] = {"current_ua": current * 1e6, "gm_latch_n_us": gm_latch_n * 1e6, "gm_latch_us": gm_latch * 1e6,
+        figures[k] = {"trip_offset_mv": (trip[k] - measure.levels(c.vfs)[k - 1]) * 1e3, "current_ua": current * 1e6, "gm_latch_n_us": gm_latch_n * 1e6, "gm_latch_us": gm_latch * 1e6,
                       "cout_ff": cout * 1e15, "phase1_ps": phase1 * 1e12,
                       "discharge_ps": (p["end1"] - p["start"]) * 1e12, "phase2_ps": phase2 * 1e12,
                       "tau_fit_deviation": p["fit_deviation"],
@@ -283,5 +300,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, SimError, NoiseModelError, OSError) as failure:
+    except (measure.MeasureError, SimError, NoiseModelError) as failure:
         rig.fail(str(failure))

@@ -37,18 +37,23 @@ def slope(t, v, at, span):
 
 
 def growth(t, v, low, high):
-    """Time constant of exponential growth of |v|, from a straight-line fit of ln|v| over the first
-    stretch where low <= |v| <= high. Returns (tau, start, largest relative deviation of the fit)."""
+    """Time constant of exponential growth of |v|, from a straight-line fit of ln|v| over the
+    stretch where low <= |v| <= high that ends where |v| first exceeds high. A kick that enters
+    the window and leaves it again before that is not fitted. Returns (tau, start, largest
+    relative deviation of the fit)."""
     t, v = _samples(t, v)
     if not 0 < low < high:
         raise MeasureError("a growth fit needs 0 < low < high")
     inside = (np.abs(v) >= low) & (np.abs(v) <= high)
-    first = int(np.argmax(inside))
-    if not inside[first]:
-        raise MeasureError(f"|v| never lies between {low:.3g} and {high:.3g}")
-    last = first
-    while last + 1 < t.size and inside[last + 1]:
-        last += 1
+    above = np.abs(v) > high
+    if not np.any(above):
+        raise MeasureError(f"|v| never exceeds {high:.3g}")
+    last = int(np.argmax(above)) - 1
+    if last < 0 or not inside[last]:
+        raise MeasureError(f"|v| exceeds {high:.3g} with no sample between {low:.3g} and {high:.3g} before")
+    first = last
+    while first > 0 and inside[first - 1]:
+        first -= 1
     if last - first < 4:
         raise MeasureError("fewer than 5 samples in the stretch of exponential growth")
     ts, logs = t[first:last + 1], np.log(np.abs(v[first:last + 1]))

@@ -145,6 +145,16 @@ def test_growth_of_either_sign():
         assert deviation < 1e-6
 
 
+def test_growth_after_a_kick():
+    # A 34 mV step at the clock edge that fades before the exponential growth takes over
+    t = np.linspace(0, 2e-9, 2001)
+    kick = 0.034 * np.where(t > 0.1e-9, np.exp(-np.clip(t - 0.1e-9, 0, None) / 0.15e-9), 0)
+    v = kick + 1e-4 * np.exp(t / 150e-12)
+    tau, start, _ = waveform.growth(t, v, 0.028, 0.225)
+    assert tau == pytest.approx(150e-12, rel=0.02)
+    assert start > 0.5e-9
+
+
 def test_growth_without_a_stretch_fails():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(MeasureError):
@@ -257,8 +267,9 @@ class Corner:
 @pytest.mark.parametrize("form", ["schematic", "extracted"])
 def test_phase_points_of_a_made_up_decision(form):
     for sign in (1, -1):
-        bench, cell, data = synthetic_decision(form, sign=sign)
-        p = bench.phases(Corner, cell, data, 8)
+        bench, cell, plus = synthetic_decision(form, sign=sign)
+        _, _, minus = synthetic_decision(form, sign=-sign)
+        p = bench.phases(Corner, cell, plus, minus, 8)
         assert p["edge"] == pytest.approx(0.6e-9, abs=2e-12)
         assert p["start"] == pytest.approx(0.65e-9, abs=2e-12)
         assert p["freeze"] == pytest.approx(0.65e-9 + 0.15 / 4e9, abs=2e-12)
@@ -269,15 +280,29 @@ def test_phase_points_of_a_made_up_decision(form):
         assert p["hold1"]["drain"] == pytest.approx(1.9 - 0.15, abs=1e-3)
 
 
+def test_regeneration_fit_takes_out_a_common_kick():
+    # The same 34 mV on op - on in both decisions from the clock edge on: one decision alone
+    # would be fitted from the edge
+    bench, cell, plus = synthetic_decision("extracted", sign=1)
+    _, _, minus = synthetic_decision("extracted", sign=-1)
+    t, op = plus["time"], f"v({bench.node(cell, 8, 'op')})"
+    kick = 0.034 * (t > 0.6e-9)
+    plus[op], minus[op] = plus[op] + kick, minus[op] + kick
+    alone = waveform.growth(t, plus[op] - plus[f"v({bench.node(cell, 8, 'on')})"], 0.028, 0.225)
+    assert alone[0] > 1.5 * 70e-12
+    assert bench.phases(Corner, cell, plus, minus, 8)["tau"] == pytest.approx(70e-12, rel=1e-3)
+
+
 def test_phase_points_fail_without_regeneration():
-    bench, cell, data = synthetic_decision("extracted")
-    data[f"v({bench.node(cell, 8, 'op')})"] = data[f"v({bench.node(cell, 8, 'on')})"].copy()
+    bench, cell, plus = synthetic_decision("extracted")
+    _, _, minus = synthetic_decision("extracted", sign=-1)
+    for data in (plus, minus):
+        data[f"v({bench.node(cell, 8, 'op')})"] = data[f"v({bench.node(cell, 8, 'on')})"].copy()
     with pytest.raises(MeasureError):
-        bench.phases(Corner, cell, data, 8)
+        bench.phases(Corner, cell, plus, minus, 8)
 
 
-def test_slice_levels_and_offsets():
+def test_slice_offsets():
     import noise as bench
-    assert bench.level(Corner, 15) == pytest.approx(0.175)
-    assert bench.level(Corner, 1) == pytest.approx(-0.175)
-    assert bench.offsets(Corner, 15, 0.001) == ["alter vosp15 dc = 0.088", "alter vosn15 dc = -0.088"]
+    assert bench.offsets(15, 0.176) == ["alter vosp15 dc = 0.088", "alter vosn15 dc = -0.088"]
+    assert bench.offsets(1, -0.174) == ["alter vosp1 dc = -0.087", "alter vosn1 dc = 0.087"]
