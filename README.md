@@ -39,7 +39,7 @@ the design reviews; the rest are the specification's locked rows.
 | threshold_error | <= 5 mV | 3.625 mV (least 1.375) | ff_hot sample 3 | schematic | met at 5 corners x 3 samples |
 | trim_range | >= 40 mV | 55.96 mV (up to 74.36) | ss_cold | schematic | met on the schematic; pending on the extracted layout (not drawn) |
 | decision_time | <= 1.7 ns | 1.034 ns | ss_hot | schematic | met on the schematic; pending on the extracted layout (not drawn) |
-| noise, noise_stretch | <= 1.5, 1 mV rms | 1.143 mV | ff_hot, slice 15 | estimate on the schematic (model) | noise met at every corner; stretch missed at ss_hot (1.082 mV) and ff_hot; from `signoff sim signoff/humslice.toml noise` at each corner on 2026-12-25, not from run 3 (doc/noise.md) |
+| noise, noise_stretch | <= 1.5, 1 mV rms | 1.145 mV | ff_hot, slice 15 | estimate on the schematic (model) | noise met at every corner; stretch missed at ss_hot (1.085 mV) and ff_hot; from `signoff sim signoff/humslice.toml noise` at each corner on 2026-12-25, not from run 3 (doc/noise.md) |
 | power | <= 4 mW | 1.873 mW | tt | schematic | met (1.68 to 1.99 mW over the corners) |
 | enob, enob_stretch | >= 3.5, 3.7 bits | - | - | model | pending: the model is not built |
 | function_tt | 0 errors | 0 | tt | schematic | met |
@@ -78,7 +78,7 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
-| benches/ | trimrange.sp and decision.sp (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches driving ngspice processes), measure.py and waveform.py (the measurements), blocks/ (block check decks) |
+| benches/ | trimrange.sp and decision.sp (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches driving ngspice processes), measure.py, waveform.py and slice_devices.py (the measurements, and the slice's devices found by their connections), blocks/ (block check decks) |
 | signoff/ | humslice.toml (the configuration), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements; cases/, fixtures/, faults/ |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |

@@ -10,13 +10,19 @@ and take every parameter from simulations of the array at the corner in question
 ## Method
 
 The bench runs the array as calibrate builds it (ladder, clock buffer, 15 slices, trim pins at all
-ones, the input bus through 100 ohm) with slices 8 and 15 at their own levels.
+ones, the input bus through 100 ohm) and watches slices 8 and 15.
 
+- **Trip.** Each watched slice's trip on its own input sources is bisected to 0.1 mV within 64 mV
+  of its level. The runs below sit about this trip and not about the level, because a slice's own
+  offset at the nominal draw (2 mV for slice 15 on the schematic, 13 mV on the extracted slice
+  below) can exceed the 1 mV imbalance.
 - **Transient.** One decision from the reset state, run twice with each slice's differential
-  input 1 mV above and then 1 mV below its level. Phase 1 starts at the drain nodes' peak after the
+  input 1 mV above and then 1 mV below its trip. Phase 1 starts at the drain nodes' peak after the
   clock edge and ends when the latch NMOS see their threshold between op and dp (`@m...[vth]`
   along the run). Phase 2 ends when the latch PMOS see theirs. The regeneration time constant tau
-  is a straight-line fit of ln|v(op) - v(on)| while it grows from vdd/64 to vdd/8.
+  is a straight-line fit of the log of half the difference of op - on between the two runs, over
+  the stretch where it grows from vdd/64 to vdd/8. The difference takes out what both runs share,
+  such as a clock kick on op and on.
 - **Frozen operating points.** The same array with the clock held high through the clock buffer
   (a DC source at {vdd} on its input through 50 ohm). Sources on dp, dn, op and on hold each slice
   at three points of its decision, at the common mode of each node pair as the transient gives it.
@@ -33,6 +39,24 @@ ones, the input bus through 100 ohm) with slices 8 and 15 at their own levels.
   transient's own phase-1 gain (the dp - dn difference of the two runs) at the frozen gm. It is
   about 20% shorter than the time from the peak to the latch NMOS threshold.
 
+The bench finds the slice's nets and devices by their connections in the slice subcircuit of the
+netlist that signoff gives it, so the same bench runs on the schematic (nested, named devices) and
+on Magic's flat extraction (renumbered devices, fingers apart or merged, unlabelled inner nets). It
+prints what it found as notes and stops, naming the group, when one is missing.
+
+| net or group | found as |
+|---|---|
+| gp, gn | the nets that inp and inn (and cp, cn) are switched to |
+| signal pair, reference pair | nfets with the gate on gp, gn or on rp, rn and a channel between two nets |
+| tail net | the one net on every pair device's channel |
+| dp, dn | the other end of the signal pair's channel |
+| latch NMOS | the other nfets with the channel on dp or dn, whose gates are op and on |
+| latch PMOS | pfets with the gate on op (on) and the channel on on (op) |
+| tail devices | the other devices with the channel on the tail net |
+| insel | devices with the channel on inp, inn, cp, cn, gp or gn, and the drivers of their inner gate nets |
+
+The gate-charge dummies (source and drain both on clk) fall in no group, as before.
+
 The estimate, with every variance differential (dp - dn, op - on):
 
 | phase | variance at its end | signal gain |
@@ -47,26 +71,29 @@ contribution in mV.
 ## Results
 
 Schematic estimate, `signoff sim signoff/humslice.toml noise --corner C` for each corner, run on
-2026-12-25 (15:26 to 15:31 UTC). Slice 15 is the worse slice at every corner, and the table gives
+2026-12-25 (15:50 to 15:56 UTC). Slice 15 is the worse slice at every corner, and the table gives
 its figures.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vn_mv (slice 15) | 0.948 | 1.082 | 0.817 | 0.862 | 1.143 |
+| vn_mv (slice 15) | 0.950 | 1.085 | 0.820 | 0.863 | 1.145 |
 | slice 8, mV | 0.901 | 1.028 | 0.763 | 0.819 | 1.099 |
-| signal pair, mV | 0.639 | 0.732 | 0.551 | 0.579 | 0.767 |
-| reference pair, mV | 0.639 | 0.732 | 0.550 | 0.579 | 0.767 |
-| drain reset kT/Cx, mV | 0.173 | 0.197 | 0.142 | 0.157 | 0.218 |
-| insel, mV | 0.155 | 0.154 | 0.154 | 0.155 | 0.157 |
-| ladder taps, mV | 0.080 | 0.085 | 0.075 | 0.077 | 0.085 |
-| latch, three terms together, mV | 0.111 | 0.138 | 0.077 | 0.101 | 0.193 |
+| signal pair, mV | 0.640 | 0.733 | 0.552 | 0.579 | 0.767 |
+| reference pair, mV | 0.641 | 0.734 | 0.553 | 0.580 | 0.768 |
+| drain reset kT/Cx, mV | 0.173 | 0.198 | 0.142 | 0.158 | 0.218 |
+| insel, mV | 0.156 | 0.154 | 0.154 | 0.155 | 0.158 |
+| ladder taps, mV | 0.081 | 0.085 | 0.075 | 0.077 | 0.085 |
+| latch, three terms together, mV | 0.112 | 0.138 | 0.078 | 0.102 | 0.194 |
 | Cx, fF | 25.6 | 26.4 | 26.0 | 25.0 | 25.9 |
-| tau, ps | 72.6 | 100.4 | 84.2 | 50.2 | 56.4 |
-| gm of the signal pair, uS | 455 | 326 | 446 | 601 | 413 |
-| phase 1 length, ps | 185 | 257 | 214 | 140 | 182 |
+| tau, ps | 75.5 | 101.0 | 89.3 | 55.4 | 64.2 |
+| gm of the signal pair, uS | 454 | 325 | 444 | 599 | 412 |
+| phase 1 length, ps | 185 | 257 | 213 | 140 | 182 |
+| own trip against the level, mV | 2.09 | 2.34 | 2.72 | 1.84 | 1.66 |
 
 The 1.5 mV row is met at every corner with 0.36 mV to spare at ff_hot. The 1.0 mV stretch row is
-missed at ss_hot and ff_hot.
+missed at ss_hot and ff_hot. Before the bench ran about each slice's trip, it ran slice 15 at its
+level, 2 mV from its trip, and fitted tau on one run. It then gave 0.948 mV at tt and 0.817 to
+1.143 mV over the corners (run of 15:26 to 15:31 UTC the same day), with tau 1% to 12% shorter.
 
 - The two pairs give about 90% of the variance, in equal parts. Each drain node carries a signal
   and a reference device, and only the signal device gives gain (DR1), so the reference pair costs
@@ -81,14 +108,40 @@ missed at ss_hot and ff_hot.
 - Noise below 10 MHz, the low end of the sweep, is left out. A count of 32 decisions lasts 128 ns,
   so such noise changes little within one count and acts there as a slow offset.
 
-The bench takes 0.65 to 0.83 minutes a corner (its own `minutes_run`).
+The bench takes 0.94 to 1.19 minutes a corner (its own `minutes_run`), of which the trip search
+takes about half.
+
+## On an extracted slice
+
+The slice's layout is not on this branch yet. We ran the bench at tt on 2026-12-25 (15:51 UTC) on
+a copy of Magic's extraction from the layout work in progress (fingers merged, capacitance only),
+through a configuration of our own outside signoff/ that gives the slice cell that netlist. This
+is no sign-off, and the layout may have changed since.
+
+| figure, tt | schematic | extracted copy |
+|---|---|---|
+| vn_mv (slice 15) | 0.950 | 0.877 |
+| slice 8, mV | 0.901 | 0.838 |
+| Cx, fF | 25.6 | 46.0 |
+| Cout, fF | 30.4 | 73.4 |
+| tau, ps | 75.5 | 145 |
+| phase 1 to latch NMOS on, ps | 228 | 492 |
+| own trip against the level, slice 8 / 15, mV | 0.03 / 2.09 | -12.9 / -12.5 |
+
+- The extracted drain and output nodes carry about twice the schematic's capacitance, so the noise
+  falls and every phase takes about twice as long.
+- The copy couples clk to op with 1.12 fF and to on with 0.54 fF. The clock edge puts about 34 mV
+  on op - on in both runs, and each slice trips 13 mV off its level. At its level plus and minus
+  1 mV, both runs decided alike and the fit on one run found no growth. Running about the trip and
+  fitting the difference of the two runs mended both.
 
 ## Planted fault
 
 `tests/faults/fault_noise.patch` draws the comparator's four input devices at the kit's minimum
 (W 0.42 um, L 0.15 um, one finger) in place of W 4 um, L 0.4 um. We ran the bench on a patched copy
-of the project at each corner on 2026-12-25 (schematic). At tt the signal pair's gm fell from 503 to
-164 uS (slice 8), and the noise row fails at every corner.
+of the project at each corner on 2026-12-25 (schematic), before the bench ran about each slice's
+trip. At tt the signal pair's gm fell from 503 to 164 uS (slice 8), and the noise row fails at
+every corner.
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -96,6 +149,7 @@ of the project at each corner on 2026-12-25 (schematic). At tt the signal pair's
 
 ## Not done
 
-- The estimate is on the schematic with estimated wire loads. Nothing is drawn or extracted.
+- The estimate is on the schematic with estimated wire loads. The extracted slice was run once at
+  tt on a copy of work in progress, not at the other corners.
 - Only the nominal draw was run. Mismatch samples were not run.
 - calibrate does not run this estimate for its own corner yet (DR9).
