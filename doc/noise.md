@@ -108,8 +108,8 @@ level, 2 mV from its trip, and fitted tau on one run. It then gave 0.948 mV at t
 - Noise below 10 MHz, the low end of the sweep, is left out. A count of 32 decisions lasts 128 ns,
   so such noise changes little within one count and acts there as a slow offset.
 
-The bench takes 0.94 to 1.19 minutes a corner (its own `minutes_run`), of which the trip search
-takes about half.
+The bench takes 0.94 to 1.19 minutes a corner (its own `minutes_run`). The trip search adds about
+half a minute to that.
 
 ## On an extracted slice
 
@@ -130,6 +130,9 @@ is no sign-off, and the layout may have changed since.
 
 - The extracted drain and output nodes carry about twice the schematic's capacitance, so the noise
   falls and every phase takes about twice as long.
+- The same copy before its fingers were merged (every finger a device of its own) gave 0.876 mV
+  and the same Cx and tau (run of 15:55 UTC). That run took 5.5 minutes against 1.7 minutes for
+  the merged netlist, close to the bench's 6-minute limit.
 - The copy couples clk to op with 1.12 fF and to on with 0.54 fF. The clock edge puts about 34 mV
   on op - on in both runs, and each slice trips 13 mV off its level. At its level plus and minus
   1 mV, both runs decided alike and the fit on one run found no growth. Running about the trip and
