@@ -144,7 +144,7 @@ is no sign-off, and the layout may have changed since.
 (W 0.42 um, L 0.15 um, one finger) in place of W 4 um, L 0.4 um. We ran the bench on a patched copy
 of the project at each corner on 2026-12-25 (schematic), before the bench ran about each slice's
 trip. At tt the signal pair's gm fell from 503 to 164 uS (slice 8), and the noise row fails at
-every corner.
+every corner. The present bench gives 1.780 mV at tt on the patched copy too (run of 16:05 UTC).
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
