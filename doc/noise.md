@@ -55,7 +55,7 @@ prints what it found as notes and stops, naming the group, when one is missing.
 | tail devices | the other devices with the channel on the tail net |
 | insel | devices with the channel on inp, inn, cp, cn, gp or gn, and the drivers of their inner gate nets |
 
-The gate-charge dummies (source and drain both on clk) fall in no group, as before.
+The gate-charge dummies (source and drain both on clk) fall in no group and count as other noise.
 
 The estimate, with every variance differential (dp - dn, op - on):
 
