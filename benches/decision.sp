@@ -7,6 +7,8 @@
 * buffer's input (50 %, second rising edge) to q at vdd/2; a decision not done when the evaluate
 * phase ends counts as 10 ns. tdec_ns: worst at 5 mV over slices, codes and signs; tdec_small_ns:
 * worst at 0.5 mV.
+.param fullscale = {vfs}
+.param fineb_level = {vdd}
 .include slices3.inc
 
 .control

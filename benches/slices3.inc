@@ -9,6 +9,9 @@
 * holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the
 * measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the
 * signal pair's common mode against the reference pair's, most at levels 1 and 15.
+*
+* The including deck sets fullscale (the full scale of the levels) and fineb_level (the fine-range
+* pin's source, through 1 kohm like the trim pins).
 vdd vdd 0 dc {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clk_s clk 50
@@ -16,25 +19,25 @@ xclk clk ck vdd 0 clkbuf
 cwck ck 0 60f  $ clock spine of the array, 400 um met2
 vcal cal_s 0 dc 0
 rcal cal_s cal 1k
-vfineb fineb_s 0 dc {vdd}
+vfineb fineb_s 0 dc {fineb_level}
 rfineb fineb_s fineb 1k
 vcmref cmref 0 dc {vcm}
 rcmref cmref 0 1meg
-vfsref fsref 0 dc {vfs}
+vfsref fsref 0 dc {fullscale}
 rfsref fsref 0 1meg
 vddref ddref 0 dc {vdd}
 rddref ddref 0 1meg
 
-* slice 1: level -7 vfs/16
+* slice 1: level -7 fullscale/16
 vip1 ip1_s pre1 dc {vcm}
 vpre1 pre1 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rip1 ip1_s ip1 100
 vin1 in1_s pren1 dc {vcm}
 vpren1 pren1 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rin1 in1_s in1 100
-vrp1 rp1_s 0 dc {vcm-7*vfs/32}
+vrp1 rp1_s 0 dc {vcm-7*fullscale/32}
 rrp1 rp1_s rp1 300
-vrn1 rn1_s 0 dc {vcm+7*vfs/32}
+vrn1 rn1_s 0 dc {vcm+7*fullscale/32}
 rrn1 rn1_s rn1 300
 vtp1 tp1_s 0 dc {vdd}
 rtp1_4 tp1_s tp1_4 1k
@@ -81,16 +84,16 @@ xlq8n qb8 q8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 
 xlq8p qb8 q8 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb8 qb8 0 1f  $ the load gate's output wire
 
-* slice 15: level +7 vfs/16
+* slice 15: level +7 fullscale/16
 vip15 ip15_s pre15 dc {vcm}
 vpre15 pre15 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rip15 ip15_s ip15 100
 vin15 in15_s pren15 dc {vcm}
 vpren15 pren15 0 pulse(0 0 4.3n 10p 10p 1u 2u)
 rin15 in15_s in15 100
-vrp15 rp15_s 0 dc {vcm+7*vfs/32}
+vrp15 rp15_s 0 dc {vcm+7*fullscale/32}
 rrp15 rp15_s rp15 300
-vrn15 rn15_s 0 dc {vcm-7*vfs/32}
+vrn15 rn15_s 0 dc {vcm-7*fullscale/32}
 rrn15 rn15_s rn15 300
 vtp15 tp15_s 0 dc {vdd}
 rtp15_4 tp15_s tp15_4 1k
@@ -144,3 +147,5 @@ cwqd11 qd11 0 1f
 cwqd12 qd12 0 1f
 .options method=gear
 .save v(q1) v(q8) v(q15) v(clk) v(fsref) v(cmref) v(ddref)
++ v(xs1.op) v(xs1.on) v(xs8.op) v(xs8.on) v(xs15.op) v(xs15.on)
++ v(xs1.xfc.plate) v(xs8.xfc.plate) v(xs15.xfc.plate)

@@ -6,6 +6,8 @@
 * slice; step_k_mv the mean step (trip(tp=31) - trip(tn=31))/62. hyst_mv: trip at code 0 after a
 * decision of 1 against after a 0 (a first cycle at +-50 mV), worst slice by magnitude.
 * Trip points are differential input in volts; q read at the end of the evaluate phase.
+.param fullscale = {vfs}
+.param fineb_level = {vdd}
 .include slices3.inc
 
 .control

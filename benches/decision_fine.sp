@@ -1,0 +1,207 @@
+* decision_fine: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive in the fine range
+* Fine range: fineb low through the rig's 1 kohm, and levels at half the corner's full scale (0.2 V)
+.param fullscale = {vfs/2}
+.param fineb_level = 0
+.include slices3.inc
+
+.control
+set noaskquit
+let vcm = 0
+let vfs = 0
+let vddv = 0
+let lev = vector(3)
+let lo = vector(3)
+let hi = vector(3)
+let mid = vector(3)
+let q = vector(3)
+let trip = vector(3)
+let t = vector(3)
+let big = 0
+let small = 0
+let od = 0
+let sg = 0
+let d = 0
+let a = 0
+let c = 0
+let n = 0
+let undone = 0
+let th = 0
+let m = 0
+let pre = 0
+let ph = 0
+let nh = 0
+let ta = 0
+let tb = 0
+let tc = 0
+let tck = 0
+let dip = 0
+let pd = 0
+let th9 = 0
+op
+let vcm = v(cmref)
+let vfs = v(fsref)
+let vddv = v(ddref)
+let th = vddv / 2
+let th9 = 0.9 * vddv
+let lev[0] = -7*vfs/16
+let lev[1] = 0
+let lev[2] = 7*vfs/16
+
+let c = 0
+while c lt 3
+  if c = 0
+    let lo = lev - 0.064
+    let hi = lev + 0.064
+  end
+  if c = 1
+    alter vtp1 dc = 0
+    alter vtp8 dc = 0
+    alter vtp15 dc = 0
+    let lo = lev - 0.064
+    let hi = lev + 0.256
+  end
+  if c = 2
+    alter vtp1 dc = $&vddv
+    alter vtp8 dc = $&vddv
+    alter vtp15 dc = $&vddv
+    alter vtn1 dc = 0
+    alter vtn8 dc = 0
+    alter vtn15 dc = 0
+    let lo = lev - 0.256
+    let hi = lev + 0.064
+  end
+  * ---- the trip point at this code, second of two cycles ----
+  repeat 14
+    let mid = (lo + hi) / 2
+    let d = mid[0]
+    let a = vcm + d/2
+    alter vip1 dc = $&a
+    let a = vcm - d/2
+    alter vin1 dc = $&a
+    let d = mid[1]
+    let a = vcm + d/2
+    alter vip8 dc = $&a
+    let a = vcm - d/2
+    alter vin8 dc = $&a
+    let d = mid[2]
+    let a = vcm + d/2
+    alter vip15 dc = $&a
+    let a = vcm - d/2
+    alter vin15 dc = $&a
+    tran 10p 6.5n 0 20p
+    meas tran qa find v(q1) at=6.45n
+    meas tran qb find v(q8) at=6.45n
+    meas tran qc find v(q15) at=6.45n
+    let q[0] = qa gt th
+    let q[1] = qb gt th
+    let q[2] = qc gt th
+    let hi = q*mid + (1 - q)*hi
+    let lo = q*lo + (1 - q)*mid
+    destroy all
+  end
+  let trip = (lo + hi) / 2
+  * ---- timed decisions: od = 5 mV, 0.5 mV; sign + (q rises) and - (q falls) ----
+  let n = 0
+  while n lt 4
+    if n lt 2
+      let od = 0.005
+    else
+      let od = 0.0005
+    end
+    let sg = 1
+    if n = 1
+      let sg = -1
+    end
+    if n = 3
+      let sg = -1
+    end
+    let pre = -2 * sg * od
+    let ph = pre / 2
+    let nh = -pre / 2
+    alter @vpre1[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+    alter @vpren1[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+    alter @vpre8[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+    alter @vpren8[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+    alter @vpre15[pulse] = [ $&ph 0 4.3n 10p 10p 1u 2u ]
+    alter @vpren15[pulse] = [ $&nh 0 4.3n 10p 10p 1u 2u ]
+    let d = trip[0] + sg*od
+    let a = vcm + d/2
+    alter vip1 dc = $&a
+    let a = vcm - d/2
+    alter vin1 dc = $&a
+    let d = trip[1] + sg*od
+    let a = vcm + d/2
+    alter vip8 dc = $&a
+    let a = vcm - d/2
+    alter vin8 dc = $&a
+    let d = trip[2] + sg*od
+    let a = vcm + d/2
+    alter vip15 dc = $&a
+    let a = vcm - d/2
+    alter vin15 dc = $&a
+    tran 10p 6.5n 0 20p
+    meas tran tck when v(clk)=th rise=2
+    meas tran qa find v(q1) at=6.45n
+    meas tran qb find v(q8) at=6.45n
+    meas tran qc find v(q15) at=6.45n
+    * plate dip: the plate when the outputs' common mode has fallen to 0.9 vdd in the measured cycle
+    let cm1 = (v(xs1.op) + v(xs1.on)) / 2
+    let cm8 = (v(xs8.op) + v(xs8.on)) / 2
+    let cm15 = (v(xs15.op) + v(xs15.on)) / 2
+    meas tran te1 when cm1=$&th9 fall=2
+    meas tran te8 when cm8=$&th9 fall=2
+    meas tran te15 when cm15=$&th9 fall=2
+    meas tran pa find v(xs1.xfc.plate) at=te1
+    meas tran pb find v(xs8.xfc.plate) at=te8
+    meas tran pc find v(xs15.xfc.plate) at=te15
+    let pd = -1000 * min(pa, min(pb, pc))
+    if pd gt dip
+      let dip = pd
+    end
+    if sg gt 0
+      meas tran ta when v(q1)=th rise=last
+      meas tran tb when v(q8)=th rise=last
+      meas tran tc when v(q15)=th rise=last
+      let t[0] = (ta - tck) * (qa gt th) + 10n * (qa le th)
+      let t[1] = (tb - tck) * (qb gt th) + 10n * (qb le th)
+      let t[2] = (tc - tck) * (qc gt th) + 10n * (qc le th)
+    else
+      meas tran ta when v(q1)=th fall=last
+      meas tran tb when v(q8)=th fall=last
+      meas tran tc when v(q15)=th fall=last
+      let t[0] = (ta - tck) * (qa lt th) + 10n * (qa ge th)
+      let t[1] = (tb - tck) * (qb lt th) + 10n * (qb ge th)
+      let t[2] = (tc - tck) * (qc lt th) + 10n * (qc ge th)
+    end
+    * a crossing before the measured edge is the first cycle's, not this decision
+    let t = t * (t gt 0) + 10n * (t le 0)
+    let undone = undone + (t[0] gt 2n) + (t[1] gt 2n) + (t[2] gt 2n)
+    let m = vecmax(t)
+    if n lt 2
+      if m gt big
+        let big = m
+      end
+    else
+      if m gt small
+        let small = m
+      end
+    end
+    destroy all
+    let n = n + 1
+  end
+  alter @vpre1[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren1[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpre8[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren8[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpre15[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  alter @vpren15[pulse] = [ 0 0 4.3n 10p 10p 1u 2u ]
+  let c = c + 1
+end
+let tdec = big * 1e9
+let tsmall = small * 1e9
+echo "tdec_ns = $&tdec"
+echo "tdec_small_ns = $&tsmall"
+echo "late_decisions = $&undone"
+echo "plate_dip_mv = $&dip"
+.endc
+.end
