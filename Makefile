@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist signoff pending convert calibrate trimrange decision blocks
+.PHONY: check test netlist signoff pending convert calibrate trimrange decision trimrange_fine decision_fine blocks crossings
 
 # The test command: the project's own tests, the generated netlist, then sign-off whole, then
 # the list of what is not met.
@@ -31,10 +31,19 @@ convert:
 
 # One bench at one corner while working: make calibrate CORNER=ss_cold
 CORNER ?= tt
-calibrate trimrange decision:
+calibrate trimrange decision trimrange_fine decision_fine:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block check decks (no row reads them).
 blocks:
-	for b in blk_comparator blk_ladder blk_insel blk_clkbuf blk_srlatch; do \
+	for b in blk_comparator blk_ladder blk_insel blk_clkbuf blk_srlatch blk_finecap; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+# Crossings of the ranges that the locked corners leave out, run once outside CI, two simulations at
+# a time (doc/crossings.md). A bench that fails at a crossing does not stop the others.
+CROSSINGS := ss_1v89_cold_rchigh,ff_1v71_hot_rchigh,ss_1v89_cold_rclow,ff_1v89_hot_rclow
+CROSSING_BENCHES := blk_comparator blk_ladder blk_insel blk_clkbuf blk_srlatch blk_finecap trimrange decision
+crossings:
+	mkdir -p build/crossings; status=0; for b in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $(CROSSINGS) -j 2 --out build/crossings/$$b \
+	    > build/crossings/$$b.log 2>&1 || status=1; cat build/crossings/$$b.log; done; exit $$status
