@@ -39,11 +39,20 @@ blocks:
 	for b in blk_comparator blk_ladder blk_insel blk_clkbuf blk_srlatch blk_finecap; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
 
-# Crossings of the ranges that the locked corners leave out, run once outside CI, two simulations at
-# a time (doc/crossings.md). A bench that fails at a crossing does not stop the others.
-CROSSINGS := ss_1v89_cold_rchigh,ff_1v71_hot_rchigh,ss_1v89_cold_rclow,ff_1v89_hot_rclow
-CROSSING_BENCHES := blk_comparator blk_ladder blk_insel blk_clkbuf blk_srlatch blk_finecap trimrange decision
+# Crossings of the ranges that the locked corners leave out (benches/crossings.toml), run once
+# outside CI, two simulations at a time; results in doc/crossings.md. Only the ladder holds kit
+# resistors and capacitors, so the other benches skip the crossing that differs from another in
+# passives alone. The ladder has no supply, and signoff refuses a deck without {vdd} in a run of
+# corners whose supplies differ, so it runs one corner at a time. A failing bench stops no other.
+SLICE_CROSSINGS  := ss_1v89_cold_rchigh,ff_1v71_hot_rchigh,ff_1v89_hot_rclow
+LADDER_CROSSINGS := ff_1v71_hot_rchigh ss_1v89_cold_rclow
+SLICE_BENCHES    := blk_comparator blk_insel blk_clkbuf blk_srlatch blk_finecap trimrange trimrange_fine decision
 crossings:
-	mkdir -p build/crossings; status=0; for b in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $(CROSSINGS) -j 2 --out build/crossings/$$b \
-	    > build/crossings/$$b.log 2>&1 || status=1; cat build/crossings/$$b.log; done; exit $$status
+	mkdir -p build/crossings; status=0; \
+	for b in $(SLICE_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$b --corner $(SLICE_CROSSINGS) -j 2 --out build/crossings/$$b \
+	    > build/crossings/$$b.log 2>&1 || status=1; cat build/crossings/$$b.log; done; \
+	for c in $(LADDER_CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml blk_ladder --corner $$c --out build/crossings/blk_ladder_$$c \
+	    > build/crossings/blk_ladder_$$c.log 2>&1 || status=1; cat build/crossings/blk_ladder_$$c.log; done; \
+	exit $$status
