@@ -44,7 +44,8 @@ blocks:
 # resistors and capacitors, so the other benches skip the crossing that differs from another in
 # passives alone. The ladder has no supply, and signoff refuses a deck without {vdd} in a run of
 # corners whose supplies differ, so it runs one corner at a time. calibrate, which holds the ladder,
-# runs its first sample at the two passive crossings. A failing bench stops no other.
+# runs two samples (the fewest signoff takes) at the two passive crossings. A failing bench stops
+# no other.
 SLICE_CROSSINGS   := ss_1v89_cold_rchigh,ff_1v71_hot_rchigh,ff_1v89_hot_rclow
 LADDER_CROSSINGS  := ff_1v71_hot_rchigh ss_1v89_cold_rclow
 PASSIVE_CROSSINGS := ff_1v71_hot_rchigh,ss_1v89_cold_rclow
@@ -57,6 +58,6 @@ crossings:
 	for c in $(LADDER_CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings.toml blk_ladder --corner $$c --out build/crossings/blk_ladder_$$c \
 	    > build/crossings/blk_ladder_$$c.log 2>&1 || status=1; cat build/crossings/blk_ladder_$$c.log; done; \
-	$(SIGNOFF) sim benches/crossings.toml calibrate --corner $(PASSIVE_CROSSINGS) --samples 1 -j 2 \
+	$(SIGNOFF) sim benches/crossings.toml calibrate --corner $(PASSIVE_CROSSINGS) --samples 2 -j 2 \
 	  --out build/crossings/calibrate > build/crossings/calibrate.log 2>&1 || status=1; \
 	cat build/crossings/calibrate.log; exit $$status
