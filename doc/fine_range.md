@@ -43,16 +43,18 @@ corners it moves by under 2%.
 
 ## Why the charge returns locally
 
-Through phase 1 both drain nodes fall by about 1.1 V in 0.4 ns, so the two Cf of a slice pass
+Through phase 1 both drain nodes fall by about 1.1 V in 0.4 ns (one 0.5 mV decision of slice 8 in
+the trimrange deck at tt, fine range, run directly with ngspice), so the two Cf of a slice pass
 about 35 fC, roughly 90 uA. Had the plate been the fineb line itself, 15 slices would draw over
 1 mA through the pin's 1 kohm or a standard-cell driver. The line would then dip by tenths of a
-volt, Cf would work at part of its value, and a slice that decides early would pull the plate
-of one that is still regenerating.
+volt (design review R9), Cf would work at part of its value, and a slice that decides early would
+pull the plate of one that is still regenerating.
 
 In finecap the charge flows through XFS into the slice's own vss. The fineb line only drives the
 gates of one inverter a slice, and fine is static, so no slice disturbs another through it. The
-plate itself dips 11 to 17 mV at the end of phase 1 (table below). That dip is common to the two
-Cf of a slice, so it scales both by about 1.5% and leaves the trip point where it is.
+plate itself dips 11 to 17 mV at the end of phase 1 (table below), which the benches take as the
+moment the outputs' common mode has fallen to 0.9 vdd and the latch takes over. That dip is common
+to the two Cf of a slice, so it scales both by about 1.5% and leaves the trip point where it is.
 
 ## Sizing
 
@@ -84,7 +86,7 @@ capacitors changed. "Fine" means fineb at 0 V and a 0.2 V full scale, "normal" f
 ## Results
 
 All figures below are from the schematic with estimated wire loads, one `signoff sim` run a
-bench and corner on 2026-12-25 at 15:15 to 15:40 UTC. The fine benches are trimrange_fine and
+bench and corner on 2026-12-25 at 15:15 to 15:45 UTC. The fine benches are trimrange_fine and
 decision_fine, with fineb from 0 V through 1 kohm and the levels at half the corner's full scale.
 
 Fine range, trimrange_fine:
@@ -119,6 +121,10 @@ Every own fine row is met on the schematic: fine_step 1.484 mV against 1.6 (tt),
 the normal range, trim_range holds with 50.92 mV against 40 (ss_cold) and decision_time with
 1.079 ns against 1.7 (ss_hot). Without Cf the whole run of the first circuit gave 55.96 mV at
 ss_cold and 1.034 ns at ss_hot.
+
+At the crossings of the corners (doc/crossings.md) the fine range reaches 42.25 mV or more. The
+level-8 step grows to 1.735 mV at ff, 1.89 V and 100 C, where no step row applies. Its residual of
+about 0.87 mV stays well inside the fine range's 2.5 mV threshold budget.
 
 ## Not covered yet
 
