@@ -113,7 +113,7 @@ Normal range (fineb at vdd, 0.4 V full scale), trimrange and decision:
 | tt | 62.75 | 2.026 | not run | not run |
 | ss_hot | 59.12 | 1.907 | 1.079 | 1.229 |
 | ss_cold | 50.92 | 1.644 | 0.937 | 1.100 |
-| ff_hot | 67.44 | 2.176 | not run | not run |
+| ff_hot | 67.44 | 2.175 | not run | not run |
 | ff_cold | 65.22 | 2.106 | not run | not run |
 
 Every own fine row is met on the schematic: fine_step 1.484 mV against 1.6 (tt), fine_range
