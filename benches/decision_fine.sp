@@ -1,5 +1,5 @@
 * decision_fine: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive in the fine range
-* Fine range: fineb low through the rig's 1 kohm, and levels at half the corner's full scale (0.2 V)
+* fine range: half the corner's full scale (0.2 V), fineb low through 1 kohm
 .param fullscale = {vfs/2}
 .param fineb_level = 0
 .include slices3.inc
@@ -144,7 +144,7 @@ while c lt 3
     meas tran qa find v(q1) at=6.45n
     meas tran qb find v(q8) at=6.45n
     meas tran qc find v(q15) at=6.45n
-    * plate dip: the plate when the outputs' common mode has fallen to 0.9 vdd in the measured cycle
+    * plate dip where the latch takes over in the measured cycle (outputs at 0.9 vdd)
     let cm1 = (v(xs1.op) + v(xs1.on)) / 2
     let cm8 = (v(xs8.op) + v(xs8.on)) / 2
     let cm15 = (v(xs15.op) + v(xs15.on)) / 2

@@ -1,5 +1,5 @@
 * trimrange_fine: trim range and step of slices 1, 8 and 15 in the fine range
-* Fine range: fineb low through the rig's 1 kohm, and levels at half the corner's full scale (0.2 V)
+* fine range: half the corner's full scale (0.2 V), fineb low through 1 kohm
 .param fullscale = {vfs/2}
 .param fineb_level = 0
 .include slices3.inc
@@ -89,7 +89,7 @@ while c lt 3
     let q[1] = qb gt vddv/2
     let q[2] = qc gt vddv/2
     let undecided = undecided + (abs(qa - vddv/2) lt 0.2*vddv) + (abs(qb - vddv/2) lt 0.2*vddv) + (abs(qc - vddv/2) lt 0.2*vddv)
-    * plate dip: the plate when the outputs' common mode has fallen to 0.9 vdd, the latch taking over
+    * plate dip where the latch takes over (outputs' common mode at 0.9 vdd)
     let cm1 = (v(xs1.op) + v(xs1.on)) / 2
     let cm8 = (v(xs8.op) + v(xs8.on)) / 2
     let cm15 = (v(xs15.op) + v(xs15.on)) / 2
