@@ -31,7 +31,7 @@ What ran, from 15:58 UTC:
   16:39 UTC).
 - For comparison, the block benches at the five locked corners (`signoff sim
   signoff/humslice.toml`, same day). The trimrange, trimrange_fine and decision figures of the
-  locked corners are the runs of doc/fine_range.md. decision ran at ss_hot and ss_cold only.
+  locked corners are the runs of doc/fine_range.md.
 
 Nothing stops working at a crossing. The one row missed there is the project's cal_normal, which
 misses at the locked corners too (calibrate, at the end). The other limits that apply at every
@@ -134,7 +134,7 @@ decision, normal range, worst code and sign:
 | ss_1v89_cold_rchigh | 0.823 | 0.939 | 0 |
 | ff_1v71_hot_rchigh | 0.781 | 0.879 | 0 |
 | ff_1v89_hot_rclow | 0.710 | 0.790 | 0 |
-| locked corners (ss_hot, ss_cold) | 0.937 (ss_cold) to 1.079 (ss_hot) | 1.100 (ss_cold) to 1.229 (ss_hot) | 0 |
+| locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) | 0.601 (ff_cold) to 1.079 (ss_hot) | 0.677 (ff_cold) to 1.229 (ss_hot) | 0 |
 
 ## The array (calibrate)
 

@@ -86,7 +86,8 @@ capacitors changed. "Fine" means fineb at 0 V and a 0.2 V full scale, "normal" f
 ## Results
 
 All figures below are from the schematic with estimated wire loads, one `signoff sim` run a
-bench and corner on 2026-12-25 at 15:15 to 15:45 UTC. The fine benches are trimrange_fine and
+bench and corner on 2026-12-25 at 15:15 to 15:45 UTC, and decision and decision_fine at tt,
+ff_hot and ff_cold from 16:40 to 16:55 UTC. The fine benches are trimrange_fine and
 decision_fine, with fineb from 0 V through 1 kohm and the levels at half the corner's full scale.
 
 Fine range, trimrange_fine:
@@ -103,18 +104,21 @@ Fine range, decision_fine, worst code and sign:
 
 | corner | 5 mV decision (ns) | 0.5 mV decision (ns) | plate dip (mV) |
 |---|---|---|---|
+| tt | 0.919 | 1.026 | 14.7 |
 | ss_hot | 1.243 | 1.397 | 14.0 |
 | ss_cold | 1.066 | 1.218 | 11.2 |
+| ff_hot | 0.901 | 1.003 | 16.6 |
+| ff_cold | 0.702 | 0.777 | 15.5 |
 
 Normal range (fineb at vdd, 0.4 V full scale), trimrange and decision:
 
 | corner | trim range (mV) | step, level 8 (mV) | 5 mV decision (ns) | 0.5 mV decision (ns) |
 |---|---|---|---|---|
-| tt | 62.75 | 2.026 | not run | not run |
+| tt | 62.75 | 2.026 | 0.793 | 0.903 |
 | ss_hot | 59.12 | 1.907 | 1.079 | 1.229 |
 | ss_cold | 50.92 | 1.644 | 0.937 | 1.100 |
-| ff_hot | 67.44 | 2.175 | not run | not run |
-| ff_cold | 65.22 | 2.106 | not run | not run |
+| ff_hot | 67.44 | 2.175 | 0.781 | 0.879 |
+| ff_cold | 65.22 | 2.106 | 0.601 | 0.677 |
 
 Every own fine row is met on the schematic: fine_step 1.484 mV against 1.6 (tt), fine_range
 37.56 mV against 30 (ss_cold, the worst corner), fine_decision 1.397 ns against 1.9 (ss_hot). In
