@@ -1,4 +1,6 @@
 * decision: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive (DR12)
+.param fullscale = {vfs}
+.param fineb_level = {vdd}
 .include slices3.inc
 
 .control

@@ -1,4 +1,6 @@
 * trimrange: trim range and step of slices 1, 8 and 15, and reset hysteresis (DR13)
+.param fullscale = {vfs}
+.param fineb_level = {vdd}
 .include slices3.inc
 
 .control

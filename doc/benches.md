@@ -19,6 +19,8 @@ For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.0
 
 ## slices3.inc
 
+The including deck sets fullscale (the full scale of the levels) and fineb_level (the fine-range pin's source, through 1 kohm like the trim pins).
+
 The circuit of the slice benches (trimrange, decision): slices k = 1, 8 and 15 with ideal-level
 
 references, on a clock buffer that also drives 12 more slices as its real clock load (architecture section 6). Included by the decks; their .control sections do the measuring.
