@@ -4,11 +4,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist signoff pending convert calibrate trimrange decision blocks
+.PHONY: check test netlist layout signoff pending convert calibrate trimrange decision blocks
 
 # The test command: the project's own tests, the generated netlist, then sign-off whole, then
 # the list of what is not met.
-check: test netlist signoff pending
+check: test netlist layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,8 +18,14 @@ netlist:
 	$(PYTHON) cells/gen_humslice.py | diff -u cells/humslice.spice - \
 	  || { echo "cells/humslice.spice is stale: run $(PYTHON) cells/gen_humslice.py > cells/humslice.spice"; exit 1; }
 
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl </dev/null
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/slice.toml
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built ----"

@@ -88,10 +88,4 @@ XM10 on   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 * W = 4 leaves 0.16 mV; their drains also add to Cx
 XM11 dp   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM12 dn   clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire loads inside the comparator (met1 at about 0.1 fF/um), until it is drawn
-CWT  tail vss 0.5f  $ 5 um met1, the input-pair sources to the tail drain
-CWDP dp   vss 1.5f  $ 15 um met1, input drains, latch NMOS source and reset drain of dp
-CWDN dn   vss 1.5f  $ 15 um met1, input drains, latch NMOS source and reset drain of dn
-CWOP op   vss 1f    $ 10 um met1, across the cross-coupled pair
-CWON on   vss 1f    $ 10 um met1, across the cross-coupled pair
 .ends comparator

@@ -8,8 +8,7 @@
 * Ports: inp, inn  bus inputs (1.1-1.3 V)        rp, rn  ladder taps t_k, t_(16-k)
 *        cal       mode, 1 = calibration          gp, gn  comparator signal-pair gates
 *        vdd, vss  supply and ground
-* Devices: 10 MOS (4 nfet_01v8 + 4 pfet_01v8 in the gates, 1 + 1 in the inverter), plus the
-* estimated n-well junction capacitance of each side.
+* Devices: 10 MOS (4 nfet_01v8 + 4 pfet_01v8 in the gates, 1 + 1 in the inverter).
 *
 * Sizing. At 1.1-1.3 V and vdd = 1.71 V (ss_cold) the NMOS of a gate has 0.4-0.6 V of gate
 * drive against a threshold raised by 1.1-1.3 V of source-body bias: the blk_insel bench gave
@@ -19,7 +18,7 @@
 * as well, so:
 *  - the PMOS bodies (one n-well a side) are tied to gp (gn), not to vdd: no source-body bias.
 *    At W = 3 um this took the on-resistance at 1.1 V, ss_cold, from 10.8 to 5.2 kohm. The
-*    wells' junctions to the substrate load gp, gn (Cwellp, Cwelln below); the p+ junction of
+*    wells' junctions to the substrate load gp, gn; the p+ junction of
 *    the off PMOS couples the unselected input into gp (a 0.2 V/ns ramp: 0.6-1.7 mV peak in
 *    the bench at tt, ss_cold, ff_hot); the unselected pin can forward-bias its p+/n-well junction by at most the
 *    0.2 V input span (dc error below 1 uV in the bench).
@@ -46,10 +45,4 @@ XMN2 gp cal rp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMP2 rp calb gp gp sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMN4 gn cal rn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 rn calb gn gn sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* n-well of each side's two PMOS, tied to gp (gn): its junction to the substrate is not in the
-* MOS model. Estimate: one well of about 8 x 7 um (56 um2, 30 um of edge) around the two 4-finger
-* PMOS; the kit's n-well/p-well figures (0.09 fF/um2, 0.58 fF/um at 0 V) reverse biased by 1.2 V
-* give about 3 + 13 fF.
-Cwellp gp vss 16f
-Cwelln gn vss 16f
 .ends insel

@@ -18,11 +18,4 @@ xtp dp tpb4 tpb3 tpb2 tpb1 tpb0 vss trimbank
 xtn dn tnb4 tnb3 tnb2 tnb1 tnb0 vss trimbank
 xsr op on q vdd vss srlatch
 xfc dp dn fineb vdd vss finecap
-* Estimated wire loads inside the unit, until it is drawn.
-cwgp gp vss 0.5f  $ 5 um met1, insel to the signal gate
-cwgn gn vss 0.5f  $ 5 um met1, insel to the signal gate
-cwdp dp vss 1.0f  $ 10 um met1, drain node to its trim bank
-cwdn dn vss 1.0f  $ 10 um met1, drain node to its trim bank
-cwop op vss 0.5f  $ 5 um met1, comparator output to the SR latch
-cwon on vss 0.5f  $ 5 um met1, comparator output to the SR latch
 .ends slice
