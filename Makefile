@@ -4,11 +4,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout signoff pending convert calibrate trimrange decision blocks
+.PHONY: check test netlist layout merged couplings signoff pending convert calibrate trimrange decision blocks
 
 # The test command: the project's own tests, the generated netlist, then sign-off whole, then
 # the list of what is not met.
-check: test netlist layout signoff pending
+check: test netlist layout merged signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +22,22 @@ layout: build/layout/slice.gds
 
 build/layout/slice.gds: layout/slice.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl </dev/null
+
+# Magic extracts one device a finger; the slice is signed off on its fingers merged.
+merged: build/extracted/slice_merged.spice
+
+build/extracted/slice_merged.spice: build/layout/slice.gds layout/merge_fingers.py layout/netlist.py
+	$(SIGNOFF) extract signoff/slice.toml slice -D merged= --out build/signoff/slice_extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/slice.spice > $@.tmp
+	mv $@.tmp $@
+
+# Wiring capacitance of the drain and gate nodes, from Magic's netlist and the merged one.
+couplings: build/extracted/slice_merged.spice
+	$(PYTHON) layout/couplings.py build/extracted/slice.spice
+	$(PYTHON) layout/couplings.py build/extracted/slice_merged.spice
+
+doc/slice_layout.png: build/layout/slice.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -7,10 +7,10 @@ set w_unit      0.42   ;# trim unit finger
 set w_fine      1.0    ;# Cf finger width, four fingers a side
 set l_fine      0.5
 
-set device_gap  0.75   ;# strip to strip between neighbouring devices
 set ring_margin 0.6
 set track_pitch 0.7
 set track_width 0.34
+set channel_edge 1.4   ;# tracks may pass over the taller PMOS groups
 
 proc g {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -111,7 +111,7 @@ proc device {name type l w nf x gates strips {flip 0}} {
             lappend pins [list [lindex $gates $k] down $xg [expr {$y_bottom - 0.05}]]
         }
     } else {
-        set xv [expr {$x + $nf * $pitch + 0.4}]
+        set xv [expr {$x + $nf * $pitch + 0.38}]
         set bottom_pads {}
         set top_pads {}
         for {set k 0} {$k < $nf} {incr k} {
@@ -182,7 +182,7 @@ group n gn [list \
     [list xmp3 p 0.15 5 4 cal {gn inn gn inn gn}] \
     [list xmp4 p 0.15 5 4 calb {gn cn gn cn gn}]]
 
-# INSEL NMOS, INPUT QUAD, DUMMIES, TAIL, LATCH NMOS
+# INSEL NMOS, INPUT QUAD, DUMMIES, TAIL
 # The quad is one diffusion of eight fingers gp rn gn rp rp gn rn gp: every pair shares its
 # centroid, and dp, dn get two inner strips each. The dummies are split and mirrored round it.
 group p vss [list \
@@ -196,24 +196,16 @@ group p vss [list \
     [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
     [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
     [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
-    [list xm0 n 0.15 0.84 1 clk {tail vss}] \
-    [list xm5 n 0.3 2 1 op {on dp}] \
-    [list xm7 n 0.3 2 1 on {op dn}]]
+    [list xm0 n 0.15 0.84 1 clk {tail vss}]]
 
-# COMPARATOR PMOS
+# TAIL RESET AND CAL INVERTER PMOS
 group n vdd [list \
-    [list xm11 p 0.15 4 1 clk {dp vdd}] \
-    [list xm12 p 0.15 4 1 clk {dn vdd}] \
-    [list xm9 p 0.15 1 1 clk {op vdd}] \
-    [list xm10 p 0.15 1 1 clk {on vdd}] \
-    [list xm6 p 0.15 1 1 op {on vdd}] \
-    [list xm8 p 0.15 1 1 on {op vdd}] \
-    [list xm13 p 0.15 0.42 1 clk {tail vdd}]]
+    [list xm13 p 0.15 0.42 1 clk {tail vdd}] \
+    [list xmi2 p 0.15 3 1 cal {calb vdd}]]
 
-# TRIM BANKS AND CF
+# TRIM BANKS AND CF, LATCH AND OUTPUT INVERTER NMOS
 # Bits 1-4 and Cf in halves, mirrored about bit 0, so each dp unit has its dn twin at the same
-# centroid. Gates face the upper channel here, so dp and dn stay on one short track each.
-set trim {}
+# centroid. Gates face the upper channel here, so dp and dn stay on one track each.
 set left {}
 foreach {bit nf} {fine 2 4 8 3 4 2 2 1 1} {
     foreach side {p n} node {dp dn} {
@@ -233,42 +225,46 @@ set right {}
 foreach d [lreverse $left] {
     lappend right [lreplace $d 0 0 [string replace [lindex $d 0] end end b]]
 }
-set trim [concat $left $middle $right]
-
-group p vss [concat $trim [list \
-    [list xfs n 0.15 2 2 fine {vss plate vss}] \
-    [list xfi1 n 0.15 0.42 1 fineb {fine vss}] \
+group p vss [concat $left $middle $right [list \
+    [list xm5 n 0.3 2 1 op {on dp}] \
+    [list xm7 n 0.3 2 1 on {op dn}] \
     [list xmnr n 0.15 0.42 1 op {r vss}] \
-    [list xmns n 0.15 0.42 1 on {s vss}] \
-    [list xmnq1 n 0.15 1 2 r {vss q vss}] \
-    [list xmnq2 n 0.15 0.42 1 qb {q vss}] \
-    [list xmnb1 n 0.15 1.2 1 s {qb vss}] \
-    [list xmnb2 n 0.15 0.42 1 q {qb vss}]]]
+    [list xmns n 0.15 0.42 1 on {s vss}]]]
 
-# LOGIC PMOS
+# COMPARATOR AND LATCH PMOS
 group n vdd [list \
-    [list xmi2 p 0.15 3 1 cal {calb vdd}] \
-    [list xfi2 p 0.15 0.84 1 fineb {fine vdd}] \
-    [list xfp p 0.15 0.84 1 fine {plate vdd}] \
+    [list xm11 p 0.15 4 1 clk {dp vdd}] \
+    [list xm12 p 0.15 4 1 clk {dn vdd}] \
+    [list xm9 p 0.15 1 1 clk {op vdd}] \
+    [list xm10 p 0.15 1 1 clk {on vdd}] \
+    [list xm6 p 0.15 1 1 op {on vdd}] \
+    [list xm8 p 0.15 1 1 on {op vdd}] \
     [list xmpr p 0.15 1.26 1 op {r vdd}] \
     [list xmps p 0.15 1.26 1 on {s vdd}] \
     [list xmpq1 p 0.15 2 2 r {vdd xq vdd}] \
     [list xmpq2 p 0.15 2 2 qb {xq q xq}] \
     [list xmpb1 p 0.15 0.42 1 s {xb vdd}] \
-    [list xmpb2 p 0.15 0.42 1 q {qb xb}]]
+    [list xmpb2 p 0.15 0.42 1 q {qb xb}] \
+    [list xfi2 p 0.15 0.84 1 fineb {fine vdd}] \
+    [list xfp p 0.15 0.84 1 fine {plate vdd}]]
+
+# LATCH AND PLATE DRIVER NMOS
+group p vss [list \
+    [list xmnq1 n 0.15 1 2 r {vss q vss}] \
+    [list xmnq2 n 0.15 0.42 1 qb {q vss}] \
+    [list xmnb1 n 0.15 1.2 1 s {qb vss}] \
+    [list xmnb2 n 0.15 0.42 1 q {qb vss}] \
+    [list xfi1 n 0.15 0.42 1 fineb {fine vss}] \
+    [list xfs n 0.15 2 2 fine {vss plate vss}]]
 
 # CHANNELS
 # Gate routes (gp gn rp rn) sit next to the row in the lower channel, with a vss track between
 # them and the clock; the clock's upper track only serves the dummies' strips.
-set upper_order {dp dn tail op on vss gp gn inp inn cp cn vdd calb plate fine r s q qb xq xb clk}
+set upper_order {dp dn op on tail vss gp gn inp inn cp cn vdd calb plate fine r s q qb xq xb clk}
 set lower_order {gp gn rp rn vss clk cal calb op on fineb fine r s q qb tpb0 tpb1 tpb2 tpb3 tpb4 tnb0 tnb1 tnb2 tnb3 tnb4 plate}
 
-set top -1e9
-set bottom 1e9
-foreach r $rings {
-    set top [expr {max($top, [lindex $r 3])}]
-    set bottom [expr {min($bottom, [lindex $r 1])}]
-}
+set top $channel_edge
+set bottom [expr {-$channel_edge}]
 set span_left [lindex [lindex $rings 0] 0]
 set span_right [lindex [lindex $rings end] 2]
 
@@ -288,14 +284,14 @@ set span(lower,vss) [list $span_left $span_right]
 set k 0
 foreach net $upper_order {
     if {[info exists span(upper,$net)]} {
-        set track(upper,$net) [expr {$top + 0.7 + $k * $track_pitch}]
+        set track(upper,$net) [expr {$top + 0.5 + $k * $track_pitch}]
         incr k
     }
 }
 set k 0
 foreach net $lower_order {
     if {[info exists span(lower,$net)]} {
-        set track(lower,$net) [expr {$bottom - 0.7 - $k * $track_pitch}]
+        set track(lower,$net) [expr {$bottom - 0.5 - $k * $track_pitch}]
         incr k
     }
 }

@@ -1,0 +1,72 @@
+"""Tests of the finger merge and the couplings report on a small made-up netlist."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import couplings  # noqa: E402
+import merge_fingers  # noqa: E402
+from netlist import NetlistError, parse  # noqa: E402
+
+CASE = (ROOT / "tests" / "cases" / "fingers.spice").read_text()
+
+
+def devices(text):
+    return {item[1]: item for item in parse(text) if item[0] == "mos"}
+
+
+def test_two_equal_fingers_merge_with_their_junctions():
+    merged = devices(merge_fingers.merge(CASE))
+    x0 = merged["X0"]
+    assert x0[2] == ["d", "a", "s", "vss"]
+    assert x0[4]["w"] == pytest.approx(2.0)
+    assert x0[4]["nf"] == 2
+    # X1 is drawn the other way round: its as belongs to d, its ad to s
+    assert x0[4]["ad"] == pytest.approx(0.29 + 0.2)
+    assert x0[4]["as"] == pytest.approx(0.15 + 0.1)
+    assert x0[4]["pd"] == pytest.approx(2.58 + 2.0)
+    assert x0[4]["ps"] == pytest.approx(1.2 + 1.0)
+    assert "X1" not in merged
+
+
+def test_unequal_fingers_stay_apart():
+    merged = devices(merge_fingers.merge(CASE))
+    assert sorted(merged) == ["X0", "X2", "X3"]
+    assert merged["X2"][4]["w"] == pytest.approx(0.42)
+    assert merged["X3"][2][1] == "b"
+
+
+def test_capacitors_are_kept_exactly():
+    before = [item for item in parse(CASE) if item[0] == "cap"]
+    after = [item for item in parse(merge_fingers.merge(CASE)) if item[0] == "cap"]
+    assert [item[-1] for item in after] == [item[-1] for item in before]
+    assert sum(item[3] for item in after) == pytest.approx(4.625e-15)
+
+
+def test_a_garbled_line_fails():
+    with pytest.raises(NetlistError):
+        merge_fingers.merge(CASE.replace("C1 d vss 2.25e-15", "C1 d vss two"))
+    with pytest.raises(NetlistError):
+        merge_fingers.merge(CASE + "R0 a b 100\n")
+
+
+def test_merge_command_fails_on_a_missing_file(tmp_path):
+    assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice")]) == 1
+
+
+def test_couplings_known_totals_in_both_orders():
+    caps = couplings.capacitors(CASE)
+    assert couplings.total(caps, "a") == pytest.approx(2.25e-15)
+    assert couplings.total(caps, "d") == pytest.approx(2.25e-15)
+    # a capacitor written clk-a or a-clk counts the same
+    assert couplings.coupling(caps, "clk", "a") == pytest.approx(0.75e-15)
+    assert couplings.coupling(caps, "a", "clk") == pytest.approx(0.75e-15)
+    assert couplings.coupling(caps, "clk", "b") == pytest.approx(0.125e-15)
+
+
+def test_couplings_refuse_a_net_without_capacitance():
+    with pytest.raises(NetlistError):
+        couplings.total(couplings.capacitors(CASE), "dp")
