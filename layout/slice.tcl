@@ -44,12 +44,13 @@ proc mcon {x y} {
 # DEVICES
 # A device is placed with its diffusion centred on y = 0 and its first strip at x. Strips carry
 # their nets up to the upper channel and gates go down to the lower one; a flipped device does
-# the opposite. Gates of one net are joined by a bar at each end and a strap on the right.
+# the opposite. Gates of one net are joined by a bar at each end and a strap on the right, or on
+# the left for the mirrored half of a pair.
 set pins {}
 set extent {}
 
-proc device {name type l w nf x gates strips {flip 0}} {
-    global pins extent
+proc device {name type l w nf x gates strips {flip 0} {mirror 0}} {
+    global pins extent place
     if {$type == "n"} {
         set cell sky130_fd_pr__nfet_01v8
         set pad_offset 0.275
@@ -80,7 +81,8 @@ proc device {name type l w nf x gates strips {flip 0}} {
     set def [instance list celldef tmp_$name]
     select cell tmp_$name
     delete
-    set x0 [expr {$x + $nf * $pitch / 2.0}]
+    set xs0 [expr {$mirror ? $x + 0.48 : $x}]
+    set x0 [expr {$xs0 + $nf * $pitch / 2.0}]
     getcell $def child 0 0 parent [g $x0]um [g $y0]um
     identify $name
 
@@ -89,54 +91,57 @@ proc device {name type l w nf x gates strips {flip 0}} {
     set y_bottom [expr {-$y_top}]
 
     for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x + $i * $pitch}]
+        set xs [expr {$xs0 + $i * $pitch}]
         if {$flip} {
             set ys [expr {0.16 - $top}]
             via1 $xs $ys
-            lappend pins [list [lindex $strips $i] down $xs $ys]
+            lappend pins [list [lindex $strips $i] down $xs $ys $name]
         } else {
             set ys [expr {$top - 0.16}]
             via1 $xs $ys
-            lappend pins [list [lindex $strips $i] up $xs $ys]
+            lappend pins [list [lindex $strips $i] up $xs $ys $name]
         }
     }
-    set right [expr {$x + $nf * $pitch + 0.145}]
+    set right [expr {$xs0 + $nf * $pitch + 0.145}]
     set high [expr {$top + 0.13}]
     set low [expr {-$y_top - 0.25}]
 
     if {$split} {
         for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$x + ($k + 0.5) * $pitch}]
+            set xg [expr {$xs0 + ($k + 0.5) * $pitch}]
             via1 $xg [expr {$y_bottom - 0.05}]
-            lappend pins [list [lindex $gates $k] down $xg [expr {$y_bottom - 0.05}]]
+            lappend pins [list [lindex $gates $k] down $xg [expr {$y_bottom - 0.05}] $name]
         }
     } else {
-        set xv [expr {$x + $nf * $pitch + 0.38}]
+        set xv [expr {$mirror ? $x + 0.1 : $xs0 + $nf * $pitch + 0.38}]
         set bottom_pads {}
         set top_pads {}
         for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$x + ($k + 0.5) * $pitch}]
+            set xg [expr {$xs0 + ($k + 0.5) * $pitch}]
             if {!$alternate || $k % 2 == 0} {lappend bottom_pads $xg}
             if {!$alternate || $k % 2 == 1} {lappend top_pads $xg}
         }
-        rect m1 [expr {[lindex $bottom_pads 0] - 0.1}] [expr {$y_bottom - 0.115}] [expr {$xv + 0.1}] [expr {$y_bottom + 0.115}]
-        if {[llength $top_pads]} {
-            rect m1 [expr {[lindex $top_pads 0] - 0.1}] [expr {$y_top - 0.115}] [expr {$xv + 0.1}] [expr {$y_top + 0.115}]
+        foreach pads [list $bottom_pads $top_pads] yb [list $y_bottom $y_top] {
+            if {![llength $pads]} continue
+            set a [expr {min($xv, [lindex $pads 0]) - 0.1}]
+            set b [expr {max($xv, [lindex $pads end]) + 0.1}]
+            rect m1 $a [expr {$yb - 0.115}] $b [expr {$yb + 0.115}]
         }
         rect m1 [expr {$xv - 0.1}] [expr {$y_bottom - 0.115}] [expr {$xv + 0.1}] [expr {$y_top + 0.115}]
         if {$flip} {
             set xg [lindex $top_pads 0]
             via1 $xg [expr {$y_top + 0.05}]
-            lappend pins [list $gates up $xg [expr {$y_top + 0.05}]]
+            lappend pins [list $gates up $xg [expr {$y_top + 0.05}] $name]
         } else {
             set xg [lindex $bottom_pads 0]
             via1 $xg [expr {$y_bottom - 0.05}]
-            lappend pins [list $gates down $xg [expr {$y_bottom - 0.05}]]
+            lappend pins [list $gates down $xg [expr {$y_bottom - 0.05}] $name]
         }
-        set right [expr {$xv + 0.1}]
+        if {!$mirror} {set right [expr {$xv + 0.1}]}
         set high [expr {$y_top + 0.25}]
     }
     set extent [list $right $high $low]
+    set place($name) [list $x $right $xg]
     return $right
 }
 
@@ -152,6 +157,10 @@ proc group {kind body devices} {
     set high 0
     set low 0
     foreach d $devices {
+        if {[lindex $d 0] == "space"} {
+            set x [expr {$x + [lindex $d 1]}]
+            continue
+        }
         device {*}[lrange $d 0 4] $x {*}[lrange $d 5 end]
         lassign $::extent right h l
         set high [expr {max($high, $h)}]
@@ -205,7 +214,8 @@ group n vdd [list \
 
 # TRIM BANKS AND CF, LATCH AND OUTPUT INVERTER NMOS
 # Bits 1-4 and Cf in halves, mirrored about bit 0, so each dp unit has its dn twin at the same
-# centroid. Gates face the upper channel here, so dp and dn stay on one track each.
+# centroid. Gates face the upper channel here, so dp and dn stay on one track each. The gap at
+# bit 0 leaves room for dp and dn to swap tracks at the centre.
 set left {}
 foreach {bit nf} {fine 2 4 8 3 4 2 2 1 1} {
     foreach side {p n} node {dp dn} {
@@ -220,27 +230,29 @@ foreach {bit nf} {fine 2 4 8 3 4 2 2 1 1} {
 }
 set middle [list \
     [list xc0p n 0.15 $w_unit 1 dp {tpb0 tpb0} 1] \
+    {space 0.5} \
     [list xc0n n 0.15 $w_unit 1 dn {tnb0 tnb0} 1]]
 set right {}
 foreach d [lreverse $left] {
     lappend right [lreplace $d 0 0 [string replace [lindex $d 0] end end b]]
 }
 group p vss [concat $left $middle $right [list \
-    [list xm5 n 0.3 2 1 op {on dp}] \
-    [list xm7 n 0.3 2 1 on {op dn}] \
-    [list xmnr n 0.15 0.42 1 op {r vss}] \
-    [list xmns n 0.15 0.42 1 on {s vss}]]]
+    [list xmnr n 0.15 0.42 1 op {vss r}] \
+    [list xmns n 0.15 0.42 1 on {s vss} 0 1] \
+    [list xm5 n 0.3 2 1 op {dp on}] \
+    [list xm7 n 0.3 2 1 on {op dn} 0 1]]]
 
 # COMPARATOR AND LATCH PMOS
+# Each op/on or dp/dn pair is drawn as mirror images, straps to the middle.
 group n vdd [list \
-    [list xm11 p 0.15 4 1 clk {dp vdd}] \
-    [list xm12 p 0.15 4 1 clk {dn vdd}] \
-    [list xm9 p 0.15 1 1 clk {op vdd}] \
-    [list xm10 p 0.15 1 1 clk {on vdd}] \
-    [list xm6 p 0.15 1 1 op {on vdd}] \
-    [list xm8 p 0.15 1 1 on {op vdd}] \
-    [list xmpr p 0.15 1.26 1 op {r vdd}] \
-    [list xmps p 0.15 1.26 1 on {s vdd}] \
+    [list xm11 p 0.15 4 1 clk {vdd dp}] \
+    [list xm12 p 0.15 4 1 clk {dn vdd} 0 1] \
+    [list xm9 p 0.15 1 1 clk {vdd op}] \
+    [list xm10 p 0.15 1 1 clk {on vdd} 0 1] \
+    [list xm6 p 0.15 1 1 op {vdd on}] \
+    [list xm8 p 0.15 1 1 on {op vdd} 0 1] \
+    [list xmpr p 0.15 1.26 1 op {vdd r}] \
+    [list xmps p 0.15 1.26 1 on {s vdd} 0 1] \
     [list xmpq1 p 0.15 2 2 r {vdd xq vdd}] \
     [list xmpq2 p 0.15 2 2 qb {xq q xq}] \
     [list xmpb1 p 0.15 0.42 1 s {xb vdd}] \
@@ -258,11 +270,19 @@ group p vss [list \
     [list xfs n 0.15 2 2 fine {vss plate vss}]]
 
 # CHANNELS
-# Gate routes (gp gn rp rn) sit next to the row in the lower channel, with a vss track between
-# them and the clock; the clock's upper track only serves the dummies' strips.
-set upper_order {dp dn op on tail vss gp gn inp inn cp cn vdd calb plate fine r s q qb xq xb clk}
-set lower_order {gp gn rp rn vss clk cal calb op on fineb fine r s q qb tpb0 tpb1 tpb2 tpb3 tpb4 tnb0 tnb1 tnb2 tnb3 tnb4 plate}
+# Gate routes (gp gn rp rn) sit next to the row in the lower channel. The clock's lower track starts
+# right of the dummies, so it never runs beside them, and its upper track only serves the dummies'
+# strips. A vss track keeps the clock as far from op as from on.
+set upper_order {dp dn hop op on tail vss gp gn inp inn cp cn vdd calb plate fine r s q qb xq xb clk}
+set lower_order {gp gn rp rn clk vss op on cal calb fineb fine r s q qb tpb0 tpb1 tpb2 tpb3 tpb4 tnb0 tnb1 tnb2 tnb3 tnb4 plate}
 
+# Each drain and output pair swaps its two upper tracks once, halfway along its pins, so that both
+# halves see the same neighbours and stub lengths. The net whose track is not beside the hop
+# track crosses over on it.
+proc middle {first second} {
+    global place
+    return [expr {([lindex $place($first) 1] + [lindex $place($second) 0]) / 2.0}]
+}
 set top $channel_edge
 set bottom [expr {-$channel_edge}]
 set span_left [lindex [lindex $rings 0] 0]
@@ -280,6 +300,18 @@ foreach p $pins {
     set span($channel,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
 set span(lower,vss) [list $span_left $span_right]
+set span(upper,hop) {0 0}
+
+set twists {}
+foreach {a b x} [list dp dn [middle xc0p xc0n] on op [middle xm7 xm11]] {
+    foreach p $pins {
+        lassign $p net dir xp
+        if {$dir == "up" && $net == $a && abs($xp - $x) < 1.1} {
+            error "no room to swap the tracks of $a and $b at $x"
+        }
+    }
+    lappend twists $a $b $x
+}
 
 set k 0
 foreach net $upper_order {
@@ -296,23 +328,51 @@ foreach net $lower_order {
     }
 }
 
+foreach {a b xc} $twists {
+    set twist($a) [list $b $xc]
+    set twist($b) [list $a $xc]
+}
+
+proc track_y {channel net x} {
+    global track twist
+    if {$channel == "upper" && [info exists twist($net)]} {
+        lassign $twist($net) partner xc
+        if {$x >= $xc} {return $track(upper,$partner)}
+    }
+    return $track($channel,$net)
+}
+
 # STUBS
+# The quad's dp stubs run on to the dn track, so that both drains run the same length beside the
+# tail strips.
 foreach p $pins {
-    lassign $p net dir x y
+    lassign $p net dir x y device
     set channel [expr {$dir == "up" ? "upper" : "lower"}]
-    set yt $track($channel,$net)
-    rect m2 [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
+    set yt [track_y $channel $net $x]
+    set ye $yt
+    if {$device == "xquad" && [info exists twist($net)]} {
+        set far [track_y upper [lindex $twist($net) 0] $x]
+        if {$far > $yt} {set ye [expr {$far + 0.19}]}
+    }
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $ye)}] [expr {$x + 0.1}] [expr {max($y, $ye)}]
     via2 $x $yt
 }
 
 # LINKS
-# A net with pins in both channels is joined by one metal4 column over the row.
+# A net with pins in both channels is joined by one metal4 column over the row. The outputs' columns
+# stand over the latch inverters' gates, the same for op and on.
+set link_at(op) [lindex $place(xmnr) 2]
+set link_at(on) [lindex $place(xmns) 2]
 set columns {}
+foreach {a b xc} $twists {
+    lappend columns [expr {$xc - 0.8}] $xc [expr {$xc + 0.8}]
+}
 foreach net $upper_order {
     if {![info exists span(upper,$net)] || ![info exists span(lower,$net)]} continue
     lassign $span(upper,$net) ua ub
     lassign $span(lower,$net) la lb
     set x [expr {(max($ua, $la) + min($ub, $lb)) / 2.0}]
+    if {[info exists link_at($net)]} {set x $link_at($net)}
     set free 0
     while {!$free} {
         set free 1
@@ -325,17 +385,54 @@ foreach net $upper_order {
     set span(upper,$net) [list [expr {min($ua, $x)}] [expr {max($ub, $x)}]]
     set span(lower,$net) [list [expr {min($la, $x)}] [expr {max($lb, $x)}]]
     set y1 $track(lower,$net)
-    set y2 $track(upper,$net)
+    set y2 [track_y upper $net $x]
     rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
     via3 $x $y1
     via3 $x $y2
 }
 
 # TRACKS
+proc track {y a b} {
+    global track_width
+    rect m3 $a [expr {$y - $track_width / 2}] $b [expr {$y + $track_width / 2}]
+}
+
+proc jog {x y1 y2} {
+    rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+    via3 $x $y1
+    via3 $x $y2
+}
+
 foreach key [array names track] {
+    lassign [split $key ,] channel net
+    if {$net == "hop" || ($channel == "upper" && [info exists twist($net)])} continue
     lassign $span($key) a b
-    set y $track($key)
-    rect m3 [expr {$a - 0.25}] [expr {$y - $track_width / 2}] [expr {$b + 0.25}] [expr {$y + $track_width / 2}]
+    track $track($key) [expr {$a - 0.25}] [expr {$b + 0.25}]
+}
+
+foreach {a b xc} $twists {
+    set hop $track(upper,hop)
+    if {abs($track(upper,$b) - $hop) < abs($track(upper,$a) - $hop)} {
+        set crossing $a
+        set straight $b
+    } else {
+        set crossing $b
+        set straight $a
+    }
+    set xa [expr {$xc - 0.8}]
+    set xb [expr {$xc + 0.8}]
+    set own $track(upper,$straight)
+    set other $track(upper,$crossing)
+    lassign $span(upper,$straight) left right
+    track $own [expr {$left - 0.25}] [expr {$xc + 0.21}]
+    track $other [expr {$xc - 0.21}] [expr {$right + 0.25}]
+    jog $xc $own $other
+    lassign $span(upper,$crossing) left right
+    track $other [expr {$left - 0.25}] [expr {$xa + 0.21}]
+    track $hop [expr {$xa - 0.21}] [expr {$xb + 0.21}]
+    track $own [expr {$xb - 0.21}] [expr {$right + 0.25}]
+    jog $xa $other $hop
+    jog $xb $hop $own
 }
 
 # PORTS
