@@ -126,3 +126,24 @@ alone does not change it; what it changes is the dip's shape, which the fix belo
   dummies) gave rise 75 ps and fall 82 ps at ss_hot: the dummies are inverted at the low end of the
   edge and load the fall's end most. Fix: stages 20/44 and 48/112 um: rise 70.2 ps, fall 70.4 ps at
   ss_hot; the bench's power 0.62 to 0.75 mW.
+
+## Slice layout
+- Diffusion spacing below 0.27 um between the split devices of the quad row (Magic drc, first
+  tighter spacing). Cause: 0.4 um from one device's last strip edge to the next one's first. Fix:
+  0.45 um after every device.
+- Trim range 35.8 mV at tt (row: at least 40), step at level 8 1.2 mV against 2.57 mV on the
+  schematic (signoff run signoff/slice.toml, first drawing). Cause: the drawn drain nodes carry
+  about 19 fF to fixed nets and the outputs about 8 fF, where the schematic estimated 2.5 and 1.5 fF:
+  a 75 um drain track along the trim row, its stubs and the trim devices' gate bars. The output
+  latch sat at the far end of the row (op, on 34.5 fF). Fix so far: latch and output inverters next
+  to the comparator (op, on 16 to 18 fF), channels closer to the row: 38.1 mV. Not met: the trim
+  bank's unit has to grow with the drawn capacitance; that is a change of cells/trimbank.spice.
+- Offset of -4.3 mV, then -7.1 mV at level 8, code 0, tt, with no mismatch (trimrange, extracted).
+  Cause: the two sides of the comparator were drawn by translation, not as mirror images: dn ran on
+  the farther track and beside op, the SR latch's op input sat next to the clock's lower track with
+  empty tracks between, and XM12's dn strip faced XM11's clock strap. Fix: dp/dn and op/on swap tracks
+  halfway, the latch pairs drawn as mirror images, a vss track between the clock and op: -1.9 mV.
+- The extracted slice does not decide within the 2 ns evaluate phase when the overdrive is small:
+  12 undecided decisions at tt, 68 at ss_cold in trimrange, hysteresis 0.63 mV at tt and 4.0 mV at
+  ss_cold against 0.25 mV. Cause: the same drawn capacitance on dp, dn, op and on slows the discharge
+  and the regeneration. Not fixed in the layout; the comparator's sizing has to take the drawn loads.
