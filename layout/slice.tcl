@@ -12,14 +12,16 @@ set track_pitch 0.7
 set track_width 0.34
 set channel_edge 1.4   ;# tracks may pass over the taller PMOS groups
 
-proc g {v} {return [expr {round($v * 200) / 200.0}]}
+proc grid {v} {return [expr {round($v * 200) / 200.0}]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
 # VIAS
+# Own via1: the kit's via1_draw widens metal1 sideways, which does not fit between strips 0.44 um
+# apart.
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -27,17 +29,17 @@ proc via1 {x y} {
 }
 
 proc via2 {x y} {
-    box values [g [expr {$x - 0.14}]]um [g [expr {$y - 0.14}]]um [g [expr {$x + 0.14}]]um [g [expr {$y + 0.14}]]um
+    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
     sky130::via2_draw
 }
 
 proc via3 {x y} {
-    box values [g [expr {$x - 0.16}]]um [g [expr {$y - 0.16}]]um [g [expr {$x + 0.16}]]um [g [expr {$y + 0.16}]]um
+    box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
     sky130::via3_draw
 }
 
 proc mcon {x y} {
-    box values [g [expr {$x - 0.085}]]um [g [expr {$y - 0.085}]]um [g [expr {$x + 0.085}]]um [g [expr {$y + 0.085}]]um
+    box values [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
     sky130::mcon_draw vert
 }
 
@@ -83,7 +85,7 @@ proc device {name type l w nf x gates strips {flip 0} {mirror 0}} {
     delete
     set xs0 [expr {$mirror ? $x + 0.48 : $x}]
     set x0 [expr {$xs0 + $nf * $pitch / 2.0}]
-    getcell $def child 0 0 parent [g $x0]um [g $y0]um
+    getcell $def child 0 0 parent [grid $x0]um [grid $y0]um
     identify $name
 
     set top [expr {$w / 2.0}]
@@ -170,7 +172,7 @@ proc group {kind body devices} {
     set x_right [expr {$right + $ring_margin}]
     set y_top [expr {$high + 0.45}]
     set y_bottom [expr {$low - 0.45}]
-    box values [g $x_left]um [g $y_bottom]um [g $x_right]um [g $y_top]um
+    box values [grid $x_left]um [grid $y_bottom]um [grid $x_right]um [grid $y_top]um
     if {$kind == "p"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
     mcon $x_left [expr {$y_top - 0.6}]
     via1 $x_left [expr {$y_top - 0.6}]
@@ -442,7 +444,7 @@ foreach net $ports {
     if {![info exists track($key)]} {set key lower,$net}
     set x [lindex $span($key) 0]
     set y $track($key)
-    box values [g $x]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.2}]]um [g [expr {$y + 0.1}]]um
+    box values [grid $x]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.1}]]um
     label $net c metal3
 }
 
