@@ -6,7 +6,8 @@ CONFIG  := signoff/humslice.toml
 
 .PHONY: check test netlist layout merged couplings signoff pending convert calibrate trimrange decision blocks
 
-# The test command: the project's own tests, the generated netlist, then sign-off whole, then
+# The test command: the project's own tests, the generated netlist, the slice's layout and merged
+# extraction, then sign-off whole, then
 # the list of what is not met.
 check: test netlist layout merged signoff pending
 
@@ -40,8 +41,8 @@ doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/slice.toml
+	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built ----"
