@@ -7,8 +7,7 @@ CONFIG  := signoff/humslice.toml
 .PHONY: check test netlist layout merged couplings signoff pending convert calibrate trimrange decision blocks
 
 # The test command: the project's own tests, the generated netlist, the slice's layout and merged
-# extraction, then sign-off whole, then
-# the list of what is not met.
+# extraction, then sign-off whole, then the list of what is not met.
 check: test netlist layout merged signoff pending
 
 test:
