@@ -88,3 +88,23 @@ The step at level 8 is half the 2.57 mV of the schematic. The drain node's fixed
 so the trim bank needs about twice its unit capacitance to keep its step and range, or the slice
 needs a far more compact drawing of its drain nodes. Before the two sides were balanced the same
 bench gave -7.1 mV of offset at level 8 from the layout alone.
+
+The array benches of signoff/humslice.toml simulate the same extracted slice (merged netlist, the
+clock buffer and ladder as schematics), one corner each, 2026-12-25 (`signoff sim`):
+
+| bench, corner | figures on the extracted slice | on the schematic, as the README gives them |
+|---|---|---|
+| trimrange, ss_cold | range 27.4 mV, step at level 8 0.98 mV, hysteresis 4.0 mV, 68 undecided | range 55.96 mV |
+| decision, tt | 5 mV decision 1.69 ns, 0.5 mV decision unfinished, 9 late | - |
+| decision, ss_hot | no decision finished, 36 late | 1.03 ns, 0.5 mV in 1.18 ns |
+| convert, tt | 0 code errors, power 3.57 mW, aperture 0.155 ns | 0 errors, 1.87 mW |
+
+The comparator was sized for 2.5 fF of wire on each drain node and 1.5 fF on each output. With the
+drawn loads it decides too slowly at the slow corners, and power nearly doubles. We have not run
+calibrate on the extracted slice.
+
+On Magic's own netlist (138 devices, `signoff sim signoff/slice.toml trimrange --corner ss_cold -D
+merged=`) the same bench gives range 28.4 mV, step at level 8 0.95 mV, hysteresis 4.0 mV and 47
+undecided decisions, against 27.4 mV, 0.98 mV, 4.0 mV and 68 on the merged netlist. With that many
+undecided decisions the bisection's offsets (-6.2 mV unmerged, +9.3 mV merged, level 8) carry no
+weight at ss_cold.
