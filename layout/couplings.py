@@ -2,7 +2,7 @@
 
 import sys
 
-from netlist import NetlistError, parse
+from netlist import NetlistError, command, parse
 
 NODES = ["dp", "dn", "gp", "gn", "rp", "rn"]
 GATES = ["gp", "gn", "rp", "rn"]
@@ -33,16 +33,7 @@ def report(text):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: couplings.py NETLIST.spice", file=sys.stderr)
-        return 2
-    try:
-        with open(argv[1]) as handle:
-            print("\n".join(report(handle.read())))
-    except (OSError, NetlistError) as error:
-        print(f"couplings: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, "couplings.py NETLIST.spice", lambda text: "\n".join(report(text)) + "\n")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import sys
 
-from netlist import NetlistError, parse
+from netlist import command, parse
 
 
 def number(x):
@@ -46,16 +46,7 @@ def merge(text):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: merge_fingers.py EXTRACTED.spice > MERGED.spice", file=sys.stderr)
-        return 2
-    try:
-        with open(argv[1]) as handle:
-            sys.stdout.write(merge(handle.read()))
-    except (OSError, NetlistError) as error:
-        print(f"merge_fingers: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, "merge_fingers.py EXTRACTED.spice > MERGED.spice", merge)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Reads a flat SPICE netlist as Magic's ext2spice writes it: MOS subcircuit calls and capacitors."""
 
 import re
+import sys
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
@@ -52,3 +53,17 @@ def parse(text):
         else:
             raise NetlistError(f"line {number}: not a device, capacitor or comment: {line!r}")
     return items
+
+
+def command(argv, usage, action):
+    """Runs action on the text of the netlist named in argv and writes what it returns."""
+    if len(argv) != 2:
+        print(f"usage: {usage}", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            sys.stdout.write(action(handle.read()))
+    except (OSError, NetlistError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
