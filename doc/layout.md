@@ -103,8 +103,10 @@ The comparator was sized for 2.5 fF of wire on each drain node and 1.5 fF on eac
 drawn loads it decides too slowly at the slow corners, and power nearly doubles. We have not run
 calibrate on the extracted slice.
 
-On Magic's own netlist (138 devices, `signoff sim signoff/slice.toml trimrange --corner ss_cold -D
-merged=`) the same bench gives range 28.4 mV, step at level 8 0.95 mV, hysteresis 4.0 mV and 47
+On Magic's own netlist (138 devices, `signoff sim signoff/slice.toml trimrange -D merged=`) trimrange
+at tt gives the same range (37.44 mV) and step (1.21 mV at level 8) as the merged one, offsets of
+-2.47, -1.66, -1.66 mV against -2.78, -1.91, -1.91 mV, and 23 undecided decisions against 12. At
+ss_cold the same bench gives range 28.4 mV, step at level 8 0.95 mV, hysteresis 4.0 mV and 47
 undecided decisions, against 27.4 mV, 0.98 mV, 4.0 mV and 68 on the merged netlist. With that many
 undecided decisions the bisection's offsets (-6.2 mV unmerged, +9.3 mV merged, level 8) carry no
 weight at ss_cold.
