@@ -278,13 +278,11 @@ group p vss [list \
 set upper_order {dp dn hop op on tail vss gp gn inp inn cp cn vdd calb plate fine r s q qb xq xb clk}
 set lower_order {gp gn rp rn clk vss op on cal calb fineb fine r s q qb tpb0 tpb1 tpb2 tpb3 tpb4 tnb0 tnb1 tnb2 tnb3 tnb4 plate}
 
-# Each drain and output pair swaps its two upper tracks once, halfway along its pins, so that both
-# halves see the same neighbours and stub lengths. The net whose track is not beside the hop
-# track crosses over on it.
 proc middle {first second} {
     global place
     return [expr {([lindex $place($first) 1] + [lindex $place($second) 0]) / 2.0}]
 }
+
 set top $channel_edge
 set bottom [expr {-$channel_edge}]
 set span_left [lindex [lindex $rings 0] 0]
@@ -304,6 +302,9 @@ foreach p $pins {
 set span(lower,vss) [list $span_left $span_right]
 set span(upper,hop) {0 0}
 
+# Each drain and output pair swaps its two upper tracks once, halfway along its pins, so that both
+# halves see the same neighbours and stub lengths. The net whose track is not beside the hop
+# track crosses over on it.
 set twists {}
 foreach {a b x} [list dp dn [middle xc0p xc0n] on op [middle xm7 xm11]] {
     foreach p $pins {
