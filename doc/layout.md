@@ -98,10 +98,12 @@ clock buffer and ladder as schematics), one corner each, 2026-12-25 (`signoff si
 | decision, tt | 5 mV decision 1.69 ns, 0.5 mV decision unfinished, 9 late | - |
 | decision, ss_hot | no decision finished, 36 late | 1.03 ns, 0.5 mV in 1.18 ns |
 | convert, tt | 0 code errors, power 3.57 mW, aperture 0.155 ns | 0 errors, 1.87 mW |
+| calibrate, tt, 3 samples | threshold error 2.4 to 3.4 mV, cal/normal 1.25 to 2 mV, 66 to 74 unfinished decisions | - |
+| calibrate, ss_cold, 3 samples | threshold error 16 mV, cal/normal 8.25 to 10.75 mV, 296 to 361 unfinished decisions | - |
 
 The comparator was sized for 2.5 fF of wire on each drain node and 1.5 fF on each output. With the
-drawn loads it decides too slowly at the slow corners, and power nearly doubles. We have not run
-calibrate on the extracted slice.
+drawn loads it decides too slowly at the slow corners, and power nearly doubles. Calibrate and
+convert at the other corners have not been run on the extracted slice.
 
 On Magic's own netlist (138 devices, `signoff sim signoff/slice.toml trimrange -D merged=`) trimrange
 at tt gives the same range (37.44 mV) and step (1.21 mV at level 8) as the merged one, offsets of
