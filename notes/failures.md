@@ -137,8 +137,8 @@ alone does not change it; what it changes is the dip's shape, which the fix belo
   a 75 um drain track along the trim row, its stubs and the trim devices' gate bars. The output
   latch sat at the far end of the row (op, on 34.5 fF). Fix so far: latch and output inverters next
   to the comparator (op, on 16 to 18 fF), channels closer to the row: 38.1 mV, and 37.4 mV after
-  the balancing below. Not met: the trim
-  bank's unit has to grow with the drawn capacitance; that is a change of cells/trimbank.spice.
+  the balancing below. Not met: the trim bank's unit has to grow with the drawn capacitance, which
+  is a change of cells/trimbank.spice.
 - Offset of -4.3 mV, then -7.1 mV at level 8, code 0, tt, with no mismatch (trimrange, extracted).
   Cause: the two sides of the comparator were drawn by translation, not as mirror images: dn ran on
   the farther track and beside op, the SR latch's op input sat next to the clock's lower track with
