@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout merged couplings signoff pending convert calibrate trimrange decision blocks
+.PHONY: check test netlist layout merged couplings signoff pending convert calibrate trimrange decision noise blocks
 
 # The test command: the project's own tests, the generated netlist, the slice's layout and merged
 # extraction, then sign-off whole, then the list of what is not met.
@@ -53,7 +53,7 @@ convert:
 
 # One bench at one corner while working: make calibrate CORNER=ss_cold
 CORNER ?= tt
-calibrate trimrange decision:
+calibrate trimrange decision noise:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block check decks (no row reads them).

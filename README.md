@@ -28,7 +28,7 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 12:10 UTC ("run 3"), on the
 transistor schematics with estimated wire loads: nothing is drawn or extracted yet, and the model is
 not built. Run 3 ended SIGNOFF FAIL on two items: one convert word at ff_cold, a fault of the
-bench's stimulus (Design failures met, with cause and fix: Benches), and a pending row for
+bench's stimulus (Design failures, Benches), and a pending row for
 threshold_error under which nothing failed any more (removed); the function, power and aperture figures below come
 from `signoff sim signoff/humslice.toml convert --corner tt` and `--corner ff_cold` of the same day
 after that fix, and from run 3 at the other three corners. (own) marks the project's own rows from
@@ -39,7 +39,7 @@ the design reviews; the rest are the specification's locked rows.
 | threshold_error | <= 5 mV | 3.625 mV (least 1.375) | ff_hot sample 3 | schematic | met at 5 corners x 3 samples |
 | trim_range | >= 40 mV | 55.96 mV (up to 74.36) | ss_cold | schematic | met on the schematic; pending on the extracted layout (not drawn) |
 | decision_time | <= 1.7 ns | 1.034 ns | ss_hot | schematic | met on the schematic; pending on the extracted layout (not drawn) |
-| noise, noise_stretch | <= 1.5, 1 mV rms | - | - | - | pending: the noise bench is not built |
+| noise, noise_stretch | <= 1.5, 1 mV rms | 1.145 mV | ff_hot, slice 15 | estimate on the schematic (model) | noise met at every corner; stretch missed at ss_hot (1.085 mV) and ff_hot; from `signoff sim signoff/humslice.toml noise` at each corner on 2026-12-25, not from run 3 (doc/noise.md) |
 | power | <= 4 mW | 1.873 mW | tt | schematic | met (1.68 to 1.99 mW over the corners) |
 | enob, enob_stretch | >= 3.5, 3.7 bits | - | - | model | pending: the model is not built |
 | function_tt | 0 errors | 0 | tt | schematic | met |
@@ -78,11 +78,12 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
-| benches/ | trimrange.sp and decision.sp (ngspice decks on slices3.inc), calibrate.py and convert.py (command benches driving one ngspice process each), measure.py (the measurements), blocks/ (block check decks) |
+| benches/ | trimrange.sp and decision.sp (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches driving ngspice processes), measure.py, waveform.py and slice_devices.py (the measurements, and the slice's devices found by their connections), blocks/ (block check decks) |
 | signoff/ | humslice.toml (the configuration), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements; cases/, fixtures/, faults/ |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
-| docs/ | review.md (the design review's findings and how each is shown) |
+| model/ | noise.py (the three-phase noise estimate) |
+| doc/ | design_review.rst (the review's findings, each with its test or run), design.md (derivations and sizing runs of the cells), benches.md (what each bench does), noise.md (the noise estimate) |
 
 ## Interface notes
 
@@ -90,7 +91,7 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
   its trip point), tnb<k>_<b> at 0 V on dn (lowers it). A code is sign and magnitude: one bank is
   all at vdd. The slice has no room in its 50-device budget for ten drive inverters; the logic that
   holds the codes drives the inverted levels.
-- The supply ports of humslice and its array core are avdd and avss (Design failures met, with cause and fix: Array).
+- The supply ports of humslice and its array core are avdd and avss (Design failures, Array).
 - The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling (about 2 pF a line
   in all): with a 100 ohm source it is a 0.2 ns pole, and the gates' signal lags the source by about
   0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back.
