@@ -1,12 +1,15 @@
-"""Prints the wiring capacitance of the drain and gate nodes and the clock's coupling to each gate."""
+"""Prints the wiring capacitance of the drain, output and gate nodes and the clock's coupling to each gate."""
 
 import sys
 
 from netlist import NetlistError, command, parse
 
-NODES = ["dp", "dn", "gp", "gn", "rp", "rn"]
+PAIRS = [("dp", "dn"), ("op", "on")]
+NODES = ["dp", "dn", "op", "on", "gp", "gn", "rp", "rn"]
 GATES = ["gp", "gn", "rp", "rn"]
 CLOCK = "clk"
+# Nets that move with the drains and outputs while the latch decides; every other net holds still.
+MOVING = {"dp", "dn", "op", "on", "tail", "xcmp_tail"}
 
 
 def capacitors(text):
@@ -21,13 +24,24 @@ def total(caps, net):
     return sum(found)
 
 
+def fixed(caps, net):
+    total(caps, net)
+    return sum(farads for a, b, farads in caps
+               if net in (a, b) and a != b and (b if a == net else a) not in MOVING)
+
+
 def coupling(caps, first, second):
     return sum(farads for a, b, farads in caps if {a, b} == {first, second})
 
 
 def report(text):
     caps = capacitors(text)
-    rows = [f"{net}_total_ff = {total(caps, net) * 1e15:.3f}" for net in NODES]
+    rows = []
+    for net in NODES[:4]:
+        rows.append(f"{net}_total_ff = {total(caps, net) * 1e15:.3f}")
+        rows.append(f"{net}_fixed_ff = {fixed(caps, net) * 1e15:.3f}")
+    rows += [f"{a}_{b}_ff = {coupling(caps, a, b) * 1e15:.3f}" for a, b in PAIRS]
+    rows += [f"{net}_total_ff = {total(caps, net) * 1e15:.3f}" for net in GATES]
     rows += [f"{CLOCK}_{gate}_ff = {coupling(caps, CLOCK, gate) * 1e15:.4f}" for gate in GATES]
     return rows
 

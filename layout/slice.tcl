@@ -4,13 +4,12 @@ set l_input     0.4
 set w_dummy_sig 0.85   ;# XD1, XD2 finger width, gate-charge fit on gp, gn
 set w_dummy_ref 1.05   ;# XD3, XD4 finger width, gate-charge fit on rp, rn
 set w_unit      0.42   ;# trim unit finger
-set w_fine      1.0    ;# Cf finger width, four fingers a side
-set l_fine      0.5
+set w_fine      1.0    ;# Cf, one finger a side
+set l_fine      2.0
 
 set ring_margin 0.6
 set track_pitch 0.7
 set track_width 0.34
-set channel_edge 1.4   ;# tracks may pass over the taller PMOS groups
 
 proc grid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -29,11 +28,15 @@ proc via1 {x y} {
 }
 
 proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
     sky130::via2_draw
 }
 
 proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
     sky130::via3_draw
 }
@@ -44,14 +47,26 @@ proc mcon {x y} {
 }
 
 # DEVICES
-# A device is placed with its diffusion centred on y = 0 and its first strip at x. Strips carry
-# their nets up to the upper channel and gates go down to the lower one; a flipped device does
-# the opposite. Gates of one net are joined by a bar at each end and a strap on the right, or on
-# the left for the mirrored half of a pair.
+# A device is placed with its diffusion centred on y = 0 of its row and its first strip at x.
+# Strips carry their nets up to the channel above and gates go down to the one below; a flipped
+# device does the opposite. Gates of one net are joined by a bar at each end and a strap on the
+# right, or on the left for the mirrored half of a pair. A device drawn with pin 0 leaves its gate
+# to a bar that joins it to its neighbours. A joined device joins its strips in metal2 over the
+# diffusion and takes them to the channel with one stub.
 set pins {}
 set extent {}
 
-proc device {name type l w nf x gates strips {flip 0} {mirror 0}} {
+proc device_extent {type w l nf gates} {
+    set pad_offset [expr {$type == "n" ? 0.275 : 0.32}]
+    set top [expr {$w / 2.0}]
+    set y_top [expr {$top + $pad_offset}]
+    if {[llength $gates] > 1} {
+        return [list [expr {$top + 0.13}] [expr {-$y_top - 0.25}]]
+    }
+    return [list [expr {$y_top + 0.25}] [expr {-$y_top - 0.25}]]
+}
+
+proc device {name type l w nf x gates strips {flip 0} {mirror 0} {pin 1} {joined 0}} {
     global pins extent place
     if {$type == "n"} {
         set cell sky130_fd_pr__nfet_01v8
@@ -92,21 +107,19 @@ proc device {name type l w nf x gates strips {flip 0} {mirror 0}} {
     set y_top [expr {$top + $pad_offset}]
     set y_bottom [expr {-$y_top}]
 
+    set ys [expr {$flip ? 0.16 - $top : $top - 0.16}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$xs0 + $i * $pitch}]
-        if {$flip} {
-            set ys [expr {0.16 - $top}]
-            via1 $xs $ys
-            lappend pins [list [lindex $strips $i] down $xs $ys $name]
-        } else {
-            set ys [expr {$top - 0.16}]
-            via1 $xs $ys
-            lappend pins [list [lindex $strips $i] up $xs $ys $name]
+        via1 $xs $ys
+        if {!$joined || $i == $nf / 2} {
+            lappend pins [list [lindex $strips $i] [expr {$flip ? "down" : "up"}] $xs $ys $name]
         }
     }
+    if {$joined} {
+        rect m2 [expr {$xs0 - 0.13}] [expr {$ys - 0.13}] [expr {$xs0 + $nf * $pitch + 0.13}] [expr {$ys + 0.13}]
+    }
     set right [expr {$xs0 + $nf * $pitch + 0.145}]
-    set high [expr {$top + 0.13}]
-    set low [expr {-$y_top - 0.25}]
+    set bar {}
 
     if {$split} {
         for {set k 0} {$k < $nf} {incr k} {
@@ -126,335 +139,559 @@ proc device {name type l w nf x gates strips {flip 0} {mirror 0}} {
         foreach pads [list $bottom_pads $top_pads] yb [list $y_bottom $y_top] {
             if {![llength $pads]} continue
             set a [expr {min($xv, [lindex $pads 0]) - 0.1}]
-            set b [expr {max($xv, [lindex $pads end]) + 0.1}]
-            rect m1 $a [expr {$yb - 0.115}] $b [expr {$yb + 0.115}]
+            set e [expr {max($xv, [lindex $pads end]) + 0.1}]
+            rect m1 $a [expr {$yb - 0.115}] $e [expr {$yb + 0.115}]
+            lappend bar $a $e
         }
         rect m1 [expr {$xv - 0.1}] [expr {$y_bottom - 0.115}] [expr {$xv + 0.1}] [expr {$y_top + 0.115}]
-        if {$flip} {
-            set xg [lindex $top_pads 0]
-            via1 $xg [expr {$y_top + 0.05}]
-            lappend pins [list $gates up $xg [expr {$y_top + 0.05}] $name]
-        } else {
-            set xg [lindex $bottom_pads 0]
-            via1 $xg [expr {$y_bottom - 0.05}]
-            lappend pins [list $gates down $xg [expr {$y_bottom - 0.05}] $name]
+        set xg [lindex $bottom_pads 0]
+        if {$pin} {
+            if {$flip} {
+                set xg [lindex $top_pads 0]
+                via1 $xg [expr {$y_top + 0.05}]
+                lappend pins [list $gates up $xg [expr {$y_top + 0.05}] $name]
+            } else {
+                via1 $xg [expr {$y_bottom - 0.05}]
+                lappend pins [list $gates down $xg [expr {$y_bottom - 0.05}] $name]
+            }
         }
         if {!$mirror} {set right [expr {$xv + 0.1}]}
-        set high [expr {$y_top + 0.25}]
     }
-    set extent [list $right $high $low]
-    set place($name) [list $x $right $xg]
+    set extent $right
+    if {[llength $bar]} {
+        set bar [list [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar] $y_bottom $y_top]
+    }
+    set place($name) [list $x $right $xg $bar]
     return $right
 }
 
 # GROUPS
 # Each group sits in its own tap ring: a p+ ring on vss, or an n-well with its n+ ring on body.
+# The ring's body pin goes to the channel above (up) or below (down).
 set rings {}
 set cursor 0.0
 
-proc group {kind body devices} {
-    global rings cursor pins ring_margin
+proc group {kind body devices {body_dir up}} {
+    global rings cursor pins ring_margin place
+    lassign [row_extent [list [list $kind $body $devices]]] high low
     set x_left $cursor
     set x [expr {$x_left + $ring_margin + 0.145}]
-    set high 0
-    set low 0
     foreach d $devices {
-        if {[lindex $d 0] == "space"} {
-            set x [expr {$x + [lindex $d 1]}]
-            continue
+        switch [lindex $d 0] {
+            space {
+                set x [expr {$x + [lindex $d 1]}]
+                continue
+            }
+            to {
+                set x [lindex $place([lindex $d 1]) 0]
+                continue
+            }
         }
         device {*}[lrange $d 0 4] $x {*}[lrange $d 5 end]
-        lassign $::extent right h l
-        set high [expr {max($high, $h)}]
-        set low [expr {min($low, $l)}]
-        set x [expr {$right + 0.45}]
+        set x [expr {$::extent + 0.45}]
     }
-    set x_right [expr {$right + $ring_margin}]
+    set x_right [expr {$::extent + $ring_margin}]
     set y_top [expr {$high + 0.45}]
     set y_bottom [expr {$low - 0.45}]
     box values [grid $x_left]um [grid $y_bottom]um [grid $x_right]um [grid $y_top]um
     if {$kind == "p"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
-    mcon $x_left [expr {$y_top - 0.6}]
-    via1 $x_left [expr {$y_top - 0.6}]
-    lappend pins [list $body up $x_left [expr {$y_top - 0.6}]]
-    lappend rings [list $x_left $y_bottom $x_right $y_top]
+    set yp [expr {$body_dir == "up" ? $y_top - 0.6 : $y_bottom + 0.6}]
+    mcon $x_left $yp
+    via1 $x_left $yp
+    lappend pins [list $body $body_dir $x_left $yp]
+    lappend rings [list $x_left $y_bottom $x_right $y_top $kind]
     set cursor [expr {$x_right + ($kind == "p" ? 1.0 : 2.0)}]
 }
 
-load slice -force
-tech unlock *
+# ROWS
+# Rows are stacked from the bottom with a routing channel below, between and above them. A row's
+# height is that of its tallest device; its channel below is as high as its tracks need.
+proc row_extent {groups} {
+    set high 0
+    set low 0
+    foreach g $groups {
+        foreach d [lindex $g 2] {
+            if {[lindex $d 0] in {space to}} continue
+            lassign $d name type l w nf gates
+            lassign [device_extent $type $w $l $nf $gates] h lo
+            set high [expr {max($high, $h)}]
+            set low [expr {min($low, $lo)}]
+        }
+    }
+    return [list $high $low]
+}
 
+proc draw_row {index x_start groups} {
+    global cursor pins rings row_pins row_rings
+    load row$index
+    set pins {}
+    set rings {}
+    set cursor $x_start
+    foreach g $groups {group {*}$g}
+    set row_pins($index) $pins
+    set row_rings($index) $rings
+}
 
-# INSEL PMOS (wells on gp and gn)
-group n gp [list \
-    [list xmp1 p 0.15 5 4 cal {gp inp gp inp gp}] \
-    [list xmp2 p 0.15 5 4 calb {gp cp gp cp gp}]]
-group n gn [list \
-    [list xmp3 p 0.15 5 4 cal {gn inn gn inn gn}] \
-    [list xmp4 p 0.15 5 4 calb {gn cn gn cn gn}]]
+# TRIM BARS
+# The units of one bank in one half row share their gate bars: one metal1 bar along the top and
+# one along the bottom of the half row, with a single pin to the channel.
+proc join_bars {names} {
+    global place
+    set left {}
+    set right {}
+    foreach name $names {
+        lassign [lindex $place($name) 3] a e y_bottom y_top
+        lappend left $a
+        lappend right $e
+    }
+    set a [tcl::mathfunc::min {*}$left]
+    set e [tcl::mathfunc::max {*}$right]
+    foreach y [list $y_bottom $y_top] {
+        rect m1 $a [expr {$y - 0.115}] $e [expr {$y + 0.115}]
+    }
+}
 
-# INSEL NMOS, INPUT QUAD, DUMMIES, TAIL
+# ROW 0: INPUT SIDE, COMPARATOR CORE, OUTPUT SIDE
 # The quad is one diffusion of eight fingers gp rn gn rp rp gn rn gp: every pair shares its
 # centroid, and dp, dn get two inner strips each. The dummies are split and mirrored round it.
-group p vss [list \
-    [list xmi1 n 0.15 1.5 1 cal {calb vss}] \
-    [list xmn1 n 0.15 1 1 calb {gp inp}] \
-    [list xmn2 n 0.15 1 1 cal {gp cp}] \
-    [list xmn3 n 0.15 1 1 calb {gn inn}] \
-    [list xmn4 n 0.15 1 1 cal {gn cn}] \
-    [list xds1 n $l_input $w_dummy_sig 2 {gp gn} {clk clk clk}] \
-    [list xdr1 n $l_input $w_dummy_ref 2 {rp rn} {clk clk clk}] \
-    [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
-    [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
-    [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
-    [list xm0 n 0.15 0.84 1 clk {tail vss}]]
+# Each op/on or dp/dn pair of the latch is drawn as mirror images, straps to the middle.
+draw_row 0 0.0 [list \
+    [list n gp [list \
+        [list xmp1 p 0.15 5 4 cal {gp inp gp inp gp}] \
+        [list xmp2 p 0.15 5 4 calb {gp cp gp cp gp}]] down] \
+    [list n gn [list \
+        [list xmp3 p 0.15 5 4 cal {gn inn gn inn gn}] \
+        [list xmp4 p 0.15 5 4 calb {gn cn gn cn gn}]] down] \
+    [list n vdd [list \
+        [list xmi2 p 0.15 3 1 cal {calb vdd}] \
+        [list xm13 p 0.15 0.42 1 clk {tail vdd}]] down] \
+    [list p vss [list \
+        [list xmi1 n 0.15 1.5 1 cal {calb vss}] \
+        [list xmn1 n 0.15 1 1 calb {gp inp}] \
+        [list xmn2 n 0.15 1 1 cal {gp cp}] \
+        [list xmn3 n 0.15 1 1 calb {gn inn}] \
+        [list xmn4 n 0.15 1 1 cal {gn cn}] \
+        [list xds1 n $l_input $w_dummy_sig 2 {gp gn} {clk clk clk}] \
+        [list xdr1 n $l_input $w_dummy_ref 2 {rp rn} {clk clk clk}] \
+        [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
+        [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
+        [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
+        [list xm0 n 0.15 0.84 1 clk {tail vss}] \
+        [list xm5 n 0.3 2 1 op {dp on}] \
+        [list xm7 n 0.3 2 1 on {op dn} 0 1] \
+        [list xmnr n 0.15 0.42 1 op {vss r} 1] \
+        [list xmns n 0.15 0.42 1 on {s vss} 1 1]] down] \
+    [list n vdd [list \
+        [list xm11 p 0.15 4 1 clk {vdd dp}] \
+        [list xm12 p 0.15 4 1 clk {dn vdd} 0 1] \
+        [list xm9 p 0.15 1 1 clk {vdd op}] \
+        [list xm10 p 0.15 1 1 clk {on vdd} 0 1] \
+        [list xm6 p 0.15 1 1 op {vdd on}] \
+        [list xm8 p 0.15 1 1 on {op vdd} 0 1] \
+        [list xmpr p 0.15 1.26 1 op {vdd r} 1] \
+        [list xmps p 0.15 1.26 1 on {s vdd} 1 1] \
+        [list xmpq1 p 0.15 2 2 r {vdd xq vdd}] \
+        [list xmpq2 p 0.15 2 2 qb {xq q xq}] \
+        [list xmpb1 p 0.15 0.42 1 s {xb vdd}] \
+        [list xmpb2 p 0.15 0.42 1 q {qb xb}] \
+        [list xfi2 p 0.15 0.84 1 fineb {fine vdd}] \
+        [list xfp p 0.15 0.84 1 fine {plate vdd}]] down] \
+    [list p vss [list \
+        [list xmnq1 n 0.15 1 2 r {vss q vss}] \
+        [list xmnq2 n 0.15 0.42 1 qb {q vss}] \
+        [list xmnb1 n 0.15 1.2 1 s {qb vss}] \
+        [list xmnb2 n 0.15 0.42 1 q {qb vss}] \
+        [list xfi1 n 0.15 0.42 1 fineb {fine vss}] \
+        [list xfs n 0.15 2 2 fine {vss plate vss}]] down]]
 
-# TAIL RESET AND CAL INVERTER PMOS
-group n vdd [list \
-    [list xm13 p 0.15 0.42 1 clk {tail vdd}] \
-    [list xmi2 p 0.15 3 1 cal {calb vdd}]]
-
-# TRIM BANKS AND CF, LATCH AND OUTPUT INVERTER NMOS
-# Bits 1-4 and Cf in halves, mirrored about bit 0, so each dp unit has its dn twin at the same
-# centroid. Gates face the upper channel here, so dp and dn stay on one track each. The gap at
-# bit 0 leaves room for dp and dn to swap tracks at the centre.
-set left {}
-foreach {bit nf} {fine 2 4 8 3 4 2 2 1 1} {
-    foreach side {p n} node {dp dn} {
-        if {$bit == "fine"} {
-            set strips [lrepeat 3 plate]
-            lappend left [list xcf${side}a n $l_fine $w_fine 2 $node $strips 1]
-        } else {
-            set strips [lrepeat [expr {$nf + 1}] t${side}b$bit]
-            lappend left [list xc${bit}${side}a n 0.15 $w_unit $nf $node $strips 1]
-        }
+# ROWS 1 AND 2: TRIM BANKS AND CF
+# Each bit of 1 to 4 is drawn in two halves, and the halves of the two banks form a cross-coupled
+# pair of rows: dp's halves sit upper left and lower right, dn's upper right and lower left, so
+# each bit of dp has its dn twin at the same centroid. Bit 0 and Cf sit mirrored at the centre of
+# the lower row. In each half row the units of one bank share one gate bar.
+proc units {bank half mirror} {
+    set list {}
+    foreach {bit nf} {4 8 3 4 2 2 1 1} {
+        lappend list [list xc${bit}${bank}${half} n 0.15 $::w_unit $nf d$bank \
+            [lrepeat [expr {$nf + 1}] t${bank}b$bit] 0 $mirror 0 1]
     }
+    if {$mirror} {return [lreverse $list]}
+    return $list
 }
-set middle [list \
-    [list xc0p n 0.15 $w_unit 1 dp {tpb0 tpb0} 1] \
-    {space 0.5} \
-    [list xc0n n 0.15 $w_unit 1 dn {tnb0 tnb0} 1]]
-set right {}
-foreach d [lreverse $left] {
-    lappend right [lreplace $d 0 0 [string replace [lindex $d 0] end end b]]
-}
-group p vss [concat $left $middle $right [list \
-    [list xmnr n 0.15 0.42 1 op {vss r}] \
-    [list xmns n 0.15 0.42 1 on {s vss} 0 1] \
-    [list xm5 n 0.3 2 1 op {dp on}] \
-    [list xm7 n 0.3 2 1 on {op dn} 0 1]]]
 
-# COMPARATOR AND LATCH PMOS
-# Each op/on or dp/dn pair is drawn as mirror images, straps to the middle.
-group n vdd [list \
-    [list xm11 p 0.15 4 1 clk {vdd dp}] \
-    [list xm12 p 0.15 4 1 clk {dn vdd} 0 1] \
-    [list xm9 p 0.15 1 1 clk {vdd op}] \
-    [list xm10 p 0.15 1 1 clk {on vdd} 0 1] \
-    [list xm6 p 0.15 1 1 op {vdd on}] \
-    [list xm8 p 0.15 1 1 on {op vdd} 0 1] \
-    [list xmpr p 0.15 1.26 1 op {vdd r}] \
-    [list xmps p 0.15 1.26 1 on {s vdd} 0 1] \
-    [list xmpq1 p 0.15 2 2 r {vdd xq vdd}] \
-    [list xmpq2 p 0.15 2 2 qb {xq q xq}] \
-    [list xmpb1 p 0.15 0.42 1 s {xb vdd}] \
-    [list xmpb2 p 0.15 0.42 1 q {qb xb}] \
-    [list xfi2 p 0.15 0.84 1 fineb {fine vdd}] \
-    [list xfp p 0.15 0.84 1 fine {plate vdd}]]
+set lower_left [concat [units p a 0] [list \
+    [list xc0p n 0.15 $w_unit 1 dp {tpb0 tpb0} 0 0 1 1] \
+    [list xcfp n $l_fine $w_fine 1 dp {plate plate}]]]
+set lower_right [concat [list \
+    [list xcfn n $l_fine $w_fine 1 dn {plate plate} 0 1] \
+    [list xc0n n 0.15 $w_unit 1 dn {tnb0 tnb0} 0 1 1 1]] [units n a 1]]
+draw_row 1 0.0 [list [list p vss [concat $lower_left {{space 0.3}} $lower_right] up]]
+join_bars {xc4pa xc3pa xc2pa xc1pa xc0p}
+join_bars {xc0n xc1na xc2na xc3na xc4na}
 
-# LATCH AND PLATE DRIVER NMOS
-group p vss [list \
-    [list xmnq1 n 0.15 1 2 r {vss q vss}] \
-    [list xmnq2 n 0.15 0.42 1 qb {q vss}] \
-    [list xmnb1 n 0.15 1.2 1 s {qb vss}] \
-    [list xmnb2 n 0.15 0.42 1 q {qb vss}] \
-    [list xfi1 n 0.15 0.42 1 fineb {fine vss}] \
-    [list xfs n 0.15 2 2 fine {vss plate vss}]]
+set upper_left [units n b 0]
+set upper_right [units p b 1]
+lset upper_left end 9 1
+lset upper_right 0 9 1
+draw_row 2 0.0 [list [list p vss [concat $upper_left [list {to xc1na}] $upper_right] up]]
+join_bars {xc4nb xc3nb xc2nb xc1nb}
+join_bars {xc1pb xc2pb xc3pb xc4pb}
+
+# PLACEMENT
+# The trim rows stand over the drain pins of the core: their centre between Cf's two halves sits
+# over the latch NMOS, halfway between the quad's drains and the drain resets.
+load slice -force
+tech unlock *
+set rows 3
+set core_centre [expr {([lindex $place(xquad) 0] + [lindex $place(xm12) 1]) / 2.0}]
+set trim_centre [expr {([lindex $place(xcfp) 1] + [lindex $place(xcfn) 0]) / 2.0}]
+set dx(0) 0.0
+set dx(1) [grid [expr {$core_centre - $trim_centre}]]
+set dx(2) $dx(1)
+set base(0) 0.0
 
 # CHANNELS
-# Gate routes (gp gn rp rn) sit next to the row in the lower channel. The clock's lower track starts
-# right of the dummies, so it never runs beside them, and its upper track only serves the dummies'
-# strips. A vss track keeps the clock as far from op as from on.
-set upper_order {dp dn hop op on tail vss gp gn inp inn cp cn vdd calb plate fine r s q qb xq xb clk}
-set lower_order {gp gn rp rn clk vss op on cal calb fineb fine r s q qb tpb0 tpb1 tpb2 tpb3 tpb4 tnb0 tnb1 tnb2 tnb3 tnb4 plate}
+# Channel c lies below row c; channel 0 runs down from row 0 and the top channel up from the last
+# row. A pin's stub runs in metal2 to its net's metal3 track, and a net with tracks in more than
+# one channel is joined by a metal4 column. Tracks are packed: nets whose pins do not overlap share
+# a track. The order lists put the drain nodes first, and a net in the spread list keeps the track
+# above it free of all but the tail, so dp and dn, op and on never run side by side.
+set order(0) {gp gn rp rn vss clk op on}
+set order(1) {dp dn op on tail clk}
+set order(2) {}
+set order(3) {}
+set spread {dp op}
+set share_gap {tail xcmp_tail}
+set link_at(dp) {2 xc1pb}
+set link_at(dn) {2 xc1nb}
+set link_at(plate) {0 xfp}
 
-proc middle {first second} {
-    global place
-    return [expr {([lindex $place($first) 1] + [lindex $place($second) 0]) / 2.0}]
-}
-
-set top $channel_edge
-set bottom [expr {-$channel_edge}]
-set span_left [lindex [lindex $rings 0] 0]
-set span_right [lindex [lindex $rings end] 2]
-
-foreach p $pins {
-    lassign $p net dir x y
-    set channel [expr {$dir == "up" ? "upper" : "lower"}]
-    if {![info exists span($channel,$net)]} {
-        set span($channel,$net) [list $x $x]
-        set order ${channel}_order
-        if {[lsearch [set $order] $net] < 0} {lappend $order $net}
+set all_pins {}
+for {set r 0} {$r < $rows} {incr r} {
+    foreach p $row_pins($r) {
+        lassign $p net dir x y
+        set c [expr {$dir == "up" ? $r + 1 : $r}]
+        lappend all_pins [list $net $c [expr {$x + $dx($r)}] $r $y]
     }
-    lassign $span($channel,$net) a b
-    set span($channel,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
-set span(lower,vss) [list $span_left $span_right]
-set span(upper,hop) {0 0}
 
-# Each drain and output pair swaps its two upper tracks once, halfway along its pins, so that both
-# halves see the same neighbours and stub lengths. The net whose track is not beside the hop
-# track crosses over on it.
-set twists {}
-foreach {a b x} [list dp dn [middle xc0p xc0n] on op [middle xm7 xm11]] {
-    foreach p $pins {
-        lassign $p net dir xp
-        if {$dir == "up" && $net == $a && abs($xp - $x) < 1.1} {
-            error "no room to swap the tracks of $a and $b at $x"
+# LOCAL SUPPLY TRACKS
+# Above row 0 a supply runs only in short local tracks, each joined by its own column down to its
+# rail in channel 0.
+foreach net {vdd vss} {
+    for {set c 1} {$c <= $rows} {incr c} {
+        set found {}
+        foreach i [lsearch -all -index 0 $all_pins $net] {
+            if {[lindex $all_pins $i 1] == $c} {lappend found [list $i [lindex $all_pins $i 2]]}
+        }
+        set k 0
+        set last -1e9
+        foreach f [lsort -real -index 1 $found] {
+            lassign $f i x
+            if {$x - $last > 3.0} {incr k}
+            set last $x
+            set local $net.$c.$k
+            set rail($local) $net
+            lset all_pins $i 0 $local
         }
     }
-    lappend twists $a $b $x
 }
 
-set k 0
-foreach net $upper_order {
-    if {[info exists span(upper,$net)]} {
-        set track(upper,$net) [expr {$top + 0.5 + $k * $track_pitch}]
-        incr k
+foreach p $all_pins {
+    lassign $p net c x
+    if {![info exists span($c,$net)]} {
+        set span($c,$net) [list $x $x]
+        lappend nets($c) $net
+        lappend channels_of($net) $c
     }
-}
-set k 0
-foreach net $lower_order {
-    if {[info exists span(lower,$net)]} {
-        set track(lower,$net) [expr {$bottom - 0.5 - $k * $track_pitch}]
-        incr k
-    }
+    lassign $span($c,$net) a b
+    set span($c,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
 
-foreach {a b xc} $twists {
-    set twist($a) [list $b $xc]
-    set twist($b) [list $a $xc]
-}
-
-proc track_y {channel net x} {
-    global track twist
-    if {$channel == "upper" && [info exists twist($net)]} {
-        lassign $twist($net) partner xc
-        if {$x >= $xc} {return $track(upper,$partner)}
-    }
-    return $track($channel,$net)
-}
-
-# STUBS
-# The quad's dp stubs run on to the dn track, so that both drains run the same length beside the
-# tail strips.
-foreach p $pins {
-    lassign $p net dir x y device
-    set channel [expr {$dir == "up" ? "upper" : "lower"}]
-    set yt [track_y $channel $net $x]
-    set ye $yt
-    if {$device == "xquad" && [info exists twist($net)]} {
-        set far [track_y upper [lindex $twist($net) 0] $x]
-        if {$far > $yt} {set ye [expr {$far + 0.19}]}
-    }
-    rect m2 [expr {$x - 0.1}] [expr {min($y, $ye)}] [expr {$x + 0.1}] [expr {max($y, $ye)}]
-    via2 $x $yt
-}
-
-# LINKS
-# A net with pins in both channels is joined by one metal4 column over the row. The outputs' columns
-# stand over the latch inverters' gates, the same for op and on.
-set link_at(op) [lindex $place(xmnr) 2]
-set link_at(on) [lindex $place(xmns) 2]
+# LINK COLUMNS
+# A column stands where the spans of its net's tracks overlap, or at the pin named in link_at.
 set columns {}
-foreach {a b xc} $twists {
-    lappend columns [expr {$xc - 0.8}] $xc [expr {$xc + 0.8}]
-}
-foreach net $upper_order {
-    if {![info exists span(upper,$net)] || ![info exists span(lower,$net)]} continue
-    lassign $span(upper,$net) ua ub
-    lassign $span(lower,$net) la lb
-    set x [expr {(max($ua, $la) + min($ub, $lb)) / 2.0}]
-    if {[info exists link_at($net)]} {set x $link_at($net)}
+proc column {net x ends} {
+    global columns span
+    set x [grid $x]
+    set cs [lmap e $ends {lindex [split $e ,] 0}]
+    set c1 [tcl::mathfunc::min {*}$cs]
+    set c2 [tcl::mathfunc::max {*}$cs]
     set free 0
     while {!$free} {
         set free 1
-        foreach c $columns {
-            if {abs($c - $x) < 0.8} {set free 0}
+        foreach col $columns {
+            lassign $col other xo o1 o2
+            if {abs($xo - $x) < 0.8 && $o1 <= $c2 && $c1 <= $o2} {set free 0}
         }
         if {!$free} {set x [expr {$x + 0.8}]}
     }
-    lappend columns $x
-    set span(upper,$net) [list [expr {min($ua, $x)}] [expr {max($ub, $x)}]]
-    set span(lower,$net) [list [expr {min($la, $x)}] [expr {max($lb, $x)}]]
-    set y1 $track(lower,$net)
-    set y2 [track_y upper $net $x]
-    rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
-    via3 $x $y1
-    via3 $x $y2
+    lappend columns [list $net $x $c1 $c2 $ends]
+    foreach e $ends {
+        lassign $span($e) a b
+        set span($e) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    }
+}
+
+foreach net [lsort [array names channels_of]] {
+    set cs [lsort -integer -unique $channels_of($net)]
+    set channels_of($net) $cs
+    if {[info exists rail($net)]} {
+        lassign $span($cs,$net) a b
+        column $net [expr {($a + $b) / 2.0}] [list $cs,$net 0,$rail($net)]
+        continue
+    }
+    if {[llength $cs] < 2} continue
+    if {[info exists link_at($net)]} {
+        lassign $link_at($net) r name
+        set x [expr {[lindex $place($name) 2] + $dx($r)}]
+    } else {
+        set lo -1e9
+        set hi 1e9
+        foreach c $cs {
+            lassign $span($c,$net) a b
+            set lo [expr {max($lo, $a)}]
+            set hi [expr {min($hi, $b)}]
+        }
+        set x [expr {$lo <= $hi ? ($lo + $hi) / 2.0 : $hi}]
+    }
+    column $net $x [lmap c $cs {set _ $c,$net}]
 }
 
 # TRACKS
+proc ordered {c} {
+    global order nets
+    set list {}
+    foreach net $order($c) {
+        if {$net in $nets($c)} {lappend list $net}
+    }
+    foreach net $nets($c) {
+        if {$net ni $list} {lappend list $net}
+    }
+    return $list
+}
+
+proc occupied {c k a b net} {
+    global slots share_gap
+    if {![info exists slots($c,$k)]} {return 0}
+    foreach s $slots($c,$k) {
+        lassign $s sa sb kind
+        if {$kind == "gap" && $net in $share_gap} continue
+        if {$a < $sb && $sa < $b} {return 1}
+    }
+    return 0
+}
+
+proc pin_y {p} {
+    global base
+    lassign $p net c x r y
+    return [expr {$y + $base($r)}]
+}
+
+# Tracks of channel c sit on a grid from just above the lowest pin below (from just under the
+# highest pin above, in channel 0), so a track may pass over the devices of the row below and a
+# stub may run back down to it, short of the pins under it. A net whose stub from above meets a
+# pin from below takes a track above that pin's net, and a net with pins only above takes a track
+# above every track under its span.
+proc pack {c} {
+    global all_pins span track spread track_pitch slots
+    set below {}
+    set above {}
+    foreach p $all_pins {
+        lassign $p net pc x r
+        if {$pc != $c} continue
+        if {$r < $c} {lappend below $p} else {lappend above $p}
+    }
+    if {$c == 0} {
+        set below $above
+        set above {}
+        set sign -1
+        set edge [tcl::mathfunc::max {*}[lmap p $below {pin_y $p}]]
+    } else {
+        set sign 1
+        set edge [tcl::mathfunc::min {*}[lmap p $below {pin_y $p}]]
+    }
+    set y0 [expr {$edge + $sign * 0.46}]
+    set near [lsort -unique [lmap p $below {lindex $p 0}]]
+
+    # lowest slot of each net, and which nets must lie under which
+    foreach net [ordered $c] {set least($net) 0}
+    set under {}
+    foreach p [concat $below $above] {
+        lassign $p net pc x
+        set from_above [expr {$p in $above}]
+        foreach q $below {
+            lassign $q other qc xq
+            if {$other == $net || abs($xq - $x) >= 0.6} continue
+            set yq [pin_y $q]
+            if {$from_above} {
+                lappend under [list $other $net]
+            } elseif {$sign * $yq < $sign * [pin_y $p]} {
+                set yq [expr {$yq + $sign * 0.46}]
+            } else continue
+            set k [expr {int(ceil(($yq - $y0) * $sign / $track_pitch - 1e-6))}]
+            if {$from_above} {incr k}
+            set least($net) [expr {max($least($net), $k)}]
+        }
+    }
+
+    set todo [ordered $c]
+    while {[llength $todo]} {
+        set next {}
+        foreach net $todo {
+            set ready 1
+            foreach pair $under {
+                if {[lindex $pair 1] == $net && [lindex $pair 0] in $todo} {set ready 0}
+            }
+            if {$ready} {
+                set next $net
+                break
+            }
+        }
+        if {$next == ""} {error "channel $c: the nets $todo cross each other's stubs"}
+        set net $next
+        set todo [lsearch -all -inline -not -exact $todo $net]
+        lassign $span($c,$net) a b
+        set a [expr {$a - 0.6}]
+        set b [expr {$b + 0.6}]
+        set k $least($net)
+        foreach pair $under {
+            lassign $pair low high
+            if {$high == $net && [info exists slot($low)]} {set k [expr {max($k, $slot($low) + 1)}]}
+        }
+        if {$net ni $near} {
+            for {set j 0} {$j < 100} {incr j} {
+                if {[occupied $c $j $a $b $net]} {set k [expr {max($k, $j + 1)}]}
+            }
+        }
+        while {[occupied $c $k $a $b $net]} {incr k}
+        set slot($net) $k
+        lappend slots($c,$k) [list $a $b net]
+        if {$net in $spread} {lappend slots($c,[expr {$k + 1}]) [list $a $b gap]}
+        set track($c,$net) [expr {$y0 + $sign * $k * $track_pitch}]
+    }
+}
+
+# A row stands above the tracks of its channel and clear of the rings of the row below.
+proc lift {r} {
+    global all_pins track row_rings dx base span
+    set lowest -1e9
+    foreach p $all_pins {
+        lassign $p net c x pr y
+        if {$pr == $r && $c == $r} {
+            set lowest [expr {max($lowest, $track($c,$net) + 0.35 - $y)}]
+        }
+    }
+    foreach ring $row_rings($r) {
+        lassign $ring x1 y1 x2 y2 kind
+        foreach key [array names track $r,*] {
+            lassign $span($key) a b
+            if {$a - 0.6 < $x2 + $dx($r) && $x1 + $dx($r) < $b + 0.6} {
+                set lowest [expr {max($lowest, $track($key) + 0.6 - $y1)}]
+            }
+        }
+        foreach other $row_rings([expr {$r - 1}]) {
+            lassign $other u1 v1 u2 v2 other_kind
+            set u1 [expr {$u1 + $dx([expr {$r - 1}])}]
+            set u2 [expr {$u2 + $dx([expr {$r - 1}])}]
+            set gap [expr {$kind == "n" || $other_kind == "n" ? 1.4 : 0.6}]
+            if {$x1 + $dx($r) < $u2 + $gap && $u1 < $x2 + $dx($r) + $gap} {
+                set lowest [expr {max($lowest, $v2 + $base([expr {$r - 1}]) + $gap - $y1)}]
+            }
+        }
+    }
+    set base($r) [grid $lowest]
+}
+
+pack 0
+for {set r 1} {$r < $rows} {incr r} {
+    pack $r
+    lift $r
+}
+pack $rows
+
+for {set r 0} {$r < $rows} {incr r} {
+    getcell row$r child 0 0 parent [grid $dx($r)]um [grid $base($r)]um
+}
+
+# STUBS
+# A short stub is as wide as its via pads, to leave no notch between them.
+set metal2 {}
+foreach p $all_pins {
+    lassign $p net c x
+    set y [pin_y $p]
+    set yt $track($c,$net)
+    set half [expr {abs($yt - $y) < 0.7 ? 0.14 : 0.1}]
+    rect m2 [expr {$x - $half}] [expr {min($y, $yt)}] [expr {$x + $half}] [expr {max($y, $yt)}]
+    via2 $x $yt
+    lappend metal2 [list $net [expr {$x - $half}] [expr {min($y, $yt)}] [expr {$x + $half}] [expr {max($y, $yt)}]]
+    lappend metal2 [list $net [expr {$x - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] [expr {$yt + 0.19}]]
+    lappend metal2 [list $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]
+}
+
+# Metal2 of different nets must keep its spacing.
+set metal2 [lsort -real -index 1 $metal2]
+set n [llength $metal2]
+set meets {}
+for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $metal2 $i] n1 a1 b1 c1 d1
+    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+        lassign [lindex $metal2 $j] n2 a2 b2 c2 d2
+        if {$a2 >= $c1 + 0.14} break
+        if {$n1 != $n2 && $b1 < $d2 + 0.14 && $b2 < $d1 + 0.14} {
+            lappend meets "$n1 [lmap v [list $a1 $b1 $c1 $d1] {grid $v}] $n2 [lmap v [list $a2 $b2 $c2 $d2] {grid $v}]"
+        }
+    }
+}
+
+if {[llength $meets]} {error "metal2 of different nets meet:\n[join $meets \n]"}
+
+# TRACKS AND LINKS
 proc track {y a b} {
     global track_width
     rect m3 $a [expr {$y - $track_width / 2}] $b [expr {$y + $track_width / 2}]
 }
 
-proc jog {x y1 y2} {
-    rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
-    via3 $x $y1
-    via3 $x $y2
-}
-
 foreach key [array names track] {
-    lassign [split $key ,] channel net
-    if {$net == "hop" || ($channel == "upper" && [info exists twist($net)])} continue
+    lassign [split $key ,] c net
     lassign $span($key) a b
-    track $track($key) [expr {$a - 0.25}] [expr {$b + 0.25}]
+    set extra [expr {max(0.25, (0.8 - ($b - $a)) / 2)}]
+    track $track($key) [expr {$a - $extra}] [expr {$b + $extra}]
 }
 
-foreach {a b xc} $twists {
-    set hop $track(upper,hop)
-    if {abs($track(upper,$b) - $hop) < abs($track(upper,$a) - $hop)} {
-        set crossing $a
-        set straight $b
-    } else {
-        set crossing $b
-        set straight $a
-    }
-    set xa [expr {$xc - 0.8}]
-    set xb [expr {$xc + 0.8}]
-    set own $track(upper,$straight)
-    set other $track(upper,$crossing)
-    lassign $span(upper,$straight) left right
-    track $own [expr {$left - 0.25}] [expr {$xc + 0.21}]
-    track $other [expr {$xc - 0.21}] [expr {$right + 0.25}]
-    jog $xc $own $other
-    lassign $span(upper,$crossing) left right
-    track $other [expr {$left - 0.25}] [expr {$xa + 0.21}]
-    track $hop [expr {$xa - 0.21}] [expr {$xb + 0.21}]
-    track $own [expr {$xb - 0.21}] [expr {$right + 0.25}]
-    jog $xa $other $hop
-    jog $xb $hop $own
+foreach col $columns {
+    lassign $col net x c1 c2 ends
+    set ys [lmap e $ends {set track($e)}]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+    foreach y $ys {via3 $x $y}
 }
 
 # PORTS
 set ports {inp inn cp cn rp rn clk cal fineb tpb4 tpb3 tpb2 tpb1 tpb0 tnb4 tnb3 tnb2 tnb1 tnb0 q vdd vss}
 foreach net $ports {
-    set key upper,$net
-    if {![info exists track($key)]} {set key lower,$net}
-    set x [lindex $span($key) 0]
-    set y $track($key)
+    set c [lindex $channels_of($net) 0]
+    set x [lindex $span($c,$net) 0]
+    set y $track($c,$net)
     box values [grid $x]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.1}]]um
     label $net c metal3
 }
 
 # OUTPUT
+if {[info exists ::env(SLICE_PINS)]} {
+    foreach p $all_pins {puts "pin $p [pin_y $p] $track([lindex $p 1],[lindex $p 0])"}
+    foreach key [lsort [array names track]] {puts "track $key $track($key) $span($key)"}
+    foreach r {0 1 2} {puts "row $r $dx($r) $base($r)"}
+    foreach col $columns {puts "column $col"}
+}
 select top cell
-puts "slice: [llength $pins] pins, [llength $columns] links, box [box values]"
+puts "slice: [llength $all_pins] pins, [llength $columns] links, box [box values]"
 file mkdir build/layout
 gds write build/layout/slice.gds
 if {[info exists ::env(SLICE_DRC)]} {
+    flatten slice_flat
+    load slice_flat
     drc check
     drc catchup
     puts "drc: [drc list count total]"

@@ -70,3 +70,34 @@ def test_couplings_known_totals_in_both_orders():
 def test_couplings_refuse_a_net_without_capacitance():
     with pytest.raises(NetlistError):
         couplings.total(couplings.capacitors(CASE), "dp")
+
+
+DRAINS = (ROOT / "tests" / "cases" / "drains.spice").read_text()
+
+
+def test_fixed_wiring_leaves_out_the_moving_nets():
+    caps = couplings.capacitors(DRAINS)
+    # vss written before and after dp counts alike; dn and the tail move with dp
+    assert couplings.fixed(caps, "dp") == pytest.approx(3e-15)
+    assert couplings.total(caps, "dp") == pytest.approx(3.75e-15)
+    assert couplings.fixed(caps, "dn") == pytest.approx(4e-15)
+    # the clock holds still while the latch decides
+    assert couplings.fixed(caps, "op") == pytest.approx(0.75e-15)
+    assert couplings.fixed(caps, "on") == pytest.approx(0.5e-15)
+
+
+def test_report_names_each_node_and_pair():
+    rows = dict(line.split(" = ") for line in couplings.report(DRAINS))
+    assert float(rows["dp_fixed_ff"]) == pytest.approx(3.0)
+    assert float(rows["dn_fixed_ff"]) == pytest.approx(4.0)
+    assert float(rows["dp_dn_ff"]) == pytest.approx(0.5)
+    assert float(rows["op_on_ff"]) == pytest.approx(1.0)
+    # the clock's coupling written either way round
+    assert float(rows["clk_gp_ff"]) == pytest.approx(0.5)
+    assert float(rows["clk_rp_ff"]) == pytest.approx(1.0)
+    assert float(rows["clk_rn_ff"]) == pytest.approx(0.0)
+
+
+def test_fixed_wiring_refuses_a_missing_node():
+    with pytest.raises(NetlistError):
+        couplings.fixed(couplings.capacitors(DRAINS), "xq")
