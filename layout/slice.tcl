@@ -3,7 +3,8 @@ set w_input     2.0    ;# XM1-XM4 finger width, W 4 in two fingers each
 set l_input     0.4
 set w_dummy_sig 0.85   ;# XD1, XD2 finger width, gate-charge fit on gp, gn
 set w_dummy_ref 1.05   ;# XD3, XD4 finger width, gate-charge fit on rp, rn
-set w_unit      0.42   ;# trim unit finger
+set w_unit      0.42   ;# trim unit, bit 0
+set w_trim      0.84   ;# trim finger of two units: half the gate ends and bars a unit
 set w_fine      1.0    ;# Cf, one finger a side
 set l_fine      2.0
 
@@ -50,9 +51,9 @@ proc mcon {x y} {
 # A device is placed with its diffusion centred on y = 0 of its row and its first strip at x.
 # Strips carry their nets up to the channel above and gates go down to the one below; a flipped
 # device does the opposite. Gates of one net are joined by a bar at each end and a strap on the
-# right, or on the left for the mirrored half of a pair. A device drawn with pin 0 leaves its gate
-# to a bar that joins it to its neighbours. A joined device joins its strips in metal2 over the
-# diffusion and takes them to the channel with one stub.
+# right, or on the left for the mirrored half of a pair. A device drawn with pin 0 has its gate
+# joined inside the row. A joined device joins its strips in metal2 over the diffusion and takes
+# them to the channel with one stub.
 set pins {}
 set extent {}
 
@@ -161,7 +162,8 @@ proc device {name type l w nf x gates strips {flip 0} {mirror 0} {pin 1} {joined
     if {[llength $bar]} {
         set bar [list [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar] $y_bottom $y_top]
     }
-    set place($name) [list $x $right $xg $bar]
+    if {$split} {set xv {}}
+    set place($name) [list $x $right $xg $bar $xs0 $pitch $xv [expr {$top - 0.16}] $y_top]
     return $right
 }
 
@@ -186,6 +188,10 @@ proc group {kind body devices {body_dir up}} {
                 set x [lindex $place([lindex $d 1]) 0]
                 continue
             }
+            at {
+                set x [lindex $d 1]
+                continue
+            }
         }
         device {*}[lrange $d 0 4] $x {*}[lrange $d 5 end]
         set x [expr {$::extent + 0.45}]
@@ -204,14 +210,14 @@ proc group {kind body devices {body_dir up}} {
 }
 
 # ROWS
-# Rows are stacked from the bottom with a routing channel below, between and above them. A row's
-# height is that of its tallest device; its channel below is as high as its tracks need.
+# Each row is drawn in its own cell around y = 0 and stacked from the bottom, with a routing
+# channel below, between and above the rows. A row is placed once the channel below it is packed.
 proc row_extent {groups} {
     set high 0
     set low 0
     foreach g $groups {
         foreach d [lindex $g 2] {
-            if {[lindex $d 0] in {space to}} continue
+            if {[lindex $d 0] in {space to at}} continue
             lassign $d name type l w nf gates
             lassign [device_extent $type $w $l $nf $gates] h lo
             set high [expr {max($high, $h)}]
@@ -233,7 +239,7 @@ proc draw_row {index x_start groups} {
 }
 
 # TRIM BARS
-# The units of one bank in one half row share their gate bars: one metal1 bar along the top and
+# The fingers of one bank in one half row share their gate bars: one metal1 bar along the top and
 # one along the bottom of the half row, with a single pin to the channel.
 proc join_bars {names} {
     global place
@@ -248,6 +254,30 @@ proc join_bars {names} {
     set e [tcl::mathfunc::max {*}$right]
     foreach y [list $y_bottom $y_top] {
         rect m1 $a [expr {$y - 0.115}] $e [expr {$y + 0.115}]
+    }
+}
+
+# CROSS-COUPLED PAIRS
+# A latch pair drawn as mirror images side by side joins its gates to the other drain inside the
+# row, so op and on need no channel to reach a gate: the left drain runs over the top bar to the
+# right strap, the right drain under the bottom bar to the left strap.
+set links {}
+
+proc cross {left right left_drain right_drain} {
+    global place links
+    lassign $place($left) - - - - xs0 pitch strap_left pin_y bar_y
+    lassign $place($right) - - - - xs1 - strap_right
+    set drain_left [expr {$xs0 + $pitch}]
+    foreach {net x1 x2 y1 y2} [list $left_drain $drain_left [expr {$strap_right - 0.05}] $pin_y $bar_y \
+            $right_drain $xs1 [expr {$strap_left + 0.05}] [expr {-$pin_y}] [expr {-$bar_y}]] {
+        via1 $x1 $y1
+        via1 $x2 $y2
+        set down [list [expr {$x1 - 0.13}] [expr {min($y1, $y2) - 0.13}] [expr {$x1 + 0.13}] [expr {max($y1, $y2) + 0.13}]]
+        set across [list [expr {min($x1, $x2) - 0.13}] [expr {$y2 - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y2 + 0.13}]]
+        rect m2 {*}$down
+        rect m2 {*}$across
+        lappend links [list $net {*}$down] [list $net {*}$across]
+        lappend links [list $net [expr {$x2 - 0.13}] [expr {$y2 - 0.16}] [expr {$x2 + 0.13}] [expr {$y2 + 0.16}]]
     }
 }
 
@@ -277,19 +307,19 @@ draw_row 0 0.0 [list \
         [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
         [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
         [list xm0 n 0.15 0.84 1 clk {tail vss}] \
-        [list xm5 n 0.3 2 1 op {dp on}] \
-        [list xm7 n 0.3 2 1 on {op dn} 0 1] \
+        [list xm5 n 0.3 2 1 op {dp on} 0 0 0] \
+        [list xm7 n 0.3 2 1 on {op dn} 0 1 0] \
         [list xmnr n 0.15 0.42 1 op {vss r} 1] \
         [list xmns n 0.15 0.42 1 on {s vss} 1 1]] down] \
     [list n vdd [list \
-        [list xm11 p 0.15 4 1 clk {vdd dp}] \
-        [list xm12 p 0.15 4 1 clk {dn vdd} 0 1] \
-        [list xm9 p 0.15 1 1 clk {vdd op}] \
-        [list xm10 p 0.15 1 1 clk {on vdd} 0 1] \
-        [list xm6 p 0.15 1 1 op {vdd on}] \
-        [list xm8 p 0.15 1 1 on {op vdd} 0 1] \
+        [list xm11 p 0.15 2 2 clk {vdd dp vdd}] \
+        [list xm12 p 0.15 2 2 clk {vdd dn vdd} 0 1] \
         [list xmpr p 0.15 1.26 1 op {vdd r} 1] \
         [list xmps p 0.15 1.26 1 on {s vdd} 1 1] \
+        [list xm6 p 0.15 1 1 op {vdd on} 0 0 0] \
+        [list xm8 p 0.15 1 1 on {op vdd} 0 1 0] \
+        [list xm9 p 0.15 1 1 clk {vdd op}] \
+        [list xm10 p 0.15 1 1 clk {on vdd} 0 1] \
         [list xmpq1 p 0.15 2 2 r {vdd xq vdd}] \
         [list xmpq2 p 0.15 2 2 qb {xq q xq}] \
         [list xmpb1 p 0.15 0.42 1 s {xb vdd}] \
@@ -304,17 +334,21 @@ draw_row 0 0.0 [list \
         [list xfi1 n 0.15 0.42 1 fineb {fine vss}] \
         [list xfs n 0.15 2 2 fine {vss plate vss}]] down]]
 
+cross xm5 xm7 on op
+cross xm6 xm8 on op
+
 # ROWS 1 AND 2: TRIM BANKS AND CF
-# Each bit of 1 to 4 is drawn in two halves, and the halves of the two banks form a cross-coupled
-# pair of rows: dp's halves sit upper left and lower right, dn's upper right and lower left, so
-# each bit of dp has its dn twin at the same centroid. Bit 0 and Cf sit mirrored at the centre of
-# the lower row. In each half row the units of one bank share one gate bar.
+# Bits 2 to 4 are drawn in two halves, and the halves of the two banks form a cross-coupled pair
+# of rows: dp's halves sit lower left and upper right, dn's lower right and upper left, so each
+# bit of dp has its dn twin at the same centroid. Bits 0 and 1 and Cf sit mirrored about the
+# centre of a row. In each half row the fingers of one bank share one gate bar.
 proc units {bank half mirror} {
     set list {}
-    foreach {bit nf} {4 8 3 4 2 2 1 1} {
-        lappend list [list xc${bit}${bank}${half} n 0.15 $::w_unit $nf d$bank \
+    foreach {bit nf} {4 4 3 2 2 1} {
+        lappend list [list xc${bit}${bank}${half} n 0.15 $::w_trim $nf d$bank \
             [lrepeat [expr {$nf + 1}] t${bank}b$bit] 0 $mirror 0 1]
     }
+    lset list end 9 1
     if {$mirror} {return [lreverse $list]}
     return $list
 }
@@ -325,21 +359,24 @@ set lower_left [concat [units p a 0] [list \
 set lower_right [concat [list \
     [list xcfn n $l_fine $w_fine 1 dn {plate plate} 0 1] \
     [list xc0n n 0.15 $w_unit 1 dn {tnb0 tnb0} 0 1 1 1]] [units n a 1]]
-draw_row 1 0.0 [list [list p vss [concat $lower_left {{space 0.3}} $lower_right] up]]
-join_bars {xc4pa xc3pa xc2pa xc1pa xc0p}
-join_bars {xc0n xc1na xc2na xc3na xc4na}
+draw_row 1 0.0 [list [list p vss [concat $lower_left {{space 1.0}} $lower_right] up]]
+join_bars {xc4pa xc3pa xc2pa}
+join_bars {xc2na xc3na xc4na}
 
-set upper_left [units n b 0]
-set upper_right [units p b 1]
-lset upper_left end 9 1
-lset upper_right 0 9 1
-draw_row 2 0.0 [list [list p vss [concat $upper_left [list {to xc1na}] $upper_right] up]]
-join_bars {xc4nb xc3nb xc2nb xc1nb}
-join_bars {xc1pb xc2pb xc3pb xc4pb}
+set centre [expr {([lindex $place(xcfp) 1] + [lindex $place(xcfn) 0]) / 2.0}]
+set upper_middle [list \
+    [list at [expr {$centre - 1.67}]] \
+    [list xc1n n 0.15 $w_trim 1 dn {tnb1 tnb1} 0 0 1 1] \
+    [list at [expr {$centre + 0.75}]] \
+    [list xc1p n 0.15 $w_trim 1 dp {tpb1 tpb1} 0 1 1 1] \
+    {to xc2na}]
+draw_row 2 0.0 [list [list p vss [concat [units n b 0] $upper_middle [units p b 1]] up]]
+join_bars {xc4nb xc3nb xc2nb}
+join_bars {xc2pb xc3pb xc4pb}
 
 # PLACEMENT
 # The trim rows stand over the drain pins of the core: their centre between Cf's two halves sits
-# over the latch NMOS, halfway between the quad's drains and the drain resets.
+# halfway between the quad's drains and the drain resets.
 load slice -force
 tech unlock *
 set rows 3
@@ -354,16 +391,17 @@ set base(0) 0.0
 # Channel c lies below row c; channel 0 runs down from row 0 and the top channel up from the last
 # row. A pin's stub runs in metal2 to its net's metal3 track, and a net with tracks in more than
 # one channel is joined by a metal4 column. Tracks are packed: nets whose pins do not overlap share
-# a track. The order lists put the drain nodes first, and a net in the spread list keeps the track
-# above it free of all but the tail, so dp and dn, op and on never run side by side.
+# a track. The order lists put the drain nodes first. In the core's channels the two nets of a
+# pair run equally long on every other track, with a free track below, between and above them, so
+# that each sees the same neighbours and neither runs beside the other; between the trim rows the
+# mirrored drawing keeps them alike.
 set order(0) {gp gn rp rn vss clk op on}
 set order(1) {dp dn op on tail clk}
 set order(2) {}
 set order(3) {}
-set spread {dp op}
-set share_gap {tail xcmp_tail}
-set link_at(dp) {2 xc1pb}
-set link_at(dn) {2 xc1nb}
+set pairs {{dp dn} {op on} {gp gn} {rp rn}}
+set link_at(dp) {2 xc2pb}
+set link_at(dn) {2 xc2nb}
 set link_at(plate) {0 xfp}
 
 set all_pins {}
@@ -472,11 +510,11 @@ proc ordered {c} {
 }
 
 proc occupied {c k a b net} {
-    global slots share_gap
+    global slots
     if {![info exists slots($c,$k)]} {return 0}
     foreach s $slots($c,$k) {
         lassign $s sa sb kind
-        if {$kind == "gap" && $net in $share_gap} continue
+        if {$kind == "edge" && $net == "edge"} continue
         if {$a < $sb && $sa < $b} {return 1}
     }
     return 0
@@ -494,7 +532,7 @@ proc pin_y {p} {
 # pin from below takes a track above that pin's net, and a net with pins only above takes a track
 # above every track under its span.
 proc pack {c} {
-    global all_pins span track spread track_pitch slots
+    global all_pins span track track_pitch slots pairs
     set below {}
     set above {}
     foreach p $all_pins {
@@ -513,6 +551,18 @@ proc pack {c} {
     }
     set y0 [expr {$edge + $sign * 0.46}]
     set near [lsort -unique [lmap p $below {lindex $p 0}]]
+
+    # the nets of a pair get one span
+    foreach pair [lindex [list {} $pairs] [expr {$c < 2}]] {
+        lassign $pair first second
+        if {![info exists span($c,$first)] || ![info exists span($c,$second)]} continue
+        set partner($first) $second
+        set partner($second) $first
+        lassign $span($c,$first) a b
+        lassign $span($c,$second) a2 b2
+        set span($c,$first) [list [expr {min($a, $a2)}] [expr {max($b, $b2)}]]
+        set span($c,$second) $span($c,$first)
+    }
 
     # lowest slot of each net, and which nets must lie under which
     foreach net [ordered $c] {set least($net) 0}
@@ -549,26 +599,53 @@ proc pack {c} {
             }
         }
         if {$next == ""} {error "channel $c: the nets $todo cross each other's stubs"}
-        set net $next
-        set todo [lsearch -all -inline -not -exact $todo $net]
-        lassign $span($c,$net) a b
+        set group [list $next]
+        if {[info exists partner($next)] && $partner($next) in $todo} {lappend group $partner($next)}
+        set todo [lsearch -all -inline -not -exact $todo [lindex $group 0]]
+        set todo [lsearch -all -inline -not -exact $todo [lindex $group end]]
+        lassign $span($c,$next) a b
         set a [expr {$a - 0.6}]
         set b [expr {$b + 0.6}]
-        set k $least($net)
-        foreach pair $under {
-            lassign $pair low high
-            if {$high == $net && [info exists slot($low)]} {set k [expr {max($k, $slot($low) + 1)}]}
-        }
-        if {$net ni $near} {
-            for {set j 0} {$j < 100} {incr j} {
-                if {[occupied $c $j $a $b $net]} {set k [expr {max($k, $j + 1)}]}
+        set k 0
+        foreach net $group {
+            set k [expr {max($k, $least($net))}]
+            foreach pair $under {
+                lassign $pair low high
+                if {$high == $net && [info exists slot($low)]} {set k [expr {max($k, $slot($low) + 1)}]}
+            }
+            if {$net ni $near} {
+                for {set j 0} {$j < 100} {incr j} {
+                    if {[occupied $c $j $a $b $net]} {set k [expr {max($k, $j + 1)}]}
+                }
             }
         }
-        while {[occupied $c $k $a $b $net]} {incr k}
-        set slot($net) $k
-        lappend slots($c,$k) [list $a $b net]
-        if {$net in $spread} {lappend slots($c,[expr {$k + 1}]) [list $a $b gap]}
-        set track($c,$net) [expr {$y0 + $sign * $k * $track_pitch}]
+        if {[llength $group] == 1} {
+            while {[occupied $c $k $a $b $next]} {incr k}
+            set slot($next) $k
+            lappend slots($c,$k) [list $a $b net]
+            set track($c,$next) [expr {$y0 + $sign * $k * $track_pitch}]
+            continue
+        }
+
+        # a pair: two tracks of equal length with a free track below, between and above them; two
+        # pairs may share the free track between them
+        while {1} {
+            set free 1
+            foreach j [list [expr {$k - 1}] $k [expr {$k + 1}] [expr {$k + 2}] [expr {$k + 3}]] {
+                if {$j >= 0 && [occupied $c $j $a $b [expr {$j in [list [expr {$k - 1}] [expr {$k + 3}]] ? "edge" : "pair"}]]} {set free 0}
+            }
+            if {$free} break
+            incr k
+        }
+        foreach j [list [expr {$k - 1}] [expr {$k + 3}]] {
+            if {$j >= 0} {lappend slots($c,$j) [list $a $b edge]}
+        }
+        lappend slots($c,[expr {$k + 1}]) [list $a $b net]
+        foreach net $group j [list $k [expr {$k + 2}]] {
+            set slot($net) $j
+            lappend slots($c,$j) [list $a $b net]
+            set track($c,$net) [expr {$y0 + $sign * $j * $track_pitch}]
+        }
     }
 }
 
@@ -629,6 +706,11 @@ foreach p $all_pins {
     lappend metal2 [list $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]
 }
 
+foreach link $links {
+    lassign $link net x1 y1 x2 y2
+    lappend metal2 [list $net [expr {$x1 + $dx(0)}] [expr {$y1 + $base(0)}] [expr {$x2 + $dx(0)}] [expr {$y2 + $base(0)}]]
+}
+
 # Metal2 of different nets must keep its spacing.
 set metal2 [lsort -real -index 1 $metal2]
 set n [llength $metal2]
@@ -679,6 +761,7 @@ foreach net $ports {
 }
 
 # OUTPUT
+# listing of pins, tracks and columns for reading by hand
 if {[info exists ::env(SLICE_PINS)]} {
     foreach p $all_pins {puts "pin $p [pin_y $p] $track([lindex $p 1],[lindex $p 0])"}
     foreach key [lsort [array names track]] {puts "track $key $track($key) $span($key)"}
@@ -690,8 +773,6 @@ puts "slice: [llength $all_pins] pins, [llength $columns] links, box [box values
 file mkdir build/layout
 gds write build/layout/slice.gds
 if {[info exists ::env(SLICE_DRC)]} {
-    flatten slice_flat
-    load slice_flat
     drc check
     drc catchup
     puts "drc: [drc list count total]"
