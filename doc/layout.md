@@ -9,106 +9,110 @@ the picture below with layout/plot.py.
 
 ## Floorplan
 
-All devices sit in one row, diffusion centred on y = 0, between two routing channels of metal3
-tracks at a 0.7 um pitch. Strips reach the upper channel and gates the lower one through metal2
-stubs; the trim and Cf devices are drawn upside down, so their gates (dp, dn) join the drains in
-the upper channel. A net with pins in both channels is joined by one metal4 column over the row.
-Every group of devices has its own tap ring.
+The slice is three rows, each drawn in its own cell and stacked with a routing channel below,
+between and above them. The comparator core sits in the middle of row 0, and the two trim rows
+stand over its drain pins, centred halfway between the quad's drains and the drain resets. Every
+group of devices has its own tap ring.
 
-| group, left to right | ring | devices |
-|---|---|---|
-| insel PMOS, signal side | n-well on gp | XMP1, XMP2 |
-| insel PMOS, other side | n-well on gn | XMP3, XMP4 |
-| insel NMOS, input quad, dummies, tail | p+ on vss | XMI1, XMN1-XMN4, XD1-XD4, XM1-XM4, XM0 |
-| tail reset, cal inverter | n-well on vdd | XM13, XMI2 |
-| trim banks, Cf, latch NMOS, output inverters | p+ on vss | both trimbanks, XCFP, XCFN, XMNR, XMNS, XM5, XM7 |
-| comparator and latch PMOS, plate driver | n-well on vdd | XM6, XM8-XM12, SR latch PMOS, XFI2, XFP |
-| SR latch and plate driver NMOS | p+ on vss | XMNQ1, XMNQ2, XMNB1, XMNB2, XFI1, XFS |
+| row | groups, left to right |
+|---|---|
+| 0 | insel PMOS in an n-well on gp, the same on gn; n-well on vdd: XMI2, XM13; p+ ring: insel NMOS, dummies, quad, dummies, XM0, XM5, XM7, XMNR, XMNS; n-well on vdd: XM11, XM12, XMPR, XMPS, XM6, XM8, XM9, XM10, SR latch and plate driver PMOS; p+ ring: SR latch and plate driver NMOS |
+| 1 | p+ ring: dp half of bits 4, 3, 2, bit 0 of dp, CfP, CfN, bit 0 of dn, dn half of bits 2, 3, 4 |
+| 2 | p+ ring: dn half of bits 4, 3, 2, bit 1 of dn, bit 1 of dp, dp half of bits 2, 3, 4 |
 
-The cell is 146.1 um by 38.5 um, 5621 um2 (signoff figure slice.area_um2).
+The cell is 88.3 um by 26.3 um, 2325 um2 (signoff figure slice.area_um2), against 5621 um2 for the
+first drawing, which put all devices in one row.
+
+## Routing
+
+- A pin reaches its channel by a metal2 stub, a net runs along a channel on a metal3 track, and a
+  net with tracks in two channels is joined by a metal4 column.
+- Tracks are packed: nets whose pins do not overlap share a track. A track may pass over the
+  devices of the row below, so the drain tracks lie just above the core's pins. The script checks
+  every stub against every other one for metal2 spacing and stops on a clash.
+- In channels 0 and 1 the pairs dp/dn, op/on, gp/gn and rp/rn run on equally long tracks two
+  tracks apart, with a free track below, between and above them.
+- Above row 0 a supply runs only in short local tracks, each with its own column down to its rail
+  in channel 0. Only vdd, vss and clk run the length of channel 0.
+- XM5/XM7 and XM6/XM8 join each gate to the other side's drain inside the row (metal2 over the gate
+  bars), so op and on have tracks in channel 1 only. XMNR, XMNS, XMPR and XMPS are drawn upside
+  down, so r and s stay in channel 0.
+- In each half trim row the fingers of one bank share a top and a bottom gate bar with one pin,
+  and each trim device joins its strips in metal2 over its diffusion and leaves with one stub.
 
 ## Matching
 
 - The input quad XM1-XM4 is one diffusion of eight 2 um fingers in the order gp rn gn rp rp gn rn
-  gp. Every device has its two fingers mirrored about the centre, so all four share one centroid,
-  and dp and dn each take two inner drain strips between tail strips.
-- The gate-charge dummies are split: one finger of each on either side of the quad, mirrored
-  (gp gn, rp rn | quad | rn rp, gn gp). Their widths are the parameters `w_dummy_sig` and
-  `w_dummy_ref` at the top of the script.
-- Trim bits 1 to 4 and Cf are drawn in halves, in the order CfP CfN 4P 4N 3P 3N 2P 2N 1P 1N, then
-  bit 0 (P, N), then the same in reverse. Each dp unit has its dn twin at the same centroid.
-- The latch pairs (XM5/XM7, XMNR/XMNS, XM11/XM12, XM9/XM10, XM6/XM8, XMPR/XMPS) are drawn as
-  mirror images with their gate straps to the middle.
-- dp and dn swap tracks at the centre of the trim row, and op and on between the NMOS and PMOS
-  groups, so that each side of a pair runs the same length beside the same neighbours.
-- The gate routes gp, gn, rp, rn run next to the row in the lower channel. The clock's lower track
-  starts right of the dummies and its upper track serves only the dummies' strips.
+  gp, so all four share one centroid. The gate-charge dummies are split and mirrored about it
+  (gp gn, rp rn | quad | rn rp, gn gp). Their widths are `w_dummy_sig` and `w_dummy_ref`.
+- Bits 2 to 4 are drawn in halves, and the halves form a cross-coupled pair of rows: dp's halves
+  lower left and upper right, dn's lower right and upper left. Each bit of dp thus has its dn twin
+  at the same centroid. Bits 0 and 1 and Cf are single devices, mirrored about the centre of their
+  row, so each pair shares its row and its distance from the centre.
+- The latch pairs (XM5/XM7, XM6/XM8, XM9/XM10, XM11/XM12, XMNR/XMNS, XMPR/XMPS) are drawn as mirror
+  images with their gate straps to the middle.
+
+## Sizes changed for the drawing
+
+| device | schematic before | now | reason |
+|---|---|---|---|
+| XC1-XC4 of both trim banks | fingers of 0.42 (nf = 2^b) | fingers of 0.84, same W and L | half the gate ends, contacts and bar length a unit |
+| XM11, XM12 | W 4, nf 1 | W 4, nf 2 | shared drain strip: half the drain junction on dp and dn, and no taller than the quad |
+| XCFP, XCFN | L 0.5, W 4, nf 4 | L 2, W 1, nf 1 | the fine-range cell's present Cf |
+
+Extracted on its own, the lower trim row loaded dp with 7.3 fF with fingers of 0.42 (bar, bit 0 and
+Cf, 2026-12-25) and loads it with 5.3 fF with fingers of 0.84.
 
 ## Devices and capacitance
 
-Magic extracts one device a finger: 138 devices. layout/merge_fingers.py joins equal parallel
+Magic extracts one device a finger: 104 devices. layout/merge_fingers.py joins equal parallel
 fingers into one device with nf fingers and summed width and junctions, which gives the 56 devices
-of the schematic, and copies all 251 capacitors unchanged (403.5 fF in both netlists). The slice
+of the schematic, and copies all 265 capacitors unchanged (262.5 fF in both netlists). The slice
 is signed off on build/extracted/slice_merged.spice (`extracted` key).
 
-layout/couplings.py reads the wiring capacitance of the drain and gate nodes. Both netlists give
-the same figures, from the extraction of 2026-12-25 at 15:53 UTC (`make couplings`):
+layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes. Fixed nets
+are all but the drain and output nodes and the tail, which move while the latch decides. Both
+netlists give the same figures (`make couplings`, extraction of 2026-12-25, 17:12 UTC):
 
-| node | wiring total (fF) | clk to the node (fF) |
-|---|---|---|
-| dp | 34.99 | - |
-| dn | 33.95 | - |
-| gp | 34.49 | 0.300 |
-| gn | 36.01 | 0.310 |
-| rp | 4.78 | 0.170 |
-| rn | 4.58 | 0.164 |
+| figure | target | now (fF) | first drawing (fF) |
+|---|---|---|---|
+| dp, dn total | | 19.97, 20.60 | 34.99, 33.95 |
+| dp, dn to fixed nets | at most 6 | 16.07, 16.01 | 18.8, 18.4 |
+| dp to dn | at most 2 | 2.23 | 10.7 |
+| op, on total | | 9.60, 9.85 | about 15 |
+| op, on to fixed nets | at most 3 | 5.55, 5.14 | |
+| op to on | | 3.52 | 7.2 |
+| gp, gn, rp, rn total | | 33.60, 36.08, 4.17, 4.61 | 34.49, 36.01, 4.78, 4.58 |
+| clk to gp, gn, rp, rn | equal | 0.512, 0.330, 0.272, 0.265 | 0.300, 0.310, 0.170, 0.164 |
 
-The totals include the coupling between the two drain nodes (10.7 fF), which does not move the
-trip point, and the gp and gn n-well junctions. The part of dp and dn that goes to fixed nets
-(vss, vdd, the trim pins, the plate) is 18.8 and 18.4 fF, against 2.5 fF of estimated wire load
-that the schematic carried. The clock couples 0.13 fF more into each signal gate than into each
-reference gate, so the dummy widths should be re-fitted on the extracted slice.
+The two trim rows, extracted on their own, put 9.2 fF on each of dp and dn (gate ends, contacts,
+bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fingers alone. The
+rest lies in the core row's devices, channel 1 and the two columns that bring the upper trim row
+down. The clock couples 0.18 fF more into gp than into gn.
 
 ## Sign-off state
 
-`signoff run signoff/slice.toml` of 2026-12-25, 15:51 UTC: drc passes (Magic and the kit's
-KLayout deck), lvs matches, pex passes, and the planted fault fault_layout (the rn dummy finger
-drawn on rp) is caught by lvs. The trim range row fails on the extracted slice:
+`signoff run signoff/slice.toml` of 2026-12-25, 17:13 UTC: drc passes (Magic and the kit's
+KLayout deck), lvs matches, pex passes, the planted fault fault_layout (the rn dummy finger drawn
+on rp) is caught by lvs, and the slice's own row is met at tt: trimrange gives range 43.65 mV
+(row: at least 40), step 1.68, 1.43, 1.60 mV at levels 1, 8, 15, hysteresis 0, offsets -14.7,
+-12.0, -13.4 mV at code 0, and 1 undecided decision. The array benches below ran on the same
+extracted slice (merged netlist, the clock buffer and ladder as schematics), one corner each,
+2026-12-25:
 
-| figure, trimrange at tt, extracted | value |
-|---|---|
-| range_mv (row: at least 40) | 37.44 |
-| step at levels 1, 8, 15 (mV) | 1.39, 1.21, 1.37 |
-| offset at levels 1, 8, 15, code 0 (mV) | -2.78, -1.91, -1.91 |
-| hysteresis (mV) | 0.63 |
-| undecided decisions | 12 |
+| bench, corner | figure | now | first drawing | row |
+|---|---|---|---|---|
+| trimrange, ss_cold | range_mv | 36.04 | 27.4 | at least 40 |
+| | step at levels 1, 8, 15 (mV) | 1.44, 1.18, 1.37 | 0.98 at level 8 | |
+| | hyst_mv | 0.97 | 4.0 | at most 0.25 |
+| | offset at levels 1, 8, 15, code 0 (mV) | -14.3, -10.9, -12.5 | | |
+| | undecided decisions | 12 | 68 | |
+| decision, ss_hot | tdec_ns (5 mV) | 1.78 | no decision | at most 1.7 |
+| | tdec_small_ns (0.5 mV) | not finished (10 printed) | no decision | at most 1.9 |
+| | late decisions | 18 of 36 | 36 | |
 
-The step at level 8 is half the 2.57 mV of the schematic. The drain node's fixed wiring (about
-19 fF) and the heavier outputs roughly double the capacitance that the trim units work against,
-so the trim bank needs about twice its unit capacitance to keep its step and range, or the slice
-needs a far more compact drawing of its drain nodes. Before the two sides were balanced the same
-bench gave -7.1 mV of offset at level 8 from the layout alone.
-
-The array benches of signoff/humslice.toml simulate the same extracted slice (merged netlist, the
-clock buffer and ladder as schematics), one corner each, 2026-12-25 (`signoff sim`):
-
-| bench, corner | figures on the extracted slice | on the schematic, as the README gives them |
-|---|---|---|
-| trimrange, ss_cold | range 27.4 mV, step at level 8 0.98 mV, hysteresis 4.0 mV, 68 undecided | range 55.96 mV |
-| decision, tt | 5 mV decision 1.69 ns, 0.5 mV decision unfinished, 9 late | - |
-| decision, ss_hot | no decision finished, 36 late | 1.03 ns, 0.5 mV in 1.18 ns |
-| convert, tt | 0 code errors, power 3.57 mW, aperture 0.155 ns | 0 errors, 1.87 mW |
-| calibrate, tt, 3 samples | threshold error 2.4 to 3.4 mV, cal/normal 1.25 to 2 mV, 66 to 74 unfinished decisions | - |
-| calibrate, ss_cold, 3 samples | threshold error 16 mV, cal/normal 8.25 to 10.75 mV, 296 to 361 unfinished decisions | - |
-
-The comparator was sized for 2.5 fF of wire on each drain node and 1.5 fF on each output. With the
-drawn loads it decides too slowly at the slow corners, and power nearly doubles. Calibrate and
-convert at the other corners have not been run on the extracted slice.
-
-On Magic's own netlist (138 devices, `signoff sim signoff/slice.toml trimrange -D merged=`) trimrange
-at tt gives the same range (37.44 mV) and step (1.21 mV at level 8) as the merged one, offsets of
--2.47, -1.66, -1.66 mV against -2.78, -1.91, -1.91 mV, and 23 undecided decisions against 12. At
-ss_cold the same bench gives range 28.4 mV, step at level 8 0.95 mV, hysteresis 4.0 mV and 47
-undecided decisions, against 27.4 mV, 0.98 mV, 4.0 mV and 68 on the merged netlist. With that many
-undecided decisions the bisection's offsets (-6.2 mV unmerged, +9.3 mV merged, level 8) carry no
-weight at ss_cold.
+None of these rows is met yet. The range is 10% short at ss_cold, and every 0.5 mV decision after
+a decision of the other sign stays on the old side, as a hysteresis of 1 mV would make it. The
+5 mV decision is 5% slow. The trim step could be raised by a larger trim unit, at the cost of
+more load on the drain nodes, and the offset at code 0 points at the clock's uneven coupling into
+gp and gn. Calibrate and convert have not been run on this drawing.
