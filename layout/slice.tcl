@@ -363,6 +363,7 @@ draw_row 1 0.0 [list [list p vss [concat $lower_left {{space 1.0}} $lower_right]
 join_bars {xc4pa xc3pa xc2pa}
 join_bars {xc2na xc3na xc4na}
 
+# bit 1 of each bank 0.75 um either side of the lower row's centre
 set centre [expr {([lindex $place(xcfp) 1] + [lindex $place(xcfn) 0]) / 2.0}]
 set upper_middle [list \
     [list at [expr {$centre - 1.67}]] \
@@ -395,7 +396,7 @@ set base(0) 0.0
 # pair run equally long on every other track, with a free track below, between and above them, so
 # that each sees the same neighbours and neither runs beside the other; between the trim rows the
 # mirrored drawing keeps them alike.
-set order(0) {gp gn rp rn vss clk op on}
+set order(0) {gp gn rp rn vss clk}
 set order(1) {dp dn op on tail clk}
 set order(2) {}
 set order(3) {}
