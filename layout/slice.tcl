@@ -3,8 +3,8 @@ set w_input     2.0    ;# XM1-XM4 finger width, W 4 in two fingers each
 set l_input     0.4
 set w_dummy_sig 0.85   ;# XD1, XD2 finger width, gate-charge fit on gp, gn
 set w_dummy_ref 1.05   ;# XD3, XD4 finger width, gate-charge fit on rp, rn
-set w_unit      0.42   ;# trim unit, bit 0
-set w_trim      0.84   ;# trim finger of two units: half the gate ends and bars a unit
+set w_unit      0.52   ;# trim unit, bit 0
+set w_trim      1.04   ;# trim finger of two units: half the gate ends and bars a unit
 set w_fine      1.0    ;# Cf, one finger a side
 set l_fine      2.0
 
