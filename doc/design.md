@@ -31,7 +31,8 @@ Figures from benches/blocks/comparator.sp with two trim banks, at tt unless name
 - kT/Cx on each drain node is 0.45 mV rms at 20.8 fF and 300 K (not input-referred).
 
 The trim unit is the kit's smallest nfet_01v8 finger, so the step is set by Cx and I_x/gm_s rather
-than by the unit. The input width and the drain-node devices set Cx, and the tail sets I_x/gm_s.
+than by the unit. The drawn slice carries more wire on the drain nodes, and there the unit is W 0.52
+(doc/layout.md). The input width and the drain-node devices set Cx, and the tail sets I_x/gm_s.
 
 Sizing notes:
 
@@ -70,15 +71,15 @@ Sizing notes:
 
 ## Trim bank
 
-Bit b is one nfet_01v8 of 2^b units (W 0.42, L 0.15 each), gate on the drain node, source and
-drain on the active-low bit pin. From bit 1 up two units share one finger of W 0.84, which halves
-the gate ends and bars that load the drawn drain node (doc/layout.md). A pin at 0 V inverts the
-channel (gate near vdd) and puts the capacitor on the node; a pin at vdd leaves it off. The pins are
-driven through about 1 kohm with no local driver. The step needs dC/Cx of about 1.1% (2.6 mV over
-I_x/gm_s = 0.229 V at tt), and rather than shrink the unit below the kit's minimum, Cx is sized to
-the unit.
+Bit b is one nfet_01v8 of 2^b units (L 0.15), gate on the drain node, source and drain on the
+active-low bit pin. The runs below used units of W 0.42, one a finger. The drawn slice uses units of
+W 0.52, two a finger from bit 1 up, which halves the gate ends and bars that load its drain node
+(doc/layout.md). A pin at 0 V inverts the channel (gate near vdd) and puts the capacitor on the
+node; a pin at vdd leaves it off. The pins are driven through about 1 kohm with no local driver.
+The step needs dC/Cx of about 1.1% (2.6 mV over I_x/gm_s = 0.229 V at tt), and rather than shrink
+the unit below the kit's minimum, Cx is sized to the unit.
 
-Runs of benches/blocks/comparator.sp and variants with fingers of one unit, at tt unless named:
+Runs of benches/blocks/comparator.sp and variants, at tt unless named:
 
 - One unit adds 0.324 fF. Step at level 8 is 2.56 to 2.58 mV (ss_cold 1.98 to 2.00, ff_hot 2.80 to
   2.82). The largest first step is 3.18 mV (ff_hot, level 15).

@@ -20,7 +20,7 @@ group of devices has its own tap ring.
 | 1 | p+ ring: dp half of bits 4, 3, 2, bit 0 of dp, CfP, CfN, bit 0 of dn, dn half of bits 2, 3, 4 |
 | 2 | p+ ring: dn half of bits 4, 3, 2, bit 1 of dn, bit 1 of dp, dp half of bits 2, 3, 4 |
 
-The cell is 88.3 um by 26.3 um, 2325 um2 (signoff figure slice.area_um2), against 5621 um2 for the
+The cell is 88.3 um by 26.6 um, 2349 um2 (signoff figure slice.area_um2), against 5621 um2 for the
 first drawing, which put all devices in one row.
 
 ## Routing
@@ -56,63 +56,70 @@ first drawing, which put all devices in one row.
 
 | device | schematic before | now | reason |
 |---|---|---|---|
-| XC1-XC4 of both trim banks | fingers of 0.42 (nf = 2^b) | fingers of 0.84, same W and L | half the gate ends, contacts and bar length a unit |
+| XC1-XC4 of both trim banks | units of W 0.42, one a finger (nf = 2^b) | units of W 0.52, two a finger of 1.04 | half the gate ends, contacts and bar length a unit, and the range at ss_cold against the drawn wiring |
+| XC0 of both trim banks | W 0.42 | W 0.52 | the same unit |
 | XM11, XM12 | W 4, nf 1 | W 4, nf 2 | shared drain strip: half the drain junction on dp and dn, and no taller than the quad |
 | XCFP, XCFN | L 0.5, W 4, nf 4 | L 2, W 1, nf 1 | the fine-range cell's present Cf |
 
 Extracted on its own, the lower trim row loaded dp with 7.3 fF with fingers of 0.42 (bar, bit 0 and
-Cf, 2026-12-25) and loads it with 5.3 fF with fingers of 0.84.
+Cf, 2026-12-25) and 5.3 fF with fingers of two 0.42 units. With that drawing trimrange gave 36.0 mV
+of range at ss_cold, and a unit of W 0.48 gave 39.2 mV, W 0.50 40.0 mV and W 0.52 41.2 mV
+(trimrange, ss_cold, extracted, 2026-12-25). We keep W 0.52 for a little margin. Each step of the
+unit adds to the drain node, and the 5 mV decision at ss_hot took 1.78 ns with W 0.42, 1.82 ns with
+W 0.50 and 1.83 ns with W 0.52.
 
 ## Devices and capacitance
 
 Magic extracts one device a finger: 104 devices. layout/merge_fingers.py joins equal parallel
 fingers into one device with nf fingers and summed width and junctions, which gives the 56 devices
-of the schematic, and copies all 265 capacitors unchanged (262.5 fF in both netlists). The slice
+of the schematic, and copies all 265 capacitors unchanged (263.6 fF in both netlists). The slice
 is signed off on build/extracted/slice_merged.spice (`extracted` key).
 
 layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes. Fixed nets
 are all but the drain and output nodes and the tail, which move while the latch decides. Both
-netlists give the same figures (`make couplings`, extraction of 2026-12-25, 17:12 UTC):
+netlists give the same figures (`make couplings`, extraction of 2026-12-25, 17:21 UTC). The first
+drawing's figures are from its merged netlist of 15:53 UTC, read the same way:
 
 | figure | target | now (fF) | first drawing (fF) |
 |---|---|---|---|
-| dp, dn total | | 19.97, 20.60 | 34.99, 33.95 |
-| dp, dn to fixed nets | at most 6 | 16.07, 16.01 | 18.8, 18.4 |
-| dp to dn | at most 2 | 2.23 | 10.7 |
-| op, on total | | 9.60, 9.85 | about 15 |
-| op, on to fixed nets | at most 3 | 5.55, 5.14 | |
+| dp, dn total | | 20.34, 20.99 | 34.99, 33.95 |
+| dp, dn to fixed nets | at most 6 | 16.43, 16.38 | 20.8, 20.1 |
+| dp to dn | at most 2 | 2.25 | 10.7 |
+| op, on total | | 9.60, 9.85 | 17.6, 16.5 |
+| op, on to fixed nets | at most 3 | 5.55, 5.14 | 9.4, 8.2 |
 | op to on | | 3.52 | 7.2 |
 | gp, gn, rp, rn total | | 33.60, 36.08, 4.17, 4.61 | 34.49, 36.01, 4.78, 4.58 |
 | clk to gp, gn, rp, rn | equal | 0.512, 0.330, 0.272, 0.265 | 0.300, 0.310, 0.170, 0.164 |
 
-The two trim rows, extracted on their own, put 9.2 fF on each of dp and dn (gate ends, contacts,
+The two trim rows, extracted on their own, put 9.6 fF on each of dp and dn (gate ends, contacts,
 bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fingers alone. The
 rest lies in the core row's devices, channel 1 and the two columns that bring the upper trim row
 down. The clock couples 0.18 fF more into gp than into gn.
 
 ## Sign-off state
 
-`signoff run signoff/slice.toml` of 2026-12-25, 17:13 UTC: drc passes (Magic and the kit's
-KLayout deck), lvs matches, pex passes, the planted fault fault_layout (the rn dummy finger drawn
-on rp) is caught by lvs, and the slice's own row is met at tt: trimrange gives range 43.65 mV
-(row: at least 40), step 1.68, 1.43, 1.60 mV at levels 1, 8, 15, hysteresis 0, offsets -14.7,
--12.0, -13.4 mV at code 0, and 1 undecided decision. The array benches below ran on the same
-extracted slice (merged netlist, the clock buffer and ladder as schematics), one corner each,
-2026-12-25:
+`signoff run signoff/slice.toml` of 2026-12-25, 17:26 UTC passes: drc (Magic and the kit's KLayout
+deck), lvs, pex, the slice's own row and the planted fault fault_layout (the rn dummy finger drawn
+on rp), which lvs catches. At tt trimrange gives range 50.10 mV (row: at least 40), step 1.92, 1.64,
+1.84 mV at levels 1, 8, 15, hysteresis 0, offsets -14.3, -11.7, -13.1 mV at code 0 and no
+undecided decision. The array benches below ran on the same extracted slice (merged netlist, the
+clock buffer and ladder as schematics), one corner each, 2026-12-25:
 
 | bench, corner | figure | now | first drawing | row |
 |---|---|---|---|---|
-| trimrange, ss_cold | range_mv | 36.04 | 27.4 | at least 40 |
-| | step at levels 1, 8, 15 (mV) | 1.44, 1.18, 1.37 | 0.98 at level 8 | |
-| | hyst_mv | 0.97 | 4.0 | at most 0.25 |
-| | offset at levels 1, 8, 15, code 0 (mV) | -14.3, -10.9, -12.5 | | |
-| | undecided decisions | 12 | 68 | |
-| decision, ss_hot | tdec_ns (5 mV) | 1.78 | no decision | at most 1.7 |
+| trimrange, ss_cold | range_mv | 41.19 | 27.4 | at least 40 |
+| | step at levels 1, 8, 15 (mV) | 1.65, 1.35, 1.56 | 0.98 at level 8 | |
+| | hyst_mv | 1.13 | 4.0 | at most 0.25 |
+| | offset at levels 1, 8, 15, code 0 (mV) | -14.0, -10.7, -12.3 | | |
+| | undecided decisions | 13 | 68 | |
+| decision, ss_hot | tdec_ns (5 mV) | 1.83 | no decision | at most 1.7 |
 | | tdec_small_ns (0.5 mV) | not finished (10 printed) | no decision | at most 1.9 |
 | | late decisions | 18 of 36 | 36 | |
 
-None of these rows is met yet. The range is 10% short at ss_cold, and every 0.5 mV decision after
-a decision of the other sign stays on the old side, as a hysteresis of 1 mV would make it. The
-5 mV decision is 5% slow. The trim step could be raised by a larger trim unit, at the cost of
-more load on the drain nodes, and the offset at code 0 points at the clock's uneven coupling into
-gp and gn. Calibrate and convert have not been run on this drawing.
+The trim range now holds at tt and ss_cold. Hysteresis and decision time do not hold at the slow
+corners: every 0.5 mV decision after a decision of the other sign stays on the old side, as a
+hysteresis of 1 mV would make it, and the 5 mV decision is late. Both point at the latch's speed
+with the drawn loads on dp, dn, op and on (op and on still carry 9.6 and 9.9 fF, 3.5 fF of it
+between them). The offset at code 0, about -12 mV at both corners, is a third of the range. The
+clock's uneven coupling into gp and gn is one suspect. Calibrate, convert and noise have not been
+run on this drawing, nor the other corners.
