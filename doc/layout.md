@@ -112,14 +112,20 @@ clock buffer and ladder as schematics), one corner each, 2026-12-25:
 | | hyst_mv | 1.13 | 4.0 | at most 0.25 |
 | | offset at levels 1, 8, 15, code 0 (mV) | -14.0, -10.7, -12.3 | | |
 | | undecided decisions | 13 | 68 | |
+| trimrange, ss_hot | range_mv | 47.29 | | at least 40 |
+| | hyst_mv | 2.16 | | at most 0.25 |
+| | offset at levels 1, 8, 15, code 0 (mV) | -14.0, -11.2, -12.8 | | |
+| | undecided decisions | 38 | | |
 | decision, ss_hot | tdec_ns (5 mV) | 1.83 | no decision | at most 1.7 |
 | | tdec_small_ns (0.5 mV) | not finished (10 printed) | no decision | at most 1.9 |
 | | late decisions | 18 of 36 | 36 | |
+| decision, tt | tdec_ns, tdec_small_ns | 1.37, 1.57 | 1.69, not finished | at most 1.7, 1.9 |
+| | late decisions | 0 | 9 | |
 
-The trim range now holds at tt and ss_cold. Hysteresis and decision time do not hold at the slow
-corners: every 0.5 mV decision after a decision of the other sign stays on the old side, as a
-hysteresis of 1 mV would make it, and the 5 mV decision is late. Both point at the latch's speed
-with the drawn loads on dp, dn, op and on (op and on still carry 9.6 and 9.9 fF, 3.5 fF of it
-between them). The offset at code 0, about -12 mV at both corners, is a third of the range. The
-clock's uneven coupling into gp and gn is one suspect. Calibrate, convert and noise have not been
-run on this drawing, nor the other corners.
+The trim range now holds at tt, ss_cold and ss_hot, and the decision rows at tt. Hysteresis and
+decision time do not hold at the slow corners. Every 0.5 mV decision after a decision of the other
+sign stays on the old side, as a hysteresis of 1 to 2 mV would make it, and the 5 mV decision is
+late. Both point at the latch's speed with the drawn loads on dp, dn, op and on (op and on still
+carry 9.6 and 9.9 fF, 3.5 fF of it between them). The offset at code 0, about -12 mV at every corner
+run, is a third of the range. The clock's uneven coupling into gp and gn is one suspect.
+Calibrate, convert and noise have not been run on this drawing, nor the fast corners.
