@@ -119,11 +119,13 @@ clock buffer and ladder as schematics), one corner each, 2026-12-25:
 | decision, ss_hot | tdec_ns (5 mV) | 1.83 | no decision | at most 1.7 |
 | | tdec_small_ns (0.5 mV) | not finished (10 printed) | no decision | at most 1.9 |
 | | late decisions | 18 of 36 | 36 | |
+| decision, ss_cold | tdec_ns, tdec_small_ns | 1.68, not finished | | at most 1.7, 1.9 |
+| | late decisions | 9 of 36 | | |
 | decision, tt | tdec_ns, tdec_small_ns | 1.37, 1.57 | 1.69, not finished | at most 1.7, 1.9 |
 | | late decisions | 0 | 9 | |
 
-The trim range now holds at tt, ss_cold and ss_hot, and the decision rows at tt. Hysteresis and
-decision time do not hold at the slow corners. Every 0.5 mV decision after a decision of the other
+The trim range now holds at tt, ss_cold and ss_hot, the decision rows at tt, and the 5 mV decision
+at ss_cold. Hysteresis and the decision rows do not hold at the slow corners otherwise. Every 0.5 mV decision after a decision of the other
 sign stays on the old side, as a hysteresis of 1 to 2 mV would make it, and the 5 mV decision is
 late. Both point at the latch's speed with the drawn loads on dp, dn, op and on (op and on still
 carry 9.6 and 9.9 fF, 3.5 fF of it between them). The offset at code 0, about -12 mV at every corner
