@@ -16,10 +16,4 @@ XMN2 gp cal rp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMP2 rp calb gp gp sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMN4 gn cal rn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 rn calb gn gn sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* n-well of each side's two PMOS, tied to gp (gn): its junction to the substrate is not in the
-* MOS model. Estimate: one well of about 8 x 7 um (56 um2, 30 um of edge) around the two 4-finger
-* PMOS; the kit's n-well/p-well figures (0.09 fF/um2, 0.58 fF/um at 0 V) reverse biased by 1.2 V
-* give about 3 + 13 fF.
-Cwellp gp vss 16f
-Cwelln gn vss 16f
 .ends insel

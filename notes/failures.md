@@ -68,3 +68,17 @@ levels 1 and 15, and cal mode, whose gates sit on the taps, cannot see it.
 cal_normal stays over its 0.5 mV budget. What is left is the differential kick of decided slices on
 shared taps and the level dependence of the taps' sag, which one pair of dummy widths cannot flatten.
 It is listed in signoff/pending with its best figure.
+
+## Slice layout
+- Diffusion spacing below 0.27 um between split devices of the quad row (Magic drc). Cause: 0.4 um
+  from one device's last strip to the next one's first. Fix: 0.45 um after every device.
+- Trim range 35.8 mV at tt on the extracted slice, step at level 8 1.2 mV against 2.57 mV on the
+  schematic (signoff run signoff/slice.toml, first drawing, one row of devices). Cause: the drain
+  nodes carry about 19 fF to fixed nets and the outputs about 8 fF, where the schematic estimated 2.5
+  and 1.5 fF (a 75 um drain track along the trim row). Latch moved next to the comparator: 38.1 mV.
+  Open.
+- Offset of -7.1 mV at level 8, code 0, tt, no mismatch (trimrange, extracted). Cause: the two sides
+  of the comparator drawn by translation, not as mirror images. Fix: dp/dn and op/on swap tracks
+  halfway, latch pairs mirrored, vss between the clock and op: -1.9 mV.
+- Small-overdrive decisions unfinished within the evaluate phase on the extracted slice (hysteresis
+  0.63 mV at tt, 4.0 mV at ss_cold). Cause: the same drawn capacitance on dp, dn, op, on. Open.
