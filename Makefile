@@ -83,3 +83,8 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml calibrate --corner $(PASSIVE_CROSSINGS) --samples 2 -j 2 \
 	  --out build/crossings/calibrate > build/crossings/calibrate.log 2>&1 || status=1; \
 	cat build/crossings/calibrate.log; exit $$status
+
+# Gate-charge dummy widths re-fitted on the drawn slice: three width pairs drawn, extracted and
+# calibrated without mismatch in scratch copies under build/refit, then a per-level plane fit.
+refit:
+	$(PYTHON) layout/refit_dummies.py $(CORNER)

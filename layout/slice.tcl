@@ -306,7 +306,7 @@ draw_row 0 0.0 [list \
         [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
         [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
         [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
-        [list xm0 n 0.15 0.84 1 clk {tail vss}] \
+        [list xm0 n 0.15 1.26 1 clk {tail vss}] \
         [list xm5 n 0.3 2 1 op {dp on} 0 0 0] \
         [list xm7 n 0.3 2 1 on {op dn} 0 1 0] \
         [list xmnr n 0.15 0.42 1 op {vss r} 1] \
