@@ -124,10 +124,44 @@ clock buffer and ladder as schematics), one corner each, 2026-12-25:
 | decision, tt | tdec_ns, tdec_small_ns | 1.37, 1.57 | 1.69, not finished | at most 1.7, 1.9 |
 | | late decisions | 0 | 9 | |
 
-The trim range now holds at tt, ss_cold and ss_hot, the decision rows at tt, and the 5 mV decision
-at ss_cold. Hysteresis and the decision rows do not hold at the slow corners otherwise. Every 0.5 mV decision after a decision of the other
-sign stays on the old side, as a hysteresis of 1 to 2 mV would make it, and the 5 mV decision is
-late. Both point at the latch's speed with the drawn loads on dp, dn, op and on (op and on still
-carry 9.6 and 9.9 fF, 3.5 fF of it between them). The offset at code 0, about -12 mV at every corner
-run, is a third of the range. The clock's uneven coupling into gp and gn is one suspect.
-Calibrate, convert and noise have not been run on this drawing, nor the fast corners.
+The table above is the redrawn slice with the first-circuit tail switch (W 0.84). Every 0.5 mV
+decision that failed came right after one of the other sign and stayed on the old side: with op
+and on still high at the read, the SR latch keeps its last q, so a late decision reads as
+hysteresis. The latch was too slow with the drawn loads on dp, dn, op and on (op and on carry 9.6
+and 9.9 fF, 3.5 fF of it between them).
+
+## Tail switch for the drawn loads
+
+We widened the tail switch XM0 from 0.84 to 1.26 um in the cell and the drawing alike. More
+current shortens phase 1 against the larger drawn Cx and raises I_x/gm_s, so the step grows with
+it. Scratch copies of the project, extracted slice, `signoff sim ... decision trimrange`,
+2026-12-25, 17:38 to 17:48 UTC:
+
+| corner | figure | tail 0.84 | tail 1.26 | tail 1.26, latch NMOS W 3 | row |
+|---|---|---|---|---|---|
+| ss_hot | tdec_ns, tdec_small_ns | 1.83, not finished | 1.495, 1.722 | 1.491, 1.707 | at most 1.7, 1.9 |
+| ss_hot | range_mv, hyst_mv | 47.29, 2.16 | 58.54, 0.0625 | 57.25, 0.031 | at least 40, at most 0.25 |
+| ss_cold | tdec_ns, tdec_small_ns | 1.68, not finished | 1.389, 1.761 | not run | at most 1.7, 1.9 |
+| ss_cold | range_mv, hyst_mv | 41.19, 1.13 | 49.63, 0.25 | not run | at least 40, at most 0.25 |
+
+The wider latch NMOS bought 0.015 ns, so we kept W 2. Hysteresis at ss_cold sits at its limit.
+
+## Gate-charge dummies on the drawn slice
+
+`make refit` draws and extracts three pairs of dummy finger widths in scratch copies under
+build/refit, runs calibrate at tt without mismatch on each (`--samples 0`), and fits each level's
+cal/normal difference as a plane in the two widths. Runs of 2026-12-25, extracted slice:
+
+| tail | signal, reference finger (um) | worst cal/normal (mV) | levels 1 and 15 (mV) |
+|---|---|---|---|
+| 0.84 | 0.85, 1.05 (the schematic's fit) | 8.00 | 1.75, 7.50 |
+| 0.84 | 0.75, 1.05 | 4.00 | -1.50, 4.00 |
+| 0.84 | 0.85, 1.15 | 8.00 | 1.25, 7.50 |
+| 1.26 | 0.70, 0.95 | 3.00 | 0.00, 3.00 |
+| 1.26 | 0.60, 0.95 | 3.50 | -0.75, 3.50 |
+| 1.26 | 0.70, 1.05 | 3.50 | -0.50, 3.50 |
+
+The signal dummy moves every level together, the reference dummy tilts them against each other,
+and level 15 stays near 3 mV whatever the pair. We kept 0.70 and 0.95 um, the best pair measured;
+the fit's extrapolated optimum (0.9, 1.05 um, 2.5 mV predicted) was not drawn. The clock's 0.18 fF
+more into gp than into gn is a fixed difference that equal dummies on gp and gn cannot take out.
