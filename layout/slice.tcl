@@ -1,8 +1,8 @@
 # PARAMETERS
 set w_input     2.0    ;# XM1-XM4 finger width, W 4 in two fingers each
 set l_input     0.4
-set w_dummy_sig 0.7    ;# XD1, XD2 finger width, fitted on the extracted slice at tt (make refit)
-set w_dummy_ref 0.95   ;# XD3, XD4 finger width, fitted on the extracted slice at tt (make refit)
+set w_dummy_sig 0.85   ;# XD1, XD2 finger width, gate-charge fit on gp, gn
+set w_dummy_ref 1.05   ;# XD3, XD4 finger width, gate-charge fit on rp, rn
 set w_unit      0.52   ;# trim unit, bit 0
 set w_trim      1.04   ;# trim finger of two units: half the gate ends and bars a unit
 set w_fine      1.0    ;# Cf, one finger a side
@@ -284,7 +284,8 @@ proc cross {left right left_drain right_drain} {
 # ROW 0: INPUT SIDE, COMPARATOR CORE, OUTPUT SIDE
 # The quad is one diffusion of eight fingers gp rn gn rp rp gn rn gp: every pair shares its
 # centroid, and dp, dn get two inner strips each. The dummies are split and mirrored round it.
-# Each op/on or dp/dn pair of the latch is drawn as mirror images, straps to the middle.
+# Each op/on or dp/dn pair of the latch is drawn as mirror images, straps to the middle. The tail
+# switch stands past the latch NMOS: beside the dummies its clock gate coupled 1 fF more into gp.
 draw_row 0 0.0 [list \
     [list n gp [list \
         [list xmp1 p 0.15 5 4 cal {gp inp gp inp gp}] \
@@ -306,9 +307,9 @@ draw_row 0 0.0 [list \
         [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
         [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
         [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
-        [list xm0 n 0.15 1.26 1 clk {tail vss}] \
         [list xm5 n 0.3 2 1 op {dp on} 0 0 0] \
         [list xm7 n 0.3 2 1 on {op dn} 0 1 0] \
+        [list xm0 n 0.15 1.26 1 clk {tail vss}] \
         [list xmnr n 0.15 0.42 1 op {vss r} 1] \
         [list xmns n 0.15 0.42 1 on {s vss} 1 1]] down] \
     [list n vdd [list \
