@@ -1,7 +1,7 @@
 .subckt comparator gp gn rp rn clk dp dn op on vdd vss
 * TAIL
 XM13 tail clk vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tail reset: each evaluation starts from the same tail level
-XM0  tail clk vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ triode switch: sets I_x/gm_s and the step; 1.26 for the drawn loads at ss_hot
+XM0  tail clk vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ triode switch: sets I_x/gm_s and the step; 1.68 for the drawn loads at ss_cold
 
 * INPUT QUAD
 * signal pair gp, gn and reference pair rn, rp; two fingers each for the common-centroid quad

@@ -309,7 +309,7 @@ draw_row 0 0.0 [list \
         [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
         [list xm5 n 0.3 2 1 op {dp on} 0 0 0] \
         [list xm7 n 0.3 2 1 on {op dn} 0 1 0] \
-        [list xm0 n 0.15 1.26 1 clk {tail vss}] \
+        [list xm0 n 0.15 1.68 1 clk {tail vss}] \
         [list xmnr n 0.15 0.42 1 op {vss r} 1] \
         [list xmns n 0.15 0.42 1 on {s vss} 1 1]] down] \
     [list n vdd [list \

@@ -77,23 +77,27 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 
 | folder | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
-| benches/ | trimrange.sp and decision.sp (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches driving ngspice processes), measure.py, waveform.py and slice_devices.py (the measurements, and the slice's devices found by their connections), blocks/ (block check decks) |
-| signoff/ | humslice.toml (the configuration), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
-| tests/ | tests of the measurements; cases/, fixtures/, faults/ |
-| notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
+| cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, finecap, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
+| layout/ | slice.tcl (the slice drawn in Magic with the kit's generators), merge_fingers.py (the signed-off netlist: Magic's fingers merged, every capacitor kept), couplings.py, refit_dummies.py, plot.py |
+| benches/ | trimrange, decision and their fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), crossings.toml (corners outside CI) |
 | model/ | noise.py (the three-phase noise estimate) |
-| doc/ | design_review.rst (the review's findings, each with its test or run), design.md (derivations and sizing runs of the cells), benches.md (what each bench does), noise.md (the noise estimate) |
+| signoff/ | humslice.toml (the whole circuit), slice.toml (the drawn slice, kind analog), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
+| tests/ | tests of the measurements and scripts; cases/ (own inputs), faults/ (planted faults) |
+| notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
+| doc/ | design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, fine_range.md, crossings.md, slice_layout.png |
 
 ## Interface notes
 
 - Trim pins are active low: tpb<k>_<b> at 0 V puts bit b's capacitor on slice k's dp node (raises
   its trip point), tnb<k>_<b> at 0 V on dn (lowers it). A code is sign and magnitude: one bank is
-  all at vdd. The slice has no room in its 50-device budget for ten drive inverters; the logic that
-  holds the codes drives the inverted levels.
+  all at vdd. The slice has no drivers of its own on these pins; the logic that holds the codes
+  drives the inverted levels.
 - The supply ports of humslice and its array core are avdd and avss (Design failures, Array).
 - The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling (about 2 pF a line
   in all): with a 100 ohm source it is a 0.2 ns pole, and the gates' signal lags the source by about
   0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back.
+- fineb is active low as well: at 0 V every slice's fine capacitors go on and the array works at a
+  0.2 V full scale (vrt, vrb at vcm +- 50 mV). It is static, and codes found in one range do not
+  hold in the other.
 - Slice k has a calibration-path tap pair (cp, cn) apart from its comparator's reference taps
   (rp, rn); in humslice both are the ladder's t_k and t_(16-k).
