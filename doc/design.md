@@ -36,9 +36,13 @@ than by the unit. The drawn slice carries more wire on the drain nodes, and ther
 
 Sizing notes:
 
-- Tail switch W = 0.84. It is in triode when on and limits the current. W = 0.8 gave a 2.52 mV
-  step and W = 0.84 gives 2.56 to 2.58 mV. Decision time at ss_hot, 5 mV, worst code was 0.74 ns
-  before the gate-charge dummies and 1.03 ns with them (decision, run 3).
+- Tail switch W = 1.68. It is in triode when on and limits the current. On the schematic W = 0.84
+  gave the 2.56 to 2.58 mV step of the figures above and a 5 mV decision in 1.03 ns at ss_hot
+  (decision, run 3). The drawn slice carries about twice the schematic's estimated wire on dp, dn, op
+  and on, and there W = 0.84 left 0.5 mV decisions unfinished at ss_hot and ss_cold, which read as 1
+  to 2 mV of hysteresis. W = 1.26 brought hysteresis at ss_cold to 0.28 mV and W = 1.68 to 0.19 mV
+  (extracted slice, trimrange at ss_cold, 2026-12-25; doc/layout.md). The larger I_x/gm_s also
+  raises the step.
 - Tail reset PMOS. Without it the tail floats in reset, charged through the input devices, and
   is still moving at the next edge. A trip taken in running operation then differed from one taken
   from the settled operating point by more than 0.5 mV at levels 1 and 15 (ss_cold, decision bench),
