@@ -13,10 +13,10 @@ XM4  dn   rp  tail vss sky130_fd_pr__nfet_01v8 L=0.4 W=4 nf=2 ad=1.16 as=0.58 pd
 * GATE-CHARGE DUMMIES
 * Source and drain on clk, inverted in reset: each gives back charge to its gate as clk rises, so
 * the bus and the taps sag alike and cal mode sees what conversion sees. Widths fitted at tt.
-XD1  clk  gp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=1.7 nf=2 ad=0.2465 as=0.493 pd=2.28 ps=4.56  $ signal gate: sets the bus sag
-XD2  clk  gn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=1.7 nf=2 ad=0.2465 as=0.493 pd=2.28 ps=4.56  $ signal gate
-XD3  clk  rp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36  $ reference gate: sets the tap sag
-XD4  clk  rn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.1 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36  $ reference gate
+XD1  clk  gp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.6 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36  $ signal gate: sets the bus sag
+XD2  clk  gn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.6 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36  $ signal gate
+XD3  clk  rp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.6 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36  $ reference gate: sets the tap sag
+XD4  clk  rn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.6 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36  $ reference gate
 
 * LATCH
 XM5  on   op  dp   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L 0.3: less Vt mismatch into the offset

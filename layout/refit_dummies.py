@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "refit"
 COPIED = ["cells", "benches", "layout", "signoff", "Makefile", "tests"]
-POINTS = [(0.85, 1.05), (1.0, 1.05), (1.0, 1.2)]   # finger widths (signal, reference), um
+POINTS = [(1.3, 1.3), (1.15, 1.3), (1.3, 1.15)]   # finger widths (signal, reference), um
 GRID = np.round(np.arange(0.55, 1.3501, 0.05), 2)
 FINGERS = 2
 

@@ -1,8 +1,8 @@
 # PARAMETERS
 set w_input     2.0    ;# XM1-XM4 finger width, W 4 in two fingers each
 set l_input     0.4
-set w_dummy_sig 0.85   ;# XD1, XD2 finger width, gate-charge fit on gp, gn
-set w_dummy_ref 1.05   ;# XD3, XD4 finger width, gate-charge fit on rp, rn
+set w_dummy_sig 1.3    ;# XD1, XD2 finger width, fitted on the extracted slice at tt (make refit)
+set w_dummy_ref 1.3    ;# XD3, XD4 finger width, fitted on the extracted slice at tt (make refit)
 set w_unit      0.52   ;# trim unit, bit 0
 set w_trim      1.04   ;# trim finger of two units: half the gate ends and bars a unit
 set w_fine      1.0    ;# Cf, one finger a side

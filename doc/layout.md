@@ -150,18 +150,23 @@ The wider latch NMOS bought 0.015 ns, so we kept W 2. Hysteresis at ss_cold sits
 
 `make refit` draws and extracts three pairs of dummy finger widths in scratch copies under
 build/refit, runs calibrate at tt without mismatch on each (`--samples 0`), and fits each level's
-cal/normal difference as a plane in the two widths. Runs of 2026-12-25, extracted slice:
+cal/normal difference as a plane in the two widths. The first runs also showed that the clock's
+coupling into gp jumped from 0.51 to 1.37 fF (gn 0.35 fF) with small changes of the row: the tail
+switch, whose gate is clk, stood next to the gp finger of the right-hand dummy. It now stands past
+the latch NMOS, and clk couples 0.51 fF into gp and 0.30 fF into gn. Runs of 2026-12-25, extracted
+slice, tt, no mismatch:
 
-| tail | signal, reference finger (um) | worst cal/normal (mV) | levels 1 and 15 (mV) |
+| tail, placement | signal, reference finger (um) | worst cal/normal (mV) | levels 1 and 15 (mV) |
 |---|---|---|---|
-| 0.84 | 0.85, 1.05 (the schematic's fit) | 8.00 | 1.75, 7.50 |
-| 0.84 | 0.75, 1.05 | 4.00 | -1.50, 4.00 |
-| 0.84 | 0.85, 1.15 | 8.00 | 1.25, 7.50 |
-| 1.26 | 0.70, 0.95 | 3.00 | 0.00, 3.00 |
-| 1.26 | 0.60, 0.95 | 3.50 | -0.75, 3.50 |
-| 1.26 | 0.70, 1.05 | 3.50 | -0.50, 3.50 |
+| 0.84, beside the dummies | 0.85, 1.05 (the schematic's fit) | 8.00 | 1.75, 7.50 |
+| 0.84, beside the dummies | 0.75, 1.05 | 4.00 | -1.50, 4.00 |
+| 1.26, beside the dummies | 0.70, 0.95 | 3.00 | 0.00, 3.00 |
+| 1.26, past the latch | 0.85, 1.05 | 3.75 | -1.00, 3.75 |
+| 1.26, past the latch | 0.75, 1.05 | 4.25 | -1.75, 4.25 |
+| 1.68, past the latch | 0.85, 1.05 | 3.00 | -0.25, 3.00 |
+| 1.68, past the latch | 1.00, 1.05 | 2.50 | 0.25, 2.25 |
+| 1.68, past the latch | 1.00, 1.20 | 2.75 | -0.25, 2.75 |
+| 1.68, past the latch | 1.30, 1.30 (the fit's pick from the three above) | 1.50 | 1.25, 1.00 |
+| 1.68, past the latch | 1.15, 1.20 | 1.50 | 0.75, 1.50 |
 
-The signal dummy moves every level together, the reference dummy tilts them against each other,
-and level 15 stays near 3 mV whatever the pair. We kept 0.70 and 0.95 um, the best pair measured;
-the fit's extrapolated optimum (0.9, 1.05 um, 2.5 mV predicted) was not drawn. The clock's 0.18 fF
-more into gp than into gn is a fixed difference that equal dummies on gp and gn cannot take out.
+We kept 1.30 um for both. The cal/normal own row (0.5 mV) is still not met on the drawn slice.
