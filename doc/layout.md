@@ -72,29 +72,30 @@ W 0.50 and 1.83 ns with W 0.52.
 
 Magic extracts one device a finger: 104 devices. layout/merge_fingers.py joins equal parallel
 fingers into one device with nf fingers and summed width and junctions, which gives the 56 devices
-of the schematic, and copies all 265 capacitors unchanged (263.6 fF in both netlists). The slice
-is signed off on build/extracted/slice_merged.spice (`extracted` key).
+of the schematic, and copies all 270 capacitors unchanged. The slice is signed off on
+build/extracted/slice_merged.spice (`extracted` key).
 
 layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes. Fixed nets
 are all but the drain and output nodes and the tail, which move while the latch decides. Both
-netlists give the same figures (`make couplings`, extraction of 2026-12-25, 17:21 UTC). The first
-drawing's figures are from its merged netlist of 15:53 UTC, read the same way:
+netlists give the same figures, as the merge keeps every capacitor (`make couplings` on the final
+drawing, 2026-12-25, 18:25 UTC; the first drawing's figures are from its merged netlist of 15:53
+UTC):
 
-| figure | target | now (fF) | first drawing (fF) |
+| figure | target | final drawing (fF), Magic's and merged netlist | first drawing (fF) |
 |---|---|---|---|
-| dp, dn total | | 20.34, 20.99 | 34.99, 33.95 |
-| dp, dn to fixed nets | at most 6 | 16.43, 16.38 | 20.8, 20.1 |
-| dp to dn | at most 2 | 2.25 | 10.7 |
-| op, on total | | 9.60, 9.85 | 17.6, 16.5 |
-| op, on to fixed nets | at most 3 | 5.55, 5.14 | 9.4, 8.2 |
-| op to on | | 3.52 | 7.2 |
-| gp, gn, rp, rn total | | 33.60, 36.08, 4.17, 4.61 | 34.49, 36.01, 4.78, 4.58 |
-| clk to gp, gn, rp, rn | equal | 0.512, 0.330, 0.272, 0.265 | 0.300, 0.310, 0.170, 0.164 |
+| dp, dn total | | 21.02, 21.37 | 34.99, 33.95 |
+| dp, dn to fixed nets | at most 6 | 16.16, 16.31 | 20.8, 20.1 |
+| dp to dn | at most 2 | 2.40 | 10.7 |
+| op, on total | | 9.91, 10.10 | 17.6, 16.5 |
+| op, on to fixed nets | at most 3 | 5.82, 5.62 | 9.4, 8.2 |
+| op to on | | 3.59 | 7.2 |
+| gp, gn, rp, rn total | | 29.66, 33.61, 4.15, 4.58 | 34.49, 36.01, 4.78, 4.58 |
+| clk to gp, gn, rp, rn | equal | 0.639, 0.348, 0.288, 0.284 | 0.300, 0.310, 0.170, 0.164 |
 
 The two trim rows, extracted on their own, put 9.6 fF on each of dp and dn (gate ends, contacts,
 bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fingers alone. The
 rest lies in the core row's devices, channel 1 and the two columns that bring the upper trim row
-down. The clock couples 0.18 fF more into gp than into gn.
+down. The clock still couples 0.29 fF more into gp than into gn, and gp carries 4 fF less than gn.
 
 ## Sign-off state
 

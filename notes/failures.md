@@ -73,12 +73,19 @@ It is listed in signoff/pending with its best figure.
 - Diffusion spacing below 0.27 um between split devices of the quad row (Magic drc). Cause: 0.4 um
   from one device's last strip to the next one's first. Fix: 0.45 um after every device.
 - Trim range 35.8 mV at tt on the extracted slice, step at level 8 1.2 mV against 2.57 mV on the
-  schematic (signoff run signoff/slice.toml, first drawing, one row of devices). Cause: the drain
-  nodes carry about 19 fF to fixed nets and the outputs about 8 fF, where the schematic estimated 2.5
-  and 1.5 fF (a 75 um drain track along the trim row). Latch moved next to the comparator: 38.1 mV.
-  Open.
+  schematic (signoff run signoff/slice.toml, first drawing). Cause: all devices in one 146 um row,
+  so the drain nodes carried about 19 fF to fixed nets and the outputs about 8 fF, where the
+  schematic estimated 2.5 and 1.5 fF. Fix: three rows with the trim banks over the core's drains
+  (16 fF, 5.7 fF) and a trim unit of W 0.52 (41.2 mV at ss_cold).
 - Offset of -7.1 mV at level 8, code 0, tt, no mismatch (trimrange, extracted). Cause: the two sides
   of the comparator drawn by translation, not as mirror images. Fix: dp/dn and op/on swap tracks
   halfway, latch pairs mirrored, vss between the clock and op: -1.9 mV.
-- Small-overdrive decisions unfinished within the evaluate phase on the extracted slice (hysteresis
-  0.63 mV at tt, 4.0 mV at ss_cold). Cause: the same drawn capacitance on dp, dn, op, on. Open.
+- 0.5 mV decisions unfinished at ss_hot and ss_cold on the extracted slice, read as 1 to 2 mV of
+  hysteresis, and a 5 mV decision in 1.83 ns at ss_hot (trimrange, decision). Cause: the drawn
+  capacitance on dp, dn, op, on against a tail switch sized for the schematic. Fix: tail switch W 1.68
+  (hysteresis 0.19 mV at ss_cold, decision 1.36 ns at ss_hot).
+- Cal/normal difference of 3 to 8 mV at tt without mismatch on the extracted slice, with a clock
+  coupling of 1.37 fF into gp against 0.35 fF into gn (make refit, make couplings). Cause: the tail
+  switch, whose gate is clk, stood next to the gp finger of a dummy, and its stubs came close to gp's
+  as the row changed. Fix: tail switch past the latch NMOS (0.64 against 0.35 fF), dummies re-fitted
+  to 1.3 um fingers: 1.5 mV worst.
