@@ -5,7 +5,7 @@ set w_dummy_sig 1.3    ;# XD1, XD2 finger width, fitted on the extracted slice a
 set w_dummy_ref 1.3    ;# XD3, XD4 finger width, fitted on the extracted slice at tt (make refit)
 set w_unit      0.52   ;# trim unit, bit 0
 set w_trim      1.04   ;# trim finger of two units: half the gate ends and bars a unit
-set w_fine      1.0    ;# Cf, one finger a side
+set w_fine      2.0    ;# Cf, one finger a side
 set l_fine      2.0
 
 set ring_margin 0.6
