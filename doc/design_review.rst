@@ -127,9 +127,11 @@ figures are in the README's results table with their source (schematic, extracte
      - Dummy widths fitted on the schematic: a 0.3 to 0.6 fF difference in the clock's coupling to
        the signal and reference gates is 0.8 to 1.6 mV at levels 1 and 15.
      - high
-     - Dummies drawn mirrored inside the common-centroid quad, gate routes shielded from the clock,
-       widths as parameters of the layout script.
-     - doc/layout.md (couplings from the extracted slice); calibrate on the extracted slice.
+     - Dummies drawn split and mirrored about the common-centroid quad, widths as parameters of the
+       layout script, re-fitted on the extracted slice (``make refit``, 1.3 um fingers); the tail
+       switch moved away from the gp dummy, which had put 1.37 fF of clock on gp against 0.35 fF.
+     - doc/layout.md (clock to gp, gn, rp, rn 0.64, 0.35, 0.29, 0.28 fF; the refit runs);
+       calibrate on the extracted slice at every corner and sample in the CI run.
    * - R3
      - Nothing fixes the polarity of the logic's trim outputs: an RTL resetting to 0 puts 31 units
        on both banks.
@@ -145,7 +147,7 @@ figures are in the README's results table with their source (schematic, extracte
      - Magic's one-device-a-finger netlist more than doubles the array runs.
      - high
      - Sign off on a netlist with equal parallel fingers merged, keeping every capacitor.
-     - device counts in doc/layout.md; timed calibrate in notes/cost.md.
+     - 104 devices extracted, 56 merged (doc/layout.md); timed calibrate in notes/cost.md.
    * - R6
      - The review table was not where the specification puts it, and cells opened with port
        summaries and derivations.
@@ -168,7 +170,8 @@ figures are in the README's results table with their source (schematic, extracte
      - high
      - Cf's charge returns inside the slice: a local inverter drives a series NMOS from the plate to
        vss.
-     - fine benches print the plate's dip (doc/fine_range.md).
+     - trimrange_fine prints the plate's dip at the end of phase 1 (15 to 19 mV on the extracted
+       slice, doc/fine_range.md).
    * - R10
      - A range change keeps the other range's codes: a 23 mV slice ends 5 to 9 mV off.
      - high
@@ -184,8 +187,8 @@ figures are in the README's results table with their source (schematic, extracte
      - A merged extraction may carry half of Magic's capacitance.
      - high
      - The merge joins devices only and keeps every capacitor.
-     - net totals from both netlists in doc/layout.md; one ss_cold trimrange on the unmerged
-       netlist.
+     - net totals from both netlists in doc/layout.md (270 capacitors in each); trimrange at
+       ss_cold on the unmerged netlist: 55.49 mV, hysteresis 0.19 mV (2026-12-25).
    * - R13
      - The fine threshold rows sat at the easiest corners.
      - medium
