@@ -48,12 +48,12 @@ pending:
 	@cat signoff/pending
 
 # The main job: the whole circuit converting at typical (the search, a ramp and a sine).
-convert:
+convert: layout merged
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 # One bench at one corner while working: make calibrate CORNER=ss_cold
 CORNER ?= tt
-calibrate trimrange decision noise trimrange_fine decision_fine:
+calibrate trimrange decision noise trimrange_fine decision_fine: layout merged
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block check decks (no row reads them).

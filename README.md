@@ -25,38 +25,42 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 
 ## Results
 
-Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 12:10 UTC ("run 3"), on the
-transistor schematics with estimated wire loads: nothing is drawn or extracted yet, and the model is
-not built. Run 3 ended SIGNOFF FAIL on two items: one convert word at ff_cold, a fault of the
-bench's stimulus (Design failures, Benches), and a pending row for
-threshold_error under which nothing failed any more (removed); the function, power and aperture figures below come
-from `signoff sim signoff/humslice.toml convert --corner tt` and `--corner ff_cold` of the same day
-after that fix, and from run 3 at the other three corners. (own) marks the project's own rows from
-the design reviews; the rest are the specification's locked rows.
+Figures of the whole CI run of 2026-12-25, 18:59 UTC, on a clean clone of commit 49303a3
+(`.ci/run`). The slice is simulated as its drawn and extracted layout (Magic's netlist with equal
+fingers merged, every capacitor kept); the ladder and clock buffer are schematics, and the array's
+wires are estimates. The model is not built. `signoff run signoff/slice.toml` ended SIGNOFF PASS
+(drc, lvs, pex, trim range at tt, fault_layout). `signoff run signoff/humslice.toml` had every
+failing row on signoff/pending and failed on one planted fault, fault_noise, which is now listed
+there too. (own) marks the project's rows from the design reviews.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| threshold_error | <= 5 mV | 3.625 mV (least 1.375) | ff_hot sample 3 | schematic | met at 5 corners x 3 samples |
-| trim_range | >= 40 mV | 55.96 mV (up to 74.36) | ss_cold | schematic | met on the schematic; pending on the extracted layout (not drawn) |
-| decision_time | <= 1.7 ns | 1.034 ns | ss_hot | schematic | met on the schematic; pending on the extracted layout (not drawn) |
-| noise, noise_stretch | <= 1.5, 1 mV rms | 1.145 mV | ff_hot, slice 15 | estimate on the schematic (model) | noise met at every corner; stretch missed at ss_hot (1.085 mV) and ff_hot; from `signoff sim signoff/humslice.toml noise` at each corner on 2026-12-25, not from run 3 (doc/noise.md) |
-| power | <= 4 mW | 1.873 mW | tt | schematic | met (1.68 to 1.99 mW over the corners) |
+| threshold_error | <= 5 mV | 4.15 mV (least 1.60) | ss_cold sample 3 | extracted slice | met at 5 corners x 3 samples |
+| trim_range | >= 40 mV | 52.32 mV (up to 68.96) | ss_cold | extracted slice | met at every corner |
+| decision_time | <= 1.7 ns | 1.398 ns | ss_hot | extracted slice | met |
+| noise | <= 1.5 mV rms | 1.106 mV (least 0.761) | ff_hot | estimate, extracted slice | met at every corner |
+| noise_stretch | <= 1.0 mV | 1.106 mV | ff_hot | estimate, extracted slice | missed (stretch, gates nothing) |
+| power | <= 4 mW | 3.40 mW at tt (3.06 to 3.66 over the corners) | tt | extracted slice | met |
 | enob, enob_stretch | >= 3.5, 3.7 bits | - | - | model | pending: the model is not built |
-| function_tt | 0 errors | 0 | tt | schematic | met |
-| function | 0 errors | 0 | every corner | schematic | met (ff_cold after the bench fix) |
+| function_tt, function | 0 errors | 0 | every corner | extracted slice | met |
 | model_agreement | <= 1.5 mV | - | - | model | pending: the model is not built |
-| logic_bench, logic_reset | 0, 0 | - | - | - | pending: calsearch is not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | - | - | - | pending: the flow is not built |
-| decision_small (own) | <= 1.9 ns | 1.180 ns | ss_hot | schematic | met |
-| hysteresis (own) | <= 0.25 mV | 0.031 mV | ss_cold | schematic | met |
-| cal_normal (own) | <= 0.5 mV | 1.25 mV (least 0.5) | ff_cold, all 3 samples | schematic | missed: open after five recorded attempts |
+| logic_bench, logic_reset, flow rows | | - | - | - | pending: calsearch and its flow are not built |
+| decision_small (own) | <= 1.9 ns | 1.682 ns | ss_cold | extracted slice | met |
+| hysteresis (own) | <= 0.25 mV | 0.1875 mV | ss_cold | extracted slice | met |
+| cal_normal (own) | <= 0.5 mV | 1.75 mV (least 1.5) | ss_cold sample 1 | extracted slice | missed, pending |
+| convert_trimmed (own) | 0 errors | 0 | tt, 2 samples | extracted slice | met |
+| fine_step (own) | <= 1.6 mV | 1.429 mV | tt | extracted slice | met |
+| fine_range (own) | >= 30 mV | met at every corner | all | extracted slice | met (44.24 mV at tt) |
+| fine_decision (own) | <= 1.9 ns | met | ss_hot | extracted slice | met |
+| fine_threshold (own) | <= 2.5 mV | met | ff_hot, ff_cold, 2 samples | extracted slice | met |
 
-Other figures of run 3 (schematic): trim step at levels 1, 8, 15 of 2.17, 1.81, 2.17 mV (ss_cold)
-to 2.72, 2.40, 2.72 mV (ff_hot); span loss 0.21 to 0.30 mV; untrimmed offsets of 14.4 to 23.0 mV
-worst and 6.6 to 8.1 mV rms over the 15 slices; 5 mV decision from 0.57 ns (ff_cold) to 1.03 ns
-(ss_hot). Fitted aperture against the input source: -0.005 ns at tt and -0.11 ns at ff_cold (the
-convert runs after the fix; the fit resolves about 0.1 ns). signoff/pending lists everything that
-is not met or not built.
+The run's folder was emptied by a later faults-only run, so the fine rows' figures beyond tt were
+not kept; the same drawing gave a fine range of 36.74 mV at ss_cold in a `signoff sim` of 18:50 UTC.
+In the previous whole run (18:24 UTC, Cf of W 1) fine_threshold was 1.88 to 2.20 mV and
+fine_decision 1.665 ns. Other figures of the 18:59 run: trim step at level 8 of 1.69 mV (ss_cold) to
+2.22 mV, 5 mV decision from 0.837 ns (ff_cold), aperture -0.11 to 0.075 ns against the source, the
+fine range's plate dip 30.7 mV at tt. The slice is 2453 um2 with 56 MOS (doc/layout.md). The
+schematic's figures before the layout are in doc/design.md and the review table.
 
 ## Set-up
 

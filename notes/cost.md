@@ -1,25 +1,28 @@
-# Run cost (design review DR8)
+# Run cost
 
-Measured in the whole `signoff run signoff/humslice.toml` of 2026-12-25, 12:10 UTC ("run 3") on a
-machine of 8 cores: signoff ran the benches' corners and samples side by side, so each run shared
-the machine with up to seven others. Schematic of the circuit with the gate-charge dummies and the
-bus decoupling. Minutes are the benches' own minutes_run figures.
+Measured in whole CI runs on a clean clone (`.ci/run`) on a machine of 8 cores, 2026-12-25, with the
+slice as its merged extraction (56 MOS and 270 capacitors a slice). signoff ran the benches' corners
+and samples side by side, so each run shared the machine with up to seven others. Minutes are the
+benches' own minutes_run figures.
 
-| run | devices simulated | time points a cycle | decisions or cycles | minutes |
-|---|---|---|---|---|
-| calibrate, tt, sample 1 | 829 MOS (15 slices x 50, clock buffer 4, ladder 15 decoupling MOS, bus decoupling 30, q loads 30) and 48 poly resistors | about 145 a one-cycle decision (2.5 ns from the operating point; counted in the first circuit's whole run, not again) | 138 one-cycle decisions | 5.60 |
-| calibrate, ss_cold, sample 1 | the same | the same | 138 | 5.40 |
-| convert, tt | the same, through the top cell | about 230 a 4 ns cycle of the conversion (convert.data of run 3: 22324 points in 96 cycles) | 6 search steps, 96 cycles | 5.79 |
-| convert, ss_cold | the same | not counted | 6, 96 | 5.26 |
+| run | devices simulated | decisions or cycles | minutes |
+|---|---|---|---|
+| calibrate, tt, sample 1 | 15 extracted slices (840 MOS, 4050 capacitors), clock buffer 4, ladder 48 resistors and 15 MOS, bus decoupling 30, q loads 30 | 123 one-cycle decisions | 5.70 |
+| calibrate, ss_cold, sample 1 | the same | 123 | 5.94 |
+| calibrate, all 15 runs | the same | 123 each | 5.22 to 6.11 |
+| convert, 7 runs | the same, through the top cell | 6 search steps, 97 cycles | 4.52 to 5.89 |
+| noise, 5 runs | the array, then .noise at three frozen points | 2 transients | 1.40 to 1.59 |
 
-All 15 calibrate runs took 5.0 to 6.6 minutes, the five convert runs 5.1 to 5.8. The whole run took
-19.0 minutes of wall time (1139 s). convert has had one settling cycle more since (97 cycles, 96
-judged): 5.5 minutes at tt and 5.6 at ff_cold, two runs side by side.
+These are the figures of the first whole run of 18:24 UTC. The whole CI took 32 minutes of wall time
+there (18:24 to 18:56 UTC), of which the slice's own sign-off took 2 minutes, the benches 25 and the
+three planted faults 4. That is near the 30-minute aim, so nothing was cut.
 
-Benches set `minutes` (calibrate and convert 30, trimrange and decision 20), far above what they
-took; a time-out fails the run. Nothing was cut: calibrate uses 138 decisions against the plan's 130
-(the final-trip window is +-16 mV, 7 rounds of 15 levels, so that trips far off are measured rather
-than clipped at the window's edge).
+The search's cycles were cut where the review asked for it (R5, R11): calibrate's final bisection
+starts in +-6 mV about the trip of step 4b instead of +-16 mV about the ideal level, 6 rounds of 15
+levels instead of 7, and a level that ends at the window's edge is bisected again over +-64 mV
+(none did in the run). calibrate fell from 138 decisions to 123.
 
-CI is expected to take about 25 minutes on 8 cores; on a machine of 2 cores the same CPU time would
-take over an hour, past the 45 minutes of the plan, and cycles would have to be cut there.
+Merging Magic's fingers (104 devices a slice) back to the schematic's 56 keeps the array at the
+schematic's device count. The noise bench took 1.7 minutes on the merged netlist and 5.5 minutes on
+Magic's own in a run of the first drawing (noise bench, tt, 2026-12-25), so calibrate and convert
+would take about three times as long on the unmerged netlist. We did not time them there.
