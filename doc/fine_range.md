@@ -139,3 +139,19 @@ about 0.87 mV stays well inside the fine range's 2.5 mV threshold budget.
   whenever fineb changes.
 - The fine benches ran without mismatch. Cf's own mismatch between dp and dn adds to the untrimmed
   offset, which the trim then removes.
+
+## On the drawn slice
+
+The figures above are from the schematic with Cf of W 1. On the extracted slice, with the tail
+switch widened for the drawn loads (doc/layout.md), the fine step at tt grew to 1.77 mV (whole CI
+run of 2026-12-25, 18:24 UTC), over its 1.6 mV row. We doubled Cf to W 2, L 2 on each side, in the
+cell and the drawing. Extracted slice, 2026-12-25:
+
+| figure | corner | Cf W 1 (18:24 run) | Cf W 2 | row |
+|---|---|---|---|---|
+| step at level 8 | tt | 1.769 mV | 1.429 mV (18:59 run) | at most 1.6 |
+| range | ss_cold | 45.41 mV | 36.74 mV (`signoff sim`, 18:50) | at least 30 |
+| plate dip | tt | 19.0 mV | 30.7 mV (18:59 run) | printed |
+| normal-range trim range | ss_cold | 55.96 mV | 52.32 mV (18:59 run) | at least 40 |
+
+The plate's dip grows with Cf, as the same switch XFS carries twice the charge.
