@@ -99,7 +99,8 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 - The supply ports of humslice and its array core are avdd and avss (Design failures, Array).
 - The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling (about 2 pF a line
   in all): with a 100 ohm source it is a 0.2 ns pole, and the gates' signal lags the source by about
-  0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back.
+  0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back
+  (one-off runs of the top cell on the schematic, 2026-12-25, before the slice was drawn).
 - fineb is active low as well: at 0 V every slice's fine capacitors go on and the array works at a
   0.2 V full scale (vrt, vrb at vcm +- 50 mV). It is static, and codes found in one range do not
   hold in the other.
