@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 import time
@@ -17,7 +16,7 @@ sys.path.insert(0, str(rig.ROOT))
 from model.noise import NoiseModelError, estimate, worst  # noqa: E402
 
 SLICES = (8, 15)
-IMBALANCE = 0.001      # differential input beside each trip: regeneration starts from a known side
+IMBALANCES = (0.001, 0.004)  # differential input beside each trip: regeneration starts from a known side
 TRIP_WINDOW = 0.064    # trip search about each level
 TRIP_RESOLUTION = 1e-4
 FREEZE_DROP = 0.15     # phase-1 operating point: the drain nodes this far below their peak
@@ -47,7 +46,7 @@ def offsets(k, volts):
 
 def trips(c, array):
     """The watched slices' trips on their own input sources, the bus at zero. An extracted slice's
-    own offset at the nominal draw can exceed IMBALANCE, so the runs sit about the trip and not
+    own offset at the nominal draw can exceed the imbalance, so the runs sit about the trip and not
     about the level."""
     rounds = measure.rounds_for(2 * TRIP_WINDOW, TRIP_RESOLUTION)
     found, edge = calibrate.bisect(array, "vos", measure.levels(c.vfs), TRIP_WINDOW, rounds)
@@ -67,10 +66,10 @@ def transient_vectors(cell):
     return names
 
 
-def run_transient(c, cell, sim, trip, sign):
-    """One decision from the reset state with every watched slice at its trip + sign * IMBALANCE."""
-    path = c.dir / f"noise_tran_{'plus' if sign > 0 else 'minus'}.dat"
-    lines = [line for k in SLICES for line in offsets(k, trip[k] + sign * IMBALANCE)]
+def run_transient(c, cell, sim, trip, imbalance):
+    """One decision from the reset state with every watched slice at its trip + imbalance."""
+    path = c.dir / f"noise_tran_{'plus' if imbalance > 0 else 'minus'}.dat"
+    lines = [line for k in SLICES for line in offsets(k, trip[k] + imbalance)]
     names = transient_vectors(cell)
     sim.run(*lines, f"tran 2p {rig.FIRST_EDGE + 1.9e-9:.4g} 0 2p", f"wrdata {path} {' '.join(names)}", "destroy all")
     table = np.loadtxt(path)
@@ -192,18 +191,9 @@ def densities(c, cell, sim, k, side, name, duration):
     return {g: waveform.window_density(f, density / TRANSRESISTANCE ** 2, duration) for g, density in grouped.items()}
 
 
-def temperature():
-    try:
-        return 273.15 + float(os.environ["SIGNOFF_TEMP"])
-    except KeyError:
-        rig.fail("this bench runs under signoff, which sets SIGNOFF_TEMP")
-    except ValueError:
-        rig.fail(f"SIGNOFF_TEMP is no number: {os.environ['SIGNOFF_TEMP']!r}")
-
-
 def main():
     c = rig.Corner()
-    kelvin = temperature()
+    kelvin = 273.15 + c.temp
     begin = time.time()
 
     # Slice nets and devices by their connections
@@ -215,9 +205,19 @@ def main():
     deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
     array = rig.Array(c, deck, c.dir / "noise_tran.ngspice.log")
     trip = trips(c, array)
-    plus, minus = (run_transient(c, cell, array.sim, trip, sign) for sign in (1, -1))
+    timing = None
+    for imbalance in IMBALANCES:
+        plus, minus = (run_transient(c, cell, array.sim, trip, sign * imbalance) for sign in (1, -1))
+        try:
+            timing = {k: phases(c, cell, plus, minus, k) for k in SLICES}
+            break
+        except measure.MeasureError as slow:
+            # A latch too slow to regenerate from the smallest imbalance within the evaluate phase
+            # is timed again from a larger one, so that its noise is still estimated.
+            print(f"note: no regeneration fit at {imbalance * 1e3:g} mV beside the trip ({slow})")
     array.close()
-    timing = {k: phases(c, cell, plus, minus, k) for k in SLICES}
+    if timing is None:
+        raise measure.MeasureError(f"no regeneration fit at any imbalance up to {IMBALANCES[-1] * 1e3:g} mV")
 
     sim = Ngspice(write_frozen_deck(c, cell), c.dir / "noise_frozen.ngspice.log")
     sim.run("option sparse", "set sqrnoise", *(line for k in SLICES for line in offsets(k, trip[k])))
@@ -225,8 +225,8 @@ def main():
     for k in SLICES:
         p = timing[k]
         phase2 = p["end2"] - p["end1"]
-        gain1 = abs(difference_at(cell, plus, k, "dp", "dn", p["end1"]) - difference_at(cell, minus, k, "dp", "dn", p["end1"])) / (2 * IMBALANCE)
-        gain = abs(difference_at(cell, plus, k, "op", "on", p["end2"]) - difference_at(cell, minus, k, "op", "on", p["end2"])) / (2 * IMBALANCE)
+        gain1 = abs(difference_at(cell, plus, k, "dp", "dn", p["end1"]) - difference_at(cell, minus, k, "dp", "dn", p["end1"])) / (2 * imbalance)
+        gain = abs(difference_at(cell, plus, k, "op", "on", p["end2"]) - difference_at(cell, minus, k, "op", "on", p["end2"])) / (2 * imbalance)
 
         # Phase 1: drain current, signal gm, drain-node densities
         h = p["hold1"]
@@ -278,6 +278,7 @@ def main():
     mv = 1e3
     print("note: vn_mv is an estimate from .noise densities at frozen operating points and the three-phase latch model")
     print(f"vn_mv = {result['total'] * mv:.4f}")
+    print(f"imbalance_mv = {imbalance * mv:g}")
     print(f"worst_slice = {k}")
     for contribution, value in result["contributions"].items():
         print(f"{contribution}_mv = {value * mv:.4f}")

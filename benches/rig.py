@@ -24,6 +24,7 @@ class Corner:
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.vcm = float(environ["SIGNOFF_VCM"])
             self.vfs = float(environ["SIGNOFF_VFS"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
             self.seed = environ.get("SIGNOFF_SEED", "")
             self.dir = Path(environ["SIGNOFF_DIR"])
             self.header = Path(environ["SIGNOFF_HEADER"])

@@ -9,13 +9,13 @@ import convert  # noqa: E402
 import rig  # noqa: E402
 from measure import DN, DP  # noqa: E402
 
-ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4",
+ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4", "SIGNOFF_TEMP": "27",
        "SIGNOFF_SEED": "", "SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice"}
 
 
 def test_corner_reads_signoff_environment():
     c = rig.Corner(ENV)
-    assert (c.name, c.vdd, c.vcm, c.vfs) == ("tt", 1.8, 1.2, 0.4)
+    assert (c.name, c.vdd, c.vcm, c.vfs, c.temp) == ("tt", 1.8, 1.2, 0.4, 27.0)
 
 
 def test_corner_missing_or_garbled_fails():
@@ -23,6 +23,8 @@ def test_corner_missing_or_garbled_fails():
         rig.Corner({k: v for k, v in ENV.items() if k != "SIGNOFF_VFS"})
     with pytest.raises(SystemExit):
         rig.Corner(ENV | {"SIGNOFF_VDD": "1.8V"})
+    with pytest.raises(SystemExit):
+        rig.Corner({k: v for k, v in ENV.items() if k != "SIGNOFF_TEMP"})
 
 
 def test_stimulus_known_values():
