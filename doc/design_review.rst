@@ -141,8 +141,10 @@ figures are in the README's results table with their source (schematic, extracte
    * - R4
      - Trim pins carry the logic's switching into phase 1.
      - medium
-     - cal, tpb, tnb launched on the falling edge.
-     - Open: comes with calsearch and its flow.
+     - cal, tpb, tnb launched on the falling edge. No decoupling added, because the pins move the
+       trip by 0.025 mV a mV at most.
+     - trimpulse bench at tt and ff_hot on the extracted slice (doc/design.md, Trim-pin
+       disturbance): 0.020 and 0.025 mV a mV for a 10 mV, 0.3 ns pulse at the rising edge.
    * - R5
      - Magic's one-device-a-finger netlist more than doubles the array runs.
      - high
@@ -164,7 +166,8 @@ figures are in the README's results table with their source (schematic, extracte
      - No input capacitance or bandwidth stated.
      - medium
      - Measured and stated in the datasheet.
-     - Open: comes with the datasheet.
+     - inputs bench on the top cell at tt, extracted slice: 3.43 and 3.49 pF a line, 0.447 GHz with
+       the 100 ohm source (doc/design.md, Array and top cell); aperture_ns from convert.
    * - R9
      - Cf's charge through one global fineb line makes fineb dip about 0.3 V.
      - high

@@ -180,6 +180,31 @@ pair's common mode against the reference pair's at dp = 1.3 V, normal against ca
 by 7.2 mV with the 30 fF wire alone, 0.0 mV with a 4 pF capacitor a line and no dummies, and 1.4 mV
 with 3 pF and 2 um dummies. It adds a 0.2 ns pole (100 ohm x 2 pF) to the input.
 
+The bench `inputs` (benches/inputs.py) drives the top cell's two input lines through 100 ohm each
+with a differential AC source and the clock held low, so that every slice is in reset and tracks
+its input. It reads each line's capacitance from the current through its source resistor at 10 MHz
+and the -3 dB frequency of the line difference against the source difference. On the extracted
+slice at tt (`signoff sim signoff/humslice.toml inputs --corner tt`, 2026-12-25) each line presents
+3.43 pF (p) and 3.49 pF (n), and the bandwidth is 0.447 GHz, a pole of 0.356 ns. The decoupling is
+most of it, the 15 signal gates and the insel switches the rest.
+
+## Trim-pin disturbance
+
+An on bank's channel sits on its trim pin, so a disturbance of the pin during phase 1 moves the
+trip point. calsearch launches its outputs on the falling edge, which keeps the pins still while a
+slice evaluates (design review C4, R4). The bench `trimpulse` (benches/trimpulse.sp) measures what
+is left if a driver did move at the rising edge. Slice 8 sits at tn = 16 among 14 clock loads, and
+each of its ten trim pins gets a 0.3 ns pulse of +10 mV or -10 mV (50 ps edges) through its 1 kohm
+at the bench clock's rising edge. Runs on the extracted slice, 2026-12-25:
+
+| corner | trip at tn = 16 | shift, +10 mV | shift, -10 mV |
+|---|---|---|---|
+| tt | -34.53 mV | 0.020 mV a mV | 0.016 mV a mV |
+| ff_hot | -38.78 mV | 0.025 mV a mV | 0.019 mV a mV |
+
+A 10 mV pulse moves the trip by at most 0.25 mV, a fifth of the review's estimate of 0.11 mV a mV.
+We added no decoupling on the trim lines.
+
 ## Calibration bench
 
 calibrate runs one corner and one mismatch sample in one ngspice process, so the draw holds
