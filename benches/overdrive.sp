@@ -17,7 +17,7 @@ let trip = vector(3)
 let t = vector(3)
 let worst = 0
 let ods = vector(7)
-let tds = vector(7)
+let tds = 0 * vector(7)
 let od = 0
 let sg = 0
 let d = 0

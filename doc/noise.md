@@ -140,19 +140,18 @@ is no sign-off, and the layout may have changed since.
 
 ## Planted fault
 
-`tests/faults/fault_noise.patch` draws the comparator's four input devices at the kit's minimum
-(W 0.42 um, L 0.15 um, one finger) in place of W 4 um, L 0.4 um. We ran the bench on a patched copy
-of the project at each corner on 2026-12-25 (schematic), before the bench ran about each slice's
-trip. At tt the signal pair's gm fell from 503 to 164 uS (slice 8), and the noise row fails at
-every corner. The present bench gives 1.780 mV at tt on the patched copy too (run of 16:05 UTC).
+`tests/faults/fault_noise.patch` draws the comparator's four input devices with the kit's narrowest
+finger, 0.42 um in place of 2 um (W 0.84 um in two fingers, L 0.4 um), in the cell and in its drawing
+alike. The pair's gm falls at the same tail current. We ran the bench on a patched copy, drawn and
+extracted by `make layout merged`, at each corner on 2026-12-25 (extracted slice). At ss_hot the
+weakened latch does not regenerate from 1 mV beside its trip within the evaluate phase, so the bench
+timed it from 4 mV (imbalance_mv). The noise row fails at ss_hot and ff_hot.
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vn_mv with the fault | 1.780 | 1.978 | 1.652 | 1.756 | 2.005 |
+| vn_mv with the fault | 1.379 | 1.631 | 1.192 | 1.229 | 1.682 |
+| signal_pair_mv with the fault | 0.908 | 1.069 | 0.797 | 0.809 | 1.073 |
 
 ## Not done
 
-- The estimate is on the schematic with estimated wire loads. The extracted slice was run once at
-  tt on a copy of work in progress, not at the other corners.
-- Only the nominal draw was run. Mismatch samples were not run.
-- calibrate does not run this estimate for its own corner yet (DR9).
+- The noise bench runs the nominal draw only. Mismatch samples were not run by it.

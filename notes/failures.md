@@ -89,3 +89,11 @@ It is listed in signoff/pending with its best figure.
   switch, whose gate is clk, stood next to the gp finger of a dummy, and its stubs came close to gp's
   as the row changed. Fix: tail switch past the latch NMOS (0.64 against 0.35 fF), dummies re-fitted
   to 1.3 um fingers: 1.5 mV worst.
+
+## Planted faults
+- fault_noise not caught in the whole CI run of 18:59 UTC, 2026-12-25: the input quad of 0.42 um
+  fingers raised noise.vn_mv to 1.68 mV at ff_hot, but at ss_hot the noise bench stopped with no
+  regeneration fit. Cause: the weakened latch did not regenerate from 1 mV beside its trip within
+  the evaluate phase, and signoff counts a bench that stops as an error, not a caught fault. Fix: the
+  bench times such a latch again from 4 mV beside its trip and says so (imbalance_mv); the fault
+  then gives 1.63 mV at ss_hot.
