@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine blocks crossings
+.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine blocks crossings curves plots
 
 # The test command: the project's own tests, the generated netlist, the slice's layout and merged
 # extraction, then sign-off whole, then the list of what is not met.
@@ -88,3 +88,12 @@ crossings:
 # calibrated without mismatch in scratch copies under build/refit, then a per-level plane fit.
 refit:
 	$(PYTHON) layout/refit_dummies.py $(CORNER)
+
+# The datasheet's curves: trip against code at three corners and decision time against overdrive
+# (benches no row reads), then the plots from these and from the last whole run.
+curves: layout merged
+	$(SIGNOFF) sim $(CONFIG) trimcurve --corner ss_cold,tt,ff_hot -j 3 --out build/curves/trimcurve
+	$(SIGNOFF) sim $(CONFIG) overdrive --corner tt,ss_hot -j 2 --out build/curves/overdrive
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/humslice build/curves doc
