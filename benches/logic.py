@@ -50,7 +50,7 @@ def cocotb_failures(work):
     if set(verdicts) != set(TESTS):
         raise BenchError(f"cocotb ran {sorted(verdicts)}, not {sorted(TESTS)}")
     for name in TESTS:
-        print(f"{name} = {'pass' if verdicts[name] else 'FAIL'}", file=sys.stderr)
+        print(f"{name} {'passed' if verdicts[name] else 'FAILED'}", file=sys.stderr)
     return sum(not ok for ok in verdicts.values())
 
 

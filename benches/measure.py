@@ -1,7 +1,13 @@
 import math
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
+
+# The search is one definition for the RTL's bench, the model and these benches.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.search import DN, DP, last_step, search, signed  # noqa: E402,F401
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -156,42 +162,6 @@ def decisions(volts, vdd, margin=0.3):
         raise MeasureError("no finite output samples")
     unfinished = (v > margin * vdd) & (v < (1 - margin) * vdd)
     return (v > vdd / 2).astype(int), unfinished
-
-
-# ---- The calibration search (architecture section 5), one decision a step -----------------
-
-DP, DN = 1, -1   # the side of a code: capacitance on dp raises the trip point, on dn lowers it
-
-
-def search(decide, lanes, bits=5):
-    """decide(side, mag) sets each lane's code (side DP or DN, magnitude 0..31 on that side's bank),
-    runs one decision at zero input in cal mode and returns q for every lane. q = 1 at code zero
-    means the trip point lies below zero, so the side is dp (which raises it), else dn. Each bit from
-    the top is kept unless the decision flips. Returns (side, mag): the side is kept even where the
-    magnitude ends at 0, because the last step tries m + 1 on it."""
-    first = np.asarray(decide(np.full(lanes, DP), np.zeros(lanes, dtype=int)))
-    side = np.where(first == 1, DP, DN)
-    mag = np.zeros(lanes, dtype=int)
-    for b in range(bits - 1, -1, -1):
-        trial = mag | (1 << b)
-        q = np.asarray(decide(side, trial))
-        mag = np.where(q == first, trial, mag)
-    return side, mag
-
-
-def last_step(mag, trip_m, trip_m1, top=31):
-    """Keep m or m + 1 (on the side the search chose), whichever cal-mode trip lies nearer zero; a
-    tie keeps m. At m = top there is no m + 1: keep top and flag the lane out of range (DR3, DR10).
-    Returns (mag, flags)."""
-    mag = np.asarray(mag)
-    flagged = mag >= top
-    take = (np.abs(np.asarray(trip_m1)) < np.abs(np.asarray(trip_m))) & ~flagged
-    return np.where(take, mag + 1, mag), flagged
-
-
-def signed(side, mag):
-    """A code as one signed number for reports: +m on dp, -m on dn (at m = 0 the side is lost)."""
-    return np.asarray(side) * np.asarray(mag)
 
 
 # ---- Windowed bisection with a second pass over the whole range -----------------------------

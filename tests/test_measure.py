@@ -7,7 +7,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
-from measure import DN, DP  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 LEVELS = measure.levels(0.4)
@@ -167,64 +166,6 @@ def test_decisions():
         measure.decisions([], 1.8)
     with pytest.raises(MeasureError):
         measure.decisions([float("nan")], 1.8)
-
-
-# ---- the search and its last step ----
-
-def fake_slices(offsets, step):
-    """Slices whose cal-mode trip at side s, magnitude m is offset + s * m * step: q = 1 when 0 > trip."""
-    def decide(side, mag):
-        return (0 > np.asarray(offsets) + np.asarray(side) * np.asarray(mag) * step).astype(int)
-    return decide
-
-
-def trip_of(offsets, step, side, mag):
-    return np.asarray(offsets) + np.asarray(side) * np.asarray(mag) * step
-
-
-def test_search_known_codes_both_signs():
-    step = 0.0026
-    offsets = np.array([-0.0150, 0.0150, -0.0011, 0.0302, -0.0700])
-    side, mag = measure.search(fake_slices(offsets, step), len(offsets))
-    # the largest magnitude that does not flip the decision: floor(|offset| / step), side against it
-    assert list(mag) == [5, 5, 0, 11, 26]
-    assert list(side) == [DP, DN, DP, DN, DP]
-    assert list(measure.signed(side, mag)) == [5, -5, 0, -11, 26]
-
-
-def test_search_keeps_the_side_at_magnitude_zero():
-    # +2.0 mV and -2.0 mV with a 2.6 mV step: magnitude 0 on the side against the offset
-    side, mag = measure.search(fake_slices([0.0020, -0.0020], 0.0026), 2)
-    assert list(mag) == [0, 0]
-    assert list(side) == [DN, DP]
-
-
-def test_search_and_last_step_end_at_dn_1_for_plus_2mv():
-    # the review's case: cal-mode trip +2.0 mV at code 0, step 2.6 mV; -1 leaves -0.6 mV, 0 leaves +2.0 mV
-    offsets, step = [0.0020], 0.0026
-    side, mag = measure.search(fake_slices(offsets, step), 1)
-    trip_m = trip_of(offsets, step, side, mag)
-    trip_m1 = trip_of(offsets, step, side, mag + 1)
-    final, flags = measure.last_step(mag, trip_m, trip_m1)
-    assert (side[0], final[0], flags[0]) == (DN, 1, False)
-    assert abs(trip_of(offsets, step, side, final)[0] + 0.0006) < 1e-9
-
-
-def test_search_saturates_out_of_range():
-    side, mag = measure.search(fake_slices([-0.2], 0.0026), 1)
-    assert (side[0], mag[0]) == (DP, 31)
-
-
-def test_search_weights_in_order():
-    # a slice needing 16 units must get bit 4 alone, not bit 0 (a reversed weight order would)
-    side, mag = measure.search(fake_slices([-0.0026 * 16.5], 0.0026), 1)
-    assert (side[0], mag[0]) == (DP, 16)
-
-
-def test_last_step_keeps_the_nearer_and_ties_keep_m():
-    mag, flags = measure.last_step([5, 5, 3, 31], [-0.002, 0.0005, 0.001, -0.004], [0.0015, -0.002, -0.001, 0.0])
-    assert list(mag) == [6, 5, 3, 31]
-    assert list(flags) == [False, False, False, True]
 
 
 # ---- the final bisection: a window about step 4b, then the whole range where it ends at an edge ----
