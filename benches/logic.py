@@ -30,40 +30,47 @@ def run(command, log, cwd):
     return done.stdout
 
 
-def cocotb_failures(work):
-    """Failed cocotb tests. Every test of TESTS must report exactly once."""
-    results = work / "results.xml"
-    results.unlink(missing_ok=True)
-    run([sys.executable, str(TB / "run_cocotb.py"), str(work), str(results)], work / "cocotb.log", ROOT)
-    if not results.is_file():
-        raise BenchError(f"cocotb wrote no {results}")
+def verdicts(results, expected):
+    """Pass or fail of each cocotb test in a JUnit results file. Every expected test must report
+    exactly once, and no other."""
     try:
-        cases = ElementTree.parse(results).getroot().iter("testcase")
-    except ElementTree.ParseError as garbled:
-        raise BenchError(f"{results} is garbled: {garbled}") from None
-    verdicts = {}
+        cases = list(ElementTree.parse(results).getroot().iter("testcase"))
+    except (ElementTree.ParseError, OSError) as garbled:
+        raise BenchError(f"cocotb's results {results} cannot be read: {garbled}") from None
+    found = {}
     for case in cases:
         name = case.get("name")
-        if name in verdicts:
+        if name in found:
             raise BenchError(f"test {name} reported twice")
-        verdicts[name] = case.find("failure") is None and case.find("error") is None and case.find("skipped") is None
-    if set(verdicts) != set(TESTS):
-        raise BenchError(f"cocotb ran {sorted(verdicts)}, not {sorted(TESTS)}")
-    for name in TESTS:
-        print(f"{name} {'passed' if verdicts[name] else 'FAILED'}", file=sys.stderr)
-    return sum(not ok for ok in verdicts.values())
+        found[name] = all(case.find(tag) is None for tag in ("failure", "error", "skipped"))
+    if set(found) != set(expected):
+        raise BenchError(f"cocotb ran {sorted(found)}, not {sorted(expected)}")
+    return found
 
 
-def unknown_outputs(work):
-    """Output bits seen at x or z by the reset test."""
-    image = work / "reset_test.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), str(TB / "reset_test.sv"), str(RTL)], work / "iverilog.log", ROOT)
-    text = run(["vvp", "-n", str(image)], work / "reset_test.log", work)
+def unknown_count(text):
+    """The reset test's count of output bits seen at x or z, from its one printed line."""
     found = re.findall(r"(?m)^unknown_outputs = (\d+)$", text)
     samples = re.findall(r"(?m)^samples = (\d+)$", text)
     if len(found) != 1 or len(samples) != 1 or int(samples[0]) == 0:
-        raise BenchError(f"the reset test printed no single count (see {work / 'reset_test.log'})")
+        raise BenchError("the reset test printed no single count over its samples")
     return int(found[0])
+
+
+def cocotb_failures(work):
+    results = work / "results.xml"
+    results.unlink(missing_ok=True)
+    run([sys.executable, str(TB / "run_cocotb.py"), str(work), str(results)], work / "cocotb.log", ROOT)
+    passed = verdicts(results, TESTS)
+    for name in TESTS:
+        print(f"{name} {'passed' if passed[name] else 'FAILED'}", file=sys.stderr)
+    return sum(not ok for ok in passed.values())
+
+
+def unknown_outputs(work):
+    image = work / "reset_test.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), str(TB / "reset_test.sv"), str(RTL)], work / "iverilog.log", ROOT)
+    return unknown_count(run(["vvp", "-n", str(image)], work / "reset_test.log", work))
 
 
 def main():
