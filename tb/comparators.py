@@ -3,31 +3,49 @@ import numpy as np
 from model.search import DN, DP
 
 SLICES = 15
+MIDDLE = 8
+OVERDRIVE = 0.2    # V, puts the end levels' step 19% above the middle's at 0.4 V full scale
+VFS = 0.4
+
+
+class LinearTrim:
+    """trip_k(side, m) = v_os,k + s_k g(side, m), the trim model's equation, with g(side, m) =
+    side step m and s_k = 1 + delta_k^2 / Vov^2, delta_k = |k - 8| vfs / 32."""
+
+    def __init__(self, offsets, step):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.step = step
+
+    def scales(self):
+        delta = (np.arange(1, len(self.offsets) + 1) - MIDDLE) * VFS / 32
+        return 1 + (delta / OVERDRIVE) ** 2
+
+    def trips(self, side, magnitude):
+        return self.offsets + self.scales() * np.asarray(side) * self.step * np.asarray(magnitude)
 
 
 class Comparators:
-    """Cal-mode trip points of the fifteen slices against their trim pins:
-    trip_k(tp, tn) = offset_k + scale_k (g(tp) - g(tn)), with g(m) = step m. scale_k grows towards
-    levels 1 and 15, where the pairs carry more current but no more signal gain."""
+    """The fifteen slices in cal mode: trip points against the trim pins, and a Gaussian noise
+    draw for every decision from a fixed seed."""
 
     def __init__(self, offsets, step, sigma, seed):
-        self.offsets = np.asarray(offsets, dtype=float)
-        if self.offsets.shape != (SLICES,):
-            raise ValueError(f"one offset a slice, got {self.offsets.shape}")
-        self.step, self.sigma = step, sigma
-        levels = np.arange(1, SLICES + 1)
-        self.scale = 1 + 0.15 * ((levels - 8) / 7) ** 2
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.shape != (SLICES,):
+            raise ValueError(f"one offset a slice, got {offsets.shape}")
+        self.model = LinearTrim(offsets, step)
+        self.offsets, self.step, self.sigma = offsets, step, sigma
         self.rng = np.random.default_rng(seed)
 
-    def trip_pins(self, tp, tn):
-        return self.offsets + self.scale * self.step * (np.asarray(tp) - np.asarray(tn))
-
     def trip(self, side, mag):
-        side, mag = np.asarray(side), np.asarray(mag)
-        return self.trip_pins(np.where(side == DP, mag, 0), np.where(side == DN, mag, 0))
+        return self.model.trips(side, mag)
+
+    def trip_pins(self, tp, tn):
+        """Trip points from the magnitudes on the two banks; the bench fails a slice with both on."""
+        tp, tn = np.asarray(tp), np.asarray(tn)
+        return self.trip(np.where(tp > 0, DP, DN), np.maximum(tp, tn))
 
     def steps(self):
-        return self.scale * self.step
+        return self.model.scales() * self.step
 
     def draw(self, decisions):
         """Input-referred noise of each decision, one row a decision."""
