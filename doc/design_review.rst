@@ -75,13 +75,16 @@ figures are in the README's results table with their source (schematic, extracte
    * - DR10
      - m = 31 wraps to 0 and ties lose the trim.
      - high
-     - Saturate at 31 with an out-of-range flag; a tie keeps m.
-     - tests/test_measure.py; calibrate prints out_of_range.
+     - Saturate at 31 with an out-of-range flag; a tie keeps m. In calsearch the m + 1 count
+       runs on 31.
+     - tests/test_search.py; the logic bench's cases range_end_log2n_3 and
+       edges_without_noise_log2n_0; calibrate prints out_of_range.
    * - DR11
      - The logic bench fails a correct RTL by chance in about 70% of runs.
      - high
-     - Bit-exact comparison with the model's replay on the same seeded noise.
-     - Open: calsearch and its bench are not built.
+     - Bit-exact comparison with the model's replay on the same seeded noise, and a separate
+       bound on each code's noise-free residual.
+     - logic_bench row (doc/logic.md).
    * - DR12
      - Decision time held at ss_hot only; PMOS-limited edges are slower cold.
      - high
@@ -108,8 +111,10 @@ figures are in the README's results table with their source (schematic, extracte
      - N sized for a majority while the last step compares two counts: the worse code kept one
        time in five at ff_hot.
      - high
-     - The last two counts get their own larger N for a stated allowance at probability 0.999.
-     - Open: calsearch is not built (rule in signoff/pending).
+     - The last two counts take 8N decisions each, an allowance of 0.30 mV at a 2.6 mV step and
+       0.51 mV in this case (doc/logic.md).
+     - tests/test_search.py (sizing known answers); logic_bench bounds each residual by step/2 plus
+       the allowance.
    * - C4
      - Slack rows with no clock period or interface times.
      - medium
@@ -121,8 +126,9 @@ figures are in the README's results table with their source (schematic, extracte
      - high
      - Side and magnitude kept apart in measure.search, measure.last_step, calibrate and convert;
        m + 1 tried on the side the first decision chose.
-     - tests/test_measure.py::test_search_and_last_step_end_at_dn_1_for_plus_2mv;
-       threshold_error at every corner and sample in the CI run.
+     - tests/test_search.py::test_search_and_last_step_end_at_dn_1_for_plus_2mv and
+       test_review_case_ends_at_dn_1_on_counts; threshold_error at every corner and sample in the
+       CI run.
    * - R2
      - Dummy widths fitted on the schematic: a 0.3 to 0.6 fF difference in the clock's coupling to
        the signal and reference gates is 0.8 to 1.6 mV at levels 1 and 15.
@@ -137,12 +143,13 @@ figures are in the README's results table with their source (schematic, extracte
        on both banks.
      - high
      - RTL outputs tpb, tnb, active low, reset to all ones.
-     - Open: calsearch is not built.
+     - logic_bench case reset_puts_every_trim_pin_high. Open: convert with calsearch in the loop.
    * - R4
      - Trim pins carry the logic's switching into phase 1.
      - medium
      - cal, tpb, tnb launched on the falling edge.
-     - Open: comes with calsearch and its flow.
+     - logic_bench checks that no pin moves while clk is high. Open: the flow's output delays and
+       the slice bench with a pulse on the trim pins.
    * - R5
      - Magic's one-device-a-finger netlist more than doubles the array runs.
      - high
@@ -176,7 +183,7 @@ figures are in the README's results table with their source (schematic, extracte
      - A range change keeps the other range's codes: a 23 mV slice ends 5 to 9 mV off.
      - high
      - calsearch registers fine, and a change clears done and sets every code to all ones.
-     - Open: calsearch is not built.
+     - logic_bench case fine_range_change_clears_the_codes.
    * - R11
      - A +-4 mV final window reports 4 mV for a 5.5 mV error.
      - high

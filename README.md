@@ -44,7 +44,8 @@ there too. (own) marks the project's rows from the design reviews.
 | enob, enob_stretch | >= 3.5, 3.7 bits | - | - | model | pending: the model is not built |
 | function_tt, function | 0 errors | 0 | every corner | extracted slice | met |
 | model_agreement | <= 1.5 mV | - | - | model | pending: the model is not built |
-| logic_bench, logic_reset, flow rows | | - | - | - | pending: calsearch and its flow are not built |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0, 0 | no corner | RTL | met (`signoff sim`, 2026-12-25, doc/logic.md) |
+| flow rows | | - | - | - | pending: the flow is not built |
 | decision_small (own) | <= 1.9 ns | 1.682 ns | ss_cold | extracted slice | met |
 | hysteresis (own) | <= 0.25 mV | 0.1875 mV | ss_cold | extracted slice | met |
 | cal_normal (own) | <= 0.5 mV | 1.75 mV (least 1.5) | ss_cold sample 1 | extracted slice | missed, pending |
@@ -83,12 +84,14 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, finecap, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
 | layout/ | slice.tcl (the slice drawn in Magic with the kit's generators), merge_fingers.py (the signed-off netlist: Magic's fingers merged, every capacitor kept), couplings.py, refit_dummies.py, plot.py |
-| benches/ | trimrange, decision and their fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), crossings.toml (corners outside CI) |
-| model/ | noise.py (the three-phase noise estimate) |
+| benches/ | trimrange, decision and their fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py, noise.py and logic.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), crossings.toml (corners outside CI) |
+| model/ | noise.py (the three-phase noise estimate), search.py (the calibration search, one definition for the RTL bench, the model and the transistor benches) |
+| rtl/ | calsearch.sv (the calibration search in SystemVerilog, doc/logic.md) |
+| tb/ | the cocotb bench of calsearch and its Icarus reset test, run by benches/logic.py |
 | signoff/ | humslice.toml (the whole circuit), slice.toml (the drawn slice, kind analog), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements and scripts; cases/ (own inputs), faults/ (planted faults) |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
-| doc/ | design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, fine_range.md, crossings.md, slice_layout.png |
+| doc/ | design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, fine_range.md, crossings.md, logic.md, slice_layout.png |
 
 ## Interface notes
 
