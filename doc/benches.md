@@ -70,3 +70,8 @@ Cycle k starts at tk = 0.5 + 4k ns (clk rises); the falling output starts at tk 
 ## convert.py
 
 convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6). The search runs on the top cell in cal mode, one decision a step (no last step); then, with the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
+
+
+## logic.py
+
+logic: the calibration search in RTL, with no corner. It runs the cocotb bench of calsearch (tb/test_calsearch.py on Icarus) and the plain SystemVerilog reset test (tb/reset_test.sv), and prints failures (cocotb tests that failed) and unknown_outputs (output bits ever seen at x or z). Every listed cocotb test must report exactly once. A missing tool, a test that did not report or a reset test that printed no single count stops the bench with a non-zero exit. The cases and what each checks are in doc/logic.md.
