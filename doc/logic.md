@@ -91,8 +91,9 @@ for a 2.6 mV step with 1.5 mV noise and 16 for 3.8 mV with 1.5 mV (majority_n in
 The last two counts take 8N decisions each. We size them for the worst case, in which the right
 code lies at step/2 - a on one side of zero and the wrong one at step/2 + a on the other, with the
 wrong one at m so that a tie keeps it. The allowance a is the smallest for which the wrong code is
-kept with probability 0.001 or less, from the exact binomial counts (allowance in model/search.py,
-model figures).
+kept with probability 0.001 or less, from the exact binomial counts. The table comes from
+majority_n and allowance in model/search.py (model figures, 2026-12-25), and tests/test_search.py
+holds its first and third lines.
 
 | step | noise | N | last counts | allowance | with 4N instead |
 |---|---|---|---|---|---|
