@@ -18,7 +18,7 @@ mismatch makes it. The cell is finecap, one in each slice.
 | XFI1, XFI2 | 0.42/0.15, 0.84/0.15 | local inverter, fineb to fine |
 | XFS | 4/0.15, 2 fingers | ties the plate to vss when fine is high |
 | XFP | 0.84/0.15 | parks the plate at vdd when fine is low |
-| XCFP, XCFN | 1/2 | nfet capacitors, gate on dp (dn), source and drain on the plate |
+| XCFP, XCFN | 2/2 | nfet capacitors, gate on dp (dn), source and drain on the plate |
 
 In the fine range the plate sits at vss and Cf's channel stays inverted while its drain node falls
 through phase 1. In the normal range the plate sits at vdd. The gate is then at or below its source
