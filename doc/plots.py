@@ -183,7 +183,7 @@ def draw(run, curves, out):
     vfs = full_scale(worst.parent.name.split("_sample_")[0])
     levels = np.array([(k - 8) * vfs / 16 for k in range(1, 16)])
     thresholds = levels + np.array([need(table, f"error_{k}_mv", worst) for k in range(1, 16)]) * 1e-3
-    sigma = need(table, "noise_mv", worst) * 1e-3
+    sigma = need(table, "vn_mv", worst) * 1e-3
     frequency, power = flash.spectrum(thresholds, sigma, vfs)
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     ax.plot(np.asarray(frequency) * 1e-6, power, lw=0.7)
