@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine blocks crossings
+.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine blocks crossings flow
 
 # The test command: the project's own tests, the generated netlist, the slice's layout and merged
 # extraction, then sign-off whole, then the list of what is not met.
@@ -50,6 +50,10 @@ pending:
 # The main job: the whole circuit converting at typical (the search, a ramp and a sine).
 convert: layout merged
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# calsearch through the stock sky130hd flow (work area build/flow), then its timing at slow and fast.
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # One bench at one corner while working: make calibrate CORNER=ss_cold
 CORNER ?= tt

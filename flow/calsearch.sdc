@@ -1,0 +1,30 @@
+current_design calsearch
+
+# CLOCK
+create_clock -name clk -period 4.0 [get_ports clk]
+set_clock_uncertainty 0.05 [get_clocks clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# SLICE DECISIONS
+# q moves from the clock buffer plus the slice after each rising edge. Latest: the 1.9 ns limit of
+# a 0.5 mV decision plus the buffer's 0.104 ns at ss_hot. Earliest: the buffer's 0.065 ns at
+# ff_cold plus the SR latch's 0.097 ns, which no decision beats.
+set q_ports [get_ports {q[*]}]
+set_input_delay -clock clk -max 2.004 $q_ports
+set_input_delay -clock clk -min 0.162 $q_ports
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $q_ports
+
+# CONTROL INPUTS
+set control_ports [get_ports {rst_n start log2n[*] fine}]
+set_input_delay -clock clk -max 1.0 $control_ports
+set_input_delay -clock clk -min 0.0 $control_ports
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $control_ports
+
+# TRIM AND CAL
+# Launched on the falling edge, these must settle at the array before the next rising edge. cal
+# settles in 0.82 ns at ss_cold through insel, the slowest of them, so 1.0 ns is kept.
+set_output_delay -clock clk -max 1.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+set_load 0.05 [all_outputs]

@@ -1,0 +1,18 @@
+export DESIGN_NAME = calsearch
+export DESIGN_NICKNAME = calsearch
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(HUMSLICE_ROOT)/rtl/calsearch.sv
+export SDC_FILE = $(HUMSLICE_ROOT)/flow/calsearch.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
