@@ -40,11 +40,12 @@ class Corner:
         self.vfs /= 2
 
 
-def supplies(c):
-    """Supply, ladder ends through 1 ohm (DR2), and the bench clock through 50 ohm with 50 ps edges."""
+def supplies(c, control_sources=True):
+    """Supply, ladder ends through 1 ohm (DR2), and the bench clock through 50 ohm with 50 ps edges;
+    with control_sources, cal and fineb from sources through 1 kohm as well."""
     high = PERIOD / 2 - 50e-12
     quarter = 8 if c.fine else 4     # ladder ends at vcm +- vfs/4 of the range in use
-    return [
+    lines = [
         # Supply nodes avdd, avss: ngspice 45 puts a .param's value in place of a node of the same
         # name (vdd) on a line of about 100 nodes or more, as the array's instance lines are.
         f"vdd avdd 0 dc {{vdd}}",
@@ -55,11 +56,10 @@ def supplies(c):
         "rrb vrb_s vrb 1",
         f"vclk clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {high} {PERIOD})",
         "rclk clk_s clk 50",
-        "vcal cal_s 0 dc 0",
-        "rcal cal_s cal 1k",
-        f"vfineb fineb_s 0 dc {0 if c.fine else '{vdd}'}",
-        "rfineb fineb_s fineb 1k",
     ]
+    if control_sources:
+        lines += ["vcal cal_s 0 dc 0", f"vfineb fineb_s 0 dc {0 if c.fine else '{vdd}'}"]
+    return lines + ["rcal cal_s cal 1k", "rfineb fineb_s fineb 1k"]
 
 
 def trim_sources(c):

@@ -75,3 +75,49 @@ def test_fine_range_halves_the_ladder_and_pulls_fineb_low():
     assert "vrb_src vrb_s 0 dc {vcm-vfs/8}" in rig.supplies(fine)
     assert "vfineb fineb_s 0 dc {vdd}" in rig.supplies(normal)
     assert "vfineb fineb_s 0 dc 0" in rig.supplies(fine)
+
+
+def test_stimulus_after_the_search():
+    c = rig.Corner(ENV)
+    delay = convert.CONVERT_FROM * rig.PERIOD
+    x, lines = convert.stimulus(c, delay)
+    assert x(delay / 2) == pytest.approx(-0.2)                 # held at the ramp's start during the search
+    assert x(delay + 64e-9) == pytest.approx(0.0)
+    assert x(delay + 32e-9) == pytest.approx(-0.1)
+    t_sine = delay + rig.FIRST_EDGE + 33 * rig.PERIOD
+    assert x(t_sine + 1 / (4 * 58.59375e6)) == pytest.approx(0.18)
+    assert any(l.startswith("vrp ") and f"pwl(0 -0.1 {delay:.6g} -0.1 " in l for l in lines)
+    assert any(l.startswith("vrn ") and f"pwl(0 0.1 {delay:.6g} 0.1 " in l for l in lines)
+
+
+def test_logic_outputs_follow_the_bridge_order():
+    nodes = convert.logic_outputs()
+    assert len(nodes) == 18 + 150
+    assert nodes[:3] == ["cal", "fineb", "out_of_range15"] and nodes[17] == "done"
+    assert nodes[18:20] == ["tpb15_4", "tpb15_3"]               # tpb[74] first
+    assert nodes[18 + 74] == "tpb1_0" and nodes[18 + 75] == "tnb15_4" and nodes[-1] == "tnb1_0"
+
+
+def pin_text(codes, vdd=1.8):
+    lines = []
+    for k, code in enumerate(codes, start=1):
+        for bank, mag in (("tp", max(code, 0)), ("tn", max(-code, 0))):
+            for b in rig.BITS:
+                lines.append(f"{bank}b{k}_{b}_start = {0.01 if (mag >> b) & 1 else vdd - 0.01}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_codes_known_answer():
+    codes = [5, -16, 0, 31, -1] + [3] * 10
+    side, mag = convert.read_codes(pin_text(codes), 1.8, "start")
+    assert list(mag[:5]) == [5, 16, 0, 31, 1]
+    assert list(side[:5]) == [DP, DN, DP, DP, DN]
+    assert list(side * mag) == codes
+
+
+def test_read_codes_refuses_both_banks_or_a_missing_pin():
+    text = pin_text([2] * 15).replace("tnb7_0_start = 1.79", "tnb7_0_start = 0.01")
+    with pytest.raises(convert.measure.MeasureError):
+        convert.read_codes(text, 1.8, "start")
+    with pytest.raises(convert.measure.MeasureError):
+        convert.read_codes(pin_text([2] * 15).replace("tpb9_3_start", "tpb9_3_begin"), 1.8, "start")
