@@ -73,9 +73,10 @@ python3 -m pip install -r requirements.txt && make convert   # the main job: the
 make check                                                    # the tests: own tests, then signoff run whole, then signoff/pending
 ```
 
-`make convert` runs the top cell humslice at the typical corner: the calibration search in cal
-mode, then a ramp over the full scale and a 0.9 full-scale sine at 58.6 MHz, and prints code_errors,
-aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
+`make convert` runs the top cell humslice at the typical corner: calsearch, the RTL, in the loop
+through ngspice's d_cosim on Icarus, searching in cal mode, then a ramp over the full scale and a
+0.9 full-scale sine at 58.6 MHz with the codes it found. It prints code_errors, aperture_ns,
+power_mw and each slice's code. `make check` is what CI (.ci/run) runs.
 
 ## Where things are
 
