@@ -45,7 +45,7 @@ def level_scale(level, vfs, overdrive):
     """s_k = 1 + delta_k^2 / Vov^2 with delta_k = |k - 8| vfs / 32, the pairs' input difference at
     level k. Only the signal pair's gm carries signal while both pairs' current charges the drain
     node, so the step grows toward the end levels."""
-    if not overdrive > 0:
+    if not isinstance(overdrive, (int, float)) or not overdrive > 0:
         raise TrimModelError(f"trim scale: the overdrive must be positive, got {overdrive!r}")
     delta = (np.asarray(level) - MIDDLE) * vfs / 32
     return 1 + (delta / overdrive) ** 2
