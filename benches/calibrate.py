@@ -6,14 +6,23 @@ import time
 import numpy as np
 
 import measure
+import noise
 import rig
+import slice_devices
 from rig import N
 from spicepipe import SimError
+
+sys.path.insert(0, str(rig.ROOT))
+from model import flash, ladder, trim  # noqa: E402
+from model.noise import NoiseModelError, worst as worst_estimate  # noqa: E402
 
 CODE_ZERO_WINDOW = 0.064   # +-64 mV about each level: four times the untrimmed offset budget's sigma and more
 LAST_WINDOW = 0.008        # +-8 mV about zero in cal mode: a step (<= 3.8 mV) and margin
 FINAL_WINDOW = 0.006       # +-6 mV about the trip of step 4b: wider than the 5 mV limit
 RESOLUTION = 0.00025       # 0.25 mV (DR5)
+MODEL_WINDOW = 0.016       # +-16 mV about the predicted trip of a model point
+MODEL_CODES = (12, 31)     # two more magnitudes on each bank of every slice for the trim model
+NOMINAL_STEP = 0.0026      # the planned step at tt, only to predict where the model points lie
 
 
 def bus_wires():
@@ -56,6 +65,84 @@ def bisect(array, pair, centre, window, rounds):
     return search.trip(), search.at_edge()
 
 
+def cal_trips(array, centre):
+    """Cal-mode trips of every slice at its present code, on the cp sources, bisected about the
+    predicted centre and again over the code-zero window where a trip ends at the edge."""
+    def decide(lanes, probe):
+        array.sim.run(*(f"alter vcs{side}{k + 1} dc = {sign * probe[n] / 2:.9g}"
+                        for side, sign in (("p", 1), ("n", -1)) for n, k in enumerate(lanes)))
+        return array.decide()[lanes]
+
+    found = measure.windowed_trips(decide, centre, MODEL_WINDOW, centre - CODE_ZERO_WINDOW,
+                                   centre + CODE_ZERO_WINDOW, RESOLUTION)
+    array.sim.run(*(f"alter vcs{side}{k} dc = 0" for side in "pn" for k in range(1, N + 1)))
+    return found
+
+
+def model_codes():
+    """Both magnitudes on both banks of every slice, so each bank's scale is fitted apart."""
+    return [(bank, magnitude) for magnitude in MODEL_CODES for bank in (measure.DP, measure.DN)]
+
+
+def trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged):
+    """The cal-mode trips of the last step and of four more codes a slice (MODEL_CODES on each
+    bank), each bisected about a trip predicted from the step of the last step, then from the
+    slice's own step at the smaller magnitude. Returns the points as (level, side, magnitude,
+    trip) and the number left out at a window's edge."""
+    lanes = np.arange(1, N + 1)
+    points = [(lanes, side, mag, trip_m, edge_m), (lanes, side, np.minimum(mag + 1, 31), trip_m1, edge_m1)]
+    step = np.median((side * (trip_m1 - trip_m))[~flagged]) if (~flagged).any() else NOMINAL_STEP
+    offset = trip_m - side * mag * step
+    steps = {measure.DP: step, measure.DN: step}
+    for bank, magnitude in model_codes():
+        array.set_codes(np.full(N, bank), np.full(N, magnitude))
+        found, edge, _ = cal_trips(array, offset + bank * magnitude * steps[bank])
+        points.append((lanes, np.full(N, bank), np.full(N, magnitude), found, edge))
+        if magnitude == MODEL_CODES[0]:
+            steps[bank] = bank * (found - offset) / magnitude
+    level, bank, magnitude, found, edge = (np.concatenate(column) for column in zip(*points))
+    return trim.distinct(level[~edge], bank[~edge], magnitude[~edge], found[~edge]), int(np.sum(edge))
+
+
+def model_figures(c, cell, array, trip0, edge0, trips, points):
+    """The noise estimate of this corner (DR9), the trim model's held-out error and the flash's
+    ENOB. Slices 8 and 15 run at code zero about their trips of step 2 in this process, then the
+    frozen operating points in a second ngspice beside it."""
+    begin = time.time()
+    array.set_codes(np.full(N, measure.DP), np.zeros(N, dtype=int))
+    array.set("vbp", c.vcm)
+    array.set("vbn", c.vcm)
+    if any(edge0[k - 1] for k in noise.SLICES):
+        raise measure.MeasureError(f"slices {noise.SLICES} need their code-zero trips for the noise estimate")
+    watched = {k: float(trip0[k - 1]) for k in noise.SLICES}
+    plus, minus = noise.transients(c, cell, array, watched)
+    _, _, estimates = noise.estimate_noise(c, cell, plus, minus, watched, noise.temperature())
+    noisiest, estimate = worst_estimate({f"slice{k}": estimates[k] for k in noise.SLICES})
+    sigma = estimate["total"]
+    noise_minutes = (time.time() - begin) / 60
+
+    (level, bank, magnitude, found), dropped = points
+    np.savetxt(c.dir / "trim_points.csv", np.column_stack([level, bank, magnitude, found * 1e3]),
+               fmt=["%d", "%d", "%d", "%.4f"], delimiter=",", header="level,side,magnitude,trip_mv", comments="")
+    held_out = trim.held_out_errors(level, bank, magnitude, found, c.vfs)
+    model = trim.fit(level, bank, magnitude, found, c.vfs)
+    enob, sinad = flash.replay(trips, sigma, c.vfs)
+
+    mv = 1e3
+    return {"enob_bits": f"{enob:.4f}", "sinad_db": f"{sinad:.3f}",
+            "vn_mv": f"{sigma * mv:.4f}", "vn_slice": noisiest[len("slice"):], "noise_minutes": f"{noise_minutes:.2f}",
+            "model_error_mv": f"{np.max(np.abs(held_out)) * mv:.4f}",
+            "model_worst_level": int(level[np.argmax(np.abs(held_out))]),
+            "model_rms_mv": f"{np.sqrt(np.mean(held_out ** 2)) * mv:.4f}",
+            "model_points": level.size, "model_points_dropped": dropped,
+            "model_step_mv": f"{float(model.curve(measure.DP, 1)) * mv:.4f}",
+            "model_step_dn_mv": f"{-float(model.curve(measure.DN, 1)) * mv:.4f}",
+            "model_range_mv": f"{float(model.curve(measure.DP, 31)) * mv:.3f}",
+            "model_range_dn_mv": f"{-float(model.curve(measure.DN, 31)) * mv:.3f}",
+            "model_overdrive_mv": f"{model.overdrive * mv:.1f}",
+            "model_scale_min": f"{np.min(model.scales):.4f}", "model_scale_max": f"{np.max(model.scales):.4f}"}
+
+
 def main():
     c = rig.Corner()
     options = sys.argv[1:]
@@ -64,7 +151,9 @@ def main():
     elif options:
         rig.fail(f"calibrate takes --fine or nothing, not {' '.join(options)}")
     start = time.time()
-    deck = rig.write_deck(c, "calibrate", body(c), [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)"])
+    cell = slice_devices.find(slice_devices.read(c.netlist))
+    save = [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)"] + noise.transient_vectors(cell)
+    deck = rig.write_deck(c, "calibrate", body(c), save)
     array = rig.Array(c, deck, c.dir / "calibrate.ngspice.log")
     ideal = measure.levels(c.vfs)
 
@@ -74,7 +163,7 @@ def main():
     tapdiff = taps - taps[::-1]                                   # v(t_k) - v(t_16-k)
     span = measure.value(text, "v(vrt)") - measure.value(text, "v(vrb)")
     span_loss = (1 - span / (c.vfs / 2)) * ideal[-1]             # at levels 1 and 15
-    level_error = np.max(np.abs(tapdiff - ideal))
+    level_error = np.max(np.abs(ladder.level_errors(taps, c.vfs)))
 
     # 2. Trip at code zero, normal mode, on the inp sources (bus at zero).
     rounds = measure.rounds_for(2 * CODE_ZERO_WINDOW, RESOLUTION)
@@ -90,6 +179,10 @@ def main():
     array.set_codes(side, np.minimum(mag + 1, 31))
     trip_m1, edge_m1 = bisect(array, "vcs", np.zeros(N), LAST_WINDOW, rounds)
     final_mag, flagged = measure.last_step(mag, trip_m, trip_m1)
+
+    # 4a. Trim model points in cal mode (main range only)
+    if not c.fine:
+        points = trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged)
     array.set_codes(side, final_mag)
     array.set("vcal", 0)
     kept = np.where(final_mag != mag, trip_m1, trip_m)
@@ -114,9 +207,16 @@ def main():
     error = trips - ideal
     # A trip at the edge of the whole range may lie beyond it: report at least that window there.
     worst = np.where(edge_final, np.maximum(np.abs(error), CODE_ZERO_WINDOW), np.abs(error))
+
+    # 6. Noise and the model (main range only)
+    figures = {} if c.fine else model_figures(c, cell, array, trip0, edge0, trips, points)
     array.close()
 
     mv = 1e3
+    if figures:
+        print("note: enob_bits and sinad_db are from the model, fed with this run's final trips and noise estimate")
+        print("note: vn_mv is an estimate from .noise densities at frozen operating points and the three-phase latch model")
+        print("note: model_error_mv compares the trim model, fitted without each point, with the cal-mode trips of this run")
     print(f"threshold_error_mv = {np.max(worst) * mv:.4f}")
     print(f"worst_level = {int(np.argmax(worst)) + 1}")
     print(f"span_loss_mv = {span_loss * mv:.4f}")
@@ -127,6 +227,8 @@ def main():
     print(f"out_of_range = {int(np.sum(flagged))}")
     print(f"window_edges = {int(np.sum(edge0 | edge_m | (edge_m1 & ~flagged) | edge_n | edge_final))}")
     print(f"final_redone = {int(np.sum(redone))}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cycles = {array.cycles}")
     print(f"unfinished_decisions = {array.unfinished}")
     print(f"minutes_run = {(time.time() - start) / 60:.2f}")
@@ -142,5 +244,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, SimError) as failure:
+    except (measure.MeasureError, SimError, NoiseModelError, trim.TrimModelError, flash.FlashModelError,
+            ladder.LadderModelError) as failure:
         rig.fail(str(failure))

@@ -201,22 +201,15 @@ def temperature():
         rig.fail(f"SIGNOFF_TEMP is no number: {os.environ['SIGNOFF_TEMP']!r}")
 
 
-def main():
-    c = rig.Corner()
-    kelvin = temperature()
-    begin = time.time()
+def transients(c, cell, array, trip):
+    """The two decisions about each watched slice's trip, run in an array process whose deck saves
+    transient_vectors(cell)."""
+    return tuple(run_transient(c, cell, array.sim, trip, sign) for sign in (1, -1))
 
-    # Slice nets and devices by their connections
-    cell = slice_devices.find(slice_devices.read(c.netlist))
-    print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
-    print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
 
-    # Trips and transient of the array
-    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
-    array = rig.Array(c, deck, c.dir / "noise_tran.ngspice.log")
-    trip = trips(c, array)
-    plus, minus = (run_transient(c, cell, array.sim, trip, sign) for sign in (1, -1))
-    array.close()
+def estimate_noise(c, cell, plus, minus, trip, kelvin):
+    """The three-phase estimate of each watched slice from its two transients and its frozen
+    operating points. Returns (params, figures, results) by slice."""
     timing = {k: phases(c, cell, plus, minus, k) for k in SLICES}
 
     sim = Ngspice(write_frozen_deck(c, cell), c.dir / "noise_frozen.ngspice.log")
@@ -271,8 +264,27 @@ def main():
                       "tau_fit_deviation": p["fit_deviation"],
                       "gain_phase1_transient": gain1, "gain_transient": gain}
     sim.close()
+    return params, figures, {k: estimate(params[k]) for k in SLICES}
 
-    results = {k: estimate(params[k]) for k in SLICES}
+
+def main():
+    c = rig.Corner()
+    kelvin = temperature()
+    begin = time.time()
+
+    # Slice nets and devices by their connections
+    cell = slice_devices.find(slice_devices.read(c.netlist))
+    print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
+    print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
+
+    # Trips and transient of the array
+    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
+    array = rig.Array(c, deck, c.dir / "noise_tran.ngspice.log")
+    trip = trips(c, array)
+    plus, minus = transients(c, cell, array, trip)
+    array.close()
+
+    params, figures, results = estimate_noise(c, cell, plus, minus, trip, kelvin)
     name, result = worst({f"slice{k}": results[k] for k in SLICES})
     k = int(name[len("slice"):])
     mv = 1e3

@@ -13,20 +13,23 @@ from model.trim import DN, DP, Curve, TrimModelError  # noqa: E402
 VFS = 0.4
 CURVE = Curve(dp=(2.6e-3, -1.5e-5), dn=(2.4e-3, -1.0e-5))
 OVERDRIVE = 0.25
+SCALES = np.array([1.12, 1.09, 1.06, 1.04, 1.02, 1.01, 1.0, 1.0, 0.99, 1.01, 1.03, 1.04, 1.07, 1.08, 1.11])
 OFFSETS = np.array([-9.1, 4.0, 12.5, -3.3, 0.7, -6.2, 2.2, -12.9, 7.4, -1.1, 5.8, -4.6, 9.9, -7.7, 3.1]) * 1e-3
 
 
-def points(curve=CURVE, offsets=OFFSETS, overdrive=OVERDRIVE, codes=((DP, 3), (DP, 4), (DP, 12), (DN, 31))):
-    """Trips of every level at the given codes; even levels take the codes with the banks swapped,
-    as calibrate's points do."""
+CODES = ((DP, 3), (DP, 4), (DP, 12), (DN, 12), (DP, 31), (DN, 31))
+
+
+def points(curve=CURVE, offsets=OFFSETS, overdrive=OVERDRIVE, codes=CODES, swap=True):
+    """Trips of every level at the given codes; even levels take the codes with the banks swapped."""
     level, side, magnitude, trips = [], [], [], []
     for k in range(1, 16):
         for s, m in codes:
-            s = s if k % 2 else -s
+            s = -s if swap and k % 2 == 0 else s
             level.append(k)
             side.append(s)
             magnitude.append(m)
-            trips.append(offsets[k - 1] + trim.level_scale(k, VFS, overdrive) * curve(s, m))
+            trips.append(trim.trip(offsets[k - 1], SCALES[k - 1], curve, s, m, trim.level_skew(k, VFS, overdrive)))
     return np.array(level), np.array(side), np.array(magnitude), np.array(trips)
 
 
@@ -44,25 +47,30 @@ def test_curve_is_zero_at_code_zero_and_quadratic():
     assert CURVE(DN, 10) == pytest.approx(-(24e-3 - 1.0e-3))
 
 
-def test_level_scale_grows_toward_the_end_levels():
-    # delta_1 = 7 * 12.5 mV = 87.5 mV at 0.4 V full scale
-    assert trim.level_scale(8, VFS, OVERDRIVE) == 1
-    assert trim.level_scale(1, VFS, OVERDRIVE) == pytest.approx(1 + (0.0875 / 0.25) ** 2)
-    assert trim.level_scale(15, VFS, OVERDRIVE) == pytest.approx(trim.level_scale(1, VFS, OVERDRIVE))
+def test_skew_bends_the_trip_away_from_the_middle_level():
+    # delta_15 = 7 * 12.5 mV = 87.5 mV at 0.4 V full scale: skew = 0.0875 / (2 * 0.25^2) = 0.7 /V
+    assert trim.level_skew(8, VFS, OVERDRIVE) == 0
+    assert trim.level_skew(15, VFS, OVERDRIVE) == pytest.approx(0.7)
+    assert trim.level_skew(1, VFS, OVERDRIVE) == pytest.approx(-0.7)
+    curve = Curve(dp=(2e-3,), dn=(2e-3,))
+    assert trim.trip(0, 1, curve, DP, 30, 0.7) == pytest.approx(0.06 + 0.7 * 0.06 ** 2)
+    assert trim.trip(0, 1, curve, DN, 30, 0.7) == pytest.approx(-0.06 + 0.7 * 0.06 ** 2)
 
 
 def test_model_gives_every_slice_its_trip():
-    model = trim.TrimModel(offsets=OFFSETS, curve=CURVE, overdrive=OVERDRIVE, vfs=VFS)
+    model = trim.TrimModel(offsets=OFFSETS, scales=SCALES, curve=CURVE, overdrive=OVERDRIVE, vfs=VFS)
     trips = model.trips(DP, 5)
-    assert trips[0] == pytest.approx(OFFSETS[0] + trim.level_scale(1, VFS, OVERDRIVE) * CURVE(DP, 5))
-    assert trips[7] == pytest.approx(OFFSETS[7] + CURVE(DP, 5))
+    g = CURVE(DP, 5)
+    assert trips[0] == pytest.approx(OFFSETS[0] + SCALES[0] * (g - 0.7 * g ** 2))
+    assert trips[7] == pytest.approx(OFFSETS[7] + g)
 
 
 # ---- the fit ----
 
-def test_fit_recovers_offsets_curve_and_overdrive():
+def test_fit_recovers_offsets_scales_curve_and_overdrive():
     model = trim.fit(*points(), VFS)
     assert np.allclose(model.offsets, OFFSETS, atol=1e-7)
+    assert np.allclose(model.scales, SCALES, rtol=1e-4)
     assert np.allclose(model.curve.dp, CURVE.dp, rtol=1e-4)
     assert np.allclose(model.curve.dn, CURVE.dn, rtol=1e-4)
     assert model.overdrive == pytest.approx(OVERDRIVE, rel=1e-3)
@@ -76,15 +84,15 @@ def test_fit_keeps_the_banks_apart():
     assert model.curve.dn[0] == pytest.approx(2.6e-3, rel=1e-4)
 
 
-def test_fit_with_level_independent_steps_runs_to_a_large_overdrive():
+def test_fit_without_skew_runs_to_a_large_overdrive():
     model = trim.fit(*points(overdrive=1e6), VFS)
     assert model.overdrive > 5
-    assert np.allclose(model.scales(), 1, atol=1e-3)
+    assert np.allclose(model.scales, SCALES, rtol=1e-4)
 
 
 def test_fit_needs_two_magnitudes_on_each_bank():
     with pytest.raises(TrimModelError, match="do not fix"):
-        trim.fit(*points(codes=((DP, 3), (DN, 31))), VFS)
+        trim.fit(*points(codes=((DP, 3), (DP, 4), (DN, 31)), swap=False), VFS)
 
 
 # ---- held-out error ----
@@ -93,7 +101,7 @@ def test_held_out_error_of_exact_points_is_zero():
     assert np.max(np.abs(trim.held_out_errors(*points(), VFS))) < 1e-6
 
 
-@pytest.mark.parametrize("n", [0, 59])
+@pytest.mark.parametrize("n", [0, 89])
 def test_held_out_error_of_a_point_off_the_curve(n):
     # The model fitted without the point is exact, so its error is the point's own displacement
     level, side, magnitude, trips = points()
@@ -107,17 +115,17 @@ def test_held_out_error_of_a_point_off_the_curve(n):
 def test_held_out_worst_of_unequal_displacements_in_both_orders(shifts):
     level, side, magnitude, trips = points()
     trips[4] += shifts[0]
-    trips[40] += shifts[1]
+    trips[64] += shifts[1]
     errors = trim.held_out_errors(level, side, magnitude, trips, VFS)
-    worst = 40 if abs(shifts[1]) > abs(shifts[0]) else 4
+    worst = 64 if abs(shifts[1]) > abs(shifts[0]) else 4
     assert int(np.argmax(np.abs(errors))) == worst
     assert abs(errors[worst]) == pytest.approx(1.5e-3, rel=0.15)
 
 
-def test_held_out_refuses_a_slice_with_one_point():
+def test_held_out_refuses_a_slice_with_two_points():
     level, side, magnitude, trips = points()
-    keep = ~((level == 5) & (np.arange(level.size) % 4 != 0))
-    with pytest.raises(TrimModelError, match="level 5 has no other point"):
+    keep = ~((level == 5) & (np.arange(level.size) % 6 > 1))
+    with pytest.raises(TrimModelError, match=r"holding out level 5.*levels \[5\] need two points"):
         trim.held_out_errors(level[keep], side[keep], magnitude[keep], trips[keep], VFS)
 
 
@@ -143,7 +151,14 @@ def test_missing_curve_coefficients_are_refused_by_name():
 
 def test_missing_overdrive_is_refused_by_name():
     with pytest.raises(TrimModelError, match="overdrive"):
-        trim.level_scale(1, VFS, None)
+        trim.level_skew(1, VFS, None)
+
+
+def test_a_slice_without_a_trimmed_point_is_refused_by_name():
+    level, side, magnitude, trips = points(codes=((DP, 3), (DP, 4), (DP, 12), (DN, 12)))
+    magnitude[level == 9] = 0
+    with pytest.raises(TrimModelError, match=r"levels \[9\] need two points"):
+        trim.fit(level, side, magnitude, trips, VFS)
 
 
 @pytest.mark.parametrize("garble", ["nan", "side", "magnitude", "length"])
@@ -166,11 +181,3 @@ def test_curve_refuses_a_code_outside_the_bank():
         CURVE(DP, 32)
     with pytest.raises(TrimModelError):
         CURVE(0, 3)
-
-
-# ---- calibrate's model codes ----
-
-def test_every_bank_gets_both_model_magnitudes():
-    import calibrate
-    seen = {(int(s), m) for bank, m in calibrate.model_codes() for s in bank}
-    assert seen == {(DP, 12), (DP, 31), (DN, 12), (DN, 31)}
