@@ -80,7 +80,8 @@ def cal_trips(array, centre):
 
 
 def model_codes():
-    """Both magnitudes on both banks of every slice, so each bank's scale is fitted apart."""
+    """Both magnitudes on both banks of every slice, so that holding out a slice's point at 31 still
+    leaves it a point on that bank."""
     return [(bank, magnitude) for magnitude in MODEL_CODES for bank in (measure.DP, measure.DN)]
 
 

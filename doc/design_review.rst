@@ -50,12 +50,14 @@ figures are in the README's results table with their source (schematic, extracte
      - Model agreement with a whole slice held out fails every run.
      - high
      - Hold out one point at a time.
-     - Open: the model is not built (signoff/pending, model).
+     - calibrate's model_error_mv (the slice's offset and scale from its other points, the curve
+       from the rest); tests/test_model_trim.py; doc/model.md.
    * - DR6
      - One trim curve for all levels: the end levels' step is 7 to 24% larger.
      - medium
      - Per-level scale in the model from the DR1 law or fitted at levels 1, 8, 15.
-     - trimrange's per-level steps; the model's scale is open with the model.
+     - trimrange's per-level steps; the model's fitted scale per level and its skew term
+       (model_scale_max 1.05 to 1.10 over the corners, doc/model.md).
    * - DR7
      - The function row ignores the sampling instant: words near zero crossings land two levels
        from the edge-time code at ss corners.
@@ -71,7 +73,7 @@ figures are in the README's results table with their source (schematic, extracte
      - The calibration run has no noise figure of its corner.
      - high
      - calibrate runs the noise estimate itself.
-     - Open: the noise bench is built, its use inside calibrate comes with the model.
+     - calibrate prints vn_mv of its own corner and feeds it to the flash replay (doc/model.md).
    * - DR10
      - m = 31 wraps to 0 and ties lose the trim.
      - high
