@@ -84,11 +84,11 @@ aperture_ns and power_mw. `make check` is what CI (.ci/run) runs.
 | cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, finecap, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
 | layout/ | slice.tcl (the slice drawn in Magic with the kit's generators), merge_fingers.py (the signed-off netlist: Magic's fingers merged, every capacitor kept), couplings.py, refit_dummies.py, plot.py |
 | benches/ | trimrange, decision and their fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py and noise.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), crossings.toml (corners outside CI) |
-| model/ | noise.py (the three-phase noise estimate) |
+| model/ | trim.py (trip point against trim code, its fit and held-out error), ladder.py (level errors), noise.py (the three-phase noise estimate), flash.py (ENOB replay and output spectrum) |
 | signoff/ | humslice.toml (the whole circuit), slice.toml (the drawn slice, kind analog), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements and scripts; cases/ (own inputs), faults/ (planted faults) |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
-| doc/ | design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, fine_range.md, crossings.md, slice_layout.png |
+| doc/ | design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, model.md, fine_range.md, crossings.md, slice_layout.png |
 
 ## Interface notes
 

@@ -146,4 +146,5 @@ with its 90 held-out fits about 2 seconds. The 15 calibrate runs of CI each take
 minutes longer. In the whole CI run of 18:24 UTC the benches took 25 of 32 minutes with up to
 eight runs side by side, so we expect CI to grow by about 4 to 5 minutes, past the 30-minute aim
 and well within 45. We have not timed a whole CI run with the model. The fine range
-(calibrate --fine) runs neither the model points nor the noise estimate and costs what it did.
+(calibrate --fine) runs neither the model points nor the noise estimate. Its run at ff_hot, ending
+22:08 UTC, kept 123 cycles and took 4.64 / 4.78 minutes (fine_threshold 1.66 / 1.45 mV).
