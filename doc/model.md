@@ -147,4 +147,4 @@ minutes longer. In the whole CI run of 18:24 UTC the benches took 25 of 32 minut
 eight runs side by side, so we expect CI to grow by about 4 to 5 minutes, past the 30-minute aim
 and well within 45. We have not timed a whole CI run with the model. The fine range
 (calibrate --fine) runs neither the model points nor the noise estimate. Its run at ff_hot, ending
-22:08 UTC, kept 123 cycles and took 4.64 / 4.78 minutes (fine_threshold 1.66 / 1.45 mV).
+22:08 UTC, kept 123 cycles and took 4.64 and 4.78 minutes (fine_threshold 1.66 / 1.45 mV).
