@@ -191,33 +191,25 @@ def densities(c, cell, sim, k, side, name, duration):
     return {g: waveform.window_density(f, density / TRANSRESISTANCE ** 2, duration) for g, density in grouped.items()}
 
 
-def main():
-    c = rig.Corner()
-    kelvin = 273.15 + c.temp
-    begin = time.time()
-
-    # Slice nets and devices by their connections
-    cell = slice_devices.find(slice_devices.read(c.netlist))
-    print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
-    print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
-
-    # Trips and transient of the array
-    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
-    array = rig.Array(c, deck, c.dir / "noise_tran.ngspice.log")
-    trip = trips(c, array)
-    timing = None
+def transients(c, cell, array, trip):
+    """The two decisions about each watched slice's trip, run in an array process whose deck saves
+    transient_vectors(cell), and their phases. Returns (plus, minus, timing, imbalance)."""
     for imbalance in IMBALANCES:
         plus, minus = (run_transient(c, cell, array.sim, trip, sign * imbalance) for sign in (1, -1))
         try:
-            timing = {k: phases(c, cell, plus, minus, k) for k in SLICES}
-            break
+            return plus, minus, {k: phases(c, cell, plus, minus, k) for k in SLICES}, imbalance
         except measure.MeasureError as slow:
             # A latch too slow to regenerate from the smallest imbalance within the evaluate phase
             # is timed again from a larger one, so that its noise is still estimated.
             print(f"note: no regeneration fit at {imbalance * 1e3:g} mV beside the trip ({slow})")
-    array.close()
-    if timing is None:
-        raise measure.MeasureError(f"no regeneration fit at any imbalance up to {IMBALANCES[-1] * 1e3:g} mV")
+    raise measure.MeasureError(f"no regeneration fit at any imbalance up to {IMBALANCES[-1] * 1e3:g} mV")
+
+
+def estimate_noise(c, cell, decisions, trip):
+    """The three-phase estimate of each watched slice from its two transients and its frozen
+    operating points. Returns (params, figures, results) by slice."""
+    plus, minus, timing, imbalance = decisions
+    kelvin = 273.15 + c.temp
 
     sim = Ngspice(write_frozen_deck(c, cell), c.dir / "noise_frozen.ngspice.log")
     sim.run("option sparse", "set sqrnoise", *(line for k in SLICES for line in offsets(k, trip[k])))
@@ -271,15 +263,33 @@ def main():
                       "tau_fit_deviation": p["fit_deviation"],
                       "gain_phase1_transient": gain1, "gain_transient": gain}
     sim.close()
+    return params, figures, {k: estimate(params[k]) for k in SLICES}
 
-    results = {k: estimate(params[k]) for k in SLICES}
+
+def main():
+    c = rig.Corner()
+    begin = time.time()
+
+    # Slice nets and devices by their connections
+    cell = slice_devices.find(slice_devices.read(c.netlist))
+    print(f"note: slice nets ({' '.join(cell.nets)}): {' '.join(cell.nets.values())}")
+    print(f"note: slice devices by group: {', '.join(f'{g} {len(ds)}' for g, ds in cell.groups.items())}")
+
+    # Trips and transient of the array
+    deck = rig.write_deck(c, "noise_tran", calibrate.body(c), transient_vectors(cell))
+    array = rig.Array(c, deck, c.dir / "noise_tran.ngspice.log")
+    trip = trips(c, array)
+    decisions = transients(c, cell, array, trip)
+    array.close()
+
+    params, figures, results = estimate_noise(c, cell, decisions, trip)
     name, result = worst({f"slice{k}": results[k] for k in SLICES})
     k = int(name[len("slice"):])
     mv = 1e3
     print("note: vn_mv is an estimate from .noise densities at frozen operating points and the three-phase latch model")
     print(f"vn_mv = {result['total'] * mv:.4f}")
-    print(f"imbalance_mv = {imbalance * mv:g}")
     print(f"worst_slice = {k}")
+    print(f"imbalance_mv = {decisions[3] * mv:g}")
     for contribution, value in result["contributions"].items():
         print(f"{contribution}_mv = {value * mv:.4f}")
     print(f"cx_ff = {params[k]['cx'] * 1e15:.3f}")
