@@ -146,7 +146,8 @@ figures are in the README's results table with their source (schematic, extracte
        on both banks.
      - high
      - RTL outputs tpb, tnb, active low, reset to all ones.
-     - logic_bench case reset_puts_every_trim_pin_high. Open: convert with calsearch in the loop.
+     - logic_bench case reset_puts_every_trim_pin_high; convert runs calsearch through d_cosim from
+       its reset at every corner (function rows).
    * - R4
      - Trim pins carry the logic's switching into phase 1.
      - medium

@@ -20,7 +20,7 @@ group of devices has its own tap ring.
 | 1 | p+ ring: dp half of bits 4, 3, 2, bit 0 of dp, CfP, CfN, bit 0 of dn, dn half of bits 2, 3, 4 |
 | 2 | p+ ring: dn half of bits 4, 3, 2, bit 1 of dn, bit 1 of dp, dp half of bits 2, 3, 4 |
 
-The cell is 88.3 um by 26.6 um, 2349 um2 (signoff figure slice.area_um2), against 5621 um2 for the
+The cell is 88.4 um by 27.8 um, 2453 um2 (the bounding box of build/layout/slice.gds), against 5621 um2 for the
 first drawing, which put all devices in one row.
 
 ## Routing
