@@ -8,11 +8,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # SLICE DECISIONS
-# q moves from the clock buffer plus the slice after each rising edge. Latest: the 1.9 ns limit of
-# a 0.5 mV decision plus the buffer's 0.104 ns at ss_hot. Earliest: the buffer's 0.065 ns at
-# ff_cold plus the SR latch's 0.097 ns, which no decision beats.
+# q moves after each rising edge and is taken on the next one. Latest: the 1.9 ns limit of a 0.5 mV
+# decision, counted from the array's clock pin and so holding the clock buffer. Earliest: the
+# buffer's 0.065 ns at ff_cold plus the SR latch's 0.097 ns, which no decision beats.
 set q_ports [get_ports {q[*]}]
-set_input_delay -clock clk -max 2.004 $q_ports
+set_input_delay -clock clk -max 1.9 $q_ports
 set_input_delay -clock clk -min 0.162 $q_ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $q_ports
 

@@ -5,6 +5,8 @@ DP, DN = 1, -1      # the side of a code: capacitance on dp raises the trip poin
 BITS = 5
 TOP = 2 ** BITS - 1
 LAST_EXTRA = 3      # the last two counts take 2**(log2n + 3) cycles each
+MAX_LOG2N = 7       # a larger log2n counts as 7
+LATENCY = 4         # decisions on the old code while a count reaches the next one
 PROBABILITY = 0.999
 Z = 3.1             # one-sided normal quantile of PROBABILITY, rounded up
 
@@ -52,20 +54,22 @@ def counts(log2n):
     """Cycles counted at each step of the bit search, and at each of the last two codes."""
     if not isinstance(log2n, (int, np.integer)) or not 0 <= log2n <= 15:
         raise SearchError(f"log2n is a 4-bit number, got {log2n!r}")
-    return 2 ** int(log2n), 2 ** (int(log2n) + LAST_EXTRA)
+    order = min(int(log2n), MAX_LOG2N)
+    return 2 ** order, 2 ** (order + LAST_EXTRA)
 
 
 def cycles(log2n):
-    """Decisions from the search's first code to done: every step is one settling decision and its
-    counted ones, six steps of N and the two last ones."""
+    """Decisions from the search's first code to done: every step is one settling decision, its
+    counted ones and LATENCY more, six steps of N and the two last ones."""
     n, n_last = counts(log2n)
-    return 6 * (n + 1) + 2 * (n_last + 1)
+    return 6 * (n + 1 + LATENCY) + 2 * (n_last + 1 + LATENCY)
 
 
 def counted_search(count, lanes, log2n):
     """The search as calsearch runs it. count(side, mag, n) applies the code, lets one decision
-    settle and returns each lane's ones over the next n decisions. At m = 31 the m + 1 count runs
-    on 31 and is not used. Returns (side, mag, flags)."""
+    settle and returns each lane's ones over the next n decisions, after which LATENCY decisions
+    more go by on the same code. At m = 31 the m + 1 count runs on 31 and is not used. Returns
+    (side, mag, flags)."""
     n, n_last = counts(log2n)
 
     def majority(side, mag):
@@ -92,12 +96,12 @@ class Replay:
         self.applied = []   # (side, mag) of each decision
 
     def count(self, side, mag, n):
-        if self.row + 1 + n > len(self.noise):
+        if self.row + 1 + n + LATENCY > len(self.noise):
             raise SearchError(f"the search needs more than the {len(self.noise)} decisions drawn")
         trips = np.asarray(self.trip(side, mag), dtype=float)
-        self.applied += [(np.array(side), np.array(mag))] * (1 + n)
+        self.applied += [(np.array(side), np.array(mag))] * (1 + n + LATENCY)
         counted = self.noise[self.row + 1:self.row + 1 + n]
-        self.row += 1 + n
+        self.row += 1 + n + LATENCY
         return np.sum(counted > trips, axis=0)
 
 

@@ -1,4 +1,4 @@
-// Calibration search of the fifteen slices' trim codes, clocked on the falling edge of clk.
+// Calibration search of the fifteen slices' trim codes, q taken on the rising edge and all else on the falling edge of clk.
 module calsearch (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,28 +17,51 @@ module calsearch (
     localparam int SLICES = 15;
     localparam int TOP = 31;
     localparam int LAST_EXTRA = 3;     // the last two counts take 8 N cycles
-    localparam int WIDTH = 19;         // up to 2^(15 + 3) counted cycles
+    localparam int MAX_ORDER = 7;      // log2n above 7 counts as 7
+    localparam int LATENCY = 4;        // decisions between the last counted one and the next code
+    localparam int WIDTH = 11;         // up to 2^(7 + 3) counted cycles
 
     typedef enum logic [2:0] {IDLE, FIRST, BITS, LAST_M, LAST_M1} phase_t;
 
     phase_t           phase;
     logic [2:0]       bit_index;
     logic [WIDTH-1:0] cycle;
-    logic [3:0]       order;
+    logic [2:0]       order;
+    logic             fine_seen;
     logic             fine_mode;
+    logic             start_seen;
     logic             start_last;
+    logic             settle;          // the next falling edge drops the settling decision
+    logic             step_end;        // the next falling edge launches the next code
+    logic [14:0]      q_rise;
+    logic [14:0]      q_fall;
 
     logic [WIDTH-1:0] n;
-    logic             step_end;
     logic             range_change;
     logic             begin_search;
 
+    // DECISIONS
+    // q changes from 1.9 ns after a rising edge until the next decision, so the next rising edge
+    // takes it in the middle of its valid window.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            q_rise <= '0;
+        else
+            q_rise <= q;
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            q_fall <= '0;
+        else
+            q_fall <= q_rise;
+    end
+
     // CONTROL
-    assign n = (phase == LAST_M || phase == LAST_M1) ? WIDTH'(1) << (5'(order) + 5'(LAST_EXTRA))
+    assign n = (phase == LAST_M || phase == LAST_M1) ? WIDTH'(1) << (4'(order) + 4'(LAST_EXTRA))
                                                      : WIDTH'(1) << order;
-    assign step_end = phase != IDLE && cycle == n;
-    assign range_change = fine != fine_mode;
-    assign begin_search = start && !start_last && phase == IDLE;
+    assign range_change = fine_seen != fine_mode;
+    assign begin_search = start_seen && !start_last && phase == IDLE;
     assign fineb = !fine_mode;
 
     always_ff @(negedge clk or negedge rst_n) begin
@@ -47,13 +70,21 @@ module calsearch (
             bit_index  <= 3'd4;
             cycle      <= '0;
             order      <= '0;
+            fine_seen  <= 1'b0;
             fine_mode  <= 1'b0;
+            start_seen <= 1'b0;
             start_last <= 1'b0;
+            settle     <= 1'b0;
+            step_end   <= 1'b0;
             cal        <= 1'b0;
             done       <= 1'b0;
         end else begin
-            fine_mode  <= fine;
-            start_last <= start;
+            fine_seen  <= fine;
+            fine_mode  <= fine_seen;
+            start_seen <= start;
+            start_last <= start_seen;
+            settle     <= 1'b0;
+            step_end   <= 1'b0;
 
             if (range_change) begin
                 phase <= IDLE;
@@ -63,7 +94,7 @@ module calsearch (
                 phase     <= FIRST;
                 bit_index <= 3'd4;
                 cycle     <= '0;
-                order     <= log2n;
+                order     <= (log2n > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n[2:0];
                 cal       <= 1'b1;
                 done      <= 1'b0;
             end else if (step_end) begin
@@ -84,7 +115,10 @@ module calsearch (
                     end
                 endcase
             end else if (phase != IDLE) begin
-                cycle <= cycle + 1'b1;
+                // The settling decision reaches the count at the step's third falling edge.
+                cycle    <= cycle + 1'b1;
+                settle   <= cycle == WIDTH'(1);
+                step_end <= cycle == n + WIDTH'(LATENCY - 1);
             end
         end
     end
@@ -95,14 +129,13 @@ module calsearch (
         logic             first;       // majority at code zero
         logic [4:0]       mag;         // magnitude kept so far
         logic [WIDTH:0]   balance;     // ones minus zeros of this step's count
-        logic [WIDTH-1:0] distance_m;  // |balance| at m, for the last step
+        logic             majority;    // balance above zero, one edge later
+        logic [WIDTH-1:0] distance;    // |balance|, one edge later
+        logic [WIDTH-1:0] distance_m;  // distance at m, for the last step
         logic             flag;
-        logic [4:0]       tp_code;
-        logic [4:0]       tn_code;
+        logic [4:0]       tp_pins;
+        logic [4:0]       tn_pins;
 
-        logic [WIDTH:0]   balance_next;
-        logic [WIDTH-1:0] distance;
-        logic             majority;
         logic [4:0]       bit_mask;
         logic [4:0]       kept;
         logic             take;
@@ -110,9 +143,22 @@ module calsearch (
         logic [4:0]       code_next;
         logic             dp_next;
 
-        assign balance_next = q[k] ? balance + 1'b1 : balance - 1'b1;
-        assign distance = balance_next[WIDTH] ? WIDTH'(-balance_next) : balance_next[WIDTH-1:0];
-        assign majority = !balance_next[WIDTH] && balance_next != '0;
+        // Count and magnitude
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                balance  <= '0;
+                majority <= 1'b0;
+                distance <= '0;
+            end else begin
+                majority <= !balance[WIDTH] && balance != '0;
+                distance <= balance[WIDTH] ? WIDTH'(-balance) : balance[WIDTH-1:0];
+                if (settle)
+                    balance <= '0;
+                else if (phase != IDLE)
+                    balance <= q_fall[k] ? balance + 1'b1 : balance - 1'b1;
+            end
+        end
+
         assign bit_mask = 5'd1 << bit_index;
         assign kept = (majority == first) ? mag | bit_mask : mag;
         assign top = mag == 5'(TOP);
@@ -139,22 +185,21 @@ module calsearch (
                 dp         <= 1'b1;
                 first      <= 1'b0;
                 mag        <= '0;
-                balance    <= '0;
                 distance_m <= '0;
                 flag       <= 1'b0;
-                tp_code    <= '0;
-                tn_code    <= '0;
+                tp_pins    <= '1;
+                tn_pins    <= '1;
             end else if (range_change) begin
                 mag     <= '0;
                 flag    <= 1'b0;
-                tp_code <= '0;
-                tn_code <= '0;
+                tp_pins <= '1;
+                tn_pins <= '1;
             end else if (begin_search) begin
                 dp      <= 1'b1;
                 mag     <= '0;
                 flag    <= 1'b0;
-                tp_code <= '0;
-                tn_code <= '0;
+                tp_pins <= '1;
+                tn_pins <= '1;
             end else if (step_end) begin
                 case (phase)
                     FIRST: begin
@@ -169,16 +214,14 @@ module calsearch (
                     end
                     default: ;
                 endcase
-                tp_code <= dp_next ? code_next : 5'd0;
-                tn_code <= dp_next ? 5'd0 : code_next;
-            end else if (phase != IDLE) begin
-                // The settling decision is dropped.
-                balance <= (cycle == '0) ? '0 : balance_next;
+                // The pins hold the code inverted, so no gate sits between flop and pin.
+                tp_pins <= dp_next ? ~code_next : 5'b11111;
+                tn_pins <= dp_next ? 5'b11111 : ~code_next;
             end
         end
 
-        assign tpb[5*k +: 5] = ~tp_code;
-        assign tnb[5*k +: 5] = ~tn_code;
+        assign tpb[5*k +: 5] = tp_pins;
+        assign tnb[5*k +: 5] = tn_pins;
         assign out_of_range[k] = flag;
     end
 

@@ -14,6 +14,7 @@ from model import search  # noqa: E402
 PERIOD_NS = 4
 DECISION_NS = 1.5     # q settles this long after the slice's rising edge
 READ_NS = 0.5         # outputs are read this long after a falling edge
+INPUT_EDGES = 2       # start and fine act on the second falling edge that sees them
 ALL_ONES = (1 << 5 * SLICES) - 1
 MV = 1e-3
 
@@ -113,7 +114,8 @@ class Bench:
         self.dut.log2n.value = log2n
         await RisingEdge(self.dut.clk)
         self.dut.start.value = 1
-        await FallingEdge(self.dut.clk)
+        for edge in range(INPUT_EDGES):
+            await FallingEdge(self.dut.clk)
         self.row = 0
         await Timer(READ_NS, unit="ns")
         self.dut.start.value = 0
@@ -276,10 +278,11 @@ async def fine_range_change_clears_the_codes(dut):
     bench.check(int(dut.done.value) == 1 and bench.words() != (ALL_ONES, ALL_ONES), "no codes to clear")
 
     dut.fine.value = 1
-    await bench.after_falling_edge()
+    for edge in range(INPUT_EDGES):
+        await bench.after_falling_edge()
     bench.check(int(dut.done.value) == 0, "done still high after fine changed")
     bench.check(bench.words() == (ALL_ONES, ALL_ONES), "trim pins not all ones after fine changed")
-    bench.check(int(dut.fineb.value) == 0, "fineb not low one falling edge after fine rose")
+    bench.check(int(dut.fineb.value) == 0, "fineb not low two falling edges after fine rose")
     bench.check(int(dut.out_of_range.value) == 0, "flags kept after fine changed")
 
     # A change in the middle of a search stops it.
@@ -288,18 +291,20 @@ async def fine_range_change_clears_the_codes(dut):
     dut.log2n.value = 5
     await RisingEdge(dut.clk)
     dut.start.value = 1
-    await FallingEdge(dut.clk)
+    for edge in range(INPUT_EDGES):
+        await FallingEdge(dut.clk)
     bench.row = 0
     for cycle in range(60):
         await bench.after_falling_edge()
         dut.start.value = 0
     bench.check(int(dut.cal.value) == 1 and bench.words() != (ALL_ONES, ALL_ONES), "the search is not under way")
     dut.fine.value = 0
-    await bench.after_falling_edge()
+    for edge in range(INPUT_EDGES):
+        await bench.after_falling_edge()
     bench.row = None
     bench.check(int(dut.cal.value) == 0 and int(dut.done.value) == 0, "the search went on after fine changed")
     bench.check(bench.words() == (ALL_ONES, ALL_ONES), "trim pins not all ones after fine changed mid-search")
-    bench.check(int(dut.fineb.value) == 1, "fineb not high one falling edge after fine fell")
+    bench.check(int(dut.fineb.value) == 1, "fineb not high two falling edges after fine fell")
     for cycle in range(40):
         await bench.after_falling_edge()
         bench.check(bench.words() == (ALL_ONES, ALL_ONES) and int(dut.done.value) == 0,

@@ -81,8 +81,9 @@ def quiet(log2n, lanes):
 
 def test_cycles_of_the_counted_search():
     assert search.counts(5) == (32, 256)
-    assert search.cycles(5) == 6 * 33 + 2 * 257 == 712
-    assert search.cycles(0) == 30
+    assert search.cycles(5) == 6 * 37 + 2 * 261 == 744
+    assert search.cycles(0) == 62
+    assert search.counts(7) == search.counts(15) == (128, 1024)
     for garbled in (16, -1, 2.0, "5"):
         with pytest.raises(SearchError):
             search.counts(garbled)
@@ -119,7 +120,7 @@ def test_magnitude_31_flags_and_keeps_31():
     assert list(search.signed(side, mag)) == [31, -31]
     assert list(flags) == [True, True]
     # the m + 1 count runs at 31: no code wraps to 0
-    assert min(int(m.min()) for s, m in applied[-257:]) == 31
+    assert min(int(m.min()) for s, m in applied[-(1 + 256 + search.LATENCY):]) == 31
 
 
 def test_the_settling_decision_is_not_counted():
@@ -130,6 +131,19 @@ def test_the_settling_decision_is_not_counted():
     assert search.replay(trip, noise, 0)[0][0] == DN       # the settling decision: no effect
     noise[0, 0], noise[1, 0] = 0.0, 1.0
     assert search.replay(trip, noise, 0)[0][0] == DP       # the counted one: the side flips
+
+
+def test_decisions_after_the_count_are_not_counted():
+    # a slice at +5 mV: the first step's one counted decision is row 1, then LATENCY on code 0
+    trip = linear_trip([5 * MV], 2.6 * MV)
+    noise = quiet(0, 1)
+    for row in range(2, 2 + search.LATENCY):
+        noise[:, 0] = 0.0
+        noise[row, 0] = 1.0
+        side, mag, _, applied = search.replay(trip, noise, 0)
+        assert side[0] == DN and mag[0] == 1
+    # the second step's code 16 starts after them
+    assert [int(m[0]) for s, m in applied[:8]] == [0] * 6 + [16] * 2
 
 
 def test_replay_refuses_garbled_or_short_noise():
