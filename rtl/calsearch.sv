@@ -30,9 +30,11 @@ module calsearch (
     logic             fine_seen;
     logic             fine_mode;
     logic             start_seen;
+    logic [3:0]       log2n_seen;
     logic             start_last;
     logic             settle;          // the next falling edge drops the settling decision
     logic             step_end;        // the next falling edge launches the next code
+    logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, one edge behind phase
     logic [14:0]      q_rise;
     logic [14:0]      q_fall;
 
@@ -73,18 +75,22 @@ module calsearch (
             fine_seen  <= 1'b0;
             fine_mode  <= 1'b0;
             start_seen <= 1'b0;
+            log2n_seen <= '0;
             start_last <= 1'b0;
             settle     <= 1'b0;
             step_end   <= 1'b0;
+            last_cycle <= '0;
             cal        <= 1'b0;
             done       <= 1'b0;
         end else begin
             fine_seen  <= fine;
             fine_mode  <= fine_seen;
             start_seen <= start;
+            log2n_seen <= log2n;
             start_last <= start_seen;
             settle     <= 1'b0;
             step_end   <= 1'b0;
+            last_cycle <= n + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
                 phase <= IDLE;
@@ -94,7 +100,7 @@ module calsearch (
                 phase     <= FIRST;
                 bit_index <= 3'd4;
                 cycle     <= '0;
-                order     <= (log2n > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n[2:0];
+                order     <= (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
                 cal       <= 1'b1;
                 done      <= 1'b0;
             end else if (step_end) begin
@@ -118,7 +124,7 @@ module calsearch (
                 // The settling decision reaches the count at the step's third falling edge.
                 cycle    <= cycle + 1'b1;
                 settle   <= cycle == WIDTH'(1);
-                step_end <= cycle == n + WIDTH'(LATENCY - 1);
+                step_end <= cycle == last_cycle;
             end
         end
     end
@@ -144,18 +150,52 @@ module calsearch (
         logic             dp_next;
 
         // Count and magnitude
+        // Up or down by one: bit i toggles where every bit below it is 1 (up) or 0 (down), from
+        // flags of four bits each so that no carry ripples. Both come from the count alone, and
+        // q only selects between them. The magnitude reuses the down carries, since -b flips
+        // every bit above the lowest 1.
+        localparam int GROUPS = WIDTH / 4;   // whole groups below the top bit's group
+        (* keep *) logic [GROUPS-1:0] group_ones;
+        (* keep *) logic [GROUPS-1:0] group_zeros;
+        (* keep *) logic [GROUPS:0]   below_ones;
+        (* keep *) logic [GROUPS:0]   below_zeros;
+        (* keep *) logic [WIDTH:0]    carry_up;
+        (* keep *) logic [WIDTH:0]    carry_down;
+
+        for (genvar g = 0; g <= GROUPS; g++) begin : group
+            if (g == 0) begin : lowest
+                assign below_ones[g] = 1'b1;
+                assign below_zeros[g] = 1'b1;
+            end else begin : above
+                assign group_ones[g-1] = &balance[4*(g-1) +: 4];
+                assign group_zeros[g-1] = ~|balance[4*(g-1) +: 4];
+                assign below_ones[g] = &group_ones[g-1:0];
+                assign below_zeros[g] = &group_zeros[g-1:0];
+            end
+        end
+
+        for (genvar i = 0; i <= WIDTH; i++) begin : carry
+            if (i % 4 == 0) begin : group_start
+                assign carry_up[i] = below_ones[i/4];
+                assign carry_down[i] = below_zeros[i/4];
+            end else begin : in_group
+                assign carry_up[i] = below_ones[i/4] && &balance[i-1:4*(i/4)];
+                assign carry_down[i] = below_zeros[i/4] && ~|balance[i-1:4*(i/4)];
+            end
+        end
+
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 balance  <= '0;
                 majority <= 1'b0;
                 distance <= '0;
             end else begin
-                majority <= !balance[WIDTH] && balance != '0;
-                distance <= balance[WIDTH] ? WIDTH'(-balance) : balance[WIDTH-1:0];
+                majority <= !balance[WIDTH] && !carry_down[WIDTH];
+                distance <= balance[WIDTH-1:0] ^ ({WIDTH{balance[WIDTH]}} & ~carry_down[WIDTH-1:0]);
                 if (settle)
                     balance <= '0;
                 else if (phase != IDLE)
-                    balance <= q_fall[k] ? balance + 1'b1 : balance - 1'b1;
+                    balance <= balance ^ (q_fall[k] ? carry_up : carry_down);
             end
         end
 
