@@ -5,8 +5,8 @@ DP, DN = 1, -1      # the side of a code: capacitance on dp raises the trip poin
 BITS = 5
 TOP = 2 ** BITS - 1
 LAST_EXTRA = 3      # the last two counts take 2**(log2n + 3) cycles each
-MAX_LOG2N = 7       # a larger log2n counts as 7
-LATENCY = 4         # decisions on the old code while a count reaches the next one
+MAX_LOG2N = 6       # a larger log2n counts as 6
+LATENCY = 6         # decisions on the old code while a count reaches the next one
 PROBABILITY = 0.999
 Z = 3.1             # one-sided normal quantile of PROBABILITY, rounded up
 

@@ -17,9 +17,9 @@ module calsearch (
     localparam int SLICES = 15;
     localparam int TOP = 31;
     localparam int LAST_EXTRA = 3;     // the last two counts take 8 N cycles
-    localparam int MAX_ORDER = 7;      // log2n above 7 counts as 7
-    localparam int LATENCY = 4;        // decisions between the last counted one and the next code
-    localparam int WIDTH = 11;         // up to 2^(7 + 3) counted cycles
+    localparam int MAX_ORDER = 6;      // log2n above 6 counts as 6
+    localparam int LATENCY = 6;        // decisions between the last counted one and the next code
+    localparam int WIDTH = 10;         // up to 2^(6 + 3) counted cycles
 
     typedef enum logic [2:0] {IDLE, FIRST, BITS, LAST_M, LAST_M1} phase_t;
 
@@ -33,10 +33,13 @@ module calsearch (
     logic [3:0]       log2n_seen;
     logic             start_last;
     logic             settle;          // the next falling edge drops the settling decision
+    logic             restart;         // and restarts the balance, except at m + 1
+    logic             counting;        // the next falling edge takes q into a count
     logic             step_end;        // the next falling edge launches the next code
-    logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, one edge behind phase
+    logic [WIDTH-1:0] count_length;    // n, one edge behind phase
+    logic [WIDTH-1:0] last_count;      // cycle at which counting ends, two edges behind phase
+    logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic [14:0]      q_rise;
-    logic [14:0]      q_fall;
 
     logic [WIDTH-1:0] n;
     logic             range_change;
@@ -44,20 +47,10 @@ module calsearch (
 
     // DECISIONS
     // q changes from 1.9 ns after a rising edge until the next decision, so the next rising edge
-    // takes it in the middle of its valid window.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            q_rise <= '0;
-        else
-            q_rise <= q;
-    end
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            q_fall <= '0;
-        else
-            q_fall <= q_rise;
-    end
+    // takes it in the middle of its valid window. No reset here, since rst_n may fall at a rising
+    // edge, and nothing counts q_rise until counting rises.
+    always_ff @(posedge clk)
+        q_rise <= q;
 
     // CONTROL
     assign n = (phase == LAST_M || phase == LAST_M1) ? WIDTH'(1) << (4'(order) + 4'(LAST_EXTRA))
@@ -68,43 +61,53 @@ module calsearch (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase      <= IDLE;
-            bit_index  <= 3'd4;
-            cycle      <= '0;
-            order      <= '0;
-            fine_seen  <= 1'b0;
-            fine_mode  <= 1'b0;
-            start_seen <= 1'b0;
-            log2n_seen <= '0;
-            start_last <= 1'b0;
-            settle     <= 1'b0;
-            step_end   <= 1'b0;
-            last_cycle <= '0;
-            cal        <= 1'b0;
-            done       <= 1'b0;
+            phase        <= IDLE;
+            bit_index    <= 3'd4;
+            cycle        <= '0;
+            order        <= '0;
+            fine_seen    <= 1'b0;
+            fine_mode    <= 1'b0;
+            start_seen   <= 1'b0;
+            log2n_seen   <= '0;
+            start_last   <= 1'b0;
+            settle       <= 1'b0;
+            restart      <= 1'b0;
+            counting     <= 1'b0;
+            step_end     <= 1'b0;
+            count_length <= '0;
+            last_count   <= '0;
+            last_cycle   <= '0;
+            cal          <= 1'b0;
+            done         <= 1'b0;
         end else begin
-            fine_seen  <= fine;
-            fine_mode  <= fine_seen;
-            start_seen <= start;
-            log2n_seen <= log2n;
-            start_last <= start_seen;
-            settle     <= 1'b0;
-            step_end   <= 1'b0;
-            last_cycle <= n + WIDTH'(LATENCY - 1);
+            fine_seen    <= fine;
+            fine_mode    <= fine_seen;
+            start_seen   <= start;
+            log2n_seen   <= log2n;
+            start_last   <= start_seen;
+            settle       <= 1'b0;
+            restart      <= 1'b0;
+            step_end     <= 1'b0;
+            count_length <= n;
+            last_count   <= count_length + WIDTH'(1);
+            last_cycle   <= count_length + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
-                phase <= IDLE;
-                cal   <= 1'b0;
-                done  <= 1'b0;
+                phase    <= IDLE;
+                counting <= 1'b0;
+                cal      <= 1'b0;
+                done     <= 1'b0;
             end else if (begin_search) begin
                 phase     <= FIRST;
+                counting  <= 1'b0;
                 bit_index <= 3'd4;
                 cycle     <= '0;
                 order     <= (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
                 cal       <= 1'b1;
                 done      <= 1'b0;
             end else if (step_end) begin
-                cycle <= '0;
+                cycle    <= '0;
+                counting <= 1'b0;
                 case (phase)
                     FIRST: phase <= BITS;
                     BITS: begin
@@ -121,10 +124,16 @@ module calsearch (
                     end
                 endcase
             end else if (phase != IDLE) begin
-                // The settling decision reaches the count at the step's third falling edge.
+                // The settling decision reaches q_rise at the step's second falling edge, and
+                // each counted one reaches its count two edges later.
                 cycle    <= cycle + 1'b1;
                 settle   <= cycle == WIDTH'(1);
+                restart  <= cycle == WIDTH'(1) && phase != LAST_M1;
                 step_end <= cycle == last_cycle;
+                if (cycle == WIDTH'(1))
+                    counting <= 1'b1;
+                else if (cycle == last_count)
+                    counting <= 1'b0;
             end
         end
     end
@@ -134,10 +143,14 @@ module calsearch (
         logic             dp;          // side of the code
         logic             first;       // majority at code zero
         logic [4:0]       mag;         // magnitude kept so far
-        logic [WIDTH:0]   balance;     // ones minus zeros of this step's count
+        logic [4:0]       mag_up;      // mag + 1, one edge later
+        logic             top;         // mag at 31, one edge later
+        logic             one;         // q of a counted decision was 1
+        logic             zero;        // q of a counted decision was 0
+        logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
+        logic [WIDTH+1:0] difference;  // the count at m less the one at m + 1
         logic             majority;    // balance above zero, one edge later
-        logic [WIDTH-1:0] distance;    // |balance|, one edge later
-        logic [WIDTH-1:0] distance_m;  // distance at m, for the last step
+        logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
         logic [4:0]       tp_pins;
         logic [4:0]       tn_pins;
@@ -145,64 +158,60 @@ module calsearch (
         logic [4:0]       bit_mask;
         logic [4:0]       kept;
         logic             take;
-        logic             top;
         logic [4:0]       code_next;
         logic             dp_next;
 
-        // Count and magnitude
-        // Up or down by one: bit i toggles where every bit below it is 1 (up) or 0 (down), from
-        // flags of four bits each so that no carry ripples. Both come from the count alone, and
-        // q only selects between them. The magnitude reuses the down carries, since -b flips
-        // every bit above the lowest 1.
-        localparam int GROUPS = WIDTH / 4;   // whole groups below the top bit's group
-        (* keep *) logic [GROUPS-1:0] group_ones;
-        (* keep *) logic [GROUPS-1:0] group_zeros;
-        (* keep *) logic [GROUPS:0]   below_ones;
-        (* keep *) logic [GROUPS:0]   below_zeros;
-        (* keep *) logic [WIDTH:0]    carry_up;
-        (* keep *) logic [WIDTH:0]    carry_down;
-
-        for (genvar g = 0; g <= GROUPS; g++) begin : group
-            if (g == 0) begin : lowest
-                assign below_ones[g] = 1'b1;
-                assign below_zeros[g] = 1'b1;
-            end else begin : above
-                assign group_ones[g-1] = &balance[4*(g-1) +: 4];
-                assign group_zeros[g-1] = ~|balance[4*(g-1) +: 4];
-                assign below_ones[g] = &group_ones[g-1:0];
-                assign below_zeros[g] = &group_zeros[g-1:0];
+        // Counts
+        // At m + 1 the balance goes on from the count at m, so it holds b(m) + b(m + 1), while
+        // difference holds b(m) - b(m + 1). |b(m + 1)| < |b(m)| where both are non-zero and of
+        // one sign, and no count needs a magnitude or a compare.
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                one  <= 1'b0;
+                zero <= 1'b0;
+            end else begin
+                one  <= counting && q_rise[k];
+                zero <= counting && !q_rise[k];
             end
         end
 
-        for (genvar i = 0; i <= WIDTH; i++) begin : carry
-            if (i % 4 == 0) begin : group_start
-                assign carry_up[i] = below_ones[i/4];
-                assign carry_down[i] = below_zeros[i/4];
-            end else begin : in_group
-                assign carry_up[i] = below_ones[i/4] && &balance[i-1:4*(i/4)];
-                assign carry_down[i] = below_zeros[i/4] && ~|balance[i-1:4*(i/4)];
-            end
-        end
+        nibble_counter #(.WIDTH(WIDTH + 2)) balance_count (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .load      (restart),
+            .value     ('0),
+            .increment (one),
+            .decrement (zero),
+            .total     (balance)
+        );
+
+        nibble_counter #(.WIDTH(WIDTH + 2)) difference_count (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .load      (settle),
+            .value     (balance),
+            .increment (zero),
+            .decrement (one),
+            .total     (difference)
+        );
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
-                balance  <= '0;
                 majority <= 1'b0;
-                distance <= '0;
+                nearer   <= 1'b0;
+                mag_up   <= 5'd1;
+                top      <= 1'b0;
             end else begin
-                majority <= !balance[WIDTH] && !carry_down[WIDTH];
-                distance <= balance[WIDTH-1:0] ^ ({WIDTH{balance[WIDTH]}} & ~carry_down[WIDTH-1:0]);
-                if (settle)
-                    balance <= '0;
-                else if (phase != IDLE)
-                    balance <= balance ^ (q_fall[k] ? carry_up : carry_down);
+                mag_up   <= mag + 5'd1;
+                top      <= mag == 5'(TOP);
+                majority <= !balance[WIDTH+1] && balance != '0;
+                nearer   <= balance != '0 && difference != '0 && balance[WIDTH+1] == difference[WIDTH+1];
             end
         end
 
         assign bit_mask = 5'd1 << bit_index;
         assign kept = (majority == first) ? mag | bit_mask : mag;
-        assign top = mag == 5'(TOP);
-        assign take = !top && distance < distance_m;
+        assign take = !top && nearer;
 
         // Next code on the pins
         always_comb begin
@@ -214,8 +223,8 @@ module calsearch (
                     code_next = 5'b10000;
                 end
                 BITS: code_next = (bit_index == 3'd0) ? kept : kept | (bit_mask >> 1);
-                LAST_M: code_next = top ? mag : mag + 5'd1;
-                LAST_M1: code_next = take ? mag + 5'd1 : mag;
+                LAST_M: code_next = top ? mag : mag_up;
+                LAST_M1: code_next = take ? mag_up : mag;
                 default: code_next = 5'd0;
             endcase
         end
@@ -225,7 +234,6 @@ module calsearch (
                 dp         <= 1'b1;
                 first      <= 1'b0;
                 mag        <= '0;
-                distance_m <= '0;
                 flag       <= 1'b0;
                 tp_pins    <= '1;
                 tn_pins    <= '1;
@@ -247,7 +255,6 @@ module calsearch (
                         first <= majority;
                     end
                     BITS: mag <= kept;
-                    LAST_M: distance_m <= distance;
                     LAST_M1: begin
                         mag  <= code_next;
                         flag <= top;
@@ -263,6 +270,73 @@ module calsearch (
         assign tpb[5*k +: 5] = tp_pins;
         assign tnb[5*k +: 5] = tn_pins;
         assign out_of_range[k] = flag;
+    end
+
+endmodule
+
+
+// An up-down counter in nibbles, each passing its carry to the next one edge later. total is
+// exact from the second edge after the last count.
+module nibble_counter #(
+    parameter int WIDTH = 12
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             load,
+    input  logic [WIDTH-1:0] value,
+    input  logic             increment,
+    input  logic             decrement,
+    output logic [WIDTH-1:0] total
+);
+
+    localparam int NIBBLES = WIDTH / 4;
+
+    logic [NIBBLES-2:0] carry_up;      // out of nibble g into nibble g + 1
+    logic [NIBBLES-2:0] carry_down;
+
+    for (genvar g = 0; g < NIBBLES; g++) begin : nibble
+        logic [3:0] bits;
+        logic       up;
+        logic       down;
+        logic [3:0] toggle;
+
+        if (g == 0) begin : lowest
+            assign up = increment;
+            assign down = decrement;
+        end else begin : above
+            assign up = carry_up[g-1];
+            assign down = carry_down[g-1];
+        end
+
+        // Bit i toggles where the bits below it are all 1 going up or all 0 going down.
+        assign toggle[0] = up || down;
+        for (genvar i = 1; i < 4; i++) begin : toggles
+            assign toggle[i] = up && &bits[i-1:0] || down && ~|bits[i-1:0];
+        end
+
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n)
+                bits <= '0;
+            else if (load)
+                bits <= value[4*g +: 4];
+            else
+                bits <= bits ^ toggle;
+        end
+
+        // Carry into the next nibble
+        if (g < NIBBLES - 1) begin : carry
+            always_ff @(negedge clk or negedge rst_n) begin
+                if (!rst_n) begin
+                    carry_up[g]   <= 1'b0;
+                    carry_down[g] <= 1'b0;
+                end else begin
+                    carry_up[g]   <= !load && up && &bits;
+                    carry_down[g] <= !load && down && ~|bits;
+                end
+            end
+        end
+
+        assign total[4*g +: 4] = bits;
     end
 
 endmodule

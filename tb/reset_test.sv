@@ -53,12 +53,12 @@ module reset_test;
         @(posedge clk) start = 1'b1;
         cycles(1);
         start = 1'b0;
-        cycles(70);
+        cycles(90);
         log2n = 4'd1;
         @(posedge clk) start = 1'b1;
         cycles(1);
         start = 1'b0;
-        cycles(100);
+        cycles(120);
 
         // FINE CHANGES, RESET IN A SEARCH
         fine = 1'b1;

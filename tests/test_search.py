@@ -81,9 +81,9 @@ def quiet(log2n, lanes):
 
 def test_cycles_of_the_counted_search():
     assert search.counts(5) == (32, 256)
-    assert search.cycles(5) == 6 * 37 + 2 * 261 == 744
-    assert search.cycles(0) == 62
-    assert search.counts(7) == search.counts(15) == (128, 1024)
+    assert search.cycles(5) == 6 * 39 + 2 * 263 == 760
+    assert search.cycles(0) == 78
+    assert search.counts(6) == search.counts(15) == (64, 512)
     for garbled in (16, -1, 2.0, "5"):
         with pytest.raises(SearchError):
             search.counts(garbled)
@@ -143,7 +143,8 @@ def test_decisions_after_the_count_are_not_counted():
         side, mag, _, applied = search.replay(trip, noise, 0)
         assert side[0] == DN and mag[0] == 1
     # the second step's code 16 starts after them
-    assert [int(m[0]) for s, m in applied[:8]] == [0] * 6 + [16] * 2
+    first_step = 2 + search.LATENCY
+    assert [int(m[0]) for s, m in applied[:first_step + 2]] == [0] * first_step + [16] * 2
 
 
 def test_replay_refuses_garbled_or_short_noise():
