@@ -10,9 +10,9 @@ import rig
 from rig import N, PERIOD, FIRST_EDGE, BITS, ROOT
 from spicepipe import Ngspice, SimError
 
-START_CYCLE = 2                      # calsearch sees start at this cycle's falling edge
-SEARCH_CYCLES = 30                   # the search at log2n = 0: 2 for the side, 2 a bit, 9 each last count
-CONVERT_FROM = START_CYCLE + SEARCH_CYCLES + 2   # one settling cycle after the codes land
+START_CYCLE = 2                      # calsearch sees start at this cycle's falling edge, starts at the next
+SEARCH_CYCLES = 78                   # the search at log2n = 0: 8 for the side, 8 a bit, 15 each last count
+CONVERT_FROM = START_CYCLE + 1 + SEARCH_CYCLES + 2   # one settling cycle after the codes land
 
 RAMP_CYCLES = 32
 SETTLE_CYCLES = 1                    # after the ramp's step back to zero; its word is not judged

@@ -5,9 +5,11 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import convert  # noqa: E402
 import rig  # noqa: E402
 from measure import DN, DP  # noqa: E402
+from model import search  # noqa: E402
 
 ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4", "SIGNOFF_TEMP": "27",
        "SIGNOFF_SEED": "", "SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice"}
@@ -90,6 +92,11 @@ def test_stimulus_after_the_search():
     assert x(t_sine + 1 / (4 * 58.59375e6)) == pytest.approx(0.18)
     assert any(l.startswith("vrp ") and f"pwl(0 -0.1 {delay:.6g} -0.1 " in l for l in lines)
     assert any(l.startswith("vrn ") and f"pwl(0 0.1 {delay:.6g} 0.1 " in l for l in lines)
+
+
+def test_conversion_waits_for_the_search_at_log2n_0():
+    assert convert.SEARCH_CYCLES == search.cycles(0)
+    assert convert.CONVERT_FROM == convert.START_CYCLE + 1 + search.cycles(0) + 2
 
 
 def test_logic_outputs_follow_the_bridge_order():
