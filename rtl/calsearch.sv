@@ -1,4 +1,4 @@
-// Calibration search of the fifteen slices' trim codes, q taken on the rising edge and all else on the falling edge of clk.
+// Calibration search of the fifteen slices' trim codes.
 module calsearch (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,17 +33,22 @@ module calsearch (
     logic [3:0]       log2n_seen;
     logic             start_last;
     logic             settle;          // the next falling edge drops the settling decision
-    logic             restart;         // and restarts the balance, except at m + 1
+    logic             restart;         // as settle, but not at m + 1
     logic             counting;        // the next falling edge takes q into a count
     logic             step_end;        // the next falling edge launches the next code
-    logic [WIDTH-1:0] count_length;    // n, one edge behind phase
+    logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
     logic [WIDTH-1:0] last_count;      // cycle at which counting ends, two edges behind phase
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic [14:0]      q_rise;
+    logic             at_first;        // phase, one edge later
+    logic             at_bits;
+    logic             at_last_m;
+    logic             at_last_m1;
+    logic [4:0]       trial;           // bit under trial, one edge after bit_index
 
-    logic [WIDTH-1:0] n;
     logic             range_change;
     logic             begin_search;
+    logic [WIDTH-1:0] cycle_toggle;
 
     // DECISIONS
     // q changes from 1.9 ns after a rising edge until the next decision, so the next rising edge
@@ -53,11 +58,36 @@ module calsearch (
         q_rise <= q;
 
     // CONTROL
-    assign n = (phase == LAST_M || phase == LAST_M1) ? WIDTH'(1) << (4'(order) + 4'(LAST_EXTRA))
-                                                     : WIDTH'(1) << order;
+    // The slices read the phase only at the end of a step, so they take it from registers that
+    // follow one edge behind.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            at_first   <= 1'b0;
+            at_bits    <= 1'b0;
+            at_last_m  <= 1'b0;
+            at_last_m1 <= 1'b0;
+            trial      <= 5'b10000;
+        end else begin
+            at_first   <= phase == FIRST;
+            at_bits    <= phase == BITS;
+            at_last_m  <= phase == LAST_M;
+            at_last_m1 <= phase == LAST_M1;
+            trial      <= 5'd1 << bit_index;
+        end
+    end
+
     assign range_change = fine_seen != fine_mode;
     assign begin_search = start_seen && !start_last && phase == IDLE;
     assign fineb = !fine_mode;
+
+    // Each bit of cycle toggles where all below it are 1, from one AND each rather than a chain
+    for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
+        if (i == 0) begin : lowest
+            assign cycle_toggle[i] = 1'b1;
+        end else begin : above
+            assign cycle_toggle[i] = &cycle[i-1:0];
+        end
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -74,7 +104,7 @@ module calsearch (
             restart      <= 1'b0;
             counting     <= 1'b0;
             step_end     <= 1'b0;
-            count_length <= '0;
+            count_order  <= '0;
             last_count   <= '0;
             last_cycle   <= '0;
             cal          <= 1'b0;
@@ -88,9 +118,9 @@ module calsearch (
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= 1'b0;
-            count_length <= n;
-            last_count   <= count_length + WIDTH'(1);
-            last_cycle   <= count_length + WIDTH'(LATENCY - 1);
+            count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
+            last_count   <= (WIDTH'(1) << count_order) + WIDTH'(1);
+            last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
                 phase    <= IDLE;
@@ -124,9 +154,9 @@ module calsearch (
                     end
                 endcase
             end else if (phase != IDLE) begin
-                // The settling decision reaches q_rise at the step's second falling edge, and
-                // each counted one reaches its count two edges later.
-                cycle    <= cycle + 1'b1;
+                // q of the step's decision j is in q_rise at falling edge j + 1 and in the count
+                // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
+                cycle    <= cycle ^ cycle_toggle;
                 settle   <= cycle == WIDTH'(1);
                 restart  <= cycle == WIDTH'(1) && phase != LAST_M1;
                 step_end <= cycle == last_cycle;
@@ -152,10 +182,9 @@ module calsearch (
         logic             majority;    // balance above zero, one edge later
         logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
-        logic [4:0]       tp_pins;
-        logic [4:0]       tn_pins;
+        logic [4:0]       tp_code;
+        logic [4:0]       tn_code;
 
-        logic [4:0]       bit_mask;
         logic [4:0]       kept;
         logic             take;
         logic [4:0]       code_next;
@@ -209,24 +238,23 @@ module calsearch (
             end
         end
 
-        assign bit_mask = 5'd1 << bit_index;
-        assign kept = (majority == first) ? mag | bit_mask : mag;
+        assign kept = (majority == first) ? mag | trial : mag;
         assign take = !top && nearer;
 
         // Next code on the pins
         always_comb begin
             dp_next = dp;
             code_next = 5'd0;
-            case (phase)
-                FIRST: begin
-                    dp_next = majority;
-                    code_next = 5'b10000;
-                end
-                BITS: code_next = (bit_index == 3'd0) ? kept : kept | (bit_mask >> 1);
-                LAST_M: code_next = top ? mag : mag_up;
-                LAST_M1: code_next = take ? mag_up : mag;
-                default: code_next = 5'd0;
-            endcase
+            if (at_first) begin
+                dp_next = majority;
+                code_next = 5'b10000;
+            end else if (at_bits) begin
+                code_next = kept | (trial >> 1);
+            end else if (at_last_m) begin
+                code_next = top ? mag : mag_up;
+            end else if (at_last_m1) begin
+                code_next = take ? mag_up : mag;
+            end
         end
 
         always_ff @(negedge clk or negedge rst_n) begin
@@ -235,40 +263,39 @@ module calsearch (
                 first      <= 1'b0;
                 mag        <= '0;
                 flag       <= 1'b0;
-                tp_pins    <= '1;
-                tn_pins    <= '1;
+                tp_code    <= '0;
+                tn_code    <= '0;
             end else if (range_change) begin
                 mag     <= '0;
                 flag    <= 1'b0;
-                tp_pins <= '1;
-                tn_pins <= '1;
+                tp_code <= '0;
+                tn_code <= '0;
             end else if (begin_search) begin
                 dp      <= 1'b1;
                 mag     <= '0;
                 flag    <= 1'b0;
-                tp_pins <= '1;
-                tn_pins <= '1;
+                tp_code <= '0;
+                tn_code <= '0;
             end else if (step_end) begin
-                case (phase)
-                    FIRST: begin
-                        dp    <= majority;
-                        first <= majority;
-                    end
-                    BITS: mag <= kept;
-                    LAST_M1: begin
-                        mag  <= code_next;
-                        flag <= top;
-                    end
-                    default: ;
-                endcase
-                // The pins hold the code inverted, so no gate sits between flop and pin.
-                tp_pins <= dp_next ? ~code_next : 5'b11111;
-                tn_pins <= dp_next ? 5'b11111 : ~code_next;
+                if (at_first) begin
+                    dp    <= majority;
+                    first <= majority;
+                end
+                if (at_bits)
+                    mag <= kept;
+                if (at_last_m1) begin
+                    mag  <= code_next;
+                    flag <= top;
+                end
+                tp_code <= dp_next ? code_next : 5'd0;
+                tn_code <= dp_next ? 5'd0 : code_next;
             end
         end
 
-        assign tpb[5*k +: 5] = tp_pins;
-        assign tnb[5*k +: 5] = tn_pins;
+        // A reset-to-zero flop on the falling edge and an inverter reach the pin sooner than a
+        // set flop, which the library has on the rising edge only.
+        assign tpb[5*k +: 5] = ~tp_code;
+        assign tnb[5*k +: 5] = ~tn_code;
         assign out_of_range[k] = flag;
     end
 

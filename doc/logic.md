@@ -5,10 +5,17 @@ cal mode, so each slice compares its own taps, and counts the ones of q over a n
 set by log2n. The search itself is defined once, in model/search.py. The cocotb bench holds the RTL
 to that definition, and the transistor benches call the same functions with one decision a step.
 
-Every register of calsearch is clocked on the falling edge of clk. The slice decides on the rising
-edge and q holds until the next one, so the value taken on the falling edge belongs to the decision
-of the same cycle. cal, fineb, tpb and tnb are launched on the falling edge too and stay still for
-the whole evaluate phase.
+calsearch takes q on the rising edge of clk and runs everything else on the falling edge. cal,
+fineb, tpb, tnb, done and the flags are launched on the falling edge and stay still for the whole
+evaluate phase (design review R4).
+
+q is taken on the rising edge because the falling edge leaves it no room. A 0.5 mV decision may
+end 1.9 ns after the rising edge at the array's clock pin, and q then holds until the next decision
+changes it, no earlier than 0.162 ns after the next rising edge. The falling edge at 2.0 ns would
+leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
+of that window with 2.1 ns of setup room and 0.162 ns of hold. Fifteen flops (q_rise) now switch on
+the rising edge. They drive no trim line and are few beside its other 961 flops, but
+their effect on the pins during phase 1 has not been measured (R14).
 
 ## Ports
 
@@ -16,12 +23,12 @@ the whole evaluate phase.
 |---|---|---|
 | clk | in | the array's clock, 4 ns |
 | rst_n | in | asynchronous reset, active low |
-| start | in | a rising edge, seen on a falling edge of clk while idle, starts a search |
-| log2n[3:0] | in | N = 2^log2n decisions a step, taken at start |
-| fine | in | fine range, registered and driven out as fineb |
+| start | in | a rising edge, seen on a falling edge of clk while idle, starts a search at the next falling edge |
+| log2n[3:0] | in | N = 2^log2n decisions a step, taken with start. Above 6 it counts as 6 (N = 64, last counts 512), twice the largest N the design needs (32 for a 2.6 mV step with 1.5 mV of noise), which keeps the counts at 12 bits |
+| fine | in | fine range, registered twice and driven out as fineb |
 | q[14:0] | in | q[k-1] is slice k's output |
 | cal | out | high during a search |
-| fineb | out | fine range at 0, one falling edge after fine changes |
+| fineb | out | fine range at 0, two falling edges after fine changes |
 | tpb[74:0], tnb[74:0] | out | trim pins, active low. tpb[5(k-1)+b] drives tpb<k>_<b> of humslice |
 | out_of_range[14:0] | out | slice k ended at magnitude 31 |
 | done | out | the codes on the pins are the search's result |
@@ -45,18 +52,44 @@ A search runs as follows, with the same steps in model/search.py:
 4. At m = 31 the m + 1 count runs on 31 and is not used. The slice keeps 31 and raises its flag.
 5. cal falls, the final codes go out and done rises.
 
-Every step starts with one settling decision after the code changes, even where it has not. A
-search takes 22N + 8 decisions from the falling edge that sees start to the one that raises done.
+Every step starts with one settling decision after the code changes, even where it has not, and
+ends with six more decisions on the same code while the last count reaches the next code
+(LATENCY in model/search.py). A search takes 22N + 56 decisions from the falling edge that starts
+it to the one that raises done.
 
 | log2n | N | last counts | decisions | time at 250 MS/s |
 |---|---|---|---|---|
-| 0 | 1 | 8 | 30 | 0.12 us |
-| 3 | 8 | 64 | 184 | 0.74 us |
-| 4 | 16 | 128 | 360 | 1.44 us |
-| 5 | 32 | 256 | 712 | 2.85 us |
+| 0 | 1 | 8 | 78 | 0.31 us |
+| 3 | 8 | 64 | 232 | 0.93 us |
+| 4 | 16 | 128 | 408 | 1.63 us |
+| 5 | 32 | 256 | 760 | 3.04 us |
+| 6 | 64 | 512 | 1464 | 5.86 us |
 
 A change of fine stops a search and clears done, the flags and every code, because codes found in
 one range do not hold in the other. A new start is needed. A start during a search is ignored.
+start, log2n and fine are registered on the falling edge before they act, so a search starts one
+falling edge after the one that sees start, and a change of fine acts two falling edges after it.
+
+## Pipeline
+
+Decision j of a step (the first is the settling one) is made on the rising edge j after the code
+was launched. Its q goes through three registers before the next code can use it.
+
+| falling edge | what happens |
+|---|---|
+| j + 1 | q_rise (taken on rising edge j + 1) becomes the slice's one or zero event, where counting is high |
+| j + 2 | the event moves the count's lowest nibble |
+| n + 5 | the last carry has reached the top nibble, and the counts are exact |
+| n + 6 | majority and nearer are registered from the counts |
+| n + 7 | the next code is launched, with done at the end of the last step |
+
+Each count is 12 bits in three nibbles. A nibble passes its carry to the next one edge later, so no
+carry runs through more than four bits in one period, and the count is exact two edges after its
+last event. The last step needs no magnitude or compare. At m + 1 the balance goes on from the
+count at m, so it holds b(m) + b(m + 1), while a second count (difference) starts from b(m) and
+counts the other way, to b(m) - b(m + 1). |b(m + 1)| < |b(m)| exactly where both are non-zero and
+of one sign, which is one register (nearer). mag + 1 and mag = 31 are registered one edge after mag
+changes, which is always well before a step ends.
 
 ## Registers
 
@@ -64,23 +97,29 @@ one range do not hold in the other. A new start is needed. A start during a sear
 |---|---|---|---|
 | phase | 3 | IDLE | IDLE, FIRST, BITS, LAST_M, LAST_M1 |
 | bit_index | 3 | 4 | bit under trial |
-| cycle | 19 | 0 | decision within the step, 0 is the settling one |
-| order | 4 | 0 | log2n taken at start |
-| fine_mode | 1 | 0 | registered fine, drives fineb |
-| start_last | 1 | 0 | start one cycle back, for its rising edge |
+| cycle | 10 | 0 | falling edge within the step |
+| order | 3 | 0 | log2n taken at start, at most 6 |
+| fine_seen, fine_mode | 1 each | 0 | fine registered twice, fine_mode drives fineb |
+| start_seen, start_last, log2n_seen | 1, 1, 4 | 0 | start and log2n registered, start_last for start's rising edge |
+| settle, restart, counting, step_end | 1 each | 0 | step control for the next falling edge |
+| count_length, last_count, last_cycle | 10 each | 0 | N or 8N, and the cycles at which counting and the step end |
 | cal, done | 1 each | 0 | outputs |
+| q_rise | 15 | none | q, on the rising edge |
+| one, zero | 1 each a slice | 0 | q_rise of a counted decision |
+| balance | 12 a slice | 0 | ones minus zeros, from zero or, at m + 1, from the count at m |
+| difference | 12 a slice | 0 | from the count at m, zeros minus ones |
+| majority, nearer | 1 each a slice | 0 | balance above zero, and m + 1 nearer half than m |
+| mag_up, top | 5, 1 a slice | 1, 0 | mag + 1 and mag = 31 |
 | dp | 1 a slice | 1 | side of the code |
 | first | 1 a slice | 0 | majority at code zero |
 | mag | 5 a slice | 0 | magnitude kept so far |
-| balance | 20 a slice | 0 | ones minus zeros of the step |
-| distance_m | 19 a slice | 0 | the count at m as its distance from N/2 |
 | flag | 1 a slice | 0 | out of range |
 | tp_code, tn_code | 5 each a slice | 0 | codes on the pins, inverted to tpb, tnb |
 
-An up-down count of ones minus zeros gives the majority from its sign and the distance from N/2
-from its magnitude, so no slice compares against N. The counters are wide enough for log2n = 15.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 6927 generic cells with
-888 flip-flops (2026-12-25).
+The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
+zeros gives the majority from its sign, so no slice compares against N.
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 5108 generic cells with
+976 flip-flops (2026-12-25).
 
 ## Counts
 
@@ -124,7 +163,7 @@ the pins present at it and drives q 1.5 ns later. Each search case then checks:
 
 - the pins of every decision and the final codes and flags equal model/search.py's replay of the
   same noise draws, bit for bit
-- done rises exactly 22N + 8 decisions after start, with cal high throughout and low at done
+- done rises exactly 22N + 56 decisions after the search starts, with cal high throughout and low at done
 - no trim, cal or fineb pin moves while clk is high, and no slice has both banks on
 - each code's noise-free residual lies within step/2 + a, or within a step without noise, and
   exactly the slices beyond 31 steps are flagged
@@ -140,7 +179,7 @@ the pins present at it and drives q 1.5 ns later. Each search case then checks:
 | fine_range_change_clears_the_codes | 0 | 2.6 then 1.6 mV, none | the edge offsets | 2.60, 1.38 mV |
 
 The last case also changes fine after done and in the middle of a search, and expects done low and
-every pin at 1 one falling edge later, with fineb following. reset_puts_every_trim_pin_high checks
+every pin at 1 two falling edges later, with fineb following. reset_puts_every_trim_pin_high checks
 every tpb and tnb bit at 1 during and after reset.
 
 The reset test (tb/reset_test.sv, plain SystemVerilog on Icarus) asserts reset with no clock edge,
