@@ -16,3 +16,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # FLOORPLAN
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+
+# PORTS
+# Outputs take no port buffer. The pin's inverter is sized to the 50 fF load instead, which saves
+# the buffer's delay in the 1 ns that an output has after the falling edge.
+export BUFFER_PORTS_ARGS = -inputs
