@@ -3,7 +3,7 @@ humslice design review
 
 The plan was reviewed before any circuit existed (DR1 to DR13), read again against the
 specification (C1 to C4), and the first circuit and the changed plan were reviewed after they landed
-(R1 to R13). Each finding below is a case that fails, with its severity, what was done about it and
+(R1 to R13). R14 came from the first run of the flow. Each finding below is a case that fails, with its severity, what was done about it and
 the test or run that covers it. Severity is *high* where a binding row fails or passes wrongly,
 *medium* where a budget or a figure is off but no row flips by itself, and *low* for form.
 
@@ -205,3 +205,15 @@ figures are in the README's results table with their source (schematic, extracte
      - medium
      - fine_threshold at ff_hot and ff_cold.
      - fine_threshold row.
+   * - R14
+     - q taken on the falling edge with its latest arrival at 2.004 ns. A 0.5 mV decision may end
+       1.9 ns after the rising edge, which leaves 0.1 ns before the falling edge for the clock tree
+       and the flop's setup, and the 2.004 ns counted the clock buffer twice (the decision time
+       is measured from the array's clock pin). No flop can meet it at either corner.
+     - high
+     - q taken on the next rising edge, in the middle of its valid window (1.9 ns after one rising
+       edge to 0.162 ns after the next), then counted on the falling edge. Every output is still
+       launched on the falling edge. q's input delays are 1.9 ns latest and 0.162 ns earliest. The
+       15 flops that take q now switch on the rising edge. Their effect on the trim pins in phase
+       1 is not measured.
+     - flow bench, q to q_rise setup and hold at both corners (doc/flow.md); logic_bench.

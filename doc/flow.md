@@ -29,24 +29,24 @@ flow repairs both corners (SLOW_LIB_FILES, FAST_LIB_FILES) with a hold margin of
 
 ## Constraints
 
-Every register of calsearch is clocked on the falling edge. The slice decides on the rising edge,
-and q holds until the next decision, so q is captured half a period after the edge that launched
-it.
+calsearch takes q on the rising edge after its decision and runs every other register on the
+falling edge (doc/logic.md). q is valid from the end of one decision until the next decision changes
+it, so the rising edge that takes it lies in the middle of that window.
 
 | ports | constraint | source of the figure |
 |---|---|---|
 | clk | 4 ns period, 50 ps uncertainty and transition | 250 MS/s |
-| q[14:0], latest | 2.004 ns after the rising edge | the 1.9 ns limit of a 0.5 mV decision plus the clock buffer's largest delay, 103.7 ps at ss_hot |
+| q[14:0], latest | 1.9 ns after the rising edge, taken on the next one | the limit of a 0.5 mV decision, counted from the array's clock pin, so the clock buffer is in it |
 | q[14:0], earliest | 0.162 ns after the rising edge | the buffer's 64.7 ps at ff_cold plus the SR latch's 97 ps at ff_cold, which no decision beats |
 | rst_n, start, log2n, fine | 1.0 ns latest, 0 earliest | logic of the same clock |
 | every output | 1.0 ns before the rising edge | cal settles through insel in 0.82 ns at ss_cold, the slowest of the array's control inputs |
 | every output | 50 fF load | a trim line across the array |
 
 The buffer and SR latch delays and the cal settling time are the locked corners of `make crossings`
-(doc/crossings.md, schematic, 2026-12-25). The decision time is counted from the clock pin, so it
-holds the buffer already, and adding the buffer once more keeps the bound safe. For comparison,
-the whole CI run of 2026-12-25 18:59 UTC on the extracted slice gave a 0.5 mV decision of 1.682 ns
-at ss_cold at worst and a 5 mV decision of 0.837 ns at ff_cold at best.
+(doc/crossings.md, schematic, 2026-12-25). The 1.9 ns is the decision row's limit, measured from
+the clock pin, so it holds the buffer already. For comparison, the whole CI run of 2026-12-25 18:59 UTC on the extracted
+slice gave a 0.5 mV decision of 1.682 ns at ss_cold at worst and a 5 mV decision of 0.837 ns at
+ff_cold at best.
 
 ## Results
 

@@ -188,9 +188,9 @@ a search. It samples every output after each falling edge.
 
 ## Results
 
-`signoff sim signoff/humslice.toml logic --corner tt` (RTL, no corner bears on it, 2026-12-25):
-failures = 0 and unknown_outputs = 0, with the residuals in the table above. The whole bench takes
-about 7 s.
+`signoff sim signoff/humslice.toml logic --corner tt` (RTL at commit a95460d, no corner bears on
+it, 2026-12-25): failures = 0 and unknown_outputs = 0, with the residuals in the table above. The
+whole bench takes about 6 s.
 
 fault_logic (tests/faults/fault_logic.patch) lets a tie at the last step take m + 1. On a patched
 copy of the project the same command gives failures = 3 (edges_without_noise_log2n_0,
