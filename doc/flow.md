@@ -50,35 +50,41 @@ ff_cold at best.
 
 ## Results
 
-Run of 2026-12-25, 21:05 to 21:27 UTC, rtl/calsearch.sv as taken from the logic branch at commit
-eb9eaa8, two cores (NUM_CORES = 2). The flow took 985 s of steps (17 minutes of wall time), most of
-it in global routing with timing repair (236 s) and detailed routing (575 s). `signoff sim
-signoff/humslice.toml flow` then read the same results.
+Each run went to `finish` on two cores (NUM_CORES = 2) and was timed by flow/sta.tcl on the routed
+block with its extracted parasitics, through `signoff sim signoff/humslice.toml flow` (2026-12-25).
+Slack is in ns, minutes are the bench's wall time.
 
-| figure | slow | fast | row |
-|---|---|---|---|
-| worst setup slack | -14.805 ns | -3.785 ns | flow_setup_slack: missed |
-| worst hold slack | 0.447 ns | 0.190 ns | flow_hold_slack: met |
-| max slew and capacitance violations | 0 | 0 | |
-| routing DRC violations | 0 | | |
-| antenna violations | 0 | | |
-| violations in all | 0 | | flow_violations: met |
+| start (UTC) | RTL and flow | setup slow | setup fast | hold slow | hold fast | violations | minutes |
+|---|---|---|---|---|---|---|---|
+| 21:05 | q on the falling edge with 2.004 ns, 20-bit counts (logic branch, eb9eaa8) | -14.805 | -3.785 | 0.447 | 0.190 | 0 | 17 |
+| 22:09 | q on the rising edge, counts in nibbles, six decisions of latency (f095e4c) | -2.235 | -0.025 | 0.221 | 0.149 | 0 | 9.4 |
+| 22:26 | phase and bit under trial registered, codes in reset-to-zero flops (a95460d) | -1.919 | 0.016 | 0.193 | 0.141 | 0 | 10.4 |
+| 22:37 | outputs without port buffers (56270f3) | -1.797 | 0.049 | 0.168 | 0.134 | 0 | 13.5 |
 
-The block holds about 10,300 cells, 888 of them flops, on 98,100 um2 of placed area at 60%
-utilization.
+The last run is the design as it stands. Its routing DRC, antenna, slew and capacitance counts are
+all 0. The flow took 770 s of steps, most of it in global routing with timing repair (256 s) and
+detailed routing (411 s). The block holds 973 flops and about 5,100 other cells on 59,900 um2 at
+53% utilization.
 
-The setup misses are in the RTL, not in the flow. The worst path starts at q[12], arriving 2.004 ns
-after the rising edge, and runs through the slice's count (balance, one up or down), its magnitude
-(distance), the compare with the count at m (distance_m) and the next code into tp_code, which the
-falling edge must capture in the same half period. That logic alone takes about 15.5 ns at the
-slow corner and about 4 ns at the fast corner. A register-to-register path through the same chain
-(balance to tp_code, a full period) has a slack of -12.96 ns at the slow corner and -0.40 ns at the
-fast corner, so registering q alone does not close it either.
-q must go straight into a flop on the falling edge, with the count and the compare after it and
-cut to fit the 4 ns period.
+At the fast corner every path now meets. q reaches q_rise with 1.54 ns of setup slack and 0.134 ns
+of hold slack, and the tightest path is an output (tpb[64], 0.049 ns).
+
+At the slow corner the outputs miss, and no RTL can meet them there. An output launched on the
+falling edge must settle 1.0 ns before the next rising edge, which leaves 0.95 ns with the clock's
+uncertainty. On the worst output (tpb[64]) the clock tree alone takes 1.30 ns at ss_n40C_1v60,
+the flop 1.16 ns and the pin's inverter 0.28 ns. Register-to-register paths at the slow corner miss
+by up to 1.20 ns as well, from the step's end through the code's multiplexers into tp_code, tn_code,
+mag, dp, first and flag of every slice, and in the cycle counter, whose increment the synthesis maps
+to a chain of half adders. q itself meets at the slow corner with 0.27 ns of setup slack and
+0.17 ns of hold slack.
 
 ## Not done
 
+- flow_setup_slack misses at the slow corner by 1.797 ns on the outputs. Meeting it needs a change
+  of plan, not of RTL. Either an output may settle into the settling decision that every step
+  already drops (done would then rise one cycle after the last code), or the slow view must come
+  nearer the product's 1.71 V and -20 C than ss_n40C_1v60. Neither is taken here.
+- The slow corner's register-to-register misses (up to 1.20 ns) are open. They would be the next
+  limit once the outputs are settled.
 - The flow's own `make lvs` fails as installed. KLayout stops reading the CDL with "Pin count
   mismatch between circuit definition and circuit call: 6 expected, got 7". Sign-off does not use it.
-- The flow was run on one RTL only. It must be run again when calsearch changes.
