@@ -80,7 +80,7 @@ module calsearch (
     assign begin_search = start_seen && !start_last && phase == IDLE;
     assign fineb = !fine_mode;
 
-    // Each bit of cycle toggles where all below it are 1, from one AND each rather than a chain
+    // Bit i of cycle toggles where all bits below it are 1
     for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
         if (i == 0) begin : lowest
             assign cycle_toggle[i] = 1'b1;
