@@ -73,7 +73,8 @@ falling edge after the one that sees start, and a change of fine acts two fallin
 ## Pipeline
 
 Decision j of a step (the first is the settling one) is made on the rising edge j after the code
-was launched. Its q goes through three registers before the next code can use it.
+was launched, and n is the step's count (N, or 8N for the last two). q reaches the next code
+through these registers.
 
 | falling edge | what happens |
 |---|---|
@@ -102,7 +103,8 @@ changes, which is always well before a step ends.
 | fine_seen, fine_mode | 1 each | 0 | fine registered twice, fine_mode drives fineb |
 | start_seen, start_last, log2n_seen | 1, 1, 4 | 0 | start and log2n registered, start_last for start's rising edge |
 | settle, restart, counting, step_end | 1 each | 0 | step control for the next falling edge |
-| count_length, last_count, last_cycle | 10 each | 0 | N or 8N, and the cycles at which counting and the step end |
+| at_first, at_bits, at_last_m, at_last_m1, trial | 1 each, 5 | 0, 10000 | phase and the bit under trial, one edge later, for the slices |
+| count_order, last_count, last_cycle | 4, 10, 10 | 0 | log2 of n, and the cycles at which counting and the step end |
 | cal, done | 1 each | 0 | outputs |
 | q_rise | 15 | none | q, on the rising edge |
 | one, zero | 1 each a slice | 0 | q_rise of a counted decision |
