@@ -26,3 +26,14 @@ Merging Magic's fingers (104 devices a slice) back to the schematic's 56 keeps t
 schematic's device count. The noise bench took 1.7 minutes on the merged netlist and 5.5 minutes on
 Magic's own in a run of the first drawing (noise bench, tt, 2026-12-25), so calibrate and convert
 would take about three times as long on the unmerged netlist. We did not time them there.
+
+convert runs calsearch itself through d_cosim: 30 search cycles at log2n = 0 and one settling
+cycle in one transient before the 97 cycles of the ramp and sine, against 6 one-cycle decisions
+of the Python search it replaced. In `signoff sim` runs of 2026-12-25 (21:19 to 21:53 UTC, two simulations at a time on the
+shared machine) it took 6.24 to 7.59 minutes at tt (nominal and two samples) and 6.31 to 7.87
+minutes at the four other corners. XSPICE drops the transient's trtol from 7 to 1 when the deck holds A devices. The bench
+sets xtrtol to 7, and the first tt run, before that, took 8.79 minutes.
+
+The flow bench runs the stock OpenROAD flow on two cores. It took 17 minutes of wall time for the
+routed calsearch of 2026-12-25 (doc/flow.md), most of it in global routing with timing repair and
+in detailed routing, beside the array benches.
