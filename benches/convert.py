@@ -61,7 +61,7 @@ def logic_outputs():
     return ["cal", "fineb"] + [f"out_of_range{k}" for k in range(N, 0, -1)] + ["done"] + pins
 
 
-def logic(c, vvp):
+def logic(vvp):
     """calsearch in the loop through d_cosim. Every q goes to it through a threshold bridge, and its
     outputs drive cal, fineb and the trim pins through bridges and the 1 kohm of the bench."""
     start_at = FIRST_EDGE + START_CYCLE * PERIOD
@@ -90,7 +90,7 @@ def logic(c, vvp):
 def body(c, vvp):
     x, lines = stimulus(c, CONVERT_FROM * PERIOD)
     qs = " ".join(f"q{k}" for k in range(1, N + 1))
-    lines += rig.supplies(c, control_sources=False) + logic(c, vvp) + rig.q_loads()
+    lines += rig.supplies(c, control_sources=False) + logic(vvp) + rig.q_loads()
     lines.append(f"xtop inp inn vrt vrb clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice")
     return x, lines
 
