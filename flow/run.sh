@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs calsearch through the stock sky130hd flow under build/flow, then times the routed block.
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow

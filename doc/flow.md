@@ -23,8 +23,9 @@ product's range, so that each corner bounds its side.
 | slow | sky130_fd_sc_hd__ss_n40C_1v60 | lower supply (1.60 V against 1.71 V) and colder (-40 C against -20 C) |
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | higher supply (1.95 V against 1.89 V) and colder |
 
-At 1.60 V the cold view is the slower of the two ss views. On a trial block the worst setup slack
-was -3.08 ns with ss_n40C_1v60, -2.23 ns with ss_100C_1v60 and -1.32 ns with ss_n40C_1v76. The
+At 1.60 V the cold view is the slower of the two ss views. On a trial RTL with the same ports, routed
+by the same script on 2026-12-25 before calsearch existed, OpenSTA gave a worst setup slack of
+-3.08 ns with ss_n40C_1v60, -2.23 ns with ss_100C_1v60 and -1.32 ns with ss_n40C_1v76. The
 flow repairs both corners (SLOW_LIB_FILES, FAST_LIB_FILES) with a hold margin of 0.1 ns.
 
 ## Constraints
