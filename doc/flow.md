@@ -53,8 +53,9 @@ at ss_cold at worst and a 5 mV decision of 0.837 ns at ff_cold at best.
 
 Run of 2026-12-25, 21:05 to 21:27 UTC, rtl/calsearch.sv as taken from the logic branch at commit
 eb9eaa8, two cores (NUM_CORES = 2). The flow took 985 s of steps (17 minutes of wall time), most of
-it in global routing with timing repair (236 s) and detailed routing (575 s). `signoff sim
-signoff/humslice.toml flow` then read the same results.
+it in global routing with timing repair (236 s) and detailed routing (575 s). A second run from an
+empty work area through `signoff sim signoff/humslice.toml flow` (21:53 to 22:10 UTC) gave the same
+figures in 16.3 minutes.
 
 | figure | slow | fast | row |
 |---|---|---|---|
