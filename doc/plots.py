@@ -186,7 +186,7 @@ def draw(run, curves, out):
     sigma = need(table, "vn_mv", worst) * 1e-3
     frequency, power = flash.spectrum(thresholds, sigma, vfs)
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
-    ax.plot(np.asarray(frequency) * 1e-6, power, lw=0.7)
+    ax.plot(np.asarray(frequency)[1:] * 1e-6, np.asarray(power)[1:], lw=0.7)   # DC left out
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("dB against full scale")
     ax.set_title(f"model, {worst.parent.name}: {worst_enob:.2f} bits", fontsize=9)

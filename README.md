@@ -25,13 +25,13 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 
 ## Results
 
-Figures of the whole CI run of 2026-12-25, 18:59 UTC, on a clean clone of commit 49303a3
-(`.ci/run`). The slice is simulated as its drawn and extracted layout (Magic's netlist with equal
-fingers merged, every capacitor kept); the ladder and clock buffer are schematics, and the array's
-wires are estimates. The model is not built. `signoff run signoff/slice.toml` ended SIGNOFF PASS
-(drc, lvs, pex, trim range at tt, fault_layout). `signoff run signoff/humslice.toml` had every
-failing row on signoff/pending and failed on one planted fault, fault_noise, which is now listed
-there too. (own) marks the project's rows from the design reviews.
+Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 22:10 UTC, on the working
+tree at commit a61b0f7 (not a clean clone). The slice is simulated as its drawn and extracted layout
+(Magic's netlist with equal fingers merged, every capacitor kept), the ladder and clock buffer are
+schematics, and the array's wires are estimates. The flow rows come from the flow runs recorded in
+doc/flow.md, and convert was run again with the pipelined calsearch at tt (0 code errors on the
+nominal draw and two samples). doc/datasheet.md has every figure per corner. (own) marks the
+project's rows from the design reviews.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -41,27 +41,26 @@ there too. (own) marks the project's rows from the design reviews.
 | noise | <= 1.5 mV rms | 1.106 mV (least 0.761) | ff_hot | estimate, extracted slice | met at every corner |
 | noise_stretch | <= 1.0 mV | 1.106 mV | ff_hot | estimate, extracted slice | missed (stretch, gates nothing) |
 | power | <= 4 mW | 3.40 mW at tt (3.06 to 3.66 over the corners) | tt | extracted slice | met |
-| enob, enob_stretch | >= 3.5, 3.7 bits | - | - | model | pending: the model is not built |
-| function_tt, function | 0 errors | 0 | every corner | extracted slice | met |
-| model_agreement | <= 1.5 mV | - | - | model | pending: the model is not built |
-| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0, 0 | no corner | RTL | met (`signoff sim`, 2026-12-25, doc/logic.md) |
-| flow rows | | - | - | - | pending: the flow is not built |
+| enob | >= 3.5 bits | 3.854 bits (up to 3.922) | ss_hot sample 3 | model | met at 5 corners x 3 samples |
+| enob_stretch | >= 3.7 bits | 3.854 bits | ss_hot sample 3 | model | met |
+| model_agreement | <= 1.5 mV | 0.911 mV | ss_hot sample 3 | model against extracted slice | met |
+| function_tt, function | 0 errors | 0 | every corner | extracted slice, calsearch in the loop | met |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0, 0 | no corner | RTL | met |
+| flow_violations | 0 | 0 | slow and fast | routed block | met |
+| flow_setup_slack | >= 0 ns | -1.797 ns (+0.049 at fast) | slow (ss_n40C_1v60) | routed block | missed, pending |
+| flow_hold_slack | >= 0 ns | 0.134 ns | fast | routed block | met |
 | decision_small (own) | <= 1.9 ns | 1.682 ns | ss_cold | extracted slice | met |
 | hysteresis (own) | <= 0.25 mV | 0.1875 mV | ss_cold | extracted slice | met |
-| cal_normal (own) | <= 0.5 mV | 1.75 mV (least 1.5) | ss_cold sample 1 | extracted slice | missed, pending |
+| cal_normal (own) | <= 0.5 mV | 1.75 mV (least 1.5) | ss_cold, ff_cold | extracted slice | missed, out of reach, pending |
 | convert_trimmed (own) | 0 errors | 0 | tt, 2 samples | extracted slice | met |
 | fine_step (own) | <= 1.6 mV | 1.429 mV | tt | extracted slice | met |
-| fine_range (own) | >= 30 mV | met at every corner | all | extracted slice | met (44.24 mV at tt) |
-| fine_decision (own) | <= 1.9 ns | met | ss_hot | extracted slice | met |
-| fine_threshold (own) | <= 2.5 mV | met | ff_hot, ff_cold, 2 samples | extracted slice | met |
+| fine_range (own) | >= 30 mV | 36.74 mV | ss_cold | extracted slice | met |
+| fine_decision (own) | <= 1.9 ns | 1.787 ns | ss_hot | extracted slice | met |
+| fine_threshold (own) | <= 2.5 mV | 1.74 mV | ff_cold sample 1 | extracted slice | met |
 
-The run's folder was emptied by a later faults-only run, so the fine rows' figures beyond tt were
-not kept; the same drawing gave a fine range of 36.74 mV at ss_cold in a `signoff sim` of 18:50 UTC.
-In the previous whole run (18:24 UTC, Cf of W 1) fine_threshold was 1.88 to 2.20 mV and
-fine_decision 1.665 ns. Other figures of the 18:59 run: trim step at level 8 of 1.69 mV (ss_cold) to
-2.22 mV, 5 mV decision from 0.837 ns (ff_cold), aperture -0.11 to 0.075 ns against the source, the
-fine range's plate dip 30.7 mV at tt. The slice is 2453 um2 with 56 MOS (doc/layout.md). The
-schematic's figures before the layout are in doc/design.md and the review table.
+The planted faults (fault_noise, fault_trim, fault_logic here, fault_layout in signoff/slice.toml)
+are judged by the CI run. The slice is 2453 um2 with 56 MOS (doc/layout.md). The schematic's
+figures before the layout are in doc/design.md and the review table.
 
 ## Set-up
 
@@ -92,7 +91,7 @@ power_mw and each slice's code. `make check` is what CI (.ci/run) runs.
 | signoff/ | humslice.toml (the whole circuit), slice.toml (the drawn slice, kind analog), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements and scripts; cases/ (own inputs), faults/ (planted faults) |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
-| doc/ | design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, model.md, fine_range.md, crossings.md, logic.md, flow.md, slice_layout.png |
+| doc/ | datasheet.md (with its plots, drawn by plots.py), design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, model.md, fine_range.md, crossings.md, logic.md, flow.md, slice_layout.png |
 
 ## Interface notes
 
@@ -101,10 +100,9 @@ power_mw and each slice's code. `make check` is what CI (.ci/run) runs.
   all at vdd. The slice has no drivers of its own on these pins; the logic that holds the codes
   drives the inverted levels.
 - The supply ports of humslice and its array core are avdd and avss (Design failures, Array).
-- The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling (about 2 pF a line
-  in all): with a 100 ohm source it is a 0.2 ns pole, and the gates' signal lags the source by about
-  0.31 ns, about what the slices' own sampling delay after the clock edge (0.3 ns at tt) takes back
-  (one-off runs of the top cell on the schematic, 2026-12-25, before the slice was drawn).
+- The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling. Each line
+  presents 3.43 to 3.49 pF in all, and with a 100 ohm source the input's bandwidth is 0.447 GHz
+  (bench `inputs`, tt, extracted slice, 2026-12-25).
 - fineb is active low as well: at 0 V every slice's fine capacitors go on and the array works at a
   0.2 V full scale (vrt, vrb at vcm +- 50 mV). It is static, and codes found in one range do not
   hold in the other.

@@ -1,0 +1,180 @@
+# humslice datasheet
+
+humslice is a 4-bit, 250 MS/s flash slicer array on SKY130 for the eye-monitor and
+equalizer-adaptation path of an optical-link receiver. Fifteen four-input dynamic latch comparators
+slice a differential input against a res_high_po reference ladder and give a thermometer code. No
+static preamplifier is used. Each comparator's offset is trimmed by two 5-bit binary banks of NMOS
+capacitors on its drain nodes, and a calibration search (rtl/calsearch.sv) finds the codes with the
+array in cal mode, where each comparator compares its own two taps. A second, finer trim range
+serves a 0.2 V full scale.
+
+Figures below come from three kinds of source, named in every table: the transistor schematic, the
+drawn and extracted slice (Magic's netlist with equal fingers merged, every capacitor kept) with the
+ladder and clock buffer as schematics, and the Python model. The array's wiring outside the slice is
+an estimate.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | analog in | differential input, 1.2 V common mode, 0.4 V peak-to-peak differential full scale (0.2 V in the fine range) |
+| vrt, vrb | analog in | ladder ends, vcm + vfs/4 and vcm - vfs/4 (vcm +- vfs/8 in the fine range), from low-impedance sources |
+| clk | in | 250 MHz clock. High: every comparator evaluates, decision on the rising edge. Low: reset |
+| cal | in, active high | each comparator compares its own taps t_k and t_(16-k) instead of the input |
+| fineb | in, active low | 0 V puts the fine capacitors on every drain node (0.2 V full scale). Static |
+| tpb<k>_<b> | in, active low | bit b (4 to 0) of slice k's dp bank: 0 V adds 2^b units and raises the trip point |
+| tnb<k>_<b> | in, active low | bit b of slice k's dn bank: 0 V adds 2^b units and lowers the trip point |
+| q1 to q15 | out | thermometer code, q_k = 1 when v(inp) - v(inn) lies above level k. Valid from the decision until the next one |
+| avdd, avss | supply | 1.8 V and ground |
+
+A trim code is sign and magnitude: one bank carries the magnitude and the other stays all at vdd.
+The slice has no drivers of its own on the trim pins. calsearch drives them, and every output of it
+is launched on the falling edge of clk, so nothing moves while the array evaluates.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply avdd | 1.71 to 1.89 V |
+| temperature | -20 to 100 C |
+| clock | 250 MHz, 50% duty |
+| input common mode | 1.2 V |
+| full scale (differential, peak-to-peak) | 0.4 V, or 0.2 V with fineb low |
+| input source | 100 ohm a line (the benches' source) |
+
+Sign-off corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 100 C), ss_cold (1.71 V, -20 C), ff_cold
+(1.89 V, -20 C), ff_hot (1.71 V, 100 C), the resistors and capacitors at their slow corner with ss and
+their fast one with ff.
+
+## Results per corner
+
+From the whole `signoff run signoff/humslice.toml` of 2026-12-25, 22:10 to 23:20 UTC, on the
+working tree at commit a61b0f7 (the model merged; calsearch was then the unpipelined version, which
+the analog rows do not see). The slice is the extracted layout, the ladder and clock buffer are
+schematics. Worst of three mismatch samples where a row has samples.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| threshold error after trim (mV) | <= 5 | 2.34 | 3.16 | 4.15 | 3.23 | 2.31 | extracted slice |
+| trim range, smaller sign (mV) | >= 40 | 63.46 | 62.29 | 52.32 | 65.21 | 68.96 | extracted slice |
+| trim step at level 8 (mV) | | 2.05 | 2.01 | 1.69 | 2.11 | 2.22 | extracted slice |
+| decision, 5 mV, worst code (ns) | <= 1.7 at ss_hot | 1.073 | 1.398 | 1.318 | 0.837 | 1.052 | extracted slice |
+| decision, 0.5 mV (ns) | <= 1.9 (own) | 1.242 | 1.614 | 1.682 | 0.959 | 1.200 | extracted slice |
+| hysteresis (mV) | <= 0.25 (own) | 0 | 0.031 | 0.188 | 0.031 | 0 | extracted slice |
+| input-referred noise (mV rms) | <= 1.5 (1.0 stretch) | 0.897 | 1.041 | 0.761 | 0.810 | 1.106 | estimate, extracted slice |
+| ENOB, 0.9 FS at 59.99 MHz (bits) | >= 3.5 (3.7 stretch) | 3.893 | 3.854 | 3.855 | 3.893 | 3.887 | model with the run's trips and noise |
+| model against transistors (mV) | <= 1.5 | 0.592 | 0.911 | 0.795 | 0.643 | 0.887 | model, held-out points |
+| cal mode against normal mode (mV) | <= 0.5 (own) | 1.50 | 1.50 | 1.75 | 1.75 | 1.50 | extracted slice, missed |
+| code errors, ramp and sine | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice |
+| power (mW) | <= 4.0 at tt | 3.40 | 3.16 | 3.06 | 3.66 | 3.16 | extracted slice |
+| aperture delay (ns) | | 0.005 | 0.075 | 0.075 | -0.110 | 0.005 | extracted slice |
+
+The code errors and power above come from convert with the unpipelined calsearch (a 30-cycle
+search). With the pipelined calsearch (a 78-cycle search) convert gave 0 code errors at tt on the
+nominal draw and on two mismatch samples (`signoff sim` runs of 2026-12-25, about 22:50 UTC). A figure of 0 ns
+aperture means the input at the clock edge, a positive one a later instant. ENOB against an exact
+4-bit flash on the same record is 3.944 bits.
+
+cal mode sees each slice against its own taps only, so the kick of the other fourteen slices on the
+shared taps and the level dependence of the taps' sag are not trimmed out. This is the cal/normal
+row above, which misses its 0.5 mV budget. The threshold errors include it and stay within 5 mV.
+
+## Fine range (fineb low, 0.2 V full scale)
+
+Same run. The levels are (k - 8) x 12.5 mV.
+
+| figure | limit (own) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| trim step at level 8 (mV) | <= 1.6 at tt | 1.43 | 1.41 | 1.19 | 1.46 | 1.55 | extracted slice |
+| trim range (mV) | >= 30 | 44.24 | 43.65 | 36.74 | 45.29 | 48.11 | extracted slice |
+| threshold error, 2 samples (mV) | <= 2.5 | | | | 1.74 | 1.66 | extracted slice |
+| decision, 0.5 mV (ns) | <= 1.9 | | 1.787 | | | | extracted slice |
+| local plate's dip at the end of phase 1 (mV) | | 30.7 | 31.6 | 25.4 | 30.5 | 34.1 | extracted slice |
+
+## Input
+
+The bench `inputs` drives the top cell through 100 ohm on each line with the clock held low (run at
+tt, 2026-12-25, extracted slice).
+
+| figure | value |
+|---|---|
+| capacitance of inp, inn | 3.43 pF, 3.49 pF |
+| bandwidth with 100 ohm a line | 0.447 GHz (a 0.356 ns pole) |
+| aperture delay (convert, tt) | 0.005 ns |
+
+About 2 pF a line is deliberate decoupling (one W 8, L 2 nfet a slice), which makes the bus sag
+like the decoupled taps when the tails turn on.
+
+## Power
+
+3.40 mW at tt from avdd, clock buffer included and the bench's reference sources excluded, while
+converting the 0.9 full-scale sine (convert, run above). That is 0.91 pJ a comparator a cycle with
+the buffer's share. The range over the corners is 3.06 to 3.66 mW.
+
+## Calibration
+
+calsearch (rtl/calsearch.sv, doc/logic.md) puts the array in cal mode and finds all fifteen codes
+at once. Every step counts the ones of q over N = 2^log2n decisions after one settling decision.
+
+1. Code zero: more than N/2 ones puts the trip point below zero, so the dp bank is used, else dn.
+2. Bits 4 to 0 on that bank: each is kept unless the majority flips.
+3. Magnitude m and m + 1 are counted over 8N decisions each, and the code whose count lies nearer
+   half is kept. A tie keeps m. At m = 31 the slice keeps 31 and raises its out-of-range flag.
+4. cal falls, the codes go out and done rises.
+
+| log2n | N | decisions | time at 250 MS/s |
+|---|---|---|---|
+| 0 | 1 | 78 | 0.31 us |
+| 3 | 8 | 232 | 0.93 us |
+| 4 | 16 | 408 | 1.63 us |
+| 5 | 32 | 760 | 3.04 us |
+
+A search takes 22N + 56 decisions. N = 32 (log2n = 5) decides a trip half a 2.6 mV step from zero
+right with probability 0.999 at 1.5 mV of noise, and the last counts then keep a residual of at
+most step/2 + 0.30 mV with that probability (0.51 mV at a 3.8 mV step with N = 16). Codes found in
+one range do not hold in the other, so a change of fine clears every code and done.
+
+## Threshold budget
+
+| term | budget | figure of the runs |
+|---|---|---|
+| trim residual | step/2, 1.3 mV at tt, up to 1.9 mV at the end levels at ff_hot | |
+| search allowance (C3) | 0.30 mV at N = 32, 0.51 mV at N = 16 | doc/logic.md |
+| ladder mismatch | 1.0 mV | level error below 0.3 mV at 3 sigma (design note) |
+| span loss | 0.3 mV | |
+| bus kickback | 1.0 mV | in the measured threshold error |
+| cal/normal difference | 0.5 mV | 1.5 to 1.75 mV, missed |
+| hysteresis | 0.25 mV | 0.188 mV at ss_cold |
+
+Transistors make no noise in a transient, so the measured threshold errors hold no search
+allowance. Added to the worst of them, 4.15 mV at ss_cold, it gives 4.66 mV at N = 16.
+
+## Plots
+
+Made by doc/plots.py (`make curves`, then `make plots`) from the whole run above and from the curve
+runs of 2026-12-25, 20:58 to 21:10 UTC (trimcurve and overdrive, extracted slice).
+
+![trip point of slice 8 against its code](trim_curve.png)
+
+![threshold error per level, 5 corners x 3 samples](threshold_error.png)
+
+![decision time against overdrive at tt and ss_hot](decision_overdrive.png)
+
+![noise estimate per corner with its main contributions](noise_corners.png)
+
+![the model's output spectrum at the corner and sample of least ENOB](spectrum.png)
+
+![slice layout](slice_layout.png)
+
+## Layout
+
+The slice is drawn in Magic (layout/slice.tcl, doc/layout.md): 88.4 um by 27.8 um, 2453 um2, 56 MOS
+after its equal fingers are merged (104 as Magic extracts them), zero DRC errors in Magic and the
+KLayout deck and an LVS match (`signoff run signoff/slice.toml`). The ladder, clock buffer and the
+array around the slices are not drawn.
+
+## Not met
+
+signoff/pending lists what is not met, with its best figure. The cal/normal difference misses its
+0.5 mV budget at every corner. calsearch misses setup at the slow Liberty corner through the stock
+flow (doc/flow.md).
