@@ -23,8 +23,14 @@ set_input_delay -clock clk -min 0.0 $control_ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $control_ports
 
 # TRIM AND CAL
-# Launched on the falling edge, these must settle at the array before the next rising edge. cal
-# settles in 0.82 ns at ss_cold through insel, the slowest of them, so 1.0 ns is kept.
+# Launched on the falling edge, these must settle at the array 1.0 ns before a rising edge. cal
+# settles in 0.82 ns at ss_cold through insel, the slowest of them.
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load 0.05 [all_outputs]
+
+# The first decision after any output moves is a settling one that no count takes, so an output
+# has until the second rising edge after its launch. done and the flags move with the codes and are
+# read with them.
+set_multicycle_path -setup 2 -to [all_outputs]
+set_multicycle_path -hold 1 -to [all_outputs]

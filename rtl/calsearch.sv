@@ -31,7 +31,6 @@ module calsearch (
     logic             fine_mode;
     logic             start_seen;
     logic [3:0]       log2n_seen;
-    logic             start_last;
     logic             settle;          // the next falling edge drops the settling decision
     logic             restart;         // as settle, but not at m + 1
     logic             counting;        // the next falling edge takes q into a count
@@ -46,8 +45,10 @@ module calsearch (
     logic             at_last_m1;
     logic [4:0]       trial;           // bit under trial, one edge after bit_index
 
-    logic             range_change;
-    logic             begin_search;
+    phase_t           phase_next;
+    logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
+    logic             begin_search;    // start has risen while idle, one edge ahead
+    logic             clear;           // either of the two, for the slices
     logic [WIDTH-1:0] cycle_toggle;
 
     // DECISIONS
@@ -76,9 +77,22 @@ module calsearch (
         end
     end
 
-    assign range_change = fine_seen != fine_mode;
-    assign begin_search = start_seen && !start_last && phase == IDLE;
     assign fineb = !fine_mode;
+
+    always_comb begin
+        phase_next = phase;
+        if (range_change)
+            phase_next = IDLE;
+        else if (begin_search)
+            phase_next = FIRST;
+        else if (step_end)
+            case (phase)
+                FIRST:   phase_next = BITS;
+                BITS:    if (bit_index == 3'd0) phase_next = LAST_M;
+                LAST_M:  phase_next = LAST_M1;
+                default: phase_next = IDLE;
+            endcase
+    end
 
     // Bit i of cycle toggles where all bits below it are 1
     for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
@@ -99,7 +113,9 @@ module calsearch (
             fine_mode    <= 1'b0;
             start_seen   <= 1'b0;
             log2n_seen   <= '0;
-            start_last   <= 1'b0;
+            range_change <= 1'b0;
+            begin_search <= 1'b0;
+            clear        <= 1'b0;
             settle       <= 1'b0;
             restart      <= 1'b0;
             counting     <= 1'b0;
@@ -114,7 +130,10 @@ module calsearch (
             fine_mode    <= fine_seen;
             start_seen   <= start;
             log2n_seen   <= log2n;
-            start_last   <= start_seen;
+            phase        <= phase_next;
+            range_change <= fine != fine_seen;
+            begin_search <= start && !start_seen && phase_next == IDLE;
+            clear        <= fine != fine_seen || start && !start_seen && phase_next == IDLE;
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= 1'b0;
@@ -123,12 +142,10 @@ module calsearch (
             last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
-                phase    <= IDLE;
                 counting <= 1'b0;
                 cal      <= 1'b0;
                 done     <= 1'b0;
             end else if (begin_search) begin
-                phase     <= FIRST;
                 counting  <= 1'b0;
                 bit_index <= 3'd4;
                 cycle     <= '0;
@@ -138,21 +155,12 @@ module calsearch (
             end else if (step_end) begin
                 cycle    <= '0;
                 counting <= 1'b0;
-                case (phase)
-                    FIRST: phase <= BITS;
-                    BITS: begin
-                        if (bit_index == 3'd0)
-                            phase <= LAST_M;
-                        else
-                            bit_index <= bit_index - 3'd1;
-                    end
-                    LAST_M: phase <= LAST_M1;
-                    default: begin
-                        phase <= IDLE;
-                        cal   <= 1'b0;
-                        done  <= 1'b1;
-                    end
-                endcase
+                if (phase == BITS && bit_index != 3'd0)
+                    bit_index <= bit_index - 3'd1;
+                if (phase == LAST_M1) begin
+                    cal  <= 1'b0;
+                    done <= 1'b1;
+                end
             end else if (phase != IDLE) begin
                 // q of the step's decision j is in q_rise at falling edge j + 1 and in the count
                 // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
@@ -180,15 +188,18 @@ module calsearch (
         logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
         logic [WIDTH+1:0] difference;  // the count at m less the one at m + 1
         logic             majority;    // balance above zero, one edge later
-        logic             nearer;      // m + 1 counted nearer half than m, one edge later
+        logic             nearer;      // m + 1 counted nearer half than m
         logic             flag;
         logic [4:0]       tp_code;
         logic [4:0]       tn_code;
 
-        logic [4:0]       kept;
-        logic             take;
+        // The step's end only chooses between codes registered ahead of it
+        logic             sel;         // the count chose yes, one edge later
+        logic             side;        // side of the next code, one edge later
+        logic [4:0]       code_yes;
+        logic [4:0]       code_no;
+        logic [4:0]       mag_yes;     // mag where sel is set, else mag stays
         logic [4:0]       code_next;
-        logic             dp_next;
 
         // Counts
         // At m + 1 the balance goes on from the count at m, so it holds b(m) + b(m + 1), while
@@ -227,35 +238,45 @@ module calsearch (
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 majority <= 1'b0;
-                nearer   <= 1'b0;
                 mag_up   <= 5'd1;
                 top      <= 1'b0;
+                sel      <= 1'b0;
+                side     <= 1'b1;
+                code_yes <= '0;
+                code_no  <= '0;
+                mag_yes  <= '0;
             end else begin
                 mag_up   <= mag + 5'd1;
                 top      <= mag == 5'(TOP);
                 majority <= !balance[WIDTH+1] && balance != '0;
-                nearer   <= balance != '0 && difference != '0 && balance[WIDTH+1] == difference[WIDTH+1];
+                sel      <= at_bits && (!balance[WIDTH+1] && balance != '0) == first
+                            || at_last_m1 && !top && nearer;
+                side     <= at_first ? !balance[WIDTH+1] && balance != '0 : dp;
+
+                // Candidate codes
+                code_yes <= '0;
+                code_no  <= '0;
+                mag_yes  <= mag;
+                if (at_first) begin
+                    code_yes <= 5'b10000;
+                    code_no  <= 5'b10000;
+                end else if (at_bits) begin
+                    code_yes <= mag | trial | (trial >> 1);
+                    code_no  <= mag | (trial >> 1);
+                    mag_yes  <= mag | trial;
+                end else if (at_last_m) begin
+                    code_yes <= top ? mag : mag_up;
+                    code_no  <= top ? mag : mag_up;
+                end else if (at_last_m1) begin
+                    code_yes <= mag_up;
+                    code_no  <= mag;
+                    mag_yes  <= mag_up;
+                end
             end
         end
 
-        assign kept = (majority == first) ? mag | trial : mag;
-        assign take = !top && nearer;
-
-        // Next code on the pins
-        always_comb begin
-            dp_next = dp;
-            code_next = 5'd0;
-            if (at_first) begin
-                dp_next = majority;
-                code_next = 5'b10000;
-            end else if (at_bits) begin
-                code_next = kept | (trial >> 1);
-            end else if (at_last_m) begin
-                code_next = top ? mag : mag_up;
-            end else if (at_last_m1) begin
-                code_next = take ? mag_up : mag;
-            end
-        end
+        assign nearer = balance != '0 && difference != '0 && balance[WIDTH+1] == difference[WIDTH+1];
+        assign code_next = sel ? code_yes : code_no;
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
@@ -265,12 +286,8 @@ module calsearch (
                 flag       <= 1'b0;
                 tp_code    <= '0;
                 tn_code    <= '0;
-            end else if (range_change) begin
-                mag     <= '0;
-                flag    <= 1'b0;
-                tp_code <= '0;
-                tn_code <= '0;
-            end else if (begin_search) begin
+            end else if (clear) begin
+                // dp goes to 1 on a change of fine as well, where no search uses it.
                 dp      <= 1'b1;
                 mag     <= '0;
                 flag    <= 1'b0;
@@ -281,14 +298,12 @@ module calsearch (
                     dp    <= majority;
                     first <= majority;
                 end
-                if (at_bits)
-                    mag <= kept;
-                if (at_last_m1) begin
-                    mag  <= code_next;
+                if (sel)
+                    mag <= mag_yes;
+                if (at_last_m1)
                     flag <= top;
-                end
-                tp_code <= dp_next ? code_next : 5'd0;
-                tn_code <= dp_next ? 5'd0 : code_next;
+                tp_code <= side ? code_next : 5'd0;
+                tn_code <= side ? 5'd0 : code_next;
             end
         end
 
