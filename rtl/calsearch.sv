@@ -187,6 +187,11 @@ module calsearch (
         logic             zero;        // q of a counted decision was 0
         logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
         logic [WIDTH+1:0] difference;  // the count at m less the one at m + 1
+        logic [2:0]       balance_seen;      // each nibble of balance non-zero, one edge later
+        logic [2:0]       difference_seen;
+        logic             balance_nonzero;   // from the step's n + 5 on
+        logic             difference_nonzero;
+        logic             above;             // balance above zero
         logic             majority;    // balance above zero, one edge later
         logic             nearer;      // m + 1 counted nearer half than m
         logic             flag;
@@ -222,7 +227,8 @@ module calsearch (
             .value     ('0),
             .increment (one),
             .decrement (zero),
-            .total     (balance)
+            .total     (balance),
+            .nonzero   (balance_seen)
         );
 
         nibble_counter #(.WIDTH(WIDTH + 2)) difference_count (
@@ -232,8 +238,15 @@ module calsearch (
             .value     (balance),
             .increment (zero),
             .decrement (one),
-            .total     (difference)
+            .total     (difference),
+            .nonzero   (difference_seen)
         );
+
+        // The two lower nibbles are final from n + 3 and n + 4, so their registered flags hold at
+        // n + 6, where majority, sel and side take them.
+        assign balance_nonzero = |balance_seen[1:0] || balance[WIDTH+1 -: 4] != '0;
+        assign difference_nonzero = |difference_seen[1:0] || difference[WIDTH+1 -: 4] != '0;
+        assign above = !balance[WIDTH+1] && balance_nonzero;
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
@@ -248,10 +261,9 @@ module calsearch (
             end else begin
                 mag_up   <= mag + 5'd1;
                 top      <= mag == 5'(TOP);
-                majority <= !balance[WIDTH+1] && balance != '0;
-                sel      <= at_bits && (!balance[WIDTH+1] && balance != '0) == first
-                            || at_last_m1 && !top && nearer;
-                side     <= at_first ? !balance[WIDTH+1] && balance != '0 : dp;
+                majority <= above;
+                sel      <= at_bits && above == first || at_last_m1 && !top && nearer;
+                side     <= at_first ? above : dp;
 
                 // Candidate codes
                 code_yes <= '0;
@@ -275,7 +287,7 @@ module calsearch (
             end
         end
 
-        assign nearer = balance != '0 && difference != '0 && balance[WIDTH+1] == difference[WIDTH+1];
+        assign nearer = balance_nonzero && difference_nonzero && balance[WIDTH+1] == difference[WIDTH+1];
         assign code_next = sel ? code_yes : code_no;
 
         always_ff @(negedge clk or negedge rst_n) begin
@@ -328,7 +340,8 @@ module nibble_counter #(
     input  logic [WIDTH-1:0] value,
     input  logic             increment,
     input  logic             decrement,
-    output logic [WIDTH-1:0] total
+    output logic [WIDTH-1:0] total,
+    output logic [WIDTH/4-1:0] nonzero   // each nibble non-zero, one edge later
 );
 
     localparam int NIBBLES = WIDTH / 4;
@@ -357,12 +370,16 @@ module nibble_counter #(
         end
 
         always_ff @(negedge clk or negedge rst_n) begin
-            if (!rst_n)
-                bits <= '0;
-            else if (load)
-                bits <= value[4*g +: 4];
-            else
-                bits <= bits ^ toggle;
+            if (!rst_n) begin
+                bits       <= '0;
+                nonzero[g] <= 1'b0;
+            end else begin
+                nonzero[g] <= bits != '0;
+                if (load)
+                    bits <= value[4*g +: 4];
+                else
+                    bits <= bits ^ toggle;
+            end
         end
 
         // Carry into the next nibble
