@@ -6,15 +6,17 @@ set by log2n. The search itself is defined once, in model/search.py. The cocotb 
 to that definition, and the transistor benches call the same functions with one decision a step.
 
 calsearch takes q on the rising edge of clk and runs everything else on the falling edge. cal,
-fineb, tpb, tnb, done and the flags are launched on the falling edge and stay still for the whole
-evaluate phase (design review R4).
+fineb, tpb, tnb, done and the flags are launched on the falling edge. They settle at the array by
+the second rising edge after their launch, since the first decision after any of them moves is a
+settling one that no count takes (design review R15). A pin may thus still move in the evaluate
+phase of that settling decision, which design review R4 kept free of pin moves.
 
 q is taken on the rising edge because the falling edge leaves it no room. A 0.5 mV decision may
 end 1.9 ns after the rising edge at the array's clock pin, and q then holds until the next decision
 changes it, no earlier than 0.162 ns after the next rising edge. The falling edge at 2.0 ns would
 leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
 of that window with 2.1 ns of setup room and 0.162 ns of hold. Fifteen flops (q_rise) now switch on
-the rising edge. They drive no trim line and are few beside its other 961 flops, but
+the rising edge. They drive no trim line and are few beside its other 1260 flops, but
 their effect on the pins during phase 1 has not been measured (R14).
 
 ## Ports
@@ -31,7 +33,7 @@ their effect on the pins during phase 1 has not been measured (R14).
 | fineb | out | fine range at 0, two falling edges after fine changes |
 | tpb[74:0], tnb[74:0] | out | trim pins, active low. tpb[5(k-1)+b] drives tpb<k>_<b> of humslice |
 | out_of_range[14:0] | out | slice k ended at magnitude 31 |
-| done | out | the codes on the pins are the search's result |
+| done | out | the codes on the pins are the search's result. The decision at the first rising edge after done rises settles them and is not a result |
 
 Reset puts every tpb and tnb bit at 1 (no capacitor), cal, done and the flags at 0 and fineb at 1.
 humslice lists the trim pins slice by slice, bit 4 first (tpb1_4 to tpb1_0, then tnb1_4 to
@@ -81,7 +83,7 @@ through these registers.
 | j + 1 | q_rise (taken on rising edge j + 1) becomes the slice's one or zero event, where counting is high |
 | j + 2 | the event moves the count's lowest nibble |
 | n + 5 | the last carry has reached the top nibble, and the counts are exact |
-| n + 6 | majority and nearer are registered from the counts |
+| n + 6 | majority, sel (the count chose the first of two candidate codes) and the side are registered from the counts |
 | n + 7 | the next code is launched, with done at the end of the last step |
 
 Each count is 12 bits in three nibbles. A nibble passes its carry to the next one edge later, so no
@@ -89,8 +91,15 @@ carry runs through more than four bits in one period, and the count is exact two
 last event. The last step needs no magnitude or compare. At m + 1 the balance goes on from the
 count at m, so it holds b(m) + b(m + 1), while a second count (difference) starts from b(m) and
 counts the other way, to b(m) - b(m + 1). |b(m + 1)| < |b(m)| exactly where both are non-zero and
-of one sign, which is one register (nearer). mag + 1 and mag = 31 are registered one edge after mag
-changes, which is always well before a step ends.
+of one sign (nearer). mag + 1 and mag = 31 are registered one edge after mag changes, and the
+two codes that the step may end on (code_yes, code_no) and the magnitude it may keep (mag_yes) one
+edge after that, which is always well before a step ends. The step's end then only chooses between
+registers.
+
+The zero test of a count reads its top nibble directly and a registered non-zero flag for each of
+the two lower nibbles. The lowest nibble is final from edge n + 3 and the middle one from n + 4, so
+both flags hold at n + 6. A change of fine and a start are also found one edge ahead, from fine,
+start and the next phase, so that the slices clear their codes from one register (clear).
 
 ## Registers
 
@@ -101,7 +110,8 @@ changes, which is always well before a step ends.
 | cycle | 10 | 0 | falling edge within the step |
 | order | 3 | 0 | log2n taken at start, at most 6 |
 | fine_seen, fine_mode | 1 each | 0 | fine registered twice, fine_mode drives fineb |
-| start_seen, start_last, log2n_seen | 1, 1, 4 | 0 | start and log2n registered, start_last for start's rising edge |
+| start_seen, log2n_seen | 1, 4 | 0 | start and log2n registered |
+| range_change, begin_search, clear | 1 each | 0 | fine_seen differs from fine_mode, start has risen while idle, and either of them, each registered one edge ahead |
 | settle, restart, counting, step_end | 1 each | 0 | step control for the next falling edge |
 | at_first, at_bits, at_last_m, at_last_m1, trial | 1 each, 5 | 0, 10000 | phase and the bit under trial, one edge later, for the slices |
 | count_order, last_count, last_cycle | 4, 10, 10 | 0 | log2 of n, and the cycles at which counting and the step end |
@@ -110,8 +120,10 @@ changes, which is always well before a step ends.
 | one, zero | 1 each a slice | 0 | q_rise of a counted decision |
 | balance | 12 a slice | 0 | ones minus zeros, from zero or, at m + 1, from the count at m |
 | difference | 12 a slice | 0 | from the count at m, zeros minus ones |
-| majority, nearer | 1 each a slice | 0 | balance above zero, and m + 1 nearer half than m |
+| balance_seen, difference_seen | 3 each a slice | 0 | each nibble of the count non-zero, one edge later (the top one unused) |
+| majority, sel, side | 1 each a slice | 0, 0, 1 | balance above zero, the count chose code_yes, and the side of the next code |
 | mag_up, top | 5, 1 a slice | 1, 0 | mag + 1 and mag = 31 |
+| code_yes, code_no, mag_yes | 5 each a slice | 0 | the two codes a step may end on, and the magnitude kept with code_yes |
 | dp | 1 a slice | 1 | side of the code |
 | first | 1 a slice | 0 | majority at code zero |
 | mag | 5 a slice | 0 | magnitude kept so far |
@@ -120,8 +132,8 @@ changes, which is always well before a step ends.
 
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 5108 generic cells with
-976 flip-flops (2026-12-25).
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 5974 generic cells with
+1275 flip-flops (2026-12-25).
 
 ## Counts
 
