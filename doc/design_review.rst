@@ -3,7 +3,7 @@ humslice design review
 
 The plan was reviewed before any circuit existed (DR1 to DR13), read again against the
 specification (C1 to C4), and the first circuit and the changed plan were reviewed after they landed
-(R1 to R13). R14 came from the first run of the flow. Each finding below is a case that fails, with its severity, what was done about it and
+(R1 to R13). R14 and R15 came from runs of the flow. Each finding below is a case that fails, with its severity, what was done about it and
 the test or run that covers it. Severity is *high* where a binding row fails or passes wrongly,
 *medium* where a budget or a figure is off but no row flips by itself, and *low* for form.
 
@@ -220,3 +220,18 @@ figures are in the README's results table with their source (schematic, extracte
        15 flops that take q now switch on the rising edge. Their effect on the trim pins in phase
        1 is not measured.
      - flow bench, q to q_rise setup and hold at both corners (doc/flow.md); logic_bench.
+   * - R15
+     - Every output launched on the falling edge had to settle 1.0 ns before the next rising edge.
+       At ss_n40C_1v60 the clock tree alone takes 1.30 ns of the 2 ns, the flop 1.16 ns and the
+       pin's inverter 0.28 ns, so no RTL meets it there.
+     - high
+     - The outputs take a two-cycle setup multicycle (and the matching one-cycle hold) to the
+       second rising edge after their launch, with the 1.0 ns settling kept as output delay. This
+       holds because each move of cal, tpb and tnb, at the start, at each step's end and at the end,
+       is followed by one settling decision that no count takes, and fineb moves only on a change
+       of fine, which stops the search. After done the first decision settles the final codes and
+       is not a result, as the convert bench already takes it. done and the flags move with the
+       codes and are read with them. A pin may now move during the evaluate phase of the settling
+       decision at the slow corner, which R4 had kept free.
+     - flow bench at both corners (doc/flow.md); logic_bench checks that no count takes the
+       first decision of a step (replay against model/search.py).
