@@ -13,6 +13,10 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# SYNTHESIS
+# ABC maps with the tt view, about twice as fast as ss_n40C_1v60, so it is given half the period.
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+
 # FLOORPLAN
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

@@ -187,24 +187,29 @@ module calsearch (
         logic             zero;        // q of a counted decision was 0
         logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
         logic [WIDTH+1:0] difference;  // the count at m less the one at m + 1
-        logic [2:0]       balance_seen;      // each nibble of balance non-zero, one edge later
-        logic [2:0]       difference_seen;
-        logic             balance_nonzero;   // from the step's n + 5 on
-        logic             difference_nonzero;
-        logic             above;             // balance above zero
+        logic             balance_low;     // lower nibbles of balance non-zero, one edge later
+        logic             difference_low;
         logic             majority;    // balance above zero, one edge later
-        logic             nearer;      // m + 1 counted nearer half than m
+        logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
         logic [4:0]       tp_code;
         logic [4:0]       tn_code;
 
-        // The step's end only chooses between codes registered ahead of it
-        logic             sel;         // the count chose yes, one edge later
-        logic             side;        // side of the next code, one edge later
+        // The step's end chooses between codes registered ahead of it. yes is the choice where
+        // the step's count (nearer at m + 1, else majority) is 1.
+        logic             choice;
+        logic [4:0]       tp_yes;
+        logic [4:0]       tp_no;
+        logic [4:0]       tn_yes;
+        logic [4:0]       tn_no;
+        logic [4:0]       mag_yes;
+        logic [4:0]       mag_no;
+        logic [4:0]       kept;        // magnitude where the bit under trial stays
+        logic [4:0]       dropped;
         logic [4:0]       code_yes;
         logic [4:0]       code_no;
-        logic [4:0]       mag_yes;     // mag where sel is set, else mag stays
-        logic [4:0]       code_next;
+        logic [4:0]       mag_if_yes;
+        logic [4:0]       mag_if_no;
 
         // Counts
         // At m + 1 the balance goes on from the count at m, so it holds b(m) + b(m + 1), while
@@ -221,74 +226,99 @@ module calsearch (
         end
 
         nibble_counter #(.WIDTH(WIDTH + 2)) balance_count (
-            .clk       (clk),
-            .rst_n     (rst_n),
-            .load      (restart),
-            .value     ('0),
-            .increment (one),
-            .decrement (zero),
-            .total     (balance),
-            .nonzero   (balance_seen)
+            .clk         (clk),
+            .rst_n       (rst_n),
+            .load        (restart),
+            .value       ('0),
+            .increment   (one),
+            .decrement   (zero),
+            .total       (balance),
+            .low_nonzero (balance_low)
         );
 
         nibble_counter #(.WIDTH(WIDTH + 2)) difference_count (
-            .clk       (clk),
-            .rst_n     (rst_n),
-            .load      (settle),
-            .value     (balance),
-            .increment (zero),
-            .decrement (one),
-            .total     (difference),
-            .nonzero   (difference_seen)
+            .clk         (clk),
+            .rst_n       (rst_n),
+            .load        (settle),
+            .value       (balance),
+            .increment   (zero),
+            .decrement   (one),
+            .total       (difference),
+            .low_nonzero (difference_low)
         );
 
-        // The two lower nibbles are final from n + 3 and n + 4, so their registered flags hold at
-        // n + 6, where majority, sel and side take them.
-        assign balance_nonzero = |balance_seen[1:0] || balance[WIDTH+1 -: 4] != '0;
-        assign difference_nonzero = |difference_seen[1:0] || difference[WIDTH+1 -: 4] != '0;
-        assign above = !balance[WIDTH+1] && balance_nonzero;
-
+        // The lower nibbles are final from n + 4, so their registered flag holds at n + 6, where
+        // majority and nearer take it with the top nibble.
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 majority <= 1'b0;
+                nearer   <= 1'b0;
                 mag_up   <= 5'd1;
                 top      <= 1'b0;
-                sel      <= 1'b0;
-                side     <= 1'b1;
-                code_yes <= '0;
-                code_no  <= '0;
-                mag_yes  <= '0;
             end else begin
                 mag_up   <= mag + 5'd1;
                 top      <= mag == 5'(TOP);
-                majority <= above;
-                sel      <= at_bits && above == first || at_last_m1 && !top && nearer;
-                side     <= at_first ? above : dp;
+                majority <= !balance[WIDTH+1] && (balance_low || balance[WIDTH:WIDTH-2] != '0);
+                nearer   <= (balance_low || balance[WIDTH+1 -: 4] != '0)
+                            && (difference_low || difference[WIDTH+1 -: 4] != '0)
+                            && balance[WIDTH+1] == difference[WIDTH+1];
+            end
+        end
 
-                // Candidate codes
-                code_yes <= '0;
-                code_no  <= '0;
-                mag_yes  <= mag;
+        // Candidate codes
+        // In the bits the trial bit stays where majority equals first, so yes keeps it only where
+        // first is 1. At m + 1 with m at 31 both choices keep m.
+        assign kept = mag | trial;
+        assign dropped = mag;
+        always_comb begin
+            code_yes = 5'd0;
+            code_no  = 5'd0;
+            mag_if_yes = mag;
+            mag_if_no  = mag;
+            if (at_first) begin
+                code_yes = 5'b10000;
+                code_no  = 5'b10000;
+            end else if (at_bits) begin
+                code_yes = (first ? kept : dropped) | (trial >> 1);
+                code_no  = (first ? dropped : kept) | (trial >> 1);
+                mag_if_yes = first ? kept : dropped;
+                mag_if_no  = first ? dropped : kept;
+            end else if (at_last_m) begin
+                code_yes = top ? mag : mag_up;
+                code_no  = top ? mag : mag_up;
+            end else if (at_last_m1) begin
+                code_yes = top ? mag : mag_up;
+                code_no  = mag;
+                mag_if_yes = top ? mag : mag_up;
+            end
+        end
+
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                tp_yes  <= '0;
+                tp_no   <= '0;
+                tn_yes  <= '0;
+                tn_no   <= '0;
+                mag_yes <= '0;
+                mag_no  <= '0;
+            end else begin
+                mag_yes <= mag_if_yes;
+                mag_no  <= mag_if_no;
                 if (at_first) begin
-                    code_yes <= 5'b10000;
-                    code_no  <= 5'b10000;
-                end else if (at_bits) begin
-                    code_yes <= mag | trial | (trial >> 1);
-                    code_no  <= mag | (trial >> 1);
-                    mag_yes  <= mag | trial;
-                end else if (at_last_m) begin
-                    code_yes <= top ? mag : mag_up;
-                    code_no  <= top ? mag : mag_up;
-                end else if (at_last_m1) begin
-                    code_yes <= mag_up;
-                    code_no  <= mag;
-                    mag_yes  <= mag_up;
+                    tp_yes <= code_yes;
+                    tp_no  <= '0;
+                    tn_yes <= '0;
+                    tn_no  <= code_no;
+                end else begin
+                    tp_yes <= dp ? code_yes : '0;
+                    tp_no  <= dp ? code_no : '0;
+                    tn_yes <= dp ? '0 : code_yes;
+                    tn_no  <= dp ? '0 : code_no;
                 end
             end
         end
 
-        assign nearer = balance_nonzero && difference_nonzero && balance[WIDTH+1] == difference[WIDTH+1];
-        assign code_next = sel ? code_yes : code_no;
+        assign choice = at_last_m1 ? nearer : majority;
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
@@ -310,12 +340,11 @@ module calsearch (
                     dp    <= majority;
                     first <= majority;
                 end
-                if (sel)
-                    mag <= mag_yes;
                 if (at_last_m1)
                     flag <= top;
-                tp_code <= side ? code_next : 5'd0;
-                tn_code <= side ? 5'd0 : code_next;
+                mag     <= choice ? mag_yes : mag_no;
+                tp_code <= choice ? tp_yes : tp_no;
+                tn_code <= choice ? tn_yes : tn_no;
             end
         end
 
@@ -341,7 +370,7 @@ module nibble_counter #(
     input  logic             increment,
     input  logic             decrement,
     output logic [WIDTH-1:0] total,
-    output logic [WIDTH/4-1:0] nonzero   // each nibble non-zero, one edge later
+    output logic             low_nonzero   // the nibbles below the top one non-zero, one edge later
 );
 
     localparam int NIBBLES = WIDTH / 4;
@@ -370,16 +399,12 @@ module nibble_counter #(
         end
 
         always_ff @(negedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                bits       <= '0;
-                nonzero[g] <= 1'b0;
-            end else begin
-                nonzero[g] <= bits != '0;
-                if (load)
-                    bits <= value[4*g +: 4];
-                else
-                    bits <= bits ^ toggle;
-            end
+            if (!rst_n)
+                bits <= '0;
+            else if (load)
+                bits <= value[4*g +: 4];
+            else
+                bits <= bits ^ toggle;
         end
 
         // Carry into the next nibble
@@ -397,5 +422,11 @@ module nibble_counter #(
 
         assign total[4*g +: 4] = bits;
     end
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            low_nonzero <= 1'b0;
+        else
+            low_nonzero <= total[WIDTH-5:0] != '0;
 
 endmodule
