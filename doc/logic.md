@@ -16,7 +16,7 @@ end 1.9 ns after the rising edge at the array's clock pin, and q then holds unti
 changes it, no earlier than 0.162 ns after the next rising edge. The falling edge at 2.0 ns would
 leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
 of that window with 2.1 ns of setup room and 0.162 ns of hold. Fifteen flops (q_rise) now switch on
-the rising edge. They drive no trim line and are few beside its other 1260 flops, but
+the rising edge. They drive no trim line and are few beside its other 1440 flops, but
 their effect on the pins during phase 1 has not been measured (R14).
 
 ## Ports
@@ -83,7 +83,7 @@ through these registers.
 | j + 1 | q_rise (taken on rising edge j + 1) becomes the slice's one or zero event, where counting is high |
 | j + 2 | the event moves the count's lowest nibble |
 | n + 5 | the last carry has reached the top nibble, and the counts are exact |
-| n + 6 | majority, sel (the count chose the first of two candidate codes) and the side are registered from the counts |
+| n + 6 | majority and nearer are registered from the counts |
 | n + 7 | the next code is launched, with done at the end of the last step |
 
 Each count is 12 bits in three nibbles. A nibble passes its carry to the next one edge later, so no
@@ -91,14 +91,15 @@ carry runs through more than four bits in one period, and the count is exact two
 last event. The last step needs no magnitude or compare. At m + 1 the balance goes on from the
 count at m, so it holds b(m) + b(m + 1), while a second count (difference) starts from b(m) and
 counts the other way, to b(m) - b(m + 1). |b(m + 1)| < |b(m)| exactly where both are non-zero and
-of one sign (nearer). mag + 1 and mag = 31 are registered one edge after mag changes, and the
-two codes that the step may end on (code_yes, code_no) and the magnitude it may keep (mag_yes) one
-edge after that, which is always well before a step ends. The step's end then only chooses between
-registers.
+of one sign (nearer). mag + 1 and mag = 31 are registered one edge after mag changes. One edge
+after that each slice registers the two sets of pins and magnitude that the step may end on, one
+for a count of 1 (nearer at m + 1, else majority) and one for 0. In the bits the trial bit stays
+where majority equals first, so the two sets trade places where first is 0. The step's end then
+only chooses between registers by that one bit. All of this is settled well before a step ends.
 
-The zero test of a count reads its top nibble directly and a registered non-zero flag for each of
-the two lower nibbles. The lowest nibble is final from edge n + 3 and the middle one from n + 4, so
-both flags hold at n + 6. A change of fine and a start are also found one edge ahead, from fine,
+The zero test of a count reads its top nibble directly and one registered flag for the two lower
+nibbles. The lowest nibble is final from edge n + 3 and the middle one from n + 4, so the flag
+holds at n + 6. A change of fine and a start are also found one edge ahead, from fine,
 start and the next phase, so that the slices clear their codes from one register (clear).
 
 ## Registers
@@ -120,10 +121,10 @@ start and the next phase, so that the slices clear their codes from one register
 | one, zero | 1 each a slice | 0 | q_rise of a counted decision |
 | balance | 12 a slice | 0 | ones minus zeros, from zero or, at m + 1, from the count at m |
 | difference | 12 a slice | 0 | from the count at m, zeros minus ones |
-| balance_seen, difference_seen | 3 each a slice | 0 | each nibble of the count non-zero, one edge later (the top one unused) |
-| majority, sel, side | 1 each a slice | 0, 0, 1 | balance above zero, the count chose code_yes, and the side of the next code |
+| low_nonzero | 1 a count | 0 | the two lower nibbles non-zero, one edge later |
+| majority, nearer | 1 each a slice | 0 | balance above zero, and m + 1 nearer half than m |
 | mag_up, top | 5, 1 a slice | 1, 0 | mag + 1 and mag = 31 |
-| code_yes, code_no, mag_yes | 5 each a slice | 0 | the two codes a step may end on, and the magnitude kept with code_yes |
+| tp_yes, tn_yes, mag_yes, tp_no, tn_no, mag_no | 5 each a slice | 0 | pins and magnitude for a count of 1 and of 0 |
 | dp | 1 a slice | 1 | side of the code |
 | first | 1 a slice | 0 | majority at code zero |
 | mag | 5 a slice | 0 | magnitude kept so far |
@@ -132,8 +133,8 @@ start and the next phase, so that the slices clear their codes from one register
 
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 5974 generic cells with
-1275 flip-flops (2026-12-25).
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 6740 generic cells with
+1455 flip-flops (2026-12-25).
 
 ## Counts
 
