@@ -189,7 +189,7 @@ module calsearch (
         logic [WIDTH+1:0] difference;  // the count at m less the one at m + 1
         logic             balance_low;     // lower nibbles of balance non-zero, one edge later
         logic             difference_low;
-        logic             majority;    // balance above zero, one edge later
+        logic             majority;    // balance above zero, one edge later, but not at m + 1
         logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
         logic [4:0]       tp_code;
@@ -198,6 +198,11 @@ module calsearch (
         // The step's end chooses between codes registered ahead of it. yes is the choice where
         // the step's count (nearer at m + 1, else majority) is 1.
         logic             choice;
+        logic             keep_bit;    // in the bits, yes keeps the trial bit
+        logic             drop_bit;    // in the bits, no keeps it
+        logic             up_yes;      // yes steps mag up
+        logic             up_no;
+        logic             mag_up_yes;  // yes keeps mag + 1
         logic [4:0]       tp_yes;
         logic [4:0]       tp_no;
         logic [4:0]       tn_yes;
@@ -258,8 +263,8 @@ module calsearch (
             end else begin
                 mag_up   <= mag + 5'd1;
                 top      <= mag == 5'(TOP);
-                majority <= !balance[WIDTH+1] && (balance_low || balance[WIDTH:WIDTH-2] != '0);
-                nearer   <= (balance_low || balance[WIDTH+1 -: 4] != '0)
+                majority <= !at_last_m1 && !balance[WIDTH+1] && (balance_low || balance[WIDTH:WIDTH-2] != '0);
+                nearer   <= at_last_m1 && (balance_low || balance[WIDTH+1 -: 4] != '0)
                             && (difference_low || difference[WIDTH+1 -: 4] != '0)
                             && balance[WIDTH+1] == difference[WIDTH+1];
             end
@@ -267,30 +272,39 @@ module calsearch (
 
         // Candidate codes
         // In the bits the trial bit stays where majority equals first, so yes keeps it only where
-        // first is 1. At m + 1 with m at 31 both choices keep m.
+        // first is 1. At m mag steps up either way, at m + 1 only on yes, and never from 31. The
+        // step's flags are the slice's own registers, one edge behind the phase.
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                keep_bit   <= 1'b0;
+                drop_bit   <= 1'b0;
+                up_yes     <= 1'b0;
+                up_no      <= 1'b0;
+                mag_up_yes <= 1'b0;
+            end else begin
+                keep_bit   <= at_bits && first;
+                drop_bit   <= at_bits && !first;
+                up_yes     <= (at_last_m || at_last_m1) && !top;
+                up_no      <= at_last_m && !top;
+                mag_up_yes <= at_last_m1 && !top;
+            end
+        end
+
         assign kept = mag | trial;
         assign dropped = mag;
         always_comb begin
-            code_yes = 5'd0;
-            code_no  = 5'd0;
-            mag_if_yes = mag;
-            mag_if_no  = mag;
             if (at_first) begin
                 code_yes = 5'b10000;
                 code_no  = 5'b10000;
-            end else if (at_bits) begin
-                code_yes = (first ? kept : dropped) | (trial >> 1);
-                code_no  = (first ? dropped : kept) | (trial >> 1);
-                mag_if_yes = first ? kept : dropped;
-                mag_if_no  = first ? dropped : kept;
-            end else if (at_last_m) begin
-                code_yes = top ? mag : mag_up;
-                code_no  = top ? mag : mag_up;
-            end else if (at_last_m1) begin
-                code_yes = top ? mag : mag_up;
-                code_no  = mag;
-                mag_if_yes = top ? mag : mag_up;
+            end else if (keep_bit || drop_bit) begin
+                code_yes = (keep_bit ? kept : dropped) | (trial >> 1);
+                code_no  = (drop_bit ? kept : dropped) | (trial >> 1);
+            end else begin
+                code_yes = up_yes ? mag_up : mag;
+                code_no  = up_no ? mag_up : mag;
             end
+            mag_if_yes = keep_bit ? kept : mag_up_yes ? mag_up : mag;
+            mag_if_no  = drop_bit ? kept : mag;
         end
 
         always_ff @(negedge clk or negedge rst_n) begin
@@ -318,7 +332,7 @@ module calsearch (
             end
         end
 
-        assign choice = at_last_m1 ? nearer : majority;
+        assign choice = majority || nearer;
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
