@@ -16,7 +16,7 @@ end 1.9 ns after the rising edge at the array's clock pin, and q then holds unti
 changes it, no earlier than 0.162 ns after the next rising edge. The falling edge at 2.0 ns would
 leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
 of that window with 2.1 ns of setup room and 0.162 ns of hold. Fifteen flops (q_rise) now switch on
-the rising edge. They drive no trim line and are few beside its other 1440 flops, but
+the rising edge. They drive no trim line and are few beside its other 1515 flops, but
 their effect on the pins during phase 1 has not been measured (R14).
 
 ## Ports
@@ -93,7 +93,8 @@ count at m, so it holds b(m) + b(m + 1), while a second count (difference) start
 counts the other way, to b(m) - b(m + 1). |b(m + 1)| < |b(m)| exactly where both are non-zero and
 of one sign (nearer). mag + 1 and mag = 31 are registered one edge after mag changes. One edge
 after that each slice registers the two sets of pins and magnitude that the step may end on, one
-for a count of 1 (nearer at m + 1, else majority) and one for 0. In the bits the trial bit stays
+for a count of 1 and one for 0. majority is held at 0 at m + 1 and nearer at 0 elsewhere, so the
+count is their OR. In the bits the trial bit stays
 where majority equals first, so the two sets trade places where first is 0. The step's end then
 only chooses between registers by that one bit. All of this is settled well before a step ends.
 
@@ -122,8 +123,9 @@ start and the next phase, so that the slices clear their codes from one register
 | balance | 12 a slice | 0 | ones minus zeros, from zero or, at m + 1, from the count at m |
 | difference | 12 a slice | 0 | from the count at m, zeros minus ones |
 | low_nonzero | 1 a count | 0 | the two lower nibbles non-zero, one edge later |
-| majority, nearer | 1 each a slice | 0 | balance above zero, and m + 1 nearer half than m |
+| majority, nearer | 1 each a slice | 0 | balance above zero except at m + 1, and at m + 1 only, m + 1 nearer half than m |
 | mag_up, top | 5, 1 a slice | 1, 0 | mag + 1 and mag = 31 |
+| keep_bit, drop_bit, up_yes, up_no, mag_up_yes | 1 each a slice | 0 | the step's phase with first and top, one edge behind the phase, for the candidates |
 | tp_yes, tn_yes, mag_yes, tp_no, tn_no, mag_no | 5 each a slice | 0 | pins and magnitude for a count of 1 and of 0 |
 | dp | 1 a slice | 1 | side of the code |
 | first | 1 a slice | 0 | majority at code zero |
@@ -133,8 +135,8 @@ start and the next phase, so that the slices clear their codes from one register
 
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 6740 generic cells with
-1455 flip-flops (2026-12-25).
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 6929 generic cells with
+1530 flip-flops (2026-12-25).
 
 ## Counts
 
