@@ -8,7 +8,7 @@ bench (benches/flow.py, `make flow`) runs the script and prints the figures of t
 
 | file | what it holds |
 |---|---|
-| flow/config.mk | the design for the flow: slang front end, CORNERS = slow fast, core utilization 40% |
+| flow/config.mk | the design for the flow: slang front end, CORNERS = slow fast, ABC given half the period, core utilization 40% |
 | flow/calsearch.sdc | clock, port delays and loads, 5% derate early and late |
 | flow/sta.tcl | OpenSTA on the routed block at both corners |
 | flow/antenna.tcl | antenna check of 6_final.odb |
@@ -40,8 +40,27 @@ it, so the rising edge that takes it lies in the middle of that window.
 | q[14:0], latest | 1.9 ns after the rising edge, taken on the next one | the limit of a 0.5 mV decision, counted from the array's clock pin, so the clock buffer is in it |
 | q[14:0], earliest | 0.162 ns after the rising edge | the buffer's 64.7 ps at ff_cold plus the SR latch's 97 ps at ff_cold, which no decision beats |
 | rst_n, start, log2n, fine | 1.0 ns latest, 0 earliest | logic of the same clock |
-| every output | 1.0 ns before the rising edge | cal settles through insel in 0.82 ns at ss_cold, the slowest of the array's control inputs |
+| every output | 1.0 ns before the second rising edge after launch, earliest after the rising edge before it | cal settles through insel in 0.82 ns at ss_cold, the slowest of the array's control inputs. The first decision after a move settles and is not counted |
 | every output | 50 fF load | a trim line across the array |
+
+The outputs take a two-cycle setup multicycle and the matching one-cycle hold. An output launched
+on the falling edge has until the second rising edge after it, because the decision at the first
+one is a settling decision that calsearch never counts. The RTL holds this for every move:
+
+- tpb and tnb move at a step's end, at the start, at a change of fine and at reset. Each step
+  begins with its settling decision, and a change of fine or a reset stops the search.
+- cal rises at the start and falls at the end with the final codes. After the end the first
+  decision settles the final codes and is not a result (doc/logic.md, port done). The convert bench
+  already starts its ramp one settling cycle after the codes land.
+- fineb moves only on a change of fine, which clears the codes and stops the search. The next
+  search starts one edge later at the earliest, with its own settling decision.
+- done and out_of_range are read by logic, not by the array. They move with the codes and are read
+  with them.
+
+Without the multicycle the outputs cannot meet the slow corner with any RTL. At ss_n40C_1v60 the
+clock tree alone takes 1.30 ns of the 2 ns after the falling edge, the flop 1.16 ns and the pin's
+inverter 0.28 ns (run of 22:37 UTC below). A pin may therefore still move during the evaluate phase
+of the settling decision at the slow corner (design review R15).
 
 The buffer and SR latch delays and the cal settling time are the locked corners of `make crossings`
 (doc/crossings.md, schematic, 2026-12-25). The 1.9 ns is the decision row's limit, measured from
