@@ -36,7 +36,7 @@ module calsearch (
     logic             counting;        // the next falling edge takes q into a count
     logic             step_end;        // the next falling edge launches the next code
     logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
-    logic [WIDTH-1:0] last_count;      // cycle at which counting ends, two edges behind phase
+    logic             count_end;       // the next falling edge ends counting, at cycle n + 1
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic [14:0]      q_rise;
     logic             at_first;        // phase, one edge later
@@ -120,8 +120,8 @@ module calsearch (
             restart      <= 1'b0;
             counting     <= 1'b0;
             step_end     <= 1'b0;
+            count_end    <= 1'b0;
             count_order  <= '0;
-            last_count   <= '0;
             last_cycle   <= '0;
             cal          <= 1'b0;
             done         <= 1'b0;
@@ -137,8 +137,8 @@ module calsearch (
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= 1'b0;
+            count_end    <= 1'b0;
             count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
-            last_count   <= (WIDTH'(1) << count_order) + WIDTH'(1);
             last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
@@ -164,13 +164,14 @@ module calsearch (
             end else if (phase != IDLE) begin
                 // q of the step's decision j is in q_rise at falling edge j + 1 and in the count
                 // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
-                cycle    <= cycle ^ cycle_toggle;
-                settle   <= cycle == WIDTH'(1);
-                restart  <= cycle == WIDTH'(1) && phase != LAST_M1;
-                step_end <= cycle == last_cycle;
+                cycle     <= cycle ^ cycle_toggle;
+                settle    <= cycle == WIDTH'(1);
+                restart   <= cycle == WIDTH'(1) && phase != LAST_M1;
+                step_end  <= cycle == last_cycle;
+                count_end <= cycle == WIDTH'(1) << count_order;
                 if (cycle == WIDTH'(1))
                     counting <= 1'b1;
-                else if (cycle == last_count)
+                else if (count_end)
                     counting <= 1'b0;
             end
         end
