@@ -80,31 +80,35 @@ Slack is in ns, minutes are the bench's wall time.
 | 22:09 | q on the rising edge, counts in nibbles, six decisions of latency (f095e4c) | -2.235 | -0.025 | 0.221 | 0.149 | 0 | 9.4 |
 | 22:26 | phase and bit under trial registered, codes in reset-to-zero flops (a95460d) | -1.919 | 0.016 | 0.193 | 0.141 | 0 | 10.4 |
 | 22:37 | outputs without port buffers (56270f3) | -1.797 | 0.049 | 0.168 | 0.134 | 0 | 13.5 |
+| 23:04 | outputs to the first counted decision (two-cycle multicycle), step end choosing between registered candidates, clears registered, ABC at half the period (0576d7d) | -0.698 | 1.006 | 0.250 | 0.146 | 0 | 13.8 |
+| 23:12 | majority and nearer held at 0 outside their step, the slices' own step flags (d196e3c) | -0.312 | 0.777 | -0.104 | 0.129 | 0 | 11.9 |
+| 23:18 | end of counting registered one edge ahead (5138998) | -0.045 | 0.981 | 0.164 | 0.125 | 0 | 13.1 |
+
+The run of 23:12 went through a copy of the project at its commit, beside the one of 23:04. Two
+earlier runs with the multicycle (22:57 at df13cd3, 23:01 at d2dd62b) were stopped in global routing
+once timing repair stalled at -0.80 and -1.10 ns on the slices' code choice, which the next commit
+rebuilt. They give no figures.
 
 The last run is the design as it stands. Its routing DRC, antenna, slew and capacitance counts are
-all 0. The flow took 770 s of steps, most of it in global routing with timing repair (256 s) and
-detailed routing (411 s). The block holds 973 flops and about 5,100 other cells on 59,900 um2 at
-53% utilization.
+all 0. The flow took 13.1 minutes. The block holds 1530 flops.
 
-At the fast corner every path now meets. q reaches q_rise with 1.54 ns of setup slack and 0.134 ns
-of hold slack, and the tightest path is an output (tpb[64], 0.049 ns).
+At the fast corner every path meets, by 0.981 ns of setup and 0.125 ns of hold.
 
-At the slow corner the outputs miss, and no RTL can meet them there. An output launched on the
-falling edge must settle 1.0 ns before the next rising edge, which leaves 0.95 ns with the clock's
-uncertainty. On the worst output (tpb[64]) the clock tree alone takes 1.30 ns at ss_n40C_1v60,
-the flop 1.16 ns and the pin's inverter 0.28 ns. Register-to-register paths at the slow corner miss
-by up to 1.20 ns as well, from the step's end through the code's multiplexers into tp_code, tn_code,
-mag, dp, first and flag of every slice, and in the cycle counter, whose increment the synthesis maps
-to a chain of half adders. q itself meets at the slow corner with 0.27 ns of setup slack and
-0.17 ns of hold slack.
+At the slow corner the outputs now meet with the multicycle, and so do the step's end, the code
+choice and the cycle counter. One kind of path misses, by 0.045 ns: q_rise (rising edge) to a
+slice's one or zero event (falling edge), half a period through one AND gate with counting. The
+worst (q_rise[7] to slice[7].one) takes 0.78 ns in the flop and 0.36 ns in the gate, after a clock
+tree that reaches the rising-edge flop 0.45 ns later than the falling-edge one. Hold is met at
+the slow corner by 0.164 ns. In the run of 23:12 a removal check of rst_n at one code flop missed
+hold by 0.104 ns, where placement had put that flop a single buffer from the pin. It met in the
+next run with the same constraints, so it depends on placement and is worth watching.
 
 ## Not done
 
-- flow_setup_slack misses at the slow corner by 1.797 ns on the outputs. Meeting it needs a change
-  of plan, not of RTL. Either an output may settle into the settling decision that every step
-  already drops (done would then rise one cycle after the last code), or the slow view must come
-  nearer the product's 1.71 V and -20 C than ss_n40C_1v60. Neither is taken here.
-- The slow corner's register-to-register misses (up to 1.20 ns) are open. They would be the next
-  limit once the outputs are settled.
+- flow_setup_slack misses at the slow corner by 0.045 ns, on the half period from q_rise to the
+  slices' one and zero events. Taking the AND with counting out of that half period (into the
+  count's enable, which has a whole period) is the next step. It has not been run.
+- The outputs' multicycle relies on a reader of done taking the first decision after done as a
+  settling one (doc/logic.md, port done), as the convert bench does.
 - The flow's own `make lvs` fails as installed. KLayout stops reading the CDL with "Pin count
   mismatch between circuit definition and circuit call: 6 expected, got 7". Sign-off does not use it.

@@ -116,7 +116,7 @@ start and the next phase, so that the slices clear their codes from one register
 | range_change, begin_search, clear | 1 each | 0 | fine_seen differs from fine_mode, start has risen while idle, and either of them, each registered one edge ahead |
 | settle, restart, counting, step_end | 1 each | 0 | step control for the next falling edge |
 | at_first, at_bits, at_last_m, at_last_m1, trial | 1 each, 5 | 0, 10000 | phase and the bit under trial, one edge later, for the slices |
-| count_order, last_count, last_cycle | 4, 10, 10 | 0 | log2 of n, and the cycles at which counting and the step end |
+| count_order, last_cycle, count_end | 4, 10, 1 | 0 | log2 of n, the cycle at which the step ends, and the end of counting one edge ahead (from cycle n + 1) |
 | cal, done | 1 each | 0 | outputs |
 | q_rise | 15 | none | q, on the rising edge |
 | one, zero | 1 each a slice | 0 | q_rise of a counted decision |
