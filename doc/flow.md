@@ -95,8 +95,10 @@ all 0. The flow took 13.1 minutes. The block holds 1530 flops.
 At the fast corner every path meets, by 0.981 ns of setup and 0.125 ns of hold.
 
 At the slow corner the outputs now meet with the multicycle, and so do the step's end, the code
-choice and the cycle counter. One kind of path misses, by 0.045 ns: q_rise (rising edge) to a
-slice's one or zero event (falling edge), half a period through one AND gate with counting. The
+choice and the cycle counter. Four endpoints miss, all of one kind, by up to 0.045 ns: q_rise
+(rising edge) to a slice's one event (falling edge), half a period through one AND gate with
+counting. The next tightest are the slices' candidate codes at +0.04 ns (flow/sta.tcl on the same
+routed block, 40 endpoints at the slow corner). The
 worst (q_rise[7] to slice[7].one) takes 0.78 ns in the flop and 0.36 ns in the gate, after a clock
 tree that reaches the rising-edge flop 0.45 ns later than the falling-edge one. Hold is met at
 the slow corner by 0.164 ns. In the run of 23:12 a removal check of rst_n at one code flop missed
