@@ -108,8 +108,8 @@ next run with the same constraints, so it depends on placement and is worth watc
 ## Not done
 
 - flow_setup_slack misses at the slow corner by 0.045 ns, on the half period from q_rise to the
-  slices' one and zero events. Taking the AND with counting out of that half period (into the
-  count's enable, which has a whole period) is the next step. It has not been run.
+  slices' one and zero events. Taking the AND with counting out of that half period, into the
+  count's own logic on the falling edge, is the next step. It has not been tried.
 - The outputs' multicycle relies on a reader of done taking the first decision after done as a
   settling one (doc/logic.md, port done), as the convert bench does.
 - The flow's own `make lvs` fails as installed. KLayout stops reading the CDL with "Pin count

@@ -205,7 +205,7 @@ a search. It samples every output after each falling edge.
 
 ## Results
 
-`signoff sim signoff/humslice.toml logic --corner tt` (RTL at commit a95460d, no corner bears on
+`signoff sim signoff/humslice.toml logic --corner tt` (RTL at commit 5138998, no corner bears on
 it, 2026-12-25): failures = 0 and unknown_outputs = 0, with the residuals in the table above. The
 whole bench takes about 6 s.
 
