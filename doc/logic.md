@@ -209,10 +209,11 @@ a search. It samples every output after each falling edge.
 it, 2026-12-25): failures = 0 and unknown_outputs = 0, with the residuals in the table above. The
 whole bench takes about 6 s.
 
-`signoff sim signoff/humslice.toml convert --corner tt` runs the same RTL (commit a95460d) in the
+`signoff sim signoff/humslice.toml convert --corner tt` ran the RTL of commit a95460d in the
 whole circuit through d_cosim, with the extracted slice (2026-12-25, 22:33 UTC). It gives
 code_errors = 0 and search_cycles = 78 in the nominal run and in both mismatch samples, whose
-codes reach -6 to +4. Each run takes about 11 minutes.
+codes reach -6 to +4. Each run takes about 11 minutes. It has not been run on the RTL of commit
+5138998, whose schedule is the same.
 
 fault_logic (tests/faults/fault_logic.patch) lets a tie at the last step take m + 1. On a patched
 copy of the project the same command gives failures = 3 (edges_without_noise_log2n_0,
