@@ -31,13 +31,12 @@ module calsearch (
     logic             fine_mode;
     logic             start_seen;
     logic [3:0]       log2n_seen;
-    logic             start_last;
     logic             settle;          // the next falling edge drops the settling decision
     logic             restart;         // as settle, but not at m + 1
     logic             counting;        // the next falling edge takes q into a count
     logic             step_end;        // the next falling edge launches the next code
     logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
-    logic [WIDTH-1:0] last_count;      // cycle at which counting ends, two edges behind phase
+    logic             count_end;       // the next falling edge ends counting, at cycle n + 1
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic [14:0]      q_rise;
     logic             at_first;        // phase, one edge later
@@ -46,8 +45,10 @@ module calsearch (
     logic             at_last_m1;
     logic [4:0]       trial;           // bit under trial, one edge after bit_index
 
-    logic             range_change;
-    logic             begin_search;
+    phase_t           phase_next;
+    logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
+    logic             begin_search;    // start has risen while idle, one edge ahead
+    logic             clear;           // either of the two, for the slices
     logic [WIDTH-1:0] cycle_toggle;
 
     // DECISIONS
@@ -76,9 +77,22 @@ module calsearch (
         end
     end
 
-    assign range_change = fine_seen != fine_mode;
-    assign begin_search = start_seen && !start_last && phase == IDLE;
     assign fineb = !fine_mode;
+
+    always_comb begin
+        phase_next = phase;
+        if (range_change)
+            phase_next = IDLE;
+        else if (begin_search)
+            phase_next = FIRST;
+        else if (step_end)
+            case (phase)
+                FIRST:   phase_next = BITS;
+                BITS:    if (bit_index == 3'd0) phase_next = LAST_M;
+                LAST_M:  phase_next = LAST_M1;
+                default: phase_next = IDLE;
+            endcase
+    end
 
     // Bit i of cycle toggles where all bits below it are 1
     for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
@@ -99,13 +113,15 @@ module calsearch (
             fine_mode    <= 1'b0;
             start_seen   <= 1'b0;
             log2n_seen   <= '0;
-            start_last   <= 1'b0;
+            range_change <= 1'b0;
+            begin_search <= 1'b0;
+            clear        <= 1'b0;
             settle       <= 1'b0;
             restart      <= 1'b0;
             counting     <= 1'b0;
             step_end     <= 1'b0;
+            count_end    <= 1'b0;
             count_order  <= '0;
-            last_count   <= '0;
             last_cycle   <= '0;
             cal          <= 1'b0;
             done         <= 1'b0;
@@ -114,21 +130,22 @@ module calsearch (
             fine_mode    <= fine_seen;
             start_seen   <= start;
             log2n_seen   <= log2n;
-            start_last   <= start_seen;
+            phase        <= phase_next;
+            range_change <= fine != fine_seen;
+            begin_search <= start && !start_seen && phase_next == IDLE;
+            clear        <= fine != fine_seen || start && !start_seen && phase_next == IDLE;
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= 1'b0;
+            count_end    <= 1'b0;
             count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
-            last_count   <= (WIDTH'(1) << count_order) + WIDTH'(1);
             last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
-                phase    <= IDLE;
                 counting <= 1'b0;
                 cal      <= 1'b0;
                 done     <= 1'b0;
             end else if (begin_search) begin
-                phase     <= FIRST;
                 counting  <= 1'b0;
                 bit_index <= 3'd4;
                 cycle     <= '0;
@@ -138,31 +155,23 @@ module calsearch (
             end else if (step_end) begin
                 cycle    <= '0;
                 counting <= 1'b0;
-                case (phase)
-                    FIRST: phase <= BITS;
-                    BITS: begin
-                        if (bit_index == 3'd0)
-                            phase <= LAST_M;
-                        else
-                            bit_index <= bit_index - 3'd1;
-                    end
-                    LAST_M: phase <= LAST_M1;
-                    default: begin
-                        phase <= IDLE;
-                        cal   <= 1'b0;
-                        done  <= 1'b1;
-                    end
-                endcase
+                if (phase == BITS && bit_index != 3'd0)
+                    bit_index <= bit_index - 3'd1;
+                if (phase == LAST_M1) begin
+                    cal  <= 1'b0;
+                    done <= 1'b1;
+                end
             end else if (phase != IDLE) begin
                 // q of the step's decision j is in q_rise at falling edge j + 1 and in the count
                 // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
-                cycle    <= cycle ^ cycle_toggle;
-                settle   <= cycle == WIDTH'(1);
-                restart  <= cycle == WIDTH'(1) && phase != LAST_M1;
-                step_end <= cycle == last_cycle;
+                cycle     <= cycle ^ cycle_toggle;
+                settle    <= cycle == WIDTH'(1);
+                restart   <= cycle == WIDTH'(1) && phase != LAST_M1;
+                step_end  <= cycle == last_cycle;
+                count_end <= cycle == WIDTH'(1) << count_order;
                 if (cycle == WIDTH'(1))
                     counting <= 1'b1;
-                else if (cycle == last_count)
+                else if (count_end)
                     counting <= 1'b0;
             end
         end
@@ -179,16 +188,34 @@ module calsearch (
         logic             zero;        // q of a counted decision was 0
         logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
         logic [WIDTH+1:0] difference;  // the count at m less the one at m + 1
-        logic             majority;    // balance above zero, one edge later
+        logic             balance_low;     // lower nibbles of balance non-zero, one edge later
+        logic             difference_low;
+        logic             majority;    // balance above zero, one edge later, but not at m + 1
         logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
         logic [4:0]       tp_code;
         logic [4:0]       tn_code;
 
-        logic [4:0]       kept;
-        logic             take;
-        logic [4:0]       code_next;
-        logic             dp_next;
+        // The step's end chooses between codes registered ahead of it. yes is the choice where
+        // the step's count (nearer at m + 1, else majority) is 1.
+        logic             choice;
+        logic             keep_bit;    // in the bits, yes keeps the trial bit
+        logic             drop_bit;    // in the bits, no keeps it
+        logic             up_yes;      // yes steps mag up
+        logic             up_no;
+        logic             mag_up_yes;  // yes keeps mag + 1
+        logic [4:0]       tp_yes;
+        logic [4:0]       tp_no;
+        logic [4:0]       tn_yes;
+        logic [4:0]       tn_no;
+        logic [4:0]       mag_yes;
+        logic [4:0]       mag_no;
+        logic [4:0]       kept;        // magnitude where the bit under trial stays
+        logic [4:0]       dropped;
+        logic [4:0]       code_yes;
+        logic [4:0]       code_no;
+        logic [4:0]       mag_if_yes;
+        logic [4:0]       mag_if_no;
 
         // Counts
         // At m + 1 the balance goes on from the count at m, so it holds b(m) + b(m + 1), while
@@ -205,25 +232,29 @@ module calsearch (
         end
 
         nibble_counter #(.WIDTH(WIDTH + 2)) balance_count (
-            .clk       (clk),
-            .rst_n     (rst_n),
-            .load      (restart),
-            .value     ('0),
-            .increment (one),
-            .decrement (zero),
-            .total     (balance)
+            .clk         (clk),
+            .rst_n       (rst_n),
+            .load        (restart),
+            .value       ('0),
+            .increment   (one),
+            .decrement   (zero),
+            .total       (balance),
+            .low_nonzero (balance_low)
         );
 
         nibble_counter #(.WIDTH(WIDTH + 2)) difference_count (
-            .clk       (clk),
-            .rst_n     (rst_n),
-            .load      (settle),
-            .value     (balance),
-            .increment (zero),
-            .decrement (one),
-            .total     (difference)
+            .clk         (clk),
+            .rst_n       (rst_n),
+            .load        (settle),
+            .value       (balance),
+            .increment   (zero),
+            .decrement   (one),
+            .total       (difference),
+            .low_nonzero (difference_low)
         );
 
+        // The lower nibbles are final from n + 4, so their registered flag holds at n + 6, where
+        // majority and nearer take it with the top nibble.
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 majority <= 1'b0;
@@ -233,29 +264,76 @@ module calsearch (
             end else begin
                 mag_up   <= mag + 5'd1;
                 top      <= mag == 5'(TOP);
-                majority <= !balance[WIDTH+1] && balance != '0;
-                nearer   <= balance != '0 && difference != '0 && balance[WIDTH+1] == difference[WIDTH+1];
+                majority <= !at_last_m1 && !balance[WIDTH+1] && (balance_low || balance[WIDTH:WIDTH-2] != '0);
+                nearer   <= at_last_m1 && (balance_low || balance[WIDTH+1 -: 4] != '0)
+                            && (difference_low || difference[WIDTH+1 -: 4] != '0)
+                            && balance[WIDTH+1] == difference[WIDTH+1];
             end
         end
 
-        assign kept = (majority == first) ? mag | trial : mag;
-        assign take = !top && nearer;
+        // Candidate codes
+        // In the bits the trial bit stays where majority equals first, so yes keeps it only where
+        // first is 1. At m mag steps up either way, at m + 1 only on yes, and never from 31. The
+        // step's flags are the slice's own registers, one edge behind the phase.
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                keep_bit   <= 1'b0;
+                drop_bit   <= 1'b0;
+                up_yes     <= 1'b0;
+                up_no      <= 1'b0;
+                mag_up_yes <= 1'b0;
+            end else begin
+                keep_bit   <= at_bits && first;
+                drop_bit   <= at_bits && !first;
+                up_yes     <= (at_last_m || at_last_m1) && !top;
+                up_no      <= at_last_m && !top;
+                mag_up_yes <= at_last_m1 && !top;
+            end
+        end
 
-        // Next code on the pins
+        assign kept = mag | trial;
+        assign dropped = mag;
         always_comb begin
-            dp_next = dp;
-            code_next = 5'd0;
             if (at_first) begin
-                dp_next = majority;
-                code_next = 5'b10000;
-            end else if (at_bits) begin
-                code_next = kept | (trial >> 1);
-            end else if (at_last_m) begin
-                code_next = top ? mag : mag_up;
-            end else if (at_last_m1) begin
-                code_next = take ? mag_up : mag;
+                code_yes = 5'b10000;
+                code_no  = 5'b10000;
+            end else if (keep_bit || drop_bit) begin
+                code_yes = (keep_bit ? kept : dropped) | (trial >> 1);
+                code_no  = (drop_bit ? kept : dropped) | (trial >> 1);
+            end else begin
+                code_yes = up_yes ? mag_up : mag;
+                code_no  = up_no ? mag_up : mag;
+            end
+            mag_if_yes = keep_bit ? kept : mag_up_yes ? mag_up : mag;
+            mag_if_no  = drop_bit ? kept : mag;
+        end
+
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                tp_yes  <= '0;
+                tp_no   <= '0;
+                tn_yes  <= '0;
+                tn_no   <= '0;
+                mag_yes <= '0;
+                mag_no  <= '0;
+            end else begin
+                mag_yes <= mag_if_yes;
+                mag_no  <= mag_if_no;
+                if (at_first) begin
+                    tp_yes <= code_yes;
+                    tp_no  <= '0;
+                    tn_yes <= '0;
+                    tn_no  <= code_no;
+                end else begin
+                    tp_yes <= dp ? code_yes : '0;
+                    tp_no  <= dp ? code_no : '0;
+                    tn_yes <= dp ? '0 : code_yes;
+                    tn_no  <= dp ? '0 : code_no;
+                end
             end
         end
+
+        assign choice = majority || nearer;
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
@@ -265,12 +343,8 @@ module calsearch (
                 flag       <= 1'b0;
                 tp_code    <= '0;
                 tn_code    <= '0;
-            end else if (range_change) begin
-                mag     <= '0;
-                flag    <= 1'b0;
-                tp_code <= '0;
-                tn_code <= '0;
-            end else if (begin_search) begin
+            end else if (clear) begin
+                // dp goes to 1 on a change of fine as well, where no search uses it.
                 dp      <= 1'b1;
                 mag     <= '0;
                 flag    <= 1'b0;
@@ -281,14 +355,11 @@ module calsearch (
                     dp    <= majority;
                     first <= majority;
                 end
-                if (at_bits)
-                    mag <= kept;
-                if (at_last_m1) begin
-                    mag  <= code_next;
+                if (at_last_m1)
                     flag <= top;
-                end
-                tp_code <= dp_next ? code_next : 5'd0;
-                tn_code <= dp_next ? 5'd0 : code_next;
+                mag     <= choice ? mag_yes : mag_no;
+                tp_code <= choice ? tp_yes : tp_no;
+                tn_code <= choice ? tn_yes : tn_no;
             end
         end
 
@@ -313,7 +384,8 @@ module nibble_counter #(
     input  logic [WIDTH-1:0] value,
     input  logic             increment,
     input  logic             decrement,
-    output logic [WIDTH-1:0] total
+    output logic [WIDTH-1:0] total,
+    output logic             low_nonzero   // the nibbles below the top one non-zero, one edge later
 );
 
     localparam int NIBBLES = WIDTH / 4;
@@ -365,5 +437,11 @@ module nibble_counter #(
 
         assign total[4*g +: 4] = bits;
     end
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            low_nonzero <= 1'b0;
+        else
+            low_nonzero <= total[WIDTH-5:0] != '0;
 
 endmodule

@@ -8,7 +8,7 @@ bench (benches/flow.py, `make flow`) runs the script and prints the figures of t
 
 | file | what it holds |
 |---|---|
-| flow/config.mk | the design for the flow: slang front end, CORNERS = slow fast, core utilization 40% |
+| flow/config.mk | the design for the flow: slang front end, CORNERS = slow fast, ABC given half the period, core utilization 40% |
 | flow/calsearch.sdc | clock, port delays and loads, 5% derate early and late |
 | flow/sta.tcl | OpenSTA on the routed block at both corners |
 | flow/antenna.tcl | antenna check of 6_final.odb |
@@ -40,8 +40,27 @@ it, so the rising edge that takes it lies in the middle of that window.
 | q[14:0], latest | 1.9 ns after the rising edge, taken on the next one | the limit of a 0.5 mV decision, counted from the array's clock pin, so the clock buffer is in it |
 | q[14:0], earliest | 0.162 ns after the rising edge | the buffer's 64.7 ps at ff_cold plus the SR latch's 97 ps at ff_cold, which no decision beats |
 | rst_n, start, log2n, fine | 1.0 ns latest, 0 earliest | logic of the same clock |
-| every output | 1.0 ns before the rising edge | cal settles through insel in 0.82 ns at ss_cold, the slowest of the array's control inputs |
+| every output | 1.0 ns before the second rising edge after launch, earliest after the rising edge before it | cal settles through insel in 0.82 ns at ss_cold, the slowest of the array's control inputs. The first decision after a move settles and is not counted |
 | every output | 50 fF load | a trim line across the array |
+
+The outputs take a two-cycle setup multicycle and the matching one-cycle hold. An output launched
+on the falling edge has until the second rising edge after it, because the decision at the first
+one is a settling decision that calsearch never counts. The RTL holds this for every move:
+
+- tpb and tnb move at a step's end, at the start, at a change of fine and at reset. Each step
+  begins with its settling decision, and a change of fine or a reset stops the search.
+- cal rises at the start and falls at the end with the final codes. After the end the first
+  decision settles the final codes and is not a result (doc/logic.md, port done). The convert bench
+  already starts its ramp one settling cycle after the codes land.
+- fineb moves only on a change of fine, which clears the codes and stops the search. The next
+  search starts one edge later at the earliest, with its own settling decision.
+- done and out_of_range are read by logic, not by the array. They move with the codes and are read
+  with them.
+
+Without the multicycle the outputs cannot meet the slow corner with any RTL. At ss_n40C_1v60 the
+clock tree alone takes 1.30 ns of the 2 ns after the falling edge, the flop 1.16 ns and the pin's
+inverter 0.28 ns (run of 22:37 UTC below). A pin may therefore still move during the evaluate phase
+of the settling decision at the slow corner (design review R15).
 
 The buffer and SR latch delays and the cal settling time are the locked corners of `make crossings`
 (doc/crossings.md, schematic, 2026-12-25). The 1.9 ns is the decision row's limit, measured from
@@ -61,31 +80,37 @@ Slack is in ns, minutes are the bench's wall time.
 | 22:09 | q on the rising edge, counts in nibbles, six decisions of latency (f095e4c) | -2.235 | -0.025 | 0.221 | 0.149 | 0 | 9.4 |
 | 22:26 | phase and bit under trial registered, codes in reset-to-zero flops (a95460d) | -1.919 | 0.016 | 0.193 | 0.141 | 0 | 10.4 |
 | 22:37 | outputs without port buffers (56270f3) | -1.797 | 0.049 | 0.168 | 0.134 | 0 | 13.5 |
+| 23:04 | outputs to the first counted decision (two-cycle multicycle), step end choosing between registered candidates, clears registered, ABC at half the period (0576d7d) | -0.698 | 1.006 | 0.250 | 0.146 | 0 | 13.8 |
+| 23:12 | majority and nearer held at 0 outside their step, the slices' own step flags (d196e3c) | -0.312 | 0.777 | -0.104 | 0.129 | 0 | 11.9 |
+| 23:18 | end of counting registered one edge ahead (5138998) | -0.045 | 0.981 | 0.164 | 0.125 | 0 | 13.1 |
+
+The run of 23:12 went through a copy of the project at its commit, beside the one of 23:04. Two
+earlier runs with the multicycle (22:57 at df13cd3, 23:01 at d2dd62b) were stopped in global routing
+once timing repair stalled at -0.80 and -1.10 ns on the slices' code choice, which the next commit
+rebuilt. They give no figures.
 
 The last run is the design as it stands. Its routing DRC, antenna, slew and capacitance counts are
-all 0. The flow took 770 s of steps, most of it in global routing with timing repair (256 s) and
-detailed routing (411 s). The block holds 973 flops and about 5,100 other cells on 59,900 um2 at
-53% utilization.
+all 0. The flow took 13.1 minutes. The block holds 1530 flops.
 
-At the fast corner every path now meets. q reaches q_rise with 1.54 ns of setup slack and 0.134 ns
-of hold slack, and the tightest path is an output (tpb[64], 0.049 ns).
+At the fast corner every path meets, by 0.981 ns of setup and 0.125 ns of hold.
 
-At the slow corner the outputs miss, and no RTL can meet them there. An output launched on the
-falling edge must settle 1.0 ns before the next rising edge, which leaves 0.95 ns with the clock's
-uncertainty. On the worst output (tpb[64]) the clock tree alone takes 1.30 ns at ss_n40C_1v60,
-the flop 1.16 ns and the pin's inverter 0.28 ns. Register-to-register paths at the slow corner miss
-by up to 1.20 ns as well, from the step's end through the code's multiplexers into tp_code, tn_code,
-mag, dp, first and flag of every slice, and in the cycle counter, whose increment the synthesis maps
-to a chain of half adders. q itself meets at the slow corner with 0.27 ns of setup slack and
-0.17 ns of hold slack.
+At the slow corner the outputs now meet with the multicycle, and so do the step's end, the code
+choice and the cycle counter. Four endpoints miss, all of one kind, by up to 0.045 ns: q_rise
+(rising edge) to a slice's one event (falling edge), half a period through one AND gate with
+counting. The next tightest are the slices' candidate codes at +0.04 ns (flow/sta.tcl on the same
+routed block, 40 endpoints at the slow corner). The
+worst (q_rise[7] to slice[7].one) takes 0.78 ns in the flop and 0.36 ns in the gate, after a clock
+tree that reaches the rising-edge flop 0.45 ns later than the falling-edge one. Hold is met at
+the slow corner by 0.164 ns. In the run of 23:12 a removal check of rst_n at one code flop missed
+hold by 0.104 ns, where placement had put that flop a single buffer from the pin. It met in the
+next run with the same constraints, so it depends on placement and is worth watching.
 
 ## Not done
 
-- flow_setup_slack misses at the slow corner by 1.797 ns on the outputs. Meeting it needs a change
-  of plan, not of RTL. Either an output may settle into the settling decision that every step
-  already drops (done would then rise one cycle after the last code), or the slow view must come
-  nearer the product's 1.71 V and -20 C than ss_n40C_1v60. Neither is taken here.
-- The slow corner's register-to-register misses (up to 1.20 ns) are open. They would be the next
-  limit once the outputs are settled.
+- flow_setup_slack misses at the slow corner by 0.045 ns, on the half period from q_rise to the
+  slices' one and zero events. Taking the AND with counting out of that half period, into the
+  count's own logic on the falling edge, is the next step. It has not been tried.
+- The outputs' multicycle relies on a reader of done taking the first decision after done as a
+  settling one (doc/logic.md, port done), as the convert bench does.
 - The flow's own `make lvs` fails as installed. KLayout stops reading the CDL with "Pin count
   mismatch between circuit definition and circuit call: 6 expected, got 7". Sign-off does not use it.
