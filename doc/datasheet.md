@@ -176,5 +176,6 @@ array around the slices are not drawn.
 ## Not met
 
 signoff/pending lists what is not met, with its best figure. The cal/normal difference misses its
-0.5 mV budget at every corner. calsearch misses setup at the slow Liberty corner through the stock
-flow (doc/flow.md).
+0.5 mV budget at every corner. calsearch misses setup by 0.045 ns at the slow Liberty corner
+(ss_n40C_1v60, below the product's 1.71 V) through the stock flow, and meets it at the fast one
+(doc/flow.md, run of 23:18 UTC).

@@ -83,6 +83,7 @@ Slack is in ns, minutes are the bench's wall time.
 | 23:04 | outputs to the first counted decision (two-cycle multicycle), step end choosing between registered candidates, clears registered, ABC at half the period (0576d7d) | -0.698 | 1.006 | 0.250 | 0.146 | 0 | 13.8 |
 | 23:12 | majority and nearer held at 0 outside their step, the slices' own step flags (d196e3c) | -0.312 | 0.777 | -0.104 | 0.129 | 0 | 11.9 |
 | 23:18 | end of counting registered one edge ahead (5138998) | -0.045 | 0.981 | 0.164 | 0.125 | 0 | 13.1 |
+| 23:43 | q_rise straight into a flop of its own, counting applied after it (not kept) | -0.267 | 0.943 | 0.594 | 0.132 | 0 | 13.2 |
 
 The run of 23:12 went through a copy of the project at its commit, beside the one of 23:04. Two
 earlier runs with the multicycle (22:57 at df13cd3, 23:01 at d2dd62b) were stopped in global routing
