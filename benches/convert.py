@@ -125,7 +125,9 @@ def compile_logic(c):
 def main():
     c = rig.Corner()
     start = time.time()
-    x, lines = body(c, compile_logic(c))
+    # ngspice lowers the case of its netlist, a path in sim_args too, so the compiled RTL is named
+    # relative to the run's folder, where ngspice runs.
+    x, lines = body(c, compile_logic(c).name)
     outputs = [n for n in logic_outputs() if n != "fineb"]
     deck = rig.write_deck(c, "convert", lines, save=[f"v({n}_s)" for n in outputs])
 
