@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -181,25 +184,38 @@ def test_window_density_of_white_and_of_band_limited_noise():
         waveform.window_density(f, -low, t)
 
 
-def test_read_raw_case():
-    vectors = waveform.read_raw((CASES / "noise_divider.raw").read_text())
+@pytest.fixture(scope="module")
+def divider_raw(tmp_path_factory):
+    """The ASCII raw file that ngspice writes for tests/cases/noise_divider.sp, made here."""
+    run = tmp_path_factory.mktemp("divider")
+    shutil.copy(CASES / "noise_divider.sp", run)
+    subprocess.run(["ngspice", "-b", "noise_divider.sp"], cwd=run, check=True, capture_output=True)
+    return (run / "noise_divider.raw").read_text()
+
+
+def test_read_raw_case(divider_raw):
+    vectors = waveform.read_raw(divider_raw)
     assert list(vectors["frequency"]) == [1e6, 1e7, 1e8]
     # 1 kohm over 1 kohm: each resistor gives 4kTR / 4 at the middle node at 300.15 K
     assert vectors["onoise_r1"][0] == pytest.approx(4 * K * 300.15 * 1e3 / 4, rel=1e-3)
 
 
-def test_read_raw_garbled_fails():
-    text = (CASES / "noise_divider.raw").read_text()
+def test_read_raw_garbled_fails(divider_raw):
+    text = divider_raw
+    assert "No. Points: 3" in text
     with pytest.raises(MeasureError):
         waveform.read_raw(text.replace("No. Points: 3", "No. Points: 4"))
+    values = text.index("Values:")
+    garbled = text[:values] + re.sub(r"e-18\n", "e-18x\n", text[values:], count=1)
+    assert garbled != text
     with pytest.raises(MeasureError):
-        waveform.read_raw(text.replace("4.144016532780000e-18", "4.1e-18x", 1))
+        waveform.read_raw(garbled)
     with pytest.raises(MeasureError):
         waveform.read_raw("")
 
 
-def test_device_noise_keeps_totals_and_checks_the_sum():
-    vectors = waveform.read_raw((CASES / "noise_divider.raw").read_text())
+def test_device_noise_keeps_totals_and_checks_the_sum(divider_raw):
+    vectors = waveform.read_raw(divider_raw)
     devices = waveform.device_noise(vectors)
     assert sorted(devices) == ["r1", "r2"]
     broken = dict(vectors)

@@ -1,4 +1,4 @@
-* noise of a 1 kohm divider, the ASCII raw file of tests/cases/noise_divider.raw
+* noise of a 1 kohm divider; tests/test_noise.py runs it for the ASCII raw file that it reads
 v1 a 0 dc 1 ac 1
 r1 a b 1k
 r2 b 0 1k
