@@ -90,6 +90,12 @@ It is listed in signoff/pending with its best figure.
   as the row changed. Fix: tail switch past the latch NMOS (0.64 against 0.35 fF), dummies re-fitted
   to 1.3 um fingers: 1.5 mV worst.
 
+## calsearch in the convert bench
+- convert stopped in a clean clone at /tmp/ci.Hd0s (first whole CI of 4db88fe, 2026-12-25): Icarus
+  could not open the compiled RTL. Cause: ngspice lowers the case of d_cosim's sim_args, and the
+  bench named the file by its absolute path, which held capitals. Fix: the file named relative to
+  the run's folder, which is ngspice's working folder (c202b68).
+
 ## Planted faults
 - fault_noise not caught in the whole CI run of 18:59 UTC, 2026-12-25: the input quad of 0.42 um
   fingers raised noise.vn_mv to 1.68 mV at ff_hot, but at ss_hot the noise bench stopped with no
