@@ -1,5 +1,3 @@
-"""Draws the datasheet's curves from a whole sign-off run and the curve runs of `make curves`."""
-
 import re
 import sys
 import tomllib
