@@ -1,5 +1,3 @@
-"""Prints the wiring capacitance of the drain, output and gate nodes and the clock's coupling to each gate."""
-
 import sys
 
 from netlist import NetlistError, command, parse

@@ -1,5 +1,3 @@
-"""Merges the equal parallel fingers of a Magic extraction into one device with nf fingers."""
-
 import sys
 
 from netlist import command, parse

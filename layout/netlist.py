@@ -1,5 +1,3 @@
-"""Reads a flat SPICE netlist as Magic's ext2spice writes it: MOS subcircuit calls and capacitors."""
-
 import re
 import sys
 

@@ -1,5 +1,3 @@
-"""Draws build/layout/slice.gds to a PNG with the kit's layer colours."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Tests of the finger merge and the couplings report on a small made-up netlist."""
-
 import sys
 from pathlib import Path
 
