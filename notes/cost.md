@@ -37,3 +37,22 @@ sets xtrtol to 7, and the first tt run, before that, took 8.79 minutes.
 The flow bench runs the stock OpenROAD flow on two cores. It took 17 minutes of wall time for the
 routed calsearch of 2026-12-25 (doc/flow.md), most of it in global routing with timing repair and
 in detailed routing, beside the array benches.
+
+## The whole CI with calsearch in the loop
+
+A clean clone of c202b68 ran `.ci/run` with an empty HOME from 00:33 UTC on 2026-12-26, on the
+same machine, with signoff running up to eight simulations at a time. The specification's run took
+2741 s (45.7 minutes). The whole run's wall time was not recorded, as its log ends before the
+planted faults finished. Minutes are the benches' minutes_run figures.
+
+| run | decisions or cycles | minutes |
+|---|---|---|
+| calibrate, 15 runs | 151 one-cycle decisions each, then the noise estimate and the flash replay | 8.56 to 10.25 |
+| convert, 7 runs | 78 search cycles of calsearch through d_cosim, one settling cycle, 97 cycles of ramp and sine | 12.48 to 14.48 |
+| noise, 5 runs | 2 transients and .noise at three frozen points | 1.53 to 1.82 |
+| calibrate_fine, 4 runs | as calibrate, fine range | 6.95 to 7.72 |
+| flow, 1 run | the stock flow to finish on two cores, then OpenSTA at both corners | 16.31 |
+
+The longest chain is convert, which starts after the layout is extracted and runs 14.5 minutes
+beside the others. We cut no cycles: the search's 78 cycles are the least that calsearch takes at
+log2n = 0 (22 N + 56), and calibrate's 151 decisions are the bisections that the model fit needs.
