@@ -38,7 +38,6 @@ module calsearch (
     logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
     logic             count_end;       // the next falling edge ends counting, at cycle n + 1
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
-    logic [14:0]      q_rise;
     logic             at_first;        // phase, one edge later
     logic             at_bits;
     logic             at_last_m;
@@ -50,13 +49,6 @@ module calsearch (
     logic             begin_search;    // start has risen while idle, one edge ahead
     logic             clear;           // either of the two, for the slices
     logic [WIDTH-1:0] cycle_toggle;
-
-    // DECISIONS
-    // q changes from 1.9 ns after a rising edge until the next decision, so the next rising edge
-    // takes it in the middle of its valid window. No reset here, since rst_n may fall at a rising
-    // edge, and nothing counts q_rise until counting rises.
-    always_ff @(posedge clk)
-        q_rise <= q;
 
     // CONTROL
     // The slices read the phase only at the end of a step, so they take it from registers that
@@ -162,7 +154,7 @@ module calsearch (
                     done <= 1'b1;
                 end
             end else if (phase != IDLE) begin
-                // q of the step's decision j is in q_rise at falling edge j + 1 and in the count
+                // q of the step's decision j is in one_rise at falling edge j + 1 and in the count
                 // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
                 cycle     <= cycle ^ cycle_toggle;
                 settle    <= cycle == WIDTH'(1);
@@ -184,6 +176,8 @@ module calsearch (
         logic [4:0]       mag;         // magnitude kept so far
         logic [4:0]       mag_up;      // mag + 1, one edge later
         logic             top;         // mag at 31, one edge later
+        logic             one_rise;    // q was 1 and counting high, at the rising edge
+        logic             zero_rise;
         logic             one;         // q of a counted decision was 1
         logic             zero;        // q of a counted decision was 0
         logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
@@ -217,6 +211,18 @@ module calsearch (
         logic [4:0]       mag_if_yes;
         logic [4:0]       mag_if_no;
 
+        // Decisions
+        // q changes from 1.9 ns after a rising edge until the next decision, so the next rising
+        // edge takes it in the middle of its valid window, already gated by counting, which moves
+        // on falling edges only. The falling edge after it passes the event on with no gate, as
+        // the clock tree reaches the rising-edge flops later. No reset on the rising edge, since
+        // rst_n may fall at a rising edge; counting is 0 in reset, so the first rising edge in
+        // it clears both.
+        always_ff @(posedge clk) begin
+            one_rise  <= counting && q[k];
+            zero_rise <= counting && !q[k];
+        end
+
         // Counts
         // At m + 1 the balance goes on from the count at m, so it holds b(m) + b(m + 1), while
         // difference holds b(m) - b(m + 1). |b(m + 1)| < |b(m)| where both are non-zero and of
@@ -226,8 +232,8 @@ module calsearch (
                 one  <= 1'b0;
                 zero <= 1'b0;
             end else begin
-                one  <= counting && q_rise[k];
-                zero <= counting && !q_rise[k];
+                one  <= one_rise;
+                zero <= zero_rise;
             end
         end
 
