@@ -33,10 +33,10 @@ module calsearch (
     logic [3:0]       log2n_seen;
     logic             settle;          // the next falling edge drops the settling decision
     logic             restart;         // as settle, but not at m + 1
-    logic             counting;        // the next falling edge takes q into a count
+    logic             counting_ahead;  // counting, one falling edge early
+    logic             counting;        // on the rising edge: the next one takes q into a count
     logic             step_end;        // the next falling edge launches the next code
     logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
-    logic             count_end;       // the next falling edge ends counting, at cycle n + 1
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic             at_first;        // phase, one edge later
     logic             at_bits;
@@ -49,6 +49,11 @@ module calsearch (
     logic             begin_search;    // start has risen while idle, one edge ahead
     logic             clear;           // either of the two, for the slices
     logic [WIDTH-1:0] cycle_toggle;
+
+    // The rising edge between two falling edges holds the counting of the later one, so the
+    // slices gate q with it a full period after it is taken. No reset, as for q below.
+    always_ff @(posedge clk)
+        counting <= counting_ahead;
 
     // CONTROL
     // The slices read the phase only at the end of a step, so they take it from registers that
@@ -110,9 +115,8 @@ module calsearch (
             clear        <= 1'b0;
             settle       <= 1'b0;
             restart      <= 1'b0;
-            counting     <= 1'b0;
+            counting_ahead <= 1'b0;
             step_end     <= 1'b0;
-            count_end    <= 1'b0;
             count_order  <= '0;
             last_cycle   <= '0;
             cal          <= 1'b0;
@@ -129,16 +133,15 @@ module calsearch (
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= 1'b0;
-            count_end    <= 1'b0;
             count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
             last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
-                counting <= 1'b0;
+                counting_ahead <= 1'b0;
                 cal      <= 1'b0;
                 done     <= 1'b0;
             end else if (begin_search) begin
-                counting  <= 1'b0;
+                counting_ahead <= 1'b0;
                 bit_index <= 3'd4;
                 cycle     <= '0;
                 order     <= (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
@@ -146,7 +149,7 @@ module calsearch (
                 done      <= 1'b0;
             end else if (step_end) begin
                 cycle    <= '0;
-                counting <= 1'b0;
+                counting_ahead <= 1'b0;
                 if (phase == BITS && bit_index != 3'd0)
                     bit_index <= bit_index - 3'd1;
                 if (phase == LAST_M1) begin
@@ -155,16 +158,16 @@ module calsearch (
                 end
             end else if (phase != IDLE) begin
                 // q of the step's decision j is in one_rise at falling edge j + 1 and in the count
-                // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
+                // at j + 2. The count takes events at edges 3 to n + 2, counting_ahead is high one
+                // edge earlier, and the first decision is left out.
                 cycle     <= cycle ^ cycle_toggle;
                 settle    <= cycle == WIDTH'(1);
                 restart   <= cycle == WIDTH'(1) && phase != LAST_M1;
                 step_end  <= cycle == last_cycle;
-                count_end <= cycle == WIDTH'(1) << count_order;
-                if (cycle == WIDTH'(1))
-                    counting <= 1'b1;
-                else if (count_end)
-                    counting <= 1'b0;
+                if (cycle == '0)
+                    counting_ahead <= 1'b1;
+                else if (cycle == WIDTH'(1) << count_order)
+                    counting_ahead <= 1'b0;
             end
         end
     end
@@ -213,11 +216,10 @@ module calsearch (
 
         // Decisions
         // q changes from 1.9 ns after a rising edge until the next decision, so the next rising
-        // edge takes it in the middle of its valid window, already gated by counting, which moves
-        // on falling edges only. The falling edge after it passes the event on with no gate, as
-        // the clock tree reaches the rising-edge flops later. No reset on the rising edge, since
-        // rst_n may fall at a rising edge; counting is 0 in reset, so the first rising edge in
-        // it clears both.
+        // edge takes it in the middle of its valid window, gated by counting. The falling edge
+        // after it passes the event on with no gate, since that half period also carries the
+        // clock tree's skew. No reset on the rising edge, since rst_n may fall at a rising edge.
+        // counting_ahead is 0 in reset, so the second rising edge in it clears both.
         always_ff @(posedge clk) begin
             one_rise  <= counting && q[k];
             zero_rise <= counting && !q[k];
