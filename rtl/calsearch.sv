@@ -36,7 +36,10 @@ module calsearch (
     logic             counting_ahead;  // counting, one falling edge early
     logic             counting;        // on the rising edge: the next one takes q into a count
     logic             step_end;        // the next falling edge launches the next code
+    logic             search_end;      // step_end of the last step
+    logic             first_end;       // step_end of the first step
     logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
+    logic [WIDTH-1:0] count_last;      // the step's count, n, one edge behind phase
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic             at_first;        // phase, one edge later
     logic             at_bits;
@@ -45,6 +48,7 @@ module calsearch (
     logic [4:0]       trial;           // bit under trial, one edge after bit_index
 
     phase_t           phase_next;
+    logic             idle_next;       // phase_next is IDLE
     logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
     logic             begin_search;    // start has risen while idle, one edge ahead
     logic             clear;           // either of the two, for the slices
@@ -91,6 +95,8 @@ module calsearch (
             endcase
     end
 
+    assign idle_next = range_change || !begin_search && (phase == IDLE || search_end);
+
     // Bit i of cycle toggles where all bits below it are 1
     for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
         if (i == 0) begin : lowest
@@ -117,7 +123,10 @@ module calsearch (
             restart      <= 1'b0;
             counting_ahead <= 1'b0;
             step_end     <= 1'b0;
+            search_end   <= 1'b0;
+            first_end    <= 1'b0;
             count_order  <= '0;
+            count_last   <= '0;
             last_cycle   <= '0;
             cal          <= 1'b0;
             done         <= 1'b0;
@@ -128,12 +137,15 @@ module calsearch (
             log2n_seen   <= log2n;
             phase        <= phase_next;
             range_change <= fine != fine_seen;
-            begin_search <= start && !start_seen && phase_next == IDLE;
-            clear        <= fine != fine_seen || start && !start_seen && phase_next == IDLE;
+            begin_search <= start && !start_seen && idle_next;
+            clear        <= fine != fine_seen || start && !start_seen && idle_next;
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= 1'b0;
+            search_end   <= 1'b0;
+            first_end    <= 1'b0;
             count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
+            count_last   <= WIDTH'(1) << ((phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order));
             last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
@@ -160,13 +172,16 @@ module calsearch (
                 // q of the step's decision j is in one_rise at falling edge j + 1 and in the count
                 // at j + 2. The count takes events at edges 3 to n + 2, counting_ahead is high one
                 // edge earlier, and the first decision is left out.
-                cycle     <= cycle ^ cycle_toggle;
-                settle    <= cycle == WIDTH'(1);
-                restart   <= cycle == WIDTH'(1) && phase != LAST_M1;
-                step_end  <= cycle == last_cycle;
+                cycle      <= cycle ^ cycle_toggle;
+                settle     <= cycle == WIDTH'(1);
+                restart    <= cycle == WIDTH'(1) && phase != LAST_M1;
+                step_end   <= cycle == last_cycle;
+                search_end <= cycle == last_cycle && phase == LAST_M1;
+                first_end  <= cycle == last_cycle && phase == FIRST;
+                // cycle counts up from 0, so its bit of n first rises at n.
                 if (cycle == '0)
                     counting_ahead <= 1'b1;
-                else if (cycle == WIDTH'(1) << count_order)
+                else if ((cycle & count_last) != '0)
                     counting_ahead <= 1'b0;
             end
         end
@@ -343,10 +358,17 @@ module calsearch (
 
         assign choice = majority || nearer;
 
+        // first is read only in the bits of a search, which a clear stops, so it does not wait
+        // for clear.
+        always_ff @(negedge clk or negedge rst_n)
+            if (!rst_n)
+                first <= 1'b0;
+            else if (first_end)
+                first <= majority;
+
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 dp         <= 1'b1;
-                first      <= 1'b0;
                 mag        <= '0;
                 flag       <= 1'b0;
                 tp_code    <= '0;
@@ -359,10 +381,8 @@ module calsearch (
                 tp_code <= '0;
                 tn_code <= '0;
             end else if (step_end) begin
-                if (at_first) begin
-                    dp    <= majority;
-                    first <= majority;
-                end
+                if (at_first)
+                    dp <= majority;
                 if (at_last_m1)
                     flag <= top;
                 mag     <= choice ? mag_yes : mag_no;
