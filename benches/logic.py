@@ -11,7 +11,7 @@ RTL = ROOT / "rtl" / "calsearch.sv"
 TB = ROOT / "tb"
 TESTS = ("reset_puts_every_trim_pin_high", "edges_without_noise_log2n_0", "edges_with_noise_log2n_5",
          "mismatch_typical_log2n_5", "mismatch_large_step_log2n_4", "ties_log2n_2", "range_end_log2n_3",
-         "fine_range_change_clears_the_codes")
+         "log2n_above_6_counts_as_6", "fine_range_change_clears_the_codes")
 MINUTES = 10
 
 

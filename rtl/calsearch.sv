@@ -26,7 +26,9 @@ module calsearch (
     phase_t           phase;
     logic [2:0]       bit_index;
     logic [WIDTH-1:0] cycle;
-    logic [2:0]       order;
+    logic [WIDTH-1:0] n_bits;          // N, the count of the first step and the bits
+    logic [WIDTH-1:0] n_last;          // 8 N, the count of the last two steps
+    logic             searching;       // phase is not IDLE
     logic             fine_seen;
     logic             fine_mode;
     logic             start_seen;
@@ -38,7 +40,6 @@ module calsearch (
     logic             step_end;        // the next falling edge launches the next code
     logic             search_end;      // step_end of the last step
     logic             first_end;       // step_end of the first step
-    logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
     logic [WIDTH-1:0] count_last;      // the step's count, n, one edge behind phase
     logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
     logic             at_first;        // phase, one edge later
@@ -49,6 +50,7 @@ module calsearch (
 
     phase_t           phase_next;
     logic             idle_next;       // phase_next is IDLE
+    logic [2:0]       order;           // log2 N, log2n capped
     logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
     logic             begin_search;    // start has risen while idle, one edge ahead
     logic             clear;           // either of the two, for the slices
@@ -96,6 +98,7 @@ module calsearch (
     end
 
     assign idle_next = range_change || !begin_search && (phase == IDLE || search_end);
+    assign order = (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
 
     // Bit i of cycle toggles where all bits below it are 1
     for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
@@ -111,7 +114,9 @@ module calsearch (
             phase        <= IDLE;
             bit_index    <= 3'd4;
             cycle        <= '0;
-            order        <= '0;
+            n_bits       <= '0;
+            n_last       <= '0;
+            searching    <= 1'b0;
             fine_seen    <= 1'b0;
             fine_mode    <= 1'b0;
             start_seen   <= 1'b0;
@@ -125,7 +130,6 @@ module calsearch (
             step_end     <= 1'b0;
             search_end   <= 1'b0;
             first_end    <= 1'b0;
-            count_order  <= '0;
             count_last   <= '0;
             last_cycle   <= '0;
             cal          <= 1'b0;
@@ -144,9 +148,9 @@ module calsearch (
             step_end     <= 1'b0;
             search_end   <= 1'b0;
             first_end    <= 1'b0;
-            count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
-            count_last   <= WIDTH'(1) << ((phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order));
-            last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
+            searching    <= !idle_next;
+            count_last   <= (phase == LAST_M || phase == LAST_M1) ? n_last : n_bits;
+            last_cycle   <= count_last + WIDTH'(LATENCY - 1);
 
             if (range_change) begin
                 counting_ahead <= 1'b0;
@@ -156,7 +160,8 @@ module calsearch (
                 counting_ahead <= 1'b0;
                 bit_index <= 3'd4;
                 cycle     <= '0;
-                order     <= (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
+                n_bits    <= WIDTH'(1) << order;
+                n_last    <= WIDTH'(1) << (4'(order) + 4'(LAST_EXTRA));
                 cal       <= 1'b1;
                 done      <= 1'b0;
             end else if (step_end) begin
@@ -168,7 +173,7 @@ module calsearch (
                     cal  <= 1'b0;
                     done <= 1'b1;
                 end
-            end else if (phase != IDLE) begin
+            end else if (searching) begin
                 // q of the step's decision j is in one_rise at falling edge j + 1 and in the count
                 // at j + 2. The count takes events at edges 3 to n + 2, counting_ahead is high one
                 // edge earlier, and the first decision is left out.

@@ -259,6 +259,15 @@ async def ties_log2n_2(dut):
 
 
 @cocotb.test()
+async def log2n_above_6_counts_as_6(dut):
+    # The longest counts: 64 a step and 512 in each of the last two, near the counters' top.
+    offsets = np.random.default_rng(14).normal(0, 10, SLICES)
+    bench = await started(dut)
+    await bench.case(offsets, 2.6, 1.5, 9, seed=15, flagged_slices=0)
+    finish(bench)
+
+
+@cocotb.test()
 async def range_end_log2n_3(dut):
     # Trip points about zero at code 31, so the two last counts at 31 differ by chance and a
     # search that let 31 + 1 wrap would take code 0. The flags are compared with the replay.

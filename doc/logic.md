@@ -193,6 +193,7 @@ the pins present at it and drives q 1.5 ns later. Each search case then checks:
 | mismatch_large_step_log2n_4 | 4 | 3.8 mV, 1.5 mV | sigma 10 mV, seed 5 | 2.48 mV |
 | ties_log2n_2 | 2 | 2.6 mV, 1.5 mV | within 0.3 mV of zero | replay only |
 | range_end_log2n_3 | 3 | 2.6 mV, 1.5 mV | 31 steps +-1 mV, both signs | replay only |
+| log2n_above_6_counts_as_6 | 9, counted as 6 | 2.6 mV, 1.5 mV | sigma 10 mV, seed 14 | 1.39 mV |
 | fine_range_change_clears_the_codes | 0 | 2.6 then 1.6 mV, none | the edge offsets | 2.60, 1.38 mV |
 
 The last case also changes fine after done and in the middle of a search, and expects done low and
