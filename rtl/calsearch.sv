@@ -23,6 +23,7 @@ module calsearch (
 
     typedef enum logic [2:0] {IDLE, FIRST, BITS, LAST_M, LAST_M1} phase_t;
 
+    (* fsm_encoding = "none" *)
     phase_t           phase;
     logic [2:0]       bit_index;
     logic [WIDTH-1:0] cycle;
@@ -41,7 +42,7 @@ module calsearch (
     logic             search_end;      // step_end of the last step
     logic             first_end;       // step_end of the first step
     logic [WIDTH-1:0] count_last;      // the step's count, n, one edge behind phase
-    logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
+    logic [LATENCY-2:0] tail;          // edges since the count's last event, one-hot
     logic             at_first;        // phase, one edge later
     logic             at_bits;
     logic             at_last_m;
@@ -62,6 +63,8 @@ module calsearch (
         counting <= counting_ahead;
 
     // CONTROL
+    // Every falling-edge flop resets to 0, since the library's set flops switch on the rising
+    // edge. A start or a change of fine sets what a search reads (bit_index, dp).
     // The slices read the phase only at the end of a step, so they take it from registers that
     // follow one edge behind.
     always_ff @(negedge clk or negedge rst_n) begin
@@ -70,7 +73,7 @@ module calsearch (
             at_bits    <= 1'b0;
             at_last_m  <= 1'b0;
             at_last_m1 <= 1'b0;
-            trial      <= 5'b10000;
+            trial      <= '0;
         end else begin
             at_first   <= phase == FIRST;
             at_bits    <= phase == BITS;
@@ -112,7 +115,7 @@ module calsearch (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= IDLE;
-            bit_index    <= 3'd4;
+            bit_index    <= '0;
             cycle        <= '0;
             n_bits       <= '0;
             n_last       <= '0;
@@ -131,7 +134,7 @@ module calsearch (
             search_end   <= 1'b0;
             first_end    <= 1'b0;
             count_last   <= '0;
-            last_cycle   <= '0;
+            tail         <= '0;
             cal          <= 1'b0;
             done         <= 1'b0;
         end else begin
@@ -150,7 +153,7 @@ module calsearch (
             first_end    <= 1'b0;
             searching    <= !idle_next;
             count_last   <= (phase == LAST_M || phase == LAST_M1) ? n_last : n_bits;
-            last_cycle   <= count_last + WIDTH'(LATENCY - 1);
+            tail         <= '0;
 
             if (range_change) begin
                 counting_ahead <= 1'b0;
@@ -180,10 +183,12 @@ module calsearch (
                 cycle      <= cycle ^ cycle_toggle;
                 settle     <= cycle == WIDTH'(1);
                 restart    <= cycle == WIDTH'(1) && phase != LAST_M1;
-                step_end   <= cycle == last_cycle;
-                search_end <= cycle == last_cycle && phase == LAST_M1;
-                first_end  <= cycle == last_cycle && phase == FIRST;
-                // cycle counts up from 0, so its bit of n first rises at n.
+                step_end   <= tail[LATENCY-2];
+                search_end <= tail[LATENCY-2] && phase == LAST_M1;
+                first_end  <= tail[LATENCY-2] && phase == FIRST;
+                // cycle counts up from 0, so its bit of n first rises at n, where counting_ahead
+                // falls and the step's last LATENCY edges begin.
+                tail <= {tail[LATENCY-3:0], counting_ahead && (cycle & count_last) != '0};
                 if (cycle == '0)
                     counting_ahead <= 1'b1;
                 else if ((cycle & count_last) != '0)
@@ -287,7 +292,7 @@ module calsearch (
             if (!rst_n) begin
                 majority <= 1'b0;
                 nearer   <= 1'b0;
-                mag_up   <= 5'd1;
+                mag_up   <= '0;
                 top      <= 1'b0;
             end else begin
                 mag_up   <= mag + 5'd1;
@@ -373,7 +378,7 @@ module calsearch (
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
-                dp         <= 1'b1;
+                dp         <= 1'b0;
                 mag        <= '0;
                 flag       <= 1'b0;
                 tp_code    <= '0;
