@@ -40,7 +40,9 @@ module calsearch (
     logic             counting;        // on the rising edge: the next one takes q into a count
     logic             step_end;        // the next falling edge launches the next code
     logic             search_end;      // step_end of the last step
-    logic             first_end;       // step_end of the first step
+    logic             step_end_next;
+    logic             clear_next;
+    logic             first_end_next;  // step_end of the first step, one edge ahead
     logic [WIDTH-1:0] count_last;      // the step's count, n, one edge behind phase
     logic [LATENCY-2:0] tail;          // edges since the count's last event, one-hot
     logic             at_first;        // phase, one edge later
@@ -54,7 +56,6 @@ module calsearch (
     logic [2:0]       order;           // log2 N, log2n capped
     logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
     logic             begin_search;    // start has risen while idle, one edge ahead
-    logic             clear;           // either of the two, for the slices
     logic [WIDTH-1:0] cycle_toggle;
 
     // The rising edge between two falling edges holds the counting of the later one, so the
@@ -101,6 +102,9 @@ module calsearch (
     end
 
     assign idle_next = range_change || !begin_search && (phase == IDLE || search_end);
+    assign step_end_next = searching && !range_change && !begin_search && !step_end && tail[LATENCY-2];
+    assign first_end_next = step_end_next && phase == FIRST;
+    assign clear_next = fine != fine_seen || start && !start_seen && idle_next;
     assign order = (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
 
     // Bit i of cycle toggles where all bits below it are 1
@@ -126,13 +130,11 @@ module calsearch (
             log2n_seen   <= '0;
             range_change <= 1'b0;
             begin_search <= 1'b0;
-            clear        <= 1'b0;
             settle       <= 1'b0;
             restart      <= 1'b0;
             counting_ahead <= 1'b0;
             step_end     <= 1'b0;
             search_end   <= 1'b0;
-            first_end    <= 1'b0;
             count_last   <= '0;
             tail         <= '0;
             cal          <= 1'b0;
@@ -145,12 +147,10 @@ module calsearch (
             phase        <= phase_next;
             range_change <= fine != fine_seen;
             begin_search <= start && !start_seen && idle_next;
-            clear        <= fine != fine_seen || start && !start_seen && idle_next;
             settle       <= 1'b0;
             restart      <= 1'b0;
-            step_end     <= 1'b0;
+            step_end     <= step_end_next;
             search_end   <= 1'b0;
-            first_end    <= 1'b0;
             searching    <= !idle_next;
             count_last   <= (phase == LAST_M || phase == LAST_M1) ? n_last : n_bits;
             tail         <= '0;
@@ -183,9 +183,7 @@ module calsearch (
                 cycle      <= cycle ^ cycle_toggle;
                 settle     <= cycle == WIDTH'(1);
                 restart    <= cycle == WIDTH'(1) && phase != LAST_M1;
-                step_end   <= tail[LATENCY-2];
                 search_end <= tail[LATENCY-2] && phase == LAST_M1;
-                first_end  <= tail[LATENCY-2] && phase == FIRST;
                 // cycle counts up from 0, so its bit of n first rises at n, where counting_ahead
                 // falls and the step's last LATENCY edges begin.
                 tail <= {tail[LATENCY-3:0], counting_ahead && (cycle & count_last) != '0};
@@ -215,6 +213,9 @@ module calsearch (
         logic             majority;    // balance above zero, one edge later, but not at m + 1
         logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
+        logic             step_here;   // copies of step_end, clear and first_end
+        logic             clear_here;
+        logic             first_here;
         logic [4:0]       tp_code;
         logic [4:0]       tn_code;
 
@@ -368,31 +369,47 @@ module calsearch (
 
         assign choice = majority || nearer;
 
-        // first is read only in the bits of a search, which a clear stops, so it does not wait
-        // for clear.
+        // Each slice takes step_end, clear and first_end from its own copy, so that none of
+        // them drives the whole array's code flops. keep stops synthesis merging the copies.
+        (* keep *)
         always_ff @(negedge clk or negedge rst_n)
-            if (!rst_n)
+            if (!rst_n) begin
+                step_here  <= 1'b0;
+                clear_here <= 1'b0;
+                first_here <= 1'b0;
+            end else begin
+                step_here  <= step_end_next;
+                clear_here <= clear_next;
+                first_here <= first_end_next;
+            end
+
+        // first is read only in the bits of a search, which a clear stops, so it does not wait
+        // for clear. dp goes to 1 on a change of fine as well, where no search uses it.
+        always_ff @(negedge clk or negedge rst_n)
+            if (!rst_n) begin
                 first <= 1'b0;
-            else if (first_end)
-                first <= majority;
+                dp    <= 1'b0;
+            end else begin
+                if (first_here)
+                    first <= majority;
+                if (clear_here)
+                    dp <= 1'b1;
+                else if (first_here)
+                    dp <= majority;
+            end
 
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
-                dp         <= 1'b0;
                 mag        <= '0;
                 flag       <= 1'b0;
                 tp_code    <= '0;
                 tn_code    <= '0;
-            end else if (clear) begin
-                // dp goes to 1 on a change of fine as well, where no search uses it.
-                dp      <= 1'b1;
+            end else if (clear_here) begin
                 mag     <= '0;
                 flag    <= 1'b0;
                 tp_code <= '0;
                 tn_code <= '0;
-            end else if (step_end) begin
-                if (at_first)
-                    dp <= majority;
+            end else if (step_here) begin
                 if (at_last_m1)
                     flag <= top;
                 mag     <= choice ? mag_yes : mag_no;

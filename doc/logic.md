@@ -15,9 +15,10 @@ q is taken on the rising edge because the falling edge leaves it no room. A 0.5 
 end 1.9 ns after the rising edge at the array's clock pin, and q then holds until the next decision
 changes it, no earlier than 0.162 ns after the next rising edge. The falling edge at 2.0 ns would
 leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
-of that window with 2.1 ns of setup room and 0.162 ns of hold. Fifteen flops (q_rise) now switch on
-the rising edge. They drive no trim line and are few beside its other 1515 flops, but
-their effect on the pins during phase 1 has not been measured (R14).
+of that window with 2.1 ns of setup room and 0.162 ns of hold. Thirty-one flops switch on the
+rising edge: each slice's one_rise and zero_rise, which take q already gated by counting, and
+counting itself. They drive no trim line and are few beside the other 1521 flops, but their effect
+on the pins during phase 1 has not been measured (R14).
 
 ## Ports
 
@@ -80,7 +81,7 @@ through these registers.
 
 | falling edge | what happens |
 |---|---|
-| j + 1 | q_rise (taken on rising edge j + 1) becomes the slice's one or zero event, where counting is high |
+| j + 1 | one_rise or zero_rise (q taken on rising edge j + 1 where counting is high) becomes the slice's one or zero event |
 | j + 2 | the event moves the count's lowest nibble |
 | n + 5 | the last carry has reached the top nibble, and the counts are exact |
 | n + 6 | majority and nearer are registered from the counts |
@@ -101,33 +102,48 @@ only chooses between registers by that one bit. All of this is settled well befo
 The zero test of a count reads its top nibble directly and one registered flag for the two lower
 nibbles. The lowest nibble is final from edge n + 3 and the middle one from n + 4, so the flag
 holds at n + 6. A change of fine and a start are also found one edge ahead, from fine,
-start and the next phase, so that the slices clear their codes from one register (clear).
+start and idle_next, which reads the last step's end from a register set one edge ahead
+(search_end), so that the slices clear their codes from one register (clear).
+
+No gate sits in the half period from a rising-edge flop to a falling-edge one, because at the slow
+corner the clock tree reaches the rising-edge flops later and a flop alone takes most of that half
+period (doc/flow.md). counting_ahead rises at cycle 0 of a step and falls where cycle first reaches
+n, found from the bit of n alone (count_last, registered from n_bits or n_last). The rising edge
+copies it to counting, which gates q into one_rise and zero_rise a full period later, and the
+next falling edge passes these on to one and zero unchanged. A one-hot tail then counts the
+LATENCY - 1 edges from the count's last event to the step's end, so no step compares cycle with a
+sum.
 
 ## Registers
+
+Every falling-edge register resets to 0, because the library's set flops switch on the rising edge
+and would need a clock of their own. A start sets what a search reads.
 
 | register | bits | reset | function |
 |---|---|---|---|
 | phase | 3 | IDLE | IDLE, FIRST, BITS, LAST_M, LAST_M1 |
-| bit_index | 3 | 4 | bit under trial |
+| bit_index | 3 | 0 | bit under trial, 4 at start |
 | cycle | 10 | 0 | falling edge within the step |
-| order | 3 | 0 | log2n taken at start, at most 6 |
+| n_bits, n_last | 10 each | 0 | N and 8N, from log2n at start (at most 6) |
+| searching | 1 | 0 | phase is not IDLE |
 | fine_seen, fine_mode | 1 each | 0 | fine registered twice, fine_mode drives fineb |
 | start_seen, log2n_seen | 1, 4 | 0 | start and log2n registered |
 | range_change, begin_search, clear | 1 each | 0 | fine_seen differs from fine_mode, start has risen while idle, and either of them, each registered one edge ahead |
-| settle, restart, counting, step_end | 1 each | 0 | step control for the next falling edge |
-| at_first, at_bits, at_last_m, at_last_m1, trial | 1 each, 5 | 0, 10000 | phase and the bit under trial, one edge later, for the slices |
-| count_order, last_cycle, count_end | 4, 10, 1 | 0 | log2 of n, the cycle at which the step ends, and the end of counting one edge ahead (from cycle n + 1) |
+| settle, restart, counting_ahead, step_end, search_end, first_end | 1 each | 0 | step control for the next falling edge; step_end of the last and the first step |
+| at_first, at_bits, at_last_m, at_last_m1, trial | 1 each, 5 | 0 | phase and the bit under trial, one edge later, for the slices |
+| count_last, tail | 10, 5 | 0 | n, one edge behind the phase, and the edges since the count's last event, one-hot |
 | cal, done | 1 each | 0 | outputs |
-| q_rise | 15 | none | q, on the rising edge |
-| one, zero | 1 each a slice | 0 | q_rise of a counted decision |
+| counting | 1 | none | counting_ahead, on the rising edge |
+| one_rise, zero_rise | 1 each a slice | none | q and counting, on the rising edge |
+| one, zero | 1 each a slice | 0 | one_rise and zero_rise, on the falling edge |
 | balance | 12 a slice | 0 | ones minus zeros, from zero or, at m + 1, from the count at m |
 | difference | 12 a slice | 0 | from the count at m, zeros minus ones |
 | low_nonzero | 1 a count | 0 | the two lower nibbles non-zero, one edge later |
 | majority, nearer | 1 each a slice | 0 | balance above zero except at m + 1, and at m + 1 only, m + 1 nearer half than m |
-| mag_up, top | 5, 1 a slice | 1, 0 | mag + 1 and mag = 31 |
+| mag_up, top | 5, 1 a slice | 0 | mag + 1 and mag = 31 |
 | keep_bit, drop_bit, up_yes, up_no, mag_up_yes | 1 each a slice | 0 | the step's phase with first and top, one edge behind the phase, for the candidates |
 | tp_yes, tn_yes, mag_yes, tp_no, tn_no, mag_no | 5 each a slice | 0 | pins and magnitude for a count of 1 and of 0 |
-| dp | 1 a slice | 1 | side of the code |
+| dp | 1 a slice | 0 | side of the code, 1 at start and at a change of fine |
 | first | 1 a slice | 0 | majority at code zero |
 | mag | 5 a slice | 0 | magnitude kept so far |
 | flag | 1 a slice | 0 | out of range |
@@ -136,7 +152,7 @@ start and the next phase, so that the slices clear their codes from one register
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
 `yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 6929 generic cells with
-1530 flip-flops (2026-12-25).
+1552 flip-flops (2026-12-26).
 
 ## Counts
 
