@@ -217,9 +217,10 @@ figures are in the README's results table with their source (schematic, extracte
      - q taken on the next rising edge, in the middle of its valid window (1.9 ns after one rising
        edge to 0.162 ns after the next), then counted on the falling edge. Every output is still
        launched on the falling edge. q's input delays are 1.9 ns latest and 0.162 ns earliest. The
-       15 flops that take q now switch on the rising edge. Their effect on the trim pins in phase
-       1 is not measured.
-     - flow bench, q to q_rise setup and hold at both corners (doc/flow.md); logic_bench.
+       30 flops that take q, already gated by counting, and the flop of counting now switch on the
+       rising edge. Their effect on the trim pins in phase 1 is not measured.
+     - flow bench, q to one_rise and zero_rise setup and hold at both corners (doc/flow.md);
+       logic_bench.
    * - R15
      - Every output launched on the falling edge had to settle 1.0 ns before the next rising edge.
        At ss_n40C_1v60 the clock tree alone takes 1.30 ns of the 2 ns, the flop 1.16 ns and the

@@ -42,6 +42,7 @@ module calsearch (
     logic             search_end;      // step_end of the last step
     logic             step_end_next;
     logic             clear_next;
+    logic             clear;           // a start or a change of fine, for the slices
     logic             first_end_next;  // step_end of the first step, one edge ahead
     logic [WIDTH-1:0] count_last;      // the step's count, n, one edge behind phase
     logic [LATENCY-2:0] tail;          // edges since the count's last event, one-hot
@@ -130,6 +131,7 @@ module calsearch (
             log2n_seen   <= '0;
             range_change <= 1'b0;
             begin_search <= 1'b0;
+            clear        <= 1'b0;
             settle       <= 1'b0;
             restart      <= 1'b0;
             counting_ahead <= 1'b0;
@@ -147,6 +149,7 @@ module calsearch (
             phase        <= phase_next;
             range_change <= fine != fine_seen;
             begin_search <= start && !start_seen && idle_next;
+            clear        <= clear_next;
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= step_end_next;
@@ -213,8 +216,7 @@ module calsearch (
         logic             majority;    // balance above zero, one edge later, but not at m + 1
         logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
-        logic             step_here;   // copies of step_end, clear and first_end
-        logic             clear_here;
+        logic             step_here;   // copies of step_end and first_end
         logic             first_here;
         logic [4:0]       tp_code;
         logic [4:0]       tn_code;
@@ -237,6 +239,8 @@ module calsearch (
         logic [4:0]       dropped;
         logic [4:0]       code_yes;
         logic [4:0]       code_no;
+        logic [4:0]       code_yes_q;  // code_yes, one edge later
+        logic [4:0]       code_no_q;
         logic [4:0]       mag_if_yes;
         logic [4:0]       mag_if_no;
 
@@ -342,6 +346,18 @@ module calsearch (
             mag_if_no  = drop_bit ? kept : mag;
         end
 
+        // The candidates take two edges, which their first use, seven edges or more after the
+        // step's end, leaves room for.
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                code_yes_q <= '0;
+                code_no_q  <= '0;
+            end else begin
+                code_yes_q <= code_yes;
+                code_no_q  <= code_no;
+            end
+        end
+
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 tp_yes  <= '0;
@@ -354,32 +370,31 @@ module calsearch (
                 mag_yes <= mag_if_yes;
                 mag_no  <= mag_if_no;
                 if (at_first) begin
-                    tp_yes <= code_yes;
+                    tp_yes <= code_yes_q;
                     tp_no  <= '0;
                     tn_yes <= '0;
-                    tn_no  <= code_no;
+                    tn_no  <= code_no_q;
                 end else begin
-                    tp_yes <= dp ? code_yes : '0;
-                    tp_no  <= dp ? code_no : '0;
-                    tn_yes <= dp ? '0 : code_yes;
-                    tn_no  <= dp ? '0 : code_no;
+                    tp_yes <= dp ? code_yes_q : '0;
+                    tp_no  <= dp ? code_no_q : '0;
+                    tn_yes <= dp ? '0 : code_yes_q;
+                    tn_no  <= dp ? '0 : code_no_q;
                 end
             end
         end
 
         assign choice = majority || nearer;
 
-        // Each slice takes step_end, clear and first_end from its own copy, so that none of
-        // them drives the whole array's code flops. keep stops synthesis merging the copies.
+        // Each slice takes step_end and first_end from its own copy, so that neither drives the
+        // whole array's code flops. keep stops synthesis merging the copies. clear has none, as
+        // it comes from the inputs half a period after the rising edge.
         (* keep *)
         always_ff @(negedge clk or negedge rst_n)
             if (!rst_n) begin
                 step_here  <= 1'b0;
-                clear_here <= 1'b0;
                 first_here <= 1'b0;
             end else begin
                 step_here  <= step_end_next;
-                clear_here <= clear_next;
                 first_here <= first_end_next;
             end
 
@@ -392,7 +407,7 @@ module calsearch (
             end else begin
                 if (first_here)
                     first <= majority;
-                if (clear_here)
+                if (clear)
                     dp <= 1'b1;
                 else if (first_here)
                     dp <= majority;
@@ -404,7 +419,7 @@ module calsearch (
                 flag       <= 1'b0;
                 tp_code    <= '0;
                 tn_code    <= '0;
-            end else if (clear_here) begin
+            end else if (clear) begin
                 mag     <= '0;
                 flag    <= 1'b0;
                 tp_code <= '0;

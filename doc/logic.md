@@ -17,7 +17,7 @@ changes it, no earlier than 0.162 ns after the next rising edge. The falling edg
 leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
 of that window with 2.1 ns of setup room and 0.162 ns of hold. Thirty-one flops switch on the
 rising edge: each slice's one_rise and zero_rise, which take q already gated by counting, and
-counting itself. They drive no trim line and are few beside the other 1521 flops, but their effect
+counting itself. They drive no trim line and are few beside the other 1563 flops, but their effect
 on the pins during phase 1 has not been measured (R14).
 
 ## Ports
@@ -129,7 +129,7 @@ and would need a clock of their own. A start sets what a search reads.
 | fine_seen, fine_mode | 1 each | 0 | fine registered twice, fine_mode drives fineb |
 | start_seen, log2n_seen | 1, 4 | 0 | start and log2n registered |
 | range_change, begin_search, clear | 1 each | 0 | fine_seen differs from fine_mode, start has risen while idle, and either of them, each registered one edge ahead |
-| settle, restart, counting_ahead, step_end, search_end, first_end | 1 each | 0 | step control for the next falling edge; step_end of the last and the first step |
+| settle, restart, counting_ahead, step_end, search_end | 1 each | 0 | step control for the next falling edge, search_end at the end of the last step |
 | at_first, at_bits, at_last_m, at_last_m1, trial | 1 each, 5 | 0 | phase and the bit under trial, one edge later, for the slices |
 | count_last, tail | 10, 5 | 0 | n, one edge behind the phase, and the edges since the count's last event, one-hot |
 | cal, done | 1 each | 0 | outputs |
@@ -142,7 +142,9 @@ and would need a clock of their own. A start sets what a search reads.
 | majority, nearer | 1 each a slice | 0 | balance above zero except at m + 1, and at m + 1 only, m + 1 nearer half than m |
 | mag_up, top | 5, 1 a slice | 0 | mag + 1 and mag = 31 |
 | keep_bit, drop_bit, up_yes, up_no, mag_up_yes | 1 each a slice | 0 | the step's phase with first and top, one edge behind the phase, for the candidates |
+| code_yes_q, code_no_q | 5 each a slice | 0 | the magnitude for a count of 1 and of 0, one edge before the pins' candidates |
 | tp_yes, tn_yes, mag_yes, tp_no, tn_no, mag_no | 5 each a slice | 0 | pins and magnitude for a count of 1 and of 0 |
+| step_here, first_here | 1 each a slice | 0 | the slice's own copies of step_end and of the first step's end |
 | dp | 1 a slice | 0 | side of the code, 1 at start and at a change of fine |
 | first | 1 a slice | 0 | majority at code zero |
 | mag | 5 a slice | 0 | magnitude kept so far |
@@ -151,8 +153,8 @@ and would need a clock of their own. A start sets what a search reads.
 
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 6929 generic cells with
-1552 flip-flops (2026-12-26).
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 7016 generic cells with
+1594 flip-flops (2026-12-26).
 
 ## Counts
 
