@@ -23,22 +23,29 @@ module calsearch (
 
     typedef enum logic [2:0] {IDLE, FIRST, BITS, LAST_M, LAST_M1} phase_t;
 
+    (* fsm_encoding = "none" *)
     phase_t           phase;
     logic [2:0]       bit_index;
     logic [WIDTH-1:0] cycle;
-    logic [2:0]       order;
+    logic [WIDTH-1:0] n_bits;          // N, the count of the first step and the bits
+    logic [WIDTH-1:0] n_last;          // 8 N, the count of the last two steps
+    logic             searching;       // phase is not IDLE
     logic             fine_seen;
     logic             fine_mode;
     logic             start_seen;
     logic [3:0]       log2n_seen;
     logic             settle;          // the next falling edge drops the settling decision
     logic             restart;         // as settle, but not at m + 1
-    logic             counting;        // the next falling edge takes q into a count
+    logic             counting_ahead;  // counting, one falling edge early
+    logic             counting;        // on the rising edge: the next one takes q into a count
     logic             step_end;        // the next falling edge launches the next code
-    logic [3:0]       count_order;     // log2 of the step's count, one edge behind phase
-    logic             count_end;       // the next falling edge ends counting, at cycle n + 1
-    logic [WIDTH-1:0] last_cycle;      // cycle at which step_end is set, two edges behind phase
-    logic [14:0]      q_rise;
+    logic             search_end;      // step_end of the last step
+    logic             step_end_next;
+    logic             clear_next;
+    logic             clear;           // a start or a change of fine, for the slices
+    logic             first_end_next;  // step_end of the first step, one edge ahead
+    logic [WIDTH-1:0] count_last;      // the step's count, n, one edge behind phase
+    logic [LATENCY-2:0] tail;          // edges since the count's last event, one-hot
     logic             at_first;        // phase, one edge later
     logic             at_bits;
     logic             at_last_m;
@@ -46,19 +53,20 @@ module calsearch (
     logic [4:0]       trial;           // bit under trial, one edge after bit_index
 
     phase_t           phase_next;
+    logic             idle_next;       // phase_next is IDLE
+    logic [2:0]       order;           // log2 N, log2n capped
     logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
     logic             begin_search;    // start has risen while idle, one edge ahead
-    logic             clear;           // either of the two, for the slices
     logic [WIDTH-1:0] cycle_toggle;
 
-    // DECISIONS
-    // q changes from 1.9 ns after a rising edge until the next decision, so the next rising edge
-    // takes it in the middle of its valid window. No reset here, since rst_n may fall at a rising
-    // edge, and nothing counts q_rise until counting rises.
+    // The rising edge between two falling edges holds the counting of the later one, so the
+    // slices gate q with it a full period after it is taken. No reset, as for q below.
     always_ff @(posedge clk)
-        q_rise <= q;
+        counting <= counting_ahead;
 
     // CONTROL
+    // Every falling-edge flop resets to 0, since the library's set flops switch on the rising
+    // edge. A start or a change of fine sets what a search reads (bit_index, dp).
     // The slices read the phase only at the end of a step, so they take it from registers that
     // follow one edge behind.
     always_ff @(negedge clk or negedge rst_n) begin
@@ -67,7 +75,7 @@ module calsearch (
             at_bits    <= 1'b0;
             at_last_m  <= 1'b0;
             at_last_m1 <= 1'b0;
-            trial      <= 5'b10000;
+            trial      <= '0;
         end else begin
             at_first   <= phase == FIRST;
             at_bits    <= phase == BITS;
@@ -94,6 +102,12 @@ module calsearch (
             endcase
     end
 
+    assign idle_next = range_change || !begin_search && (phase == IDLE || search_end);
+    assign step_end_next = searching && !range_change && !begin_search && !step_end && tail[LATENCY-2];
+    assign first_end_next = step_end_next && phase == FIRST;
+    assign clear_next = fine != fine_seen || start && !start_seen && idle_next;
+    assign order = (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
+
     // Bit i of cycle toggles where all bits below it are 1
     for (genvar i = 0; i < WIDTH; i++) begin : cycle_count
         if (i == 0) begin : lowest
@@ -106,9 +120,11 @@ module calsearch (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= IDLE;
-            bit_index    <= 3'd4;
+            bit_index    <= '0;
             cycle        <= '0;
-            order        <= '0;
+            n_bits       <= '0;
+            n_last       <= '0;
+            searching    <= 1'b0;
             fine_seen    <= 1'b0;
             fine_mode    <= 1'b0;
             start_seen   <= 1'b0;
@@ -118,11 +134,11 @@ module calsearch (
             clear        <= 1'b0;
             settle       <= 1'b0;
             restart      <= 1'b0;
-            counting     <= 1'b0;
+            counting_ahead <= 1'b0;
             step_end     <= 1'b0;
-            count_end    <= 1'b0;
-            count_order  <= '0;
-            last_cycle   <= '0;
+            search_end   <= 1'b0;
+            count_last   <= '0;
+            tail         <= '0;
             cal          <= 1'b0;
             done         <= 1'b0;
         end else begin
@@ -132,47 +148,52 @@ module calsearch (
             log2n_seen   <= log2n;
             phase        <= phase_next;
             range_change <= fine != fine_seen;
-            begin_search <= start && !start_seen && phase_next == IDLE;
-            clear        <= fine != fine_seen || start && !start_seen && phase_next == IDLE;
+            begin_search <= start && !start_seen && idle_next;
+            clear        <= clear_next;
             settle       <= 1'b0;
             restart      <= 1'b0;
-            step_end     <= 1'b0;
-            count_end    <= 1'b0;
-            count_order  <= (phase == LAST_M || phase == LAST_M1) ? 4'(order) + 4'(LAST_EXTRA) : 4'(order);
-            last_cycle   <= (WIDTH'(1) << count_order) + WIDTH'(LATENCY - 1);
+            step_end     <= step_end_next;
+            search_end   <= 1'b0;
+            searching    <= !idle_next;
+            count_last   <= (phase == LAST_M || phase == LAST_M1) ? n_last : n_bits;
+            tail         <= '0;
 
             if (range_change) begin
-                counting <= 1'b0;
+                counting_ahead <= 1'b0;
                 cal      <= 1'b0;
                 done     <= 1'b0;
             end else if (begin_search) begin
-                counting  <= 1'b0;
+                counting_ahead <= 1'b0;
                 bit_index <= 3'd4;
                 cycle     <= '0;
-                order     <= (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
+                n_bits    <= WIDTH'(1) << order;
+                n_last    <= WIDTH'(1) << (4'(order) + 4'(LAST_EXTRA));
                 cal       <= 1'b1;
                 done      <= 1'b0;
             end else if (step_end) begin
                 cycle    <= '0;
-                counting <= 1'b0;
+                counting_ahead <= 1'b0;
                 if (phase == BITS && bit_index != 3'd0)
                     bit_index <= bit_index - 3'd1;
                 if (phase == LAST_M1) begin
                     cal  <= 1'b0;
                     done <= 1'b1;
                 end
-            end else if (phase != IDLE) begin
-                // q of the step's decision j is in q_rise at falling edge j + 1 and in the count
-                // at j + 2, so counting spans edges 3 to n + 2 and leaves the first decision out.
-                cycle     <= cycle ^ cycle_toggle;
-                settle    <= cycle == WIDTH'(1);
-                restart   <= cycle == WIDTH'(1) && phase != LAST_M1;
-                step_end  <= cycle == last_cycle;
-                count_end <= cycle == WIDTH'(1) << count_order;
-                if (cycle == WIDTH'(1))
-                    counting <= 1'b1;
-                else if (count_end)
-                    counting <= 1'b0;
+            end else if (searching) begin
+                // q of the step's decision j is in one_rise at falling edge j + 1 and in the count
+                // at j + 2. The count takes events at edges 3 to n + 2, counting_ahead is high one
+                // edge earlier, and the first decision is left out.
+                cycle      <= cycle ^ cycle_toggle;
+                settle     <= cycle == WIDTH'(1);
+                restart    <= cycle == WIDTH'(1) && phase != LAST_M1;
+                search_end <= tail[LATENCY-2] && phase == LAST_M1;
+                // cycle counts up from 0, so its bit of n first rises at n, where counting_ahead
+                // falls and the step's last LATENCY edges begin.
+                tail <= {tail[LATENCY-3:0], counting_ahead && (cycle & count_last) != '0};
+                if (cycle == '0)
+                    counting_ahead <= 1'b1;
+                else if ((cycle & count_last) != '0)
+                    counting_ahead <= 1'b0;
             end
         end
     end
@@ -184,6 +205,8 @@ module calsearch (
         logic [4:0]       mag;         // magnitude kept so far
         logic [4:0]       mag_up;      // mag + 1, one edge later
         logic             top;         // mag at 31, one edge later
+        logic             one_rise;    // q was 1 and counting high, at the rising edge
+        logic             zero_rise;
         logic             one;         // q of a counted decision was 1
         logic             zero;        // q of a counted decision was 0
         logic [WIDTH+1:0] balance;     // ones minus zeros, from zero or from the count at m
@@ -193,6 +216,8 @@ module calsearch (
         logic             majority;    // balance above zero, one edge later, but not at m + 1
         logic             nearer;      // m + 1 counted nearer half than m, one edge later
         logic             flag;
+        logic             step_here;   // copies of step_end and first_end
+        logic             first_here;
         logic [4:0]       tp_code;
         logic [4:0]       tn_code;
 
@@ -214,8 +239,21 @@ module calsearch (
         logic [4:0]       dropped;
         logic [4:0]       code_yes;
         logic [4:0]       code_no;
+        logic [4:0]       code_yes_q;  // code_yes, one edge later
+        logic [4:0]       code_no_q;
         logic [4:0]       mag_if_yes;
         logic [4:0]       mag_if_no;
+
+        // Decisions
+        // q changes from 1.9 ns after a rising edge until the next decision, so the next rising
+        // edge takes it in the middle of its valid window, gated by counting. The falling edge
+        // after it passes the event on with no gate, since that half period also carries the
+        // clock tree's skew. No reset on the rising edge, since rst_n may fall at a rising edge.
+        // counting_ahead is 0 in reset, so the second rising edge in it clears both.
+        always_ff @(posedge clk) begin
+            one_rise  <= counting && q[k];
+            zero_rise <= counting && !q[k];
+        end
 
         // Counts
         // At m + 1 the balance goes on from the count at m, so it holds b(m) + b(m + 1), while
@@ -226,8 +264,8 @@ module calsearch (
                 one  <= 1'b0;
                 zero <= 1'b0;
             end else begin
-                one  <= counting && q_rise[k];
-                zero <= counting && !q_rise[k];
+                one  <= one_rise;
+                zero <= zero_rise;
             end
         end
 
@@ -259,7 +297,7 @@ module calsearch (
             if (!rst_n) begin
                 majority <= 1'b0;
                 nearer   <= 1'b0;
-                mag_up   <= 5'd1;
+                mag_up   <= '0;
                 top      <= 1'b0;
             end else begin
                 mag_up   <= mag + 5'd1;
@@ -308,6 +346,18 @@ module calsearch (
             mag_if_no  = drop_bit ? kept : mag;
         end
 
+        // The candidates take two edges, which their first use, seven edges or more after the
+        // step's end, leaves room for.
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                code_yes_q <= '0;
+                code_no_q  <= '0;
+            end else begin
+                code_yes_q <= code_yes;
+                code_no_q  <= code_no;
+            end
+        end
+
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 tp_yes  <= '0;
@@ -320,41 +370,61 @@ module calsearch (
                 mag_yes <= mag_if_yes;
                 mag_no  <= mag_if_no;
                 if (at_first) begin
-                    tp_yes <= code_yes;
+                    tp_yes <= code_yes_q;
                     tp_no  <= '0;
                     tn_yes <= '0;
-                    tn_no  <= code_no;
+                    tn_no  <= code_no_q;
                 end else begin
-                    tp_yes <= dp ? code_yes : '0;
-                    tp_no  <= dp ? code_no : '0;
-                    tn_yes <= dp ? '0 : code_yes;
-                    tn_no  <= dp ? '0 : code_no;
+                    tp_yes <= dp ? code_yes_q : '0;
+                    tp_no  <= dp ? code_no_q : '0;
+                    tn_yes <= dp ? '0 : code_yes_q;
+                    tn_no  <= dp ? '0 : code_no_q;
                 end
             end
         end
 
         assign choice = majority || nearer;
 
+        // Each slice takes step_end and first_end from its own copy, so that neither drives the
+        // whole array's code flops. keep stops synthesis merging the copies. clear has none, as
+        // it comes from the inputs half a period after the rising edge.
+        (* keep *)
+        always_ff @(negedge clk or negedge rst_n)
+            if (!rst_n) begin
+                step_here  <= 1'b0;
+                first_here <= 1'b0;
+            end else begin
+                step_here  <= step_end_next;
+                first_here <= first_end_next;
+            end
+
+        // first is read only in the bits of a search, which a clear stops, so it does not wait
+        // for clear. dp goes to 1 on a change of fine as well, where no search uses it.
+        always_ff @(negedge clk or negedge rst_n)
+            if (!rst_n) begin
+                first <= 1'b0;
+                dp    <= 1'b0;
+            end else begin
+                if (first_here)
+                    first <= majority;
+                if (clear)
+                    dp <= 1'b1;
+                else if (first_here)
+                    dp <= majority;
+            end
+
         always_ff @(negedge clk or negedge rst_n) begin
             if (!rst_n) begin
-                dp         <= 1'b1;
-                first      <= 1'b0;
                 mag        <= '0;
                 flag       <= 1'b0;
                 tp_code    <= '0;
                 tn_code    <= '0;
             end else if (clear) begin
-                // dp goes to 1 on a change of fine as well, where no search uses it.
-                dp      <= 1'b1;
                 mag     <= '0;
                 flag    <= 1'b0;
                 tp_code <= '0;
                 tn_code <= '0;
-            end else if (step_end) begin
-                if (at_first) begin
-                    dp    <= majority;
-                    first <= majority;
-                end
+            end else if (step_here) begin
                 if (at_last_m1)
                     flag <= top;
                 mag     <= choice ? mag_yes : mag_no;
