@@ -71,7 +71,8 @@ schematics. Worst of three mismatch samples where a row has samples.
 
 The code errors and power above come from convert with the unpipelined calsearch (a 30-cycle
 search). With the pipelined calsearch (a 78-cycle search) convert gave 0 code errors at tt on the
-nominal draw and on two mismatch samples (`signoff sim` runs of 2026-12-25, about 22:50 UTC). A figure of 0 ns
+nominal draw and on two mismatch samples (`signoff sim` runs of 2026-12-25, about 22:50 UTC), and
+again with the RTL as it stands (`signoff sim` at tt, 2026-12-26 03:37 UTC, 3.40 mW). A figure of 0 ns
 aperture means the input at the clock edge, a positive one a later instant. ENOB against an exact
 4-bit flash on the same record is 3.944 bits.
 
@@ -176,6 +177,4 @@ array around the slices are not drawn.
 ## Not met
 
 signoff/pending lists what is not met, with its best figure. The cal/normal difference misses its
-0.5 mV budget at every corner. calsearch misses setup by 0.045 ns at the slow Liberty corner
-(ss_n40C_1v60, below the product's 1.71 V) through the stock flow, and meets it at the fast one
-(doc/flow.md, run of 23:18 UTC).
+0.5 mV budget at every corner.

@@ -71,8 +71,8 @@ ff_cold at best.
 ## Results
 
 Each run went to `finish` on two cores (NUM_CORES = 2) and was timed by flow/sta.tcl on the routed
-block with its extracted parasitics, through `signoff sim signoff/humslice.toml flow` (2026-12-25).
-Slack is in ns, minutes are the bench's wall time.
+block with its extracted parasitics, through `signoff sim signoff/humslice.toml flow` (2026-12-25
+up to 23:43, 2026-12-26 from 02:11). Slack is in ns, minutes are the bench's wall time.
 
 | start (UTC) | RTL and flow | setup slow | setup fast | hold slow | hold fast | violations | minutes |
 |---|---|---|---|---|---|---|---|
@@ -84,33 +84,46 @@ Slack is in ns, minutes are the bench's wall time.
 | 23:12 | majority and nearer held at 0 outside their step, the slices' own step flags (d196e3c) | -0.312 | 0.777 | -0.104 | 0.129 | 0 | 11.9 |
 | 23:18 | end of counting registered one edge ahead (5138998) | -0.045 | 0.981 | 0.164 | 0.125 | 0 | 13.1 |
 | 23:43 | q_rise straight into a flop of its own, counting applied after it (not kept) | -0.267 | 0.943 | 0.594 | 0.132 | 0 | 13.2 |
+| 02:11 | q gated by counting on the rising edge (one_rise, zero_rise), no gate in the half period after it (f30458a) | -0.373 | 0.942 | 0.206 | 0.140 | 0 | 10.8 |
+| 02:25 | counting itself on the rising edge, from counting_ahead one edge early (1035424) | -0.885 | 0.952 | 0.265 | 0.137 | 0 | 12.3 |
+| 02:40 | end of counting from the bit of a registered power of two, the search's end registered (7a32475) | -0.151 | 0.976 | 0.230 | 0.128 | 0 | 10.2 |
+| 02:52 | N and 8N registered at the start, searching registered (19aebb8) | -0.769 | 0.802 | -0.072 | 0.130 | 0 | 13.5 |
+| 03:07 | step's end from a one-hot tail, every falling-edge flop reset to 0 (27aeeb1) | 0.0005 | 0.997 | 0.185 | 0.136 | 0 | 13.3 |
+| 03:22 | step_end, clear and first_end copied into each slice (8718f3d) | -0.119 | 0.784 | 0.198 | 0.127 | 0 | 12.3 |
+| 03:37 | clear central again, candidate codes in two edges (75f86be) | 0.0997 | 0.987 | 0.170 | 0.138 | 0 | 10.5 |
+| 03:48 | the same RTL again, on the project at caa14a8 | 0.0997 | 0.987 | 0.170 | 0.138 | 0 | 10.7 |
 
 The run of 23:12 went through a copy of the project at its commit, beside the one of 23:04. Two
 earlier runs with the multicycle (22:57 at df13cd3, 23:01 at d2dd62b) were stopped in global routing
 once timing repair stalled at -0.80 and -1.10 ns on the slices' code choice, which the next commit
 rebuilt. They give no figures.
 
-The last run is the design as it stands. Its routing DRC, antenna, slew and capacitance counts are
-all 0. The flow took 13.1 minutes. The block holds 1530 flops.
+The last two runs are the design as it stands, and every row is met in both. They gave the same
+figures to the last digit, so the flow repeats itself on one input. Their routing DRC,
+antenna, slew and capacitance counts are all 0. The routed block holds 1730 flops, 31 of them on
+the rising edge.
 
-At the fast corner every path meets, by 0.981 ns of setup and 0.125 ns of hold.
+The run of 23:18 had left four endpoints at -0.045 ns, all of one kind: q_rise (rising edge) to a
+slice's one event (falling edge), half a period through an AND with counting. That half period
+also carries the clock tree's skew, since the tree reached the rising-edge flops 0.45 ns later, and
+a flop alone takes 0.78 ns of it. q is now gated on the rising edge by counting, which is itself a
+rising-edge copy of counting_ahead, set one falling edge early. The gate thus lies in a full
+period, and the half period to the falling edge holds no logic (0.47 ns of slack in the run of
+02:11). The runs that followed moved the misses onto full-period paths of the falling edge, each
+with a slow gate of the ss_n40C_1v60 view (or3 and or4 at 1.0 to 1.5 ns) or a wide fanout. These
+were cut in turn: a compare with a sum (the end of counting and of the step) gave way to the bit of
+a registered power of two and a one-hot tail, set flops (which the library has on the rising edge
+only, behind a clock inverter) gave way to reset-to-zero ones, each slice took its own copy of the
+step's end, and the candidate codes were split over two edges.
 
-At the slow corner the outputs now meet with the multicycle, and so do the step's end, the code
-choice and the cycle counter. Four endpoints miss, all of one kind, by up to 0.045 ns: q_rise
-(rising edge) to a slice's one event (falling edge), half a period through one AND gate with
-counting. The next tightest are the slices' candidate codes at +0.04 ns (flow/sta.tcl on the same
-routed block, 40 endpoints at the slow corner). The
-worst (q_rise[7] to slice[7].one) takes 0.78 ns in the flop and 0.36 ns in the gate, after a clock
-tree that reaches the rising-edge flop 0.45 ns later than the falling-edge one. Hold is met at
-the slow corner by 0.164 ns. In the run of 23:12 a removal check of rst_n at one code flop missed
-hold by 0.104 ns, where placement had put that flop a single buffer from the pin. It met in the
-next run with the same constraints, so it depends on placement and is worth watching.
+In the runs of 03:37 and 03:48 the worst setup path at the slow corner is q to one_rise, at 0.0997 ns, where
+the flow has put hold buffers on q for the fast corner. Hold is met by 0.170 ns (slow) and
+0.138 ns (fast). In the run of 02:52 a removal check of rst_n at one code flop missed hold by
+0.072 ns at the slow corner, as one did at 23:12. Both met again in the next run with the same
+constraints, so this check depends on placement and is worth watching.
 
 ## Not done
 
-- flow_setup_slack misses at the slow corner by 0.045 ns, on the half period from q_rise to the
-  slices' one and zero events. Taking the AND with counting out of that half period, into the
-  count's own logic on the falling edge, is the next step. It has not been tried.
 - The outputs' multicycle relies on a reader of done taking the first decision after done as a
   settling one (doc/logic.md, port done), as the convert bench does.
 - The flow's own `make lvs` fails as installed. KLayout stops reading the CDL with "Pin count

@@ -17,7 +17,7 @@ changes it, no earlier than 0.162 ns after the next rising edge. The falling edg
 leave 0.1 ns for the clock tree and the flop's setup, while the next rising edge sits in the middle
 of that window with 2.1 ns of setup room and 0.162 ns of hold. Thirty-one flops switch on the
 rising edge: each slice's one_rise and zero_rise, which take q already gated by counting, and
-counting itself. They drive no trim line and are few beside the other 1563 flops, but their effect
+counting itself. They drive no trim line and are few beside the other 1699 flops, but their effect
 on the pins during phase 1 has not been measured (R14).
 
 ## Ports
@@ -153,8 +153,8 @@ and would need a clock of their own. A start sets what a search reads.
 
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 7016 generic cells with
-1594 flip-flops (2026-12-26).
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 7183 generic cells with
+1730 flip-flops (2026-12-26).
 
 ## Counts
 

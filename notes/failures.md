@@ -96,6 +96,15 @@ It is listed in signoff/pending with its best figure.
   bench named the file by its absolute path, which held capitals. Fix: the file named relative to
   the run's folder, which is ngspice's working folder (c202b68).
 
+## calsearch timing
+- Setup missed at the slow corner (ss_n40C_1v60) in every flow run of 2026-12-25, last by 0.045 ns
+  (doc/flow.md). Cause: an AND in the half period from the rising-edge q flops to the falling-edge
+  counts, a half period that also carries 0.45 ns of clock skew. Moving the gate exposed full-period
+  paths with slow or3 and or4 gates, compares with sums, set flops behind a clock inverter and
+  wide fanouts. Fix: q gated on the rising edge by a rising-edge copy of counting, a one-hot tail in
+  place of the sums, reset-to-zero flops, a copy of step_end in each slice and the candidate codes
+  over two edges: +0.0997 ns (run of 03:37 UTC, 2026-12-26).
+
 ## Planted faults
 - fault_noise not caught in the whole CI run of 18:59 UTC, 2026-12-25: the input quad of 0.42 um
   fingers raised noise.vn_mv to 1.68 mV at ff_hot, but at ss_hot the noise bench stopped with no
