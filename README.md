@@ -26,7 +26,9 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 ## Results
 
 Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 22:10 UTC, on the working
-tree at commit a61b0f7 (not a clean clone). The slice is simulated as its drawn and extracted layout
+tree at commit a61b0f7 (not a clean clone). The whole CI on a clean clone of commit 52bd136
+(2026-12-26, 04:00 to 04:45 UTC, 45 minutes) gave the same figure in every row, the flow rows
+included. The slice is simulated as its drawn and extracted layout
 (Magic's netlist with equal fingers merged, every capacitor kept), the ladder and clock buffer are
 schematics, and the array's wires are estimates. The flow rows come from the flow runs of
 2026-12-26 03:37 and 03:48 UTC recorded in doc/flow.md (the same figures twice), and convert was

@@ -50,8 +50,10 @@ their fast one with ff.
 
 From the whole `signoff run signoff/humslice.toml` of 2026-12-25, 22:10 to 23:20 UTC, on the
 working tree at commit a61b0f7 (the model merged; calsearch was then the unpipelined version, which
-the analog rows do not see). The slice is the extracted layout, the ladder and clock buffer are
-schematics. Worst of three mismatch samples where a row has samples.
+the analog rows do not see). The whole CI on a clean clone of commit 52bd136 (2026-12-26, 04:00 to
+04:45 UTC) gave the same figure in every cell of this table and of the fine range's, with
+calsearch as it stands in convert. The slice is the extracted layout, the ladder and clock buffer
+are schematics. Worst of three mismatch samples where a row has samples.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -69,10 +71,9 @@ schematics. Worst of three mismatch samples where a row has samples.
 | power (mW) | <= 4.0 at tt | 3.40 | 3.16 | 3.06 | 3.66 | 3.16 | extracted slice |
 | aperture delay (ns) | | 0.005 | 0.075 | 0.075 | -0.110 | 0.005 | extracted slice |
 
-The code errors and power above come from convert with the unpipelined calsearch (a 30-cycle
-search). With the pipelined calsearch (a 78-cycle search) convert gave 0 code errors at tt on the
-nominal draw and on two mismatch samples (`signoff sim` runs of 2026-12-25, about 22:50 UTC), and
-again with the RTL as it stands (`signoff sim` at tt, 2026-12-26 03:37 UTC, 3.40 mW). A figure of 0 ns
+In the run of 22:10 convert ran the unpipelined calsearch (a 30-cycle search). In the CI of
+52bd136 it ran calsearch as it stands (a 78-cycle search) and gave the same code errors, power and
+aperture at every corner, and 0 code errors on two mismatch samples at tt. A figure of 0 ns
 aperture means the input at the clock edge, a positive one a later instant. ENOB against an exact
 4-bit flash on the same record is 3.944 bits.
 

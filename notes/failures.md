@@ -104,6 +104,16 @@ It is listed in signoff/pending with its best figure.
   wide fanouts. Fix: q gated on the rising edge by a rising-edge copy of counting, a one-hot tail in
   place of the sums, reset-to-zero flops, a copy of step_end in each slice and the candidate codes
   over two edges: +0.0997 ns (run of 03:37 UTC, 2026-12-26).
+- Searches at log2n 5 and 6 kept wrong codes during that work (logic bench, 2 failed checks).
+  Cause: 8N was formed as 1 << (order + 3) in 3 bits, which wraps from order 5. Fix: the sum in 4
+  bits. The logic bench now also runs a search at log2n 9, counted as 6.
+- Copies of clear in each slice missed setup by 0.06 ns at the slow corner (flow run of 03:22 UTC).
+  Cause: clear comes from the inputs, 1.0 ns after the rising edge, so its copies had the rest of
+  that half period for fifteen loads. Fix: one clear again, copies for step_end and the first
+  step's end only.
+- A removal check of rst_n at one code flop missed hold by 0.072 ns at the slow corner (flow run of
+  02:52 UTC), as one did at 23:12 UTC the day before. Cause: placement left the flop close to the
+  pin's buffer. Fix: none in the RTL. It met in every later run, so it depends on placement.
 
 ## Planted faults
 - fault_noise not caught in the whole CI run of 18:59 UTC, 2026-12-25: the input quad of 0.42 um
