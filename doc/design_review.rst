@@ -122,7 +122,7 @@ figures are in the README's results table with their source (schematic, extracte
      - medium
      - 4 ns clock, q arrival from clkbuf and slice, cal and trim launched on the falling edge.
      - flow/calsearch.sdc (doc/flow.md); flow_setup_slack missed by 14.8 ns at the slow corner in
-       the first RTL and is met by 0.0997 ns since the runs of 2026-12-26 03:37 and 03:48 UTC.
+       the first RTL and is met since the runs of 2026-12-26 (0.1077 ns at 04:48 UTC).
    * - R1
      - The search loses its side at magnitude 0: a slice at +2.0 mV with a 2.6 mV step keeps
        +2.0 mV where -1 leaves -0.6 mV.

@@ -54,11 +54,13 @@ module calsearch (
 
     phase_t           phase_next;
     logic             idle_next;       // phase_next is IDLE
+    logic             count_full;      // cycle has reached n
     logic [2:0]       order;           // log2 N, log2n capped
     logic             range_change;    // fine_seen and fine_mode differ, one edge ahead
     logic             begin_search;    // start has risen while idle, one edge ahead
     logic [WIDTH-1:0] cycle_toggle;
 
+    // DECISIONS
     // The rising edge between two falling edges holds the counting of the later one, so the
     // slices gate q with it a full period after it is taken. No reset, as for q below.
     always_ff @(posedge clk)
@@ -105,6 +107,8 @@ module calsearch (
     assign idle_next = range_change || !begin_search && (phase == IDLE || search_end);
     assign step_end_next = searching && !range_change && !begin_search && !step_end && tail[LATENCY-2];
     assign first_end_next = step_end_next && phase == FIRST;
+    // cycle counts up from 0, so its bit of n first rises at n.
+    assign count_full = (cycle & count_last) != '0;
     assign clear_next = fine != fine_seen || start && !start_seen && idle_next;
     assign order = (log2n_seen > 4'(MAX_ORDER)) ? 3'(MAX_ORDER) : log2n_seen[2:0];
 
@@ -153,7 +157,7 @@ module calsearch (
             settle       <= 1'b0;
             restart      <= 1'b0;
             step_end     <= step_end_next;
-            search_end   <= 1'b0;
+            search_end   <= step_end_next && phase == LAST_M1;
             searching    <= !idle_next;
             count_last   <= (phase == LAST_M || phase == LAST_M1) ? n_last : n_bits;
             tail         <= '0;
@@ -186,13 +190,11 @@ module calsearch (
                 cycle      <= cycle ^ cycle_toggle;
                 settle     <= cycle == WIDTH'(1);
                 restart    <= cycle == WIDTH'(1) && phase != LAST_M1;
-                search_end <= tail[LATENCY-2] && phase == LAST_M1;
-                // cycle counts up from 0, so its bit of n first rises at n, where counting_ahead
-                // falls and the step's last LATENCY edges begin.
-                tail <= {tail[LATENCY-3:0], counting_ahead && (cycle & count_last) != '0};
+                // At n counting_ahead falls and the step's last LATENCY edges begin.
+                tail <= {tail[LATENCY-3:0], counting_ahead && count_full};
                 if (cycle == '0)
                     counting_ahead <= 1'b1;
-                else if ((cycle & count_last) != '0)
+                else if (count_full)
                     counting_ahead <= 1'b0;
             end
         end

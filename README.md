@@ -27,13 +27,12 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 
 Figures of the whole `signoff run signoff/humslice.toml` of 2026-12-25, 22:10 UTC, on the working
 tree at commit a61b0f7 (not a clean clone). The whole CI on a clean clone of commit 52bd136
-(2026-12-26, 04:00 to 04:45 UTC, 45 minutes) gave the same figure in every row, the flow rows
-included. The slice is simulated as its drawn and extracted layout
+(2026-12-26, 04:00 to 04:45 UTC, 45 minutes) gave the same figure in every row but the flow's,
+which it took from the RTL before its last rewrite. The slice is simulated as its drawn and extracted layout
 (Magic's netlist with equal fingers merged, every capacitor kept), the ladder and clock buffer are
-schematics, and the array's wires are estimates. The flow rows come from the flow runs of
-2026-12-26 03:37 and 03:48 UTC recorded in doc/flow.md (the same figures twice), and convert was
-run again with calsearch as it stands at tt (0 code errors on the nominal draw and two samples,
-03:37 UTC). doc/datasheet.md has every figure per corner. (own) marks the
+schematics, and the array's wires are estimates. The flow rows come from the flow run of
+2026-12-26 04:48 UTC on the RTL as it stands (doc/flow.md), and convert ran calsearch as it stands
+less that rewrite of two expressions (the CI of 52bd136). doc/datasheet.md has every figure per corner. (own) marks the
 project's rows from the design reviews.
 
 | row | limit | worst | where | from | status |
@@ -50,8 +49,8 @@ project's rows from the design reviews.
 | function_tt, function | 0 errors | 0 | every corner | extracted slice, calsearch in the loop | met |
 | logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0, 0 | no corner | RTL | met |
 | flow_violations | 0 | 0 | slow and fast | routed block | met |
-| flow_setup_slack | >= 0 ns | 0.0997 ns (0.987 at fast) | slow (ss_n40C_1v60) | routed block | met |
-| flow_hold_slack | >= 0 ns | 0.138 ns (0.170 at slow) | fast | routed block | met |
+| flow_setup_slack | >= 0 ns | 0.1077 ns (0.9715 at fast) | slow (ss_n40C_1v60) | routed block | met |
+| flow_hold_slack | >= 0 ns | 0.126 ns (0.165 at slow) | fast | routed block | met |
 | decision_small (own) | <= 1.9 ns | 1.682 ns | ss_cold | extracted slice | met |
 | hysteresis (own) | <= 0.25 mV | 0.1875 mV | ss_cold | extracted slice | met |
 | cal_normal (own) | <= 0.5 mV | 1.75 mV (least 1.5) | ss_cold, ff_cold | extracted slice | missed, out of reach, pending |

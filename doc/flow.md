@@ -92,14 +92,17 @@ up to 23:43, 2026-12-26 from 02:11). Slack is in ns, minutes are the bench's wal
 | 03:22 | step_end, clear and first_end copied into each slice (8718f3d) | -0.119 | 0.784 | 0.198 | 0.127 | 0 | 12.3 |
 | 03:37 | clear central again, candidate codes in two edges (75f86be) | 0.0997 | 0.987 | 0.170 | 0.138 | 0 | 10.5 |
 | 03:48 | the same RTL again, on the project at caa14a8 | 0.0997 | 0.987 | 0.170 | 0.138 | 0 | 10.7 |
+| 04:48 | the end of counting written once, search_end from the next step_end, the same logic | 0.1077 | 0.9715 | 0.165 | 0.126 | 0 | 10.9 |
 
 The run of 23:12 went through a copy of the project at its commit, beside the one of 23:04. Two
 earlier runs with the multicycle (22:57 at df13cd3, 23:01 at d2dd62b) were stopped in global routing
 once timing repair stalled at -0.80 and -1.10 ns on the slices' code choice, which the next commit
 rebuilt. They give no figures.
 
-The last two runs are the design as it stands, and every row is met in both. They gave the same
-figures to the last digit, so the flow repeats itself on one input. Their routing DRC,
+The run of 04:48 is the design as it stands. The runs of 03:37 and 03:48, on the RTL before two of
+its expressions were rewritten with the same logic, gave the same figures to the last digit, so the
+flow repeats itself on one input, and the CI of 52bd136 repeated them once more. Every row is met in
+all three. Their routing DRC,
 antenna, slew and capacitance counts are all 0. The routed block holds 1730 flops, 31 of them on
 the rising edge.
 
@@ -116,9 +119,9 @@ a registered power of two and a one-hot tail, set flops (which the library has o
 only, behind a clock inverter) gave way to reset-to-zero ones, each slice took its own copy of the
 step's end, and the candidate codes were split over two edges.
 
-In the runs of 03:37 and 03:48 the worst setup path at the slow corner is q to one_rise, at 0.0997 ns, where
-the flow has put hold buffers on q for the fast corner. Hold is met by 0.170 ns (slow) and
-0.138 ns (fast). In the run of 02:52 a removal check of rst_n at one code flop missed hold by
+In the run of 04:48 the worst setup path at the slow corner is q to one_rise, at 0.1077 ns, where
+the flow has put hold buffers on q for the fast corner (0.0997 ns at 03:37 and 03:48). Hold is met
+by 0.165 ns (slow) and 0.126 ns (fast). In the run of 02:52 a removal check of rst_n at one code flop missed hold by
 0.072 ns at the slow corner, as one did at 23:12. Both met again in the next run with the same
 constraints, so this check depends on placement and is worth watching.
 

@@ -153,7 +153,7 @@ and would need a clock of their own. A start sets what a search reads.
 
 The nibble carries of the two counts add four registers a slice. An up-down count of ones minus
 zeros gives the majority from its sign, so no slice compares against N.
-`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 7183 generic cells with
+`yosys -p "read_slang rtl/calsearch.sv; synth -top calsearch"` maps it to 7196 generic cells with
 1730 flip-flops (2026-12-26).
 
 ## Counts
