@@ -288,20 +288,24 @@ proc cross {left right left_drain right_drain} {
 # switch stands past the latch NMOS: beside the dummies its clock gate coupled 1 fF more into gp.
 draw_row 0 0.0 [list \
     [list n gp [list \
-        [list xmp1 p 0.15 5 4 cal {gp inp gp inp gp}] \
+        [list xmp1 p 0.15 5 4 cali {gp inp gp inp gp}] \
         [list xmp2 p 0.15 5 4 calb {gp cp gp cp gp}]] down] \
     [list n gn [list \
-        [list xmp3 p 0.15 5 4 cal {gn inn gn inn gn}] \
+        [list xmp3 p 0.15 5 4 cali {gn inn gn inn gn}] \
         [list xmp4 p 0.15 5 4 calb {gn cn gn cn gn}]] down] \
     [list n vdd [list \
-        [list xmi2 p 0.15 3 1 cal {calb vdd}] \
+        [list xmb2 p 0.15 0.84 1 cal {calx vdd}] \
+        [list xmb4 p 0.15 3 1 calx {cali vdd}] \
+        [list xmi2 p 0.15 3 1 cali {calb vdd}] \
         [list xm13 p 0.15 0.42 1 clk {tail vdd}]] down] \
     [list p vss [list \
-        [list xmi1 n 0.15 1.5 1 cal {calb vss}] \
+        [list xmb1 n 0.15 0.42 1 cal {calx vss}] \
+        [list xmb3 n 0.15 1.5 1 calx {cali vss}] \
+        [list xmi1 n 0.15 1.5 1 cali {calb vss}] \
         [list xmn1 n 0.15 1 1 calb {gp inp}] \
-        [list xmn2 n 0.15 1 1 cal {gp cp}] \
+        [list xmn2 n 0.15 1 1 cali {gp cp}] \
         [list xmn3 n 0.15 1 1 calb {gn inn}] \
-        [list xmn4 n 0.15 1 1 cal {gn cn}] \
+        [list xmn4 n 0.15 1 1 cali {gn cn}] \
         [list xds1 n $l_input $w_dummy_sig 2 {gp gn} {clk clk clk}] \
         [list xdr1 n $l_input $w_dummy_ref 2 {rp rn} {clk clk clk}] \
         [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
