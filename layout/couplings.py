@@ -5,7 +5,7 @@ from netlist import NetlistError, command, parse
 PAIRS = [("dp", "dn"), ("op", "on")]
 NODES = ["dp", "dn", "op", "on", "gp", "gn", "rp", "rn"]
 GATES = ["gp", "gn", "rp", "rn"]
-CLOCK = "clk"
+LINES = ["clk", "cal", "xsel_cali", "xsel_calb", "fineb"]    # lines that cross the slice, and the switch gates
 # Nets that move with the drains and outputs while the latch decides; every other net holds still.
 MOVING = {"dp", "dn", "op", "on", "tail", "xcmp_tail"}
 
@@ -40,7 +40,8 @@ def report(text):
         rows.append(f"{net}_fixed_ff = {fixed(caps, net) * 1e15:.3f}")
     rows += [f"{a}_{b}_ff = {coupling(caps, a, b) * 1e15:.3f}" for a, b in PAIRS]
     rows += [f"{net}_total_ff = {total(caps, net) * 1e15:.3f}" for net in GATES]
-    rows += [f"{CLOCK}_{gate}_ff = {coupling(caps, CLOCK, gate) * 1e15:.4f}" for gate in GATES]
+    rows += [f"{line}_{net}_ff = {coupling(caps, line, net) * 1e15:.4f}"
+             for line in LINES for net in ["dp", "dn", *GATES]]
     return rows
 
 

@@ -78,7 +78,7 @@ def test_fixed_wiring_leaves_out_the_moving_nets():
     # vss written before and after dp counts alike; dn and the tail move with dp
     assert couplings.fixed(caps, "dp") == pytest.approx(3e-15)
     assert couplings.total(caps, "dp") == pytest.approx(3.75e-15)
-    assert couplings.fixed(caps, "dn") == pytest.approx(4e-15)
+    assert couplings.fixed(caps, "dn") == pytest.approx(4.25e-15)
     # the clock holds still while the latch decides
     assert couplings.fixed(caps, "op") == pytest.approx(0.75e-15)
     assert couplings.fixed(caps, "on") == pytest.approx(0.5e-15)
@@ -87,13 +87,18 @@ def test_fixed_wiring_leaves_out_the_moving_nets():
 def test_report_names_each_node_and_pair():
     rows = dict(line.split(" = ") for line in couplings.report(DRAINS))
     assert float(rows["dp_fixed_ff"]) == pytest.approx(3.0)
-    assert float(rows["dn_fixed_ff"]) == pytest.approx(4.0)
+    assert float(rows["dn_fixed_ff"]) == pytest.approx(4.25)
     assert float(rows["dp_dn_ff"]) == pytest.approx(0.5)
     assert float(rows["op_on_ff"]) == pytest.approx(1.0)
     # the clock's coupling written either way round
     assert float(rows["clk_gp_ff"]) == pytest.approx(0.5)
     assert float(rows["clk_rp_ff"]) == pytest.approx(1.0)
     assert float(rows["clk_rn_ff"]) == pytest.approx(0.0)
+    # drains and the switch gates' line
+    assert float(rows["clk_dn_ff"]) == pytest.approx(0.25)
+    assert float(rows["clk_dp_ff"]) == pytest.approx(0.0)
+    assert float(rows["xsel_cali_gn_ff"]) == pytest.approx(0.125)
+    assert float(rows["xsel_cali_gp_ff"]) == pytest.approx(0.0)
 
 
 def test_fixed_wiring_refuses_a_missing_node():

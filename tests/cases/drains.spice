@@ -1,5 +1,5 @@
 * drain and output nodes with their wiring
-.subckt cell dp dn op on gp gn rp rn clk vss vdd
+.subckt cell dp dn op on gp gn rp rn clk vss vdd xsel_cali
 C0 dp vss 2f
 C1 vss dp 1f
 C2 dp dn 0.5f
@@ -12,4 +12,6 @@ C8 gp clk 0.5f
 C9 gn vss 1f
 C10 clk rp 1f
 C11 rn vss 2f
+C12 dn clk 0.25f
+C13 xsel_cali gn 0.125f
 .ends cell
