@@ -30,7 +30,8 @@ def lines(text):
 
 def parse(text):
     """Returns a list of items: ("mos", name, [d, g, s, b], model, params, line),
-    ("cap", name, [a, b], farads, line) or ("text", line) for comments, .subckt and .ends."""
+    ("cap", name, [a, b], farads, line) or ("text", line) for comments, .subckt, .ends and the
+    extractor's ties of device-less nets."""
     items = []
     for number, line in lines(text):
         words = line.split()
@@ -48,6 +49,10 @@ def parse(text):
             items.append(("mos", words[0], words[1:5], words[5], params, line))
         elif words[0][0] in "Cc" and len(words) == 4:
             items.append(("cap", words[0], words[1:3], value(words[3]), line))
+        elif words[0].lower().startswith("rfloat") and len(words) == 4 and words[2] == "0" \
+                and value(words[3]) >= 1e12:
+            # the extractor's tie of a net with no device, such as a feed-through, to ground
+            items.append(("text", line))
         else:
             raise NetlistError(f"line {number}: not a device, capacitor or comment: {line!r}")
     return items

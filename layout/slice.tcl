@@ -11,6 +11,8 @@ set l_fine      2.0
 set ring_margin 0.6
 set track_pitch 0.7
 set track_width 0.34
+set rail_width  0.8
+set feed_pitch  1.0    ;# bus and tap feed-throughs on metal4 at the left edge
 
 proc grid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -452,6 +454,48 @@ foreach p $all_pins {
     set span($c,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
 
+# TILE EDGES
+# The slice is a tile of the array. Its own bus pins reach the left edge, past the bus's two metal4
+# feed-throughs, and its tap pins meet at the taps' two feed-throughs between the input switches and
+# the quad; the array joins each pin to its feed-through. The trim pins and q reach the right edge.
+set x_left 1e9
+set x_right -1e9
+for {set r 0} {$r < $rows} {incr r} {
+    foreach ring $row_rings($r) {
+        lassign $ring x1 y1 x2 y2
+        set x_left [expr {min($x_left, $x1 + $dx($r))}]
+        set x_right [expr {max($x_right, $x2 + $dx($r))}]
+    }
+}
+set feeds {busp busn tapa tapb}
+set feed_x [list [grid [expr {$x_left - 1.0 - 2 * $feed_pitch}]] [grid [expr {$x_left - 1.0 - $feed_pitch}]]]
+set x_left [expr {[lindex $feed_x 0] - 0.8}]
+set x_right [expr {$x_right + 0.8}]
+
+set tap_gap [list [expr {max([lindex $span(1,cp) 1], [lindex $span(1,cn) 1])}] \
+    [expr {min([lindex $span(0,rp) 0], [lindex $span(0,rn) 0])}]]
+set tap_middle [expr {([lindex $tap_gap 0] + [lindex $tap_gap 1]) / 2.0}]
+lappend feed_x [grid [expr {$tap_middle - $feed_pitch / 2}]] [grid [expr {$tap_middle + $feed_pitch / 2}]]
+foreach {net c} {cp 1 cn 1} {
+    set span($c,$net) [list [lindex $span($c,$net) 0] [expr {[lindex $feed_x 3] + 0.1}]]
+}
+foreach {net c} {rp 0 rn 0} {
+    set span($c,$net) [list [expr {[lindex $feed_x 2] - 0.1}] [lindex $span($c,$net) 1]]
+}
+
+set west {inp inn}
+set east {tpb4 tpb3 tpb2 tpb1 tpb0 tnb4 tnb3 tnb2 tnb1 tnb0 q}
+foreach net $west {
+    set c [lindex [lsort -integer $channels_of($net)] 0]
+    set edge_channel($net) $c
+    set span($c,$net) [list [expr {$x_left + 0.25}] [lindex $span($c,$net) 1]]
+}
+foreach net $east {
+    set c [lindex [lsort -integer $channels_of($net)] end]
+    set edge_channel($net) $c
+    set span($c,$net) [list [lindex $span($c,$net) 0] [expr {$x_right - 0.25}]]
+}
+
 # LINK COLUMNS
 # A column stands where the spans of its net's tracks overlap, or at the pin named in link_at.
 set columns {}
@@ -477,7 +521,26 @@ proc column {net x ends} {
     }
 }
 
+# Clock, cal and fineb cross the tile on straight metal4 lines from edge to edge, placed first. The
+# clock's stands on the axis of the trim rows and the drain links, which are mirrored about it.
+set lines {clk cal fineb}
+set line_x(clk) $core_centre
+foreach net {cal fineb} {
+    set xs {}
+    foreach p $all_pins {
+        if {[lindex $p 0] == $net} {lappend xs [lindex $p 2]}
+    }
+    set line_x($net) [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+}
+foreach net $lines {
+    set ends {}
+    foreach key [array names span *,$net] {lappend ends $key}
+    column $net $line_x($net) $ends
+    set line_x($net) [lindex $columns end 1]
+}
+
 foreach net [lsort [array names channels_of]] {
+    if {$net in $lines} continue
     set cs [lsort -integer -unique $channels_of($net)]
     set channels_of($net) $cs
     if {[info exists rail($net)]} {
@@ -628,6 +691,7 @@ proc pack {c} {
         if {[llength $group] == 1} {
             while {[occupied $c $k $a $b $next]} {incr k}
             set slot($next) $k
+            set ::slot_of($c,$next) $k
             lappend slots($c,$k) [list $a $b net]
             set track($c,$next) [expr {$y0 + $sign * $k * $track_pitch}]
             continue
@@ -649,6 +713,7 @@ proc pack {c} {
         lappend slots($c,[expr {$k + 1}]) [list $a $b net]
         foreach net $group j [list $k [expr {$k + 2}]] {
             set slot($net) $j
+            set ::slot_of($c,$net) $j
             lappend slots($c,$j) [list $a $b net]
             set track($c,$net) [expr {$y0 + $sign * $j * $track_pitch}]
         }
@@ -747,23 +812,98 @@ foreach key [array names track] {
     track $track($key) [expr {$a - $extra}] [expr {$b + $extra}]
 }
 
+# CLOCK BALANCE
+# The dummies' clock track runs under dp for part of its length. A clock wire as long runs over dn
+# at the same distance, tied to the clock line, so that the clock couples into both alike.
+lassign $span(1,clk) a b
+lassign $span(1,dp) a2 b2
+set a [expr {max($a, $a2)}]
+set y_balance [expr {2 * ($track(1,dp) + $track(1,dn)) / 2.0 - $track(1,clk)}]
+set k [expr {round(($y_balance - $track(1,dp)) / $track_pitch) + $slot_of(1,dp)}]
+if {[occupied 1 $k [expr {$a2 - 0.6}] [expr {$b2 + 0.6}] net]} {error "no room for the clock's balance wire over dn"}
+track $y_balance [expr {$a2 - 0.25}] [expr {$b2 + 0.25}]
+via3 $line_x(clk) $y_balance
+
+# RAILS
+# vss and vdd run across the whole tile under the bottom channel, each tied to its track there by
+# metal4 straps wherever no column stands.
+set y_low [tcl::mathfunc::min {*}[lmap key [array names track] {set track($key)}]]
+set rail_y(vss) [expr {$y_low - $track_width / 2 - 0.3 - $rail_width / 2}]
+set rail_y(vdd) [expr {$rail_y(vss) - $rail_width - 0.3}]
+set y_bottom [expr {$rail_y(vdd) - $rail_width / 2}]
+foreach net {vss vdd} {
+    rect m3 $x_left [expr {$rail_y($net) - $rail_width / 2}] $x_right [expr {$rail_y($net) + $rail_width / 2}]
+    lassign $span(0,$net) a b
+    set straps 0
+    for {set x [expr {$a + 0.2}]} {$x <= $b - 0.2} {set x [expr {$x + 0.1}]} {
+        set free 1
+        foreach col $columns {
+            if {abs([lindex $col 1] - $x) < 0.8} {set free 0}
+        }
+        foreach f $feed_x {
+            if {abs($f - $x) < 0.8} {set free 0}
+        }
+        if {!$free} continue
+        rect m4 [expr {$x - 0.17}] $rail_y($net) [expr {$x + 0.17}] $track(0,$net)
+        via3 $x $rail_y($net)
+        via3 $x $track(0,$net)
+        lappend columns [list $net $x 0 0 {}]
+        incr straps
+        set x [expr {$x + 8.0}]
+    }
+    if {!$straps} {error "no room for a strap from the $net track to its rail"}
+}
+
+# LINES AND FEED-THROUGHS
+# The clock, cal and fineb lines run from edge to edge, so that stacked tiles join them. The
+# feed-throughs stop short of both edges: the array joins them where it wants them joined.
+set y_top -1e9
+foreach key [array names track] {set y_top [expr {max($y_top, $track($key))}]}
+for {set r 0} {$r < $rows} {incr r} {
+    foreach ring $row_rings($r) {set y_top [expr {max($y_top, [lindex $ring 3] + $base($r))}]}
+}
+set y_top [expr {$y_top + 0.6}]
+
 foreach col $columns {
     lassign $col net x c1 c2 ends
+    if {![llength $ends]} continue
     set ys [lmap e $ends {set track($e)}]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
+    if {$net in $lines} {
+        set y1 $y_bottom
+        set y2 $y_top
+    }
     rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
     foreach y $ys {via3 $x $y}
 }
+foreach net $feeds x $feed_x {
+    rect m4 [expr {$x - 0.17}] [expr {$y_bottom + 0.2}] [expr {$x + 0.17}] [expr {$y_top - 0.2}]
+}
 
 # PORTS
-set ports {inp inn cp cn rp rn clk cal fineb tpb4 tpb3 tpb2 tpb1 tpb0 tnb4 tnb3 tnb2 tnb1 tnb0 q vdd vss}
-foreach net $ports {
-    set c [lindex $channels_of($net) 0]
-    set x [lindex $span($c,$net) 0]
-    set y $track($c,$net)
-    box values [grid $x]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.1}]]um
-    label $net c metal3
+proc port {net layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $net c $layer
+}
+foreach net $west {
+    set y $track($edge_channel($net),$net)
+    port $net metal3 $x_left [expr {$y - 0.1}] [expr {$x_left + 0.2}] [expr {$y + 0.1}]
+}
+foreach {net c} {cp 1 cn 1 rp 0 rn 0} {
+    lassign $span($c,$net) a b
+    set x [expr {$net in {cp cn} ? $b - 0.2 : $a}]
+    port $net metal3 $x [expr {$track($c,$net) - 0.1}] [expr {$x + 0.2}] [expr {$track($c,$net) + 0.1}]
+}
+foreach net $east {
+    set y $track($edge_channel($net),$net)
+    port $net metal3 [expr {$x_right - 0.2}] [expr {$y - 0.1}] $x_right [expr {$y + 0.1}]
+}
+foreach net $lines {
+    port $net metal4 [expr {$line_x($net) - 0.1}] $y_bottom [expr {$line_x($net) + 0.1}] [expr {$y_bottom + 0.2}]
+}
+foreach net {vss vdd} {
+    port $net metal3 $x_left [expr {$rail_y($net) - 0.1}] [expr {$x_left + 0.2}] [expr {$rail_y($net) + 0.1}]
 }
 
 # OUTPUT

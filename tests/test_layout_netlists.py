@@ -51,6 +51,15 @@ def test_a_garbled_line_fails():
         merge_fingers.merge(CASE + "R0 a b 100\n")
 
 
+def test_a_tie_of_a_feed_through_is_kept_and_other_resistors_fail():
+    tie = "Rfloat0 net_n2_17_n12_48_m4 0 1e15\n"
+    assert tie.strip() in merge_fingers.merge(CASE + tie)
+    with pytest.raises(NetlistError):
+        merge_fingers.merge(CASE + "Rfloat0 net_n2_17_n12_48_m4 0 1k\n")
+    with pytest.raises(NetlistError):
+        merge_fingers.merge(CASE + "Rfloat0 net_n2_17_n12_48_m4 vdd 1e15\n")
+
+
 def test_merge_command_fails_on_a_missing_file(tmp_path):
     assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice")]) == 1
 
