@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "refit"
-COPIED = ["cells", "benches", "layout", "signoff", "Makefile", "tests"]
+COPIED = ["cells", "benches", "layout", "model", "signoff", "Makefile", "tests"]
 POINTS = [(1.3, 1.3), (1.15, 1.3), (1.3, 1.15)]   # finger widths (signal, reference), um
 GRID = np.round(np.arange(0.55, 1.3501, 0.05), 2)
 FINGERS = 2

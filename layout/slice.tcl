@@ -13,7 +13,6 @@ set track_pitch 0.7
 set track_width 0.34
 set rail_width  0.8
 set feed_pitch  1.0    ;# bus and tap feed-throughs on metal4 at the left edge
-set gate_balance 3.0   ;# clock wire beside gn: the core couples the clock into gp more
 
 proc grid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -824,38 +823,6 @@ set k [expr {round(($y_balance - $track(1,dp)) / $track_pitch) + $slot_of(1,dp)}
 if {[occupied 1 $k [expr {$a2 - 0.6}] [expr {$b2 + 0.6}] net]} {error "no room for the clock's balance wire over dn"}
 track $y_balance [expr {$a2 - 0.25}] [expr {$b2 + 0.25}]
 via3 $line_x(clk) $y_balance
-
-# The core's devices couple the clock into gp more than into gn. A short clock wire beside gn's
-# track in channel 0, strapped down to the clock's own track, makes up the difference.
-set k [expr {$slot_of(0,gn) + 1}]
-set y_gate [expr {$track(0,gn) - $track_pitch}]
-lassign $span(0,gn) a b
-lassign $span(0,clk) a2 b2
-set x0 {}
-set b [expr {min($b, [lindex $span(0,rp) 0] - 0.6)}]
-for {set x [expr {$b - $gate_balance}]} {$x >= max($a, $a2)} {set x [expr {$x - 0.1}]} {
-    set free 1
-    foreach col $columns {
-        if {abs([lindex $col 1] - $x - 0.3) < 0.8} {set free 0}
-    }
-    foreach f $feed_x {
-        if {abs($f - $x - 0.3) < 0.8} {set free 0}
-    }
-    foreach entry $slots(0,$k) {
-        lassign $entry sa sb kind
-        if {$kind == "net" && $sa < $x + $gate_balance + 0.6 && $x - 0.6 < $sb} {set free 0}
-    }
-    if {$free} {
-        set x0 $x
-        break
-    }
-}
-if {$x0 == ""} {error "no room for the clock's wire beside gn"}
-track $y_gate $x0 [expr {$x0 + $gate_balance}]
-rect m4 [expr {$x0 + 0.3 - 0.17}] $track(0,clk) [expr {$x0 + 0.3 + 0.17}] $y_gate
-via3 [expr {$x0 + 0.3}] $y_gate
-via3 [expr {$x0 + 0.3}] $track(0,clk)
-lappend columns [list clk [expr {$x0 + 0.3}] 0 0 {}]
 
 # RAILS
 # vss and vdd run across the whole tile under the bottom channel, each tied to its track there by

@@ -1,6 +1,6 @@
 # Slice layout
 
-The slice (cells/slice.spice, 56 MOS) is drawn by layout/slice.tcl in Magic with the kit's device
+The slice (cells/slice.spice, 60 MOS) is drawn by layout/slice.tcl in Magic with the kit's device
 generators (`magic::gencell` with the `sky130::*_defaults` parameters) and the kit's tap, well and
 via procedures. `make layout` writes build/layout/slice.gds, and `make doc/slice_layout.png` draws
 the picture below with layout/plot.py.
@@ -20,8 +20,35 @@ group of devices has its own tap ring.
 | 1 | p+ ring: dp half of bits 4, 3, 2, bit 0 of dp, CfP, CfN, bit 0 of dn, dn half of bits 2, 3, 4 |
 | 2 | p+ ring: dn half of bits 4, 3, 2, bit 1 of dn, bit 1 of dp, dp half of bits 2, 3, 4 |
 
-The cell is 88.4 um by 27.8 um, 2453 um2 (the bounding box of build/layout/slice.gds), against 5621 um2 for the
-first drawing, which put all devices in one row.
+The cell is 98.0 um by 31.0 um, 3042 um2 (the bounding box of build/layout/slice.gds, drawing of
+2026-12-26). The drawing before it was not a tile and measured 88.4 um by 27.8 um (2453 um2), and
+the first drawing, which put all devices in one row, 5621 um2. Row 0 also holds the local cal
+buffer (XMB1 to XMB4) beside the insel inverter.
+
+## The slice as a tile
+
+The array stacks 15 slices, so the slice is drawn as a tile whose wiring reaches its edges.
+
+| edge or line | what | layer |
+|---|---|---|
+| bottom | vss and vdd rails, 0.8 um wide, across the whole tile, strapped up to the supply tracks of channel 0 wherever no column stands | metal3 |
+| left | the slice's own bus pins inp and inn, crossing the bus feed-throughs busp and busn | metal3 over metal4 |
+| between the insel switches and the quad | the tap feed-throughs tapa and tapb, crossed by the slice's own cp, cn (channel 1) and rp, rn (channel 0) | metal4 over metal3 |
+| right | the ten trim pins and q | metal3 |
+| bottom to top | the clk, cal and fineb lines, each straight from edge to edge, so that stacked tiles join them | metal4 |
+
+The four feed-throughs have no connection inside the slice and stop 0.2 um short of both edges.
+The array cell joins each one to the slice's own pins with a via3 at a crossing, and to the next
+tile where it wants the line to continue, so that a bench can still place an offset source between
+the bus or a tap and one slice's pins. The extractor ties each feed-through to ground through
+1e15 ohm (its `Rfloat` lines), which layout/merge_fingers.py keeps.
+
+The clock's line stands on the axis about which the trim rows and the drain links are mirrored, so
+it crosses dp and dn, and every other pair, alike. Two short clock wires balance what runs beside
+one net of a pair. The dummies' clock track in channel 1 runs under dp for part of its length, so a
+clock wire as long runs over dn at the same distance, across the span of the drain pair. The
+core's devices couple the clock into gp more than into gn, so a 3 um clock wire lies beside gn's
+track in channel 0, where only the static cali line lies below it.
 
 ## Routing
 
@@ -32,8 +59,8 @@ first drawing, which put all devices in one row.
   every stub against every other one for metal2 spacing and stops on a clash.
 - In channels 0 and 1 the pairs dp/dn, op/on, gp/gn and rp/rn run on equally long tracks two
   tracks apart, with a free track below, between and above them.
-- Above row 0 a supply runs only in short local tracks, each with its own column down to its rail
-  in channel 0. Only vdd, vss and clk run the length of channel 0.
+- Above row 0 a supply runs only in short local tracks, each with its own column down to its track
+  in channel 0, which is strapped to its rail at the bottom edge.
 - XM5/XM7 and XM6/XM8 join each gate to the other side's drain inside the row (metal2 over the gate
   bars), so op and on have tracks in channel 1 only. XMNR, XMNS, XMPR and XMPS are drawn upside
   down, so r and s stay in channel 0.
@@ -70,32 +97,48 @@ W 0.50 and 1.83 ns with W 0.52.
 
 ## Devices and capacitance
 
-Magic extracts one device a finger: 104 devices. layout/merge_fingers.py joins equal parallel
-fingers into one device with nf fingers and summed width and junctions, which gives the 56 devices
-of the schematic, and copies all 270 capacitors unchanged. The slice is signed off on
+Magic extracts one device a finger: 108 devices. layout/merge_fingers.py joins equal parallel
+fingers into one device with nf fingers and summed width and junctions, which gives the 60 devices
+of the schematic, and copies all 372 capacitors unchanged. The slice is signed off on
 build/extracted/slice_merged.spice (`extracted` key).
 
-layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes. Fixed nets
-are all but the drain and output nodes and the tail, which move while the latch decides. Both
-netlists give the same figures, as the merge keeps every capacitor (`make couplings` on the final
-drawing, 2026-12-25, 18:25 UTC; the first drawing's figures are from its merged netlist of 15:53
-UTC):
+layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes, and what the
+clk, cal and fineb lines and the switch gates' lines (cali, calb) couple into dp, dn and the four
+gates. Fixed nets are all but the drain and output nodes and the tail, which move while the latch
+decides. The tile is from `make couplings` on the drawing of 2026-12-26, 09:01 UTC; the drawing
+before it from the same script on its merged netlist (commit 1c9bba4, rebuilt 2026-12-26):
 
-| figure | target | final drawing (fF), Magic's and merged netlist | first drawing (fF) |
+| figure | target | tile (fF) | drawing before (fF) |
 |---|---|---|---|
-| dp, dn total | | 21.02, 21.37 | 34.99, 33.95 |
-| dp, dn to fixed nets | at most 6 | 16.16, 16.31 | 20.8, 20.1 |
-| dp to dn | at most 2 | 2.40 | 10.7 |
-| op, on total | | 9.91, 10.10 | 17.6, 16.5 |
-| op, on to fixed nets | at most 3 | 5.82, 5.62 | 9.4, 8.2 |
-| op to on | | 3.59 | 7.2 |
-| gp, gn, rp, rn total | | 29.66, 33.61, 4.15, 4.58 | 34.49, 36.01, 4.78, 4.58 |
-| clk to gp, gn, rp, rn | equal | 0.639, 0.348, 0.288, 0.284 | 0.300, 0.310, 0.170, 0.164 |
+| dp, dn total | | 21.72, 22.05 | 21.44, 21.73 |
+| dp, dn to fixed nets | at most 6 | 16.94, 17.00 | 16.54, 16.63 |
+| dp to dn | at most 2 | 2.39 | 2.44 |
+| op, on total | | 9.91, 10.11 | 9.91, 10.10 |
+| op to on | | 3.59 | 3.59 |
+| gp, gn, rp, rn total | | 31.51, 36.31, 4.57, 4.98 | 29.66, 33.61, 4.15, 4.58 |
+| clk to dp, dn | equal | 1.987, 1.975 | 1.203, 0.278 |
+| clk to gp, gn | equal | 0.561, 0.555 | 0.639, 0.348 |
+| clk to rp, rn | equal | 0.194, 0.195 | 0.288, 0.284 |
+| cal to gp, gn | | 0.272, 0.250 | 2.808, 4.347 |
+| cali to gp, gn | | 3.006, 4.689 | (no cali) |
+| calb to gp, gn | | 2.450, 2.580 | 2.450, 2.588 |
+| fineb to dp, dn, gp, gn, rp, rn | | 0 | 0 |
+
+The clock now couples alike into each pair, within 0.012 fF, at the cost of 0.8 fF more on each
+drain node. The cal pin reaches only the local buffer, and the switch gates' own line cali, which
+is static in both modes, couples 1.7 fF more into gn than into gp, as cal did before. gp still
+carries 4.8 fF less than gn in all, most of it from the insel tracks of channel 1.
 
 The two trim rows, extracted on their own, put 9.6 fF on each of dp and dn (gate ends, contacts,
 bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fingers alone. The
 rest lies in the core row's devices, channel 1 and the two columns that bring the upper trim row
-down. The clock still couples 0.29 fF more into gp than into gn, and gp carries 4 fF less than gn.
+down.
+
+With the clock balanced on the drains, the code-zero offsets at tt moved from -1.2, -0.7, -0.6 mV
+(levels 1, 8, 15, trimrange on the drawing before, rebuilt, 2026-12-26) to -8.7, -7.8, -8.3 mV
+(trimrange, tt, tile before the gn clock wire, 2026-12-26): the clock's 0.93 fF more on dp had been
+cancelling a systematic offset of the rest of the drawing. Calibration trims it away, and the range
+at tt stays 61.2 mV.
 
 ## Sign-off state
 
