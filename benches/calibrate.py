@@ -34,9 +34,35 @@ def bus_wires():
     return [f"cwbus{side} bus{side} avss {value}" for side, _, value in found]
 
 
+def parse_options(options):
+    """calibrate's options: --fine (the fine range) and --cm-offset VOLTS (the input bus's common mode
+    moved from the corner's vcm; the ladder follows through cmo). Returns (fine, cm_offset)."""
+    fine, cm_offset, rest = False, 0.0, list(options)
+    while rest:
+        option = rest.pop(0)
+        if option == "--fine" and not fine:
+            fine = True
+        elif option == "--cm-offset" and rest and cm_offset == 0.0:
+            try:
+                cm_offset = float(rest.pop(0))
+            except ValueError:
+                raise ValueError("--cm-offset takes a number of volts") from None
+            if not -0.2 <= cm_offset <= 0.2 or cm_offset == 0.0:
+                raise ValueError(f"--cm-offset {cm_offset:g} V: give a non-zero offset within 0.2 V")
+        else:
+            raise ValueError(f"calibrate takes --fine and --cm-offset VOLTS, not {' '.join(options)}")
+    return fine, cm_offset
+
+
+def bus_cm(cm_offset=0.0):
+    """The bus sources' dc value as a parameter expression: the corner's vcm, moved by the offset."""
+    return f"{{vcm{cm_offset:+.9g}}}" if cm_offset else "{vcm}"
+
+
 def body(c):
     lines = rig.supplies(c) + rig.trim_sources(c) + rig.q_loads() + bus_wires()
-    lines += ["vbp busp_s 0 dc {vcm}", "rbp busp_s busp 100", "vbn busn_s 0 dc {vcm}", "rbn busn_s busn 100"]
+    cm = bus_cm(c.cm_offset)
+    lines += [f"vbp busp_s 0 dc {cm}", "rbp busp_s busp 100", f"vbn busn_s 0 dc {cm}", "rbn busn_s busn 100"]
     # Offset sources, 0 V in use, half on each side so that the pair's common mode stays put (the
     # four-input latch's trip moves with the signal pair's common mode against the reference pair's).
     for k in range(1, N + 1):
@@ -48,7 +74,7 @@ def body(c):
     cals = " ".join(f"cp{k} cn{k}" for k in range(1, N + 1))
     taps = " ".join(f"t{k}" for k in range(1, N + 1))
     qs = " ".join(f"q{k}" for k in range(1, N + 1))
-    lines.append(f"xarr {ins} {cals} {taps} vrt vrb clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice_array")
+    lines.append(f"xarr {ins} {cals} {taps} vrt vrb cmo clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice_array")
     return lines
 
 
@@ -105,14 +131,14 @@ def trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged):
     return trim.distinct(level[~edge], bank[~edge], magnitude[~edge], found[~edge]), int(np.sum(edge))
 
 
-def model_figures(c, cell, array, trip0, edge0, trips, points):
+def model_figures(c, cell, array, trip0, edge0, trips, points, cm):
     """The noise estimate of this corner (DR9), the trim model's held-out error and the flash's
     ENOB. Slices 8 and 15 run at code zero about their trips of step 2 in this process, then the
     frozen operating points in a second ngspice beside it."""
     begin = time.time()
     array.set_codes(np.full(N, measure.DP), np.zeros(N, dtype=int))
-    array.set("vbp", c.vcm)
-    array.set("vbn", c.vcm)
+    array.set("vbp", cm)
+    array.set("vbn", cm)
     if any(edge0[k - 1] for k in noise.SLICES):
         raise measure.MeasureError(f"slices {noise.SLICES} need their code-zero trips for the noise estimate")
     watched = {k: float(trip0[k - 1]) for k in noise.SLICES}
@@ -146,23 +172,29 @@ def model_figures(c, cell, array, trip0, edge0, trips, points):
 
 def main():
     c = rig.Corner()
-    options = sys.argv[1:]
-    if options == ["--fine"]:
+    try:
+        fine, cm_offset = parse_options(sys.argv[1:])
+    except ValueError as wrong:
+        rig.fail(str(wrong))
+    if fine:
         c.use_fine_range()
-    elif options:
-        rig.fail(f"calibrate takes --fine or nothing, not {' '.join(options)}")
+    c.move_common_mode(cm_offset)
+    cm = c.vcm + cm_offset          # the input bus's common mode; the ladder's centre follows it on cmo
     start = time.time()
     cell = slice_devices.find(slice_devices.read(c.netlist))
-    save = [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)"] + noise.transient_vectors(cell)
+    save = [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)", "v(cmo)"] + noise.transient_vectors(cell)
     deck = rig.write_deck(c, "calibrate", body(c), save)
     array = rig.Array(c, deck, c.dir / "calibrate.ngspice.log")
     ideal = measure.levels(c.vfs)
 
     # 1. Taps and span from the operating point (clk low: every slice in reset).
-    text = array.sim.run("op", *(f"print v(t{k})" for k in range(1, N + 1)), "print v(vrt)", "print v(vrb)", "destroy all")
+    text = array.sim.run("op", *(f"print v(t{k})" for k in range(1, N + 1)), "print v(vrt)", "print v(vrb)",
+                         "print v(cmo)", "destroy all")
     taps = np.array([measure.value(text, f"v(t{k})") for k in range(1, N + 1)])
     tapdiff = taps - taps[::-1]                                   # v(t_k) - v(t_16-k)
     span = measure.value(text, "v(vrt)") - measure.value(text, "v(vrb)")
+    ladder_centre = (measure.value(text, "v(vrt)") + measure.value(text, "v(vrb)")) / 2
+    sensed = measure.value(text, "v(cmo)")
     span_loss = (1 - span / (c.vfs / 2)) * ideal[-1]             # at levels 1 and 15
     level_error = np.max(np.abs(ladder.level_errors(taps, c.vfs)))
 
@@ -198,8 +230,8 @@ def main():
     def decide(lanes, probe):
         q = np.zeros(len(lanes), dtype=int)
         for n, k in enumerate(lanes):
-            array.set("vbp", c.vcm + probe[n] / 2)
-            array.set("vbn", c.vcm - probe[n] / 2)
+            array.set("vbp", cm + probe[n] / 2)
+            array.set("vbn", cm - probe[n] / 2)
             q[n] = array.decide()[k]
         return q
 
@@ -210,7 +242,7 @@ def main():
     worst = np.where(edge_final, np.maximum(np.abs(error), CODE_ZERO_WINDOW), np.abs(error))
 
     # 6. Noise and the model (main range only)
-    figures = {} if c.fine else model_figures(c, cell, array, trip0, edge0, trips, points)
+    figures = {} if c.fine else model_figures(c, cell, array, trip0, edge0, trips, points, cm)
     array.close()
 
     mv = 1e3
@@ -218,10 +250,15 @@ def main():
         print("note: enob_bits and sinad_db are from the model, fed with this run's final trips and noise estimate")
         print("note: vn_mv is an estimate from .noise densities at frozen operating points and the three-phase latch model")
         print("note: model_error_mv compares the trim model, fitted without each point, with the cal-mode trips of this run")
+    if cm_offset:
+        print(f"note: the input bus's common mode is {cm:.4f} V (vcm {cm_offset * mv:+.1f} mV); the ladder follows on cmo")
     print(f"threshold_error_mv = {np.max(worst) * mv:.4f}")
     print(f"worst_level = {int(np.argmax(worst)) + 1}")
     print(f"span_loss_mv = {span_loss * mv:.4f}")
     print(f"level_error_mv = {level_error * mv:.4f}")
+    print(f"bus_cm_v = {cm:.4f}")
+    print(f"cmo_v = {sensed:.5f}")
+    print(f"ladder_centre_mv = {(ladder_centre - sensed) * mv:.4f}")   # the ladder's centre against cmo
     print(f"untrimmed_worst_mv = {np.max(np.abs(untrimmed)) * mv:.4f}")
     print(f"untrimmed_rms_mv = {np.sqrt(np.mean(untrimmed ** 2)) * mv:.4f}")
     print(f"cal_normal_mv = {np.max(np.abs(cal_normal)) * mv:.4f}")

@@ -91,7 +91,7 @@ def body(c, vvp):
     x, lines = stimulus(c, CONVERT_FROM * PERIOD)
     qs = " ".join(f"q{k}" for k in range(1, N + 1))
     lines += rig.supplies(c, control_sources=False) + logic(vvp) + rig.q_loads()
-    lines.append(f"xtop inp inn vrt vrb clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice")
+    lines.append(f"xtop inp inn vrt vrb cmo clk cal fineb {rig.trim_pins()} {qs} avdd avss humslice")
     return x, lines
 
 

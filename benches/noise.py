@@ -132,9 +132,9 @@ def frozen_body(c, cell):
     body = []
     for line in calibrate.body(c):
         line = re.sub(r"^vclk clk_s 0 pulse\(.*\)$", "vclk clk_s 0 dc {vdd}", line)
-        line = re.sub(r"^vbp busp_s 0 dc \{vcm\}$", "vbp busp_s 0 dc {vcm} ac 1", line)
+        line = re.sub(r"^vbp busp_s 0 dc (\{vcm[^}]*\})$", r"vbp busp_s 0 dc \1 ac 1", line)
         body.append(line)
-    if "vclk clk_s 0 dc {vdd}" not in body or "vbp busp_s 0 dc {vcm} ac 1" not in body:
+    if "vclk clk_s 0 dc {vdd}" not in body or not any(re.match(r"vbp busp_s 0 dc \{vcm[^}]*\} ac 1$", line) for line in body):
         rig.fail("calibrate's array body no longer has the clock and bus sources that the noise bench holds")
     for k in SLICES:
         for n in ("dp", "dn", "op", "on"):

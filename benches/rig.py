@@ -34,6 +34,11 @@ class Corner:
         except ValueError as garbled:
             raise SystemExit(f"a corner figure from signoff is no number: {garbled}") from None
         self.fine = False
+        self.cm_offset = 0.0    # the input bus's common mode against vcm (calibrate --cm-offset)
+
+    def move_common_mode(self, offset):
+        """The input bus at vcm + offset; the ladder's centre follows it on cmo (design review R16)."""
+        self.cm_offset = float(offset)
 
     def use_fine_range(self):
         """The fine range: half the corner's full scale, fineb low (Cf on every drain node)."""
@@ -42,18 +47,24 @@ class Corner:
 
 
 def supplies(c, control_sources=True):
-    """Supply, ladder ends through 1 ohm (DR2), and the bench clock through 50 ohm with 50 ps edges;
-    with control_sources, cal and fineb from sources through 1 kohm as well."""
+    """Supply, ladder ends through 1 ohm (DR2) at cmo +- vfs/4 of the range in use, and the bench
+    clock through 50 ohm with 50 ps edges; with control_sources, cal and fineb from sources through
+    1 kohm as well."""
     high = PERIOD / 2 - 50e-12
-    quarter = 8 if c.fine else 4     # ladder ends at vcm +- vfs/4 of the range in use
+    quarter = 8 if c.fine else 4     # ladder ends at cmo +- vfs/4 of the range in use
     lines = [
         # Supply nodes avdd, avss: ngspice 45 puts a .param's value in place of a node of the same
         # name (vdd) on a line of about 100 nodes or more, as the array's instance lines are.
         f"vdd avdd 0 dc {{vdd}}",
         "vss avss 0 dc 0",
-        f"vrt_src vrt_s 0 dc {{vcm+vfs/{quarter}}}",
+        # The reference driver, outside the IP: ideal controlled sources that follow the array's
+        # common-mode sense pin cmo (no current drawn from it) and place the ladder ends at
+        # cmo +- vfs/4 through 1 ohm each (design review R16).
+        "ert vrt_e 0 cmo 0 1",
+        f"vrt_src vrt_s vrt_e dc {{vfs/{quarter}}}",
         "rrt vrt_s vrt 1",
-        f"vrb_src vrb_s 0 dc {{vcm-vfs/{quarter}}}",
+        "erb vrb_e 0 cmo 0 1",
+        f"vrb_src vrb_s vrb_e dc {{-vfs/{quarter}}}",
         "rrb vrb_s vrb 1",
         f"vclk clk_s 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {high} {PERIOD})",
         "rclk clk_s clk 50",

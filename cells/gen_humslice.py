@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 N = 15
 BITS = range(4, -1, -1)
+CM_L = 500     # um, length of each common-mode sense resistor (res_high_po_0p35)
 
 
 def trim(side, k):
@@ -14,7 +15,10 @@ def main():
            "* humslice_array: slice k has its own inputs inp<k> inn<k> and calibration-path taps cp<k> cn<k>,",
            "* so that a bench can put an offset source in either path; the trim pins of slice k are",
            "* tpb<k>_4..0 and tnb<k>_4..0 (active low) and reach the slice's bit of the same weight.",
-           "* Reference of slice k: rp = t<k>, rn = t<16-k>, level (k-8)(vrt-vrb)/8."]
+           "* Reference of slice k: rp = t<k>, rn = t<16-k>, level (k-8)(vrt-vrb)/8.",
+           "* cmo: the input's common mode, sensed by two equal res_high_po resistors from inp1 and inn1 (the",
+           "* bus feed, slice 1's end of the bus). The reference driver (outside the IP) places vrt and vrb at",
+           "* cmo +- vfs/4, so the ladder's centre follows the input's common mode (design review R16)."]
     ins = " ".join(f"inp{k} inn{k}" for k in range(1, N + 1))
     cals = " ".join(f"cp{k} cn{k}" for k in range(1, N + 1))
     taps = " ".join(f"t{k}" for k in range(1, N + 1))
@@ -22,7 +26,7 @@ def main():
     qs = " ".join(f"q{k}" for k in range(1, N + 1))
     out.append("* The supply ports are avdd and avss: ngspice 45 puts the value of a .param vdd in place of a node")
     out.append("* named vdd inside a subcircuit of about 100 ports or more (seen here with a 100-port test deck).")
-    out.append(f".subckt humslice_array {ins} {cals} {taps} vrt vrb clk cal fineb {trims} {qs} avdd avss")
+    out.append(f".subckt humslice_array {ins} {cals} {taps} vrt vrb cmo clk cal fineb {trims} {qs} avdd avss")
     out.append(f"xlad vrt vrb {taps} avss ladder")
     out.append("xclk clk ck avdd avss clkbuf")
     for k in range(1, N + 1):
@@ -45,16 +49,23 @@ def main():
     for k in range(1, N + 1):
         out.append(f"xcbp{k} avss inp{k} avss avss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16")
         out.append(f"xcbn{k} avss inn{k} avss avss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16")
+    out.append("* Common-mode sense: 0.35 x 500 um res_high_po, 0.50 Mohm each at tt (0.43 at ff_cold, 0.57 at")
+    out.append("* ss_hot; kit model in ngspice), 1 Mohm across the bus: 0.031 to 0.041 mV of span loss at level 15")
+    out.append("* through the 100 ohm sources and 1.0 to 1.8 uV rms of noise on the input difference (bench inputs,")
+    out.append("* doc/design.md). Only a sensing input (no current) may load cmo: its source resistance is 0.25 Mohm.")
+    out.append(f"xrcmp inp1 cmo avss sky130_fd_pr__res_high_po_0p35 l={CM_L}")
+    out.append(f"xrcmn inn1 cmo avss sky130_fd_pr__res_high_po_0p35 l={CM_L}")
     out.append(".ends humslice_array")
     out.append("")
-    out.append("* humslice: the whole circuit. inp, inn: the input bus; vrt, vrb: ladder ends; clk: the clock;")
+    out.append("* humslice: the whole circuit. inp, inn: the input bus; vrt, vrb: ladder ends; cmo: the input's")
+    out.append("* common mode, for the reference driver (a sense node: 0.25 Mohm source); clk: the clock;")
     out.append("* cal: 1 during the offset search; tpb<k>_<b>, tnb<k>_<b>: trim codes, active low; q<k>: thermometer")
     out.append("* output, q<k> = 1 when v(inp) - v(inn) > (k - 8)(vrt - vrb)/8.")
     out.append("* Supply ports avdd, avss (see humslice_array).")
-    out.append(f".subckt humslice inp inn vrt vrb clk cal fineb {trims} {qs} avdd avss")
+    out.append(f".subckt humslice inp inn vrt vrb cmo clk cal fineb {trims} {qs} avdd avss")
     bus = " ".join("inp inn" for _ in range(N))
     cal_taps = " ".join(f"t{k} t{16 - k}" for k in range(1, N + 1))
-    out.append(f"xarr {bus} {cal_taps} {taps} vrt vrb clk cal fineb {trims} {qs} avdd avss humslice_array")
+    out.append(f"xarr {bus} {cal_taps} {taps} vrt vrb cmo clk cal fineb {trims} {qs} avdd avss humslice_array")
     out.append("cwbusp inp avss 30f  $ input bus, 300 um met2 along the 15 slices")
     out.append("cwbusn inn avss 30f  $ input bus, 300 um met2 along the 15 slices")
     out.append(".ends humslice")

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import calibrate  # noqa: E402
 import convert  # noqa: E402
 import rig  # noqa: E402
 from measure import DN, DP  # noqa: E402
@@ -75,8 +76,8 @@ def test_fine_range_halves_the_ladder_and_pulls_fineb_low():
     normal, fine = rig.Corner(ENV), rig.Corner(ENV)
     fine.use_fine_range()
     assert fine.vfs == pytest.approx(0.2) and normal.vfs == pytest.approx(0.4)
-    assert "vrt_src vrt_s 0 dc {vcm+vfs/4}" in rig.supplies(normal)
-    assert "vrb_src vrb_s 0 dc {vcm-vfs/8}" in rig.supplies(fine)
+    assert "vrt_src vrt_s vrt_e dc {vfs/4}" in rig.supplies(normal)
+    assert "vrb_src vrb_s vrb_e dc {-vfs/8}" in rig.supplies(fine)
     assert "vfineb fineb_s 0 dc {vdd}" in rig.supplies(normal)
     assert "vfineb fineb_s 0 dc 0" in rig.supplies(fine)
 
@@ -130,3 +131,39 @@ def test_read_codes_refuses_both_banks_or_a_missing_pin():
         convert.read_codes(text, 1.8, "start")
     with pytest.raises(convert.measure.MeasureError):
         convert.read_codes(pin_text([2] * 15).replace("tpb9_3_start", "tpb9_3_begin"), 1.8, "start")
+
+
+def test_the_ladder_ends_follow_cmo():
+    # the reference driver: ideal controlled sources on cmo, the quarter full scale in series, 1 ohm
+    lines = rig.supplies(rig.Corner(ENV))
+    assert "ert vrt_e 0 cmo 0 1" in lines and "erb vrb_e 0 cmo 0 1" in lines
+    assert "rrt vrt_s vrt 1" in lines and "rrb vrb_s vrb 1" in lines
+    assert not any("{vcm" in line for line in lines)     # no ladder end tied to the corner's vcm
+
+
+def test_calibrate_options():
+    assert calibrate.parse_options([]) == (False, 0.0)
+    assert calibrate.parse_options(["--fine"]) == (True, 0.0)
+    assert calibrate.parse_options(["--cm-offset", "-0.05"]) == (False, -0.05)
+    assert calibrate.parse_options(["--cm-offset", "+0.05", "--fine"]) == (True, 0.05)
+    for wrong in (["--coarse"], ["--cm-offset"], ["--cm-offset", "50mV"], ["--cm-offset", "0.5"],
+                  ["--cm-offset", "0"], ["--fine", "--fine"], ["--cm-offset", "0.05", "--cm-offset", "0.05"]):
+        with pytest.raises(ValueError):
+            calibrate.parse_options(wrong)
+
+
+def bus_lines(c):
+    return [line for line in calibrate.body(c) if line.startswith(("vbp ", "vbn ", "xarr "))]
+
+
+def test_calibrate_moves_the_bus_common_mode_alone(monkeypatch):
+    monkeypatch.setattr(calibrate, "bus_wires", lambda: [])
+    c = rig.Corner(ENV)
+    assert bus_lines(c)[:2] == ["vbp busp_s 0 dc {vcm}", "vbn busn_s 0 dc {vcm}"]
+    c.move_common_mode(-0.05)
+    lines = bus_lines(c)
+    assert lines[:2] == ["vbp busp_s 0 dc {vcm-0.05}", "vbn busn_s 0 dc {vcm-0.05}"]
+    assert " vrt vrb cmo clk cal fineb " in lines[2] and lines[2].endswith(" avdd avss humslice_array")
+    assert calibrate.bus_cm(0.05) == "{vcm+0.05}"
+    # the ladder is not moved by the offset: it follows cmo
+    assert "vrt_src vrt_s vrt_e dc {vfs/4}" in calibrate.body(c)

@@ -47,3 +47,43 @@ def test_missing_or_garbled_samples_fail():
         inputs.input_capacitance(f, source, line, 0.0)
     with pytest.raises(MeasureError):
         inputs.bandwidth(f[::-1], line[::-1])
+
+
+def test_dc_load_of_a_known_resistor_across_the_bus():
+    # 1 Mohm across the lines, 100 ohm a line: the lines keep 1e6 / (1e6 + 200) of the difference
+    source = 0.175
+    line = source * 1e6 / (1e6 + 200)
+    loss, across = inputs.dc_load(source, line)
+    assert loss == pytest.approx(source * 200 / (1e6 + 200), rel=1e-9)
+    assert across == pytest.approx(1e6, rel=1e-6)
+
+
+def test_dc_load_needs_a_loss():
+    with pytest.raises(MeasureError):
+        inputs.dc_load(0.175, 0.175)           # no load: no figure, not an infinite resistance
+    with pytest.raises(MeasureError):
+        inputs.dc_load(0.175, 0.18)
+    with pytest.raises(MeasureError):
+        inputs.dc_load(0.0, 0.0)
+
+
+def test_rms_noise_of_a_white_band_and_of_an_rc():
+    f = np.linspace(1e6, 1e9 + 1e6, 1001)
+    assert inputs.rms_noise(f, np.full_like(f, 1e-18)) == pytest.approx(math.sqrt(1e-18 * 1e9), rel=1e-9)
+    # 4kTR through a 100 ohm x 2 pF low pass integrates to kT/C
+    kt = 1.380649e-23 * 300
+    f = np.logspace(3, 13, 20001)
+    density = 4 * kt * 100 / (1 + (2 * math.pi * f * 100 * 2e-12) ** 2)
+    assert inputs.rms_noise(f, density) == pytest.approx(math.sqrt(kt / 2e-12), rel=1e-3)
+    with pytest.raises(MeasureError):
+        inputs.rms_noise(f[::-1], density[::-1])
+    with pytest.raises(MeasureError):
+        inputs.rms_noise(f, -density)
+
+
+def test_the_top_cell_is_instantiated_with_its_cmo_pin():
+    c = inputs.rig.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4",
+                           "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "/tmp/h.spice",
+                           "SIGNOFF_NETLIST": "/tmp/n.spice"})
+    top = [line for line in inputs.body(c) if line.startswith("xtop ")]
+    assert len(top) == 1 and top[0].startswith("xtop inp inn vrt vrb cmo clk cal fineb ")

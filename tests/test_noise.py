@@ -322,3 +322,19 @@ def test_slice_offsets():
     import noise as bench
     assert bench.offsets(15, 0.176) == ["alter vosp15 dc = 0.088", "alter vosn15 dc = -0.088"]
     assert bench.offsets(1, -0.174) == ["alter vosp1 dc = -0.087", "alter vosn1 dc = 0.087"]
+
+
+def test_frozen_deck_keeps_the_bus_common_mode_of_its_calibrate_run(monkeypatch):
+    import calibrate
+    import noise as bench
+    import rig
+    import slice_devices
+    monkeypatch.setattr(calibrate, "bus_wires", lambda: [])
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VCM": "1.2", "SIGNOFF_VFS": "0.4",
+           "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "/tmp/h.spice", "SIGNOFF_NETLIST": "/tmp/n.spice"}
+    c = rig.Corner(env)
+    cell = slice_devices.find((CASES / "slice_extracted.spice").read_text())
+    assert "vbp busp_s 0 dc {vcm} ac 1" in bench.frozen_body(c, cell)
+    c.move_common_mode(0.05)
+    body = bench.frozen_body(c, cell)
+    assert "vbp busp_s 0 dc {vcm+0.05} ac 1" in body and "vbn busn_s 0 dc {vcm+0.05}" in body

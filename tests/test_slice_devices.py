@@ -73,7 +73,8 @@ def test_project_slice_keeps_the_schematic_groups():
     assert groups["tail"] == ["xcmp.xm0", "xcmp.xm13"]
     assert groups["latch_nmos"] == ["xcmp.xm5", "xcmp.xm7"]
     assert groups["latch_pmos"] == ["xcmp.xm6", "xcmp.xm8"]
-    assert all(p.startswith("xsel.") for p in groups["insel"]) and len(groups["insel"]) == 10
+    # four switches of two devices, calb's inverter and the cal pin's two-inverter buffer (commit 27d9e84)
+    assert all(p.startswith("xsel.") for p in groups["insel"]) and len(groups["insel"]) == 14
 
 
 # ---- ngspice names ----

@@ -17,6 +17,13 @@ Decision: decision time of slices 1, 8 and 15 at 5 mV and 0.5 mV overdrive (DR12
 For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.02 mV on the second of two cycles at the same input, as in running operation (a trip taken from the settled reset state of the operating point differs from it); then two cycles a run: the first at trip - od (or + od), the measured one at trip + od (or - od), so the measured decision follows one of the other sign. tdec is from the bench clock at the clock buffer's input (50 %, second rising edge) to q at vdd/2; a decision not done when the evaluate phase ends counts as 10 ns. tdec_ns: worst at 5 mV over slices, codes and signs; tdec_small_ns: worst at 0.5 mV.
 
 
+## cmsense.sp
+
+Cmsense: trip points of slices 1, 8 and 15 against the input common mode, with the references held and with the references following it (design review R16).
+
+Code zero. Each slice's trip at vcm is bisected over +-64 mV about its level (11 rounds, 0.0625 mV), then four more times over +-16 mV about it (9 rounds, 0.0625 mV): with both input sources moved by -5 mV and by +5 mV (the differential as before) and the reference sources where they were (a ladder that does not follow the input, "fixed"), and with the reference sources moved by the same -5 and +5 mV (the ladder on cmo, as the reference driver places it). sens_fixed<k> and sens_cmo<k> are (trip at +5 mV - trip at -5 mV) / 10 mV for slice k, signed, in mV a mV; sens_fixed and sens_cmo the largest magnitude of the three. offset<k>_mv is the trip at vcm less the level. window_edges counts trips that ended within 0.2 mV of their +-16 mV window (0 expected); undecided counts decisions read between the logic levels.
+
+
 ## slices3.inc
 
 The including deck sets fullscale (the full scale of the levels) and fineb_level (the fine-range pin's source, through 1 kohm like the trim pins).

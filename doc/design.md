@@ -226,3 +226,58 @@ once, with one-cycle decisions:
 
 `calibrate.py --fine` runs the same steps in the fine range: the ladder ends at vcm +- vfs/8 and
 fineb low.
+
+## Common mode (design review R16)
+
+The four-input latch trips where the reference pair's drive equals the signal pair's, and each
+pair's drive goes with its own overdrive. An input common mode away from the ladder's centre
+therefore moves each level's trip in proportion to the level, most at levels 1 and 15. Cal mode
+puts both pairs on the slice's own taps, at the ladder's centre, and cannot see it.
+
+The array senses its input's common mode on a pin cmo: two equal sky130_fd_pr__res_high_po_0p35
+of l = 500 um from inp and inn at the bus feed (slice 1's end of the bus; cells/gen_humslice.py).
+The reference driver, outside the IP, places vrt and vrb at cmo +- vfs/4 (vfs/8 in the fine
+range). In every bench on the array (calibrate, noise, convert, inputs) it is two ideal
+voltage-controlled sources on cmo, with the quarter full scale in series and the same 1 ohm at
+each end as before (benches/rig.py, supplies). The three-slice decks on benches/slices3.inc have no
+ladder and keep their per-slice reference sources.
+
+Sizing. The kit's model in ngspice gives one resistor 498 kohm at tt, 430 kohm at ff_cold and
+572 kohm at ss_hot (an op of the resistor alone at each corner, 2026-12-26). The pair puts about
+1 Mohm across the bus. The bench `inputs` now also sets the bus to level 15 (175 mV) with the clock
+low and reads the line difference lost through the two 100 ohm sources (every dc load across the
+bus; nothing else draws), and runs .noise on v(inp) - v(inn) from 1 MHz to 20 GHz
+(`signoff sim signoff/humslice.toml inputs --corner C`, extracted slice, 2026-12-26 08:54 UTC):
+
+| corner | span loss at level 15 (mV) | across the bus (kohm, from the loss) | noise of the sense resistors (uV rms) | noise of all, line difference (uV rms) |
+|---|---|---|---|---|
+| tt | 0.0351 | 996.8 | 1.25 | 56.1 |
+| ss_hot | 0.0306 | 1144.4 | 1.12 | 62.6 |
+| ss_cold | 0.0326 | 1074.6 | 0.96 | 52.0 |
+| ff_cold | 0.0407 | 860.8 | 1.50 | 51.2 |
+| ff_hot | 0.0382 | 916.6 | 1.76 | 61.9 |
+
+Both are negligible: the loss is a sixth of the bisection's 0.25 mV resolution and against the
+ladder's own span loss of 0.22 to 0.30 mV, and 1.8 uV rms adds 1e-6 of the 1.5 mV noise budget in
+power. cmo's source resistance is 0.25 Mohm, so only a sensing input may load it. The resistors
+added 9 fF to each line's capacitance at tt (3.491 pF and 3.560 pF against 3.482 and 3.551).
+
+Sensitivity. The deck benches/cmsense.sp (doc/benches.md) bisects the code-zero trips of levels 1,
+8 and 15 at input common mode vcm - 5 mV and vcm + 5 mV, with the reference sources held (a ladder
+that does not follow the input) and with them moved by the same amount (the ladder on cmo), to
+0.0625 mV (`signoff sim signoff/humslice.toml cmsense --corner C`, extracted slice, 2026-12-26,
+08:53 to 09:01 UTC, 1.3 to 2.0 minutes a corner). mV of trip a mV of common mode, levels 1, 8, 15:
+
+| corner | references held | worst (sens_fixed) | ladder on cmo | worst (sens_cmo) |
+|---|---|---|---|---|
+| tt | +0.500, 0, -0.506 | 0.506 | -0.006, -0.006, -0.013 | 0.013 |
+| ss_hot | +0.500, -0.006, -0.513 | 0.513 | -0.013, -0.006, -0.019 | 0.019 |
+| ss_cold | +0.613, -0.006, -0.613 | 0.613 | -0.013, -0.019, -0.013 | 0.019 |
+| ff_cold | +0.494, 0, -0.500 | 0.500 | 0, -0.006, -0.006 | 0.006 |
+| ff_hot | +0.431, -0.006, -0.431 | 0.431 | -0.013, -0.019, -0.019 | 0.019 |
+
+With the references held, levels 1 and 15 move by 0.43 to 0.61 mV a mV, opposite ways, and level 8
+not at all. With the ladder on cmo the shift is within three steps of the bisection's resolution
+(0.00625 mV a mV) at every level and corner. The stretch row sens_fixed (0.25 mV a mV) is missed at
+every corner: a ladder that does not follow the input's common mode is not an option for this
+latch, which is why cmo exists.
