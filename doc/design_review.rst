@@ -3,7 +3,7 @@ humslice design review
 
 The plan was reviewed before any circuit existed (DR1 to DR13), read again against the
 specification (C1 to C4), and the first circuit and the changed plan were reviewed after they landed
-(R1 to R13). R14 and R15 came from runs of the flow. Each finding below is a case that fails, with its severity, what was done about it and
+(R1 to R13). R14 and R15 came from runs of the flow, R16 from the plan's section on the common mode. Each finding below is a case that fails, with its severity, what was done about it and
 the test or run that covers it. Severity is *high* where a binding row fails or passes wrongly,
 *medium* where a budget or a figure is off but no row flips by itself, and *low* for form.
 
@@ -236,3 +236,16 @@ figures are in the README's results table with their source (schematic, extracte
        decision at the slow corner, which R4 had kept free.
      - flow bench at both corners (doc/flow.md); logic_bench checks that no count takes the
        first decision of a step (replay against model/search.py).
+   * - R16
+     - The input's common mode is not tied to the ladder's: the four-input latch's end levels move
+       by about 0.6 mV a mV of common mode away from the ladder's centre (ss_cold), and cal mode
+       cannot see it.
+     - high
+     - A pin cmo senses the input's common mode (two equal 0.5 Mohm res_high_po from inp and inn);
+       the reference driver places vrt and vrb at cmo +- vfs/4, ideal sources on cmo in the
+       benches. Span loss 0.031 to 0.041 mV at level 15 and 1.0 to 1.8 uV rms of noise (bench
+       inputs). The ladder's centre must sit within 1.4 mV of cmo (doc/datasheet.md).
+     - cmsense at every corner: 0.43 to 0.61 mV/mV with the references held (stretch row
+       sens_fixed, missed), 0.019 at most on cmo; own rows cm_low_threshold and
+       cm_high_threshold (calibrate at 1.15 and 1.25 V, ss_cold and ff_hot, no mismatch): 4.87 mV
+       worst (1.15 V, ss_cold). Runs of 2026-12-26 in doc/design.md, Common mode.

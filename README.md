@@ -86,7 +86,7 @@ power_mw and each slice's code. `make check` is what CI (.ci/run) runs.
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, finecap, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
 | layout/ | slice.tcl (the slice drawn in Magic with the kit's generators), merge_fingers.py (the signed-off netlist: Magic's fingers merged, every capacitor kept), couplings.py, refit_dummies.py, plot.py |
-| benches/ | trimrange, decision and their fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py, noise.py and logic.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), crossings.toml (corners outside CI) |
+| benches/ | trimrange, decision, cmsense and the fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py, noise.py and logic.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), crossings.toml (corners outside CI) |
 | model/ | trim.py (trip point against trim code, its fit and held-out error), ladder.py (level errors), noise.py (the three-phase noise estimate), flash.py (ENOB replay and output spectrum), search.py (the calibration search, one definition for the RTL bench, the model and the transistor benches) |
 | rtl/ | calsearch.sv (the calibration search in SystemVerilog, doc/logic.md) |
 | tb/ | the cocotb bench of calsearch and its Icarus reset test, run by benches/logic.py |
@@ -103,10 +103,16 @@ power_mw and each slice's code. `make check` is what CI (.ci/run) runs.
   drives the inverted levels.
 - The supply ports of humslice and its array core are avdd and avss (Design failures, Array).
 - The input bus carries one nfet of W 8 L 2 um a slice on each line as decoupling. Each line
-  presents 3.43 to 3.49 pF in all, and with a 100 ohm source the input's bandwidth is 0.447 GHz
-  (bench `inputs`, tt, extracted slice, 2026-12-25).
+  presents 3.49 to 3.56 pF in all, and with a 100 ohm source the input's bandwidth is 0.438 GHz
+  (bench `inputs`, tt, extracted slice, 2026-12-26; 3.43 to 3.49 pF and 0.447 GHz on 2026-12-25,
+  before the insel of 27d9e84 and the cmo resistors).
+- cmo gives the input's common mode (two equal 0.5 Mohm res_high_po from inp and inn; sense it,
+  do not load it). The reference driver, outside the IP, places vrt and vrb at cmo +- vfs/4, so
+  the ladder's centre follows the input: with the ladder held, levels 1 and 15 move by up to
+  0.61 mV a mV of common mode (ss_cold), with it on cmo by 0.02 at most (bench cmsense,
+  doc/datasheet.md, Common mode).
 - fineb is active low as well: at 0 V every slice's fine capacitors go on and the array works at a
-  0.2 V full scale (vrt, vrb at vcm +- 50 mV). It is static, and codes found in one range do not
+  0.2 V full scale (vrt, vrb at cmo +- 50 mV). It is static, and codes found in one range do not
   hold in the other.
 - Slice k has a calibration-path tap pair (cp, cn) apart from its comparator's reference taps
   (rp, rn); in humslice both are the ladder's t_k and t_(16-k).

@@ -18,7 +18,8 @@ an estimate.
 | pin | direction | function |
 |---|---|---|
 | inp, inn | analog in | differential input, 1.2 V common mode, 0.4 V peak-to-peak differential full scale (0.2 V in the fine range) |
-| vrt, vrb | analog in | ladder ends, vcm + vfs/4 and vcm - vfs/4 (vcm +- vfs/8 in the fine range), from low-impedance sources |
+| vrt, vrb | analog in | ladder ends, cmo + vfs/4 and cmo - vfs/4 (cmo +- vfs/8 in the fine range), from low-impedance sources: the reference driver, outside the IP |
+| cmo | analog out | the input's common mode, from two equal 0.5 Mohm res_high_po resistors on inp and inn (0.25 Mohm source): for the reference driver to sense, no load |
 | clk | in | 250 MHz clock. High: every comparator evaluates, decision on the rising edge. Low: reset |
 | cal | in, active high | each comparator compares its own taps t_k and t_(16-k) instead of the input |
 | fineb | in, active low | 0 V puts the fine capacitors on every drain node (0.2 V full scale). Static |
@@ -38,7 +39,8 @@ is launched on the falling edge of clk, so nothing moves while the array evaluat
 | supply avdd | 1.71 to 1.89 V |
 | temperature | -20 to 100 C |
 | clock | 250 MHz, 50% duty |
-| input common mode | 1.2 V |
+| input common mode | 1.2 V; 1.15 and 1.25 V shown without mismatch (Common mode below) |
+| ladder centre, (vrt + vrb)/2 | cmo within 1.4 mV (Common mode below) |
 | full scale (differential, peak-to-peak) | 0.4 V, or 0.2 V with fineb low |
 | input source | 100 ohm a line (the benches' source) |
 
@@ -96,16 +98,53 @@ Same run. The levels are (k - 8) x 12.5 mV.
 ## Input
 
 The bench `inputs` drives the top cell through 100 ohm on each line with the clock held low (run at
-tt, 2026-12-25, extracted slice).
+tt, 2026-12-26 08:53 UTC, extracted slice, with the insel of commit 27d9e84 and the cmo resistors;
+the 2026-12-25 run before both gave 3.43 pF, 3.49 pF and 0.447 GHz).
 
 | figure | value |
 |---|---|
-| capacitance of inp, inn | 3.43 pF, 3.49 pF |
-| bandwidth with 100 ohm a line | 0.447 GHz (a 0.356 ns pole) |
+| capacitance of inp, inn | 3.49 pF, 3.56 pF |
+| bandwidth with 100 ohm a line | 0.438 GHz (a 0.363 ns pole) |
 | aperture delay (convert, tt) | 0.005 ns |
+| span loss at level 15 from the cmo resistors | 0.031 to 0.041 mV over the corners |
+| noise of the cmo resistors on the input difference | 0.96 to 1.76 uV rms over the corners |
 
 About 2 pF a line is deliberate decoupling (one W 8, L 2 nfet a slice), which makes the bus sag
 like the decoupled taps when the tails turn on.
+
+## Common mode
+
+The latch trips where the reference pair's drive equals the signal pair's, so an input common mode
+away from the ladder's centre moves the end levels, which cal mode cannot see. The array gives its
+input's common mode on cmo, and the reference driver places the ladder's ends at cmo +- vfs/4. In
+the benches that driver is ideal (controlled sources on cmo, 1 ohm at each end).
+
+Trip shift a mV of input common mode, code zero, worst of levels 1, 8 and 15 (cmsense, extracted
+slice, 2026-12-26 08:53 to 09:01 UTC). Levels 1 and 15 move oppositely, level 8 does not:
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
+|---|---|---|---|---|---|---|---|
+| references held (mV/mV) | <= 0.25 (stretch) | 0.506 | 0.513 | 0.613 | 0.500 | 0.431 | extracted slice, missed |
+| ladder on cmo (mV/mV) | | 0.013 | 0.019 | 0.019 | 0.006 | 0.019 | extracted slice |
+
+Threshold error after trim with the input bus moved and the ladder on cmo, no mismatch (calibrate
+--cm-offset, extracted slice, 2026-12-26 08:53 to 09:12 UTC, 8.5 to 9.4 minutes a run):
+
+| input common mode | limit (own) | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| 1.15 V (cm_low_threshold) | <= 5 mV | 4.87 (level 15) | 2.60 (level 11) | extracted slice |
+| 1.25 V (cm_high_threshold) | <= 5 mV | 2.99 (level 15) | 2.65 (level 2) | extracted slice |
+
+At 1.15 V and ss_cold the input pair has the least overdrive, and its level 15 comes within
+0.13 mV of the limit without mismatch: with the mismatch samples of the threshold_error row it may
+not hold, and no such run has been made.
+
+Ladder centre against cmo. Cal mode does not see a difference between the ladder's centre and cmo
+either, so it adds to every level's error by the sensitivity above with the references held. The
+whole CI's worst threshold error was 4.15 mV (ss_cold, sample 3, extracted slice), which leaves
+5 - 4.15 = 0.85 mV. Over the worst sensitivity, 0.613 mV/mV at ss_cold, that allows the reference
+driver 0.85 / 0.613 = 1.4 mV between (vrt + vrb)/2 and cmo. The estimate is linear and takes the
+worst level's sensitivity for whichever level is worst.
 
 ## Power
 

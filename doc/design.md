@@ -224,8 +224,12 @@ once, with one-cycle decisions:
    trip of step 4b, wider than the 5 mV limit; a level that ends at that window's edge is bisected
    again over +-64 mV about its ideal level (R11).
 
-`calibrate.py --fine` runs the same steps in the fine range: the ladder ends at vcm +- vfs/8 and
+`calibrate.py --fine` runs the same steps in the fine range: the ladder ends at cmo +- vfs/8 and
 fineb low.
+
+`calibrate.py --cm-offset V` moves the input bus's common mode to vcm + V (the corner's vcm stays
+the reference), and the ladder follows it through cmo. It prints bus_cm_v, cmo_v and
+ladder_centre_mv ((vrt + vrb)/2 less cmo at the operating point) besides the usual figures.
 
 ## Common mode (design review R16)
 
@@ -281,3 +285,38 @@ not at all. With the ladder on cmo the shift is within three steps of the bisect
 (0.00625 mV a mV) at every level and corner. The stretch row sens_fixed (0.25 mV a mV) is missed at
 every corner: a ladder that does not follow the input's common mode is not an option for this
 latch, which is why cmo exists.
+
+Threshold error with the input's common mode moved. calibrate --cm-offset -0.05 and +0.05 (benches
+calibrate_cm_low and calibrate_cm_high, own rows cm_low_threshold and cm_high_threshold, limit
+5 mV), no mismatch, the ladder on cmo (`signoff sim signoff/humslice.toml calibrate_cm_low --corner
+C`, extracted slice, 2026-12-26, 08:53 to 09:12 UTC, 8.5 to 9.4 minutes a run, two at once):
+
+| run | threshold error (mV) | worst level | cal/normal (mV) | untrimmed worst (mV) | level 1, level 15 error (mV) |
+|---|---|---|---|---|---|
+| 1.15 V, ss_cold | 4.87 | 15 | 2.50 | 3.10 | -1.43, 4.87 |
+| 1.25 V, ss_cold | 2.99 | 15 | 1.75 | 2.35 | 0.76, 2.99 |
+| 1.15 V, ff_hot | 2.60 | 11 | 2.00 | 2.41 | -0.81, 2.31 |
+| 1.25 V, ff_hot | 2.65 | 2 | 1.75 | 3.41 | 1.38, 2.56 |
+
+Both rows hold at both corners. The least margin is at 1.15 V and ss_cold, the corner of the
+least input-pair overdrive, where level 15 ends 0.13 mV under the limit without mismatch. For
+comparison, calibrate at 1.2 V with no mismatch (`signoff sim signoff/humslice.toml calibrate
+--corner C --samples 0`, 2026-12-26 09:12 to 09:31 UTC) gave 3.93 mV at ss_cold (level 15) and
+2.29 mV at ff_hot (level 14) on these benches, and 3.68 mV at ss_cold on the benches of commit
+27d9e84, whose ladder ends were fixed sources at vcm +- vfs/4 (same day, 09:22 UTC).
+
+The 0.25 mV between those two ss_cold runs, +0.25 mV at level 15 and -0.25 mV at level 1, is the
+bus's kick reaching the ladder: cmo follows the bus's common-mode sag during a decision through
+the sense resistors, and the ideal driver moves both ladder ends with it at once. A run at 1.15 V,
+ss_cold with the driver low-passed at 100 us (a scratch variant of the bench, not kept) gave
+4.62 mV against 4.87 mV: again 0.25 mV at levels 1 and 15, the other levels within 0.19 mV. A real
+driver, slower than a decision, sits between the two. A capacitor on cmo inside the array would
+keep the kick off the ladder for any driver; none has been added.
+
+Ladder centre against cmo. A difference between (vrt + vrb)/2 and cmo is the case of the
+references held, so the end levels move by sens_fixed a mV of it, and cal mode does not see it.
+The whole CI's worst threshold error was 4.15 mV (ss_cold, sample 3, extracted slice, on the fixed
+ladder ends), which leaves 5 - 4.15 = 0.85 mV. Over the worst sensitivity, 0.613 mV/mV at ss_cold,
+that allows 0.85 / 0.613 = 1.4 mV between the ladder's centre and cmo. The figure is linear in the
+offset and takes the worst level's sensitivity for whichever level is worst. It is the datasheet's
+condition on the reference driver.
