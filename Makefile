@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine blocks crossings curves plots flow
+.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs blocks crossings curves plots flow
 
 # The test command: the project's own tests, the generated netlist, the slice's layout and merged
 # extraction, then sign-off whole, then the list of what is not met.
@@ -57,7 +57,7 @@ flow:
 
 # One bench at one corner while working: make calibrate CORNER=ss_cold
 CORNER ?= tt
-calibrate trimrange decision noise trimrange_fine decision_fine: layout merged
+calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs: layout merged
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block check decks (no row reads them).

@@ -258,7 +258,7 @@ def main():
     print(f"level_error_mv = {level_error * mv:.4f}")
     print(f"bus_cm_v = {cm:.4f}")
     print(f"cmo_v = {sensed:.5f}")
-    print(f"ladder_centre_mv = {(ladder_centre - sensed) * mv:.4f}")   # the ladder's centre against cmo
+    print(f"ladder_centre_mv = {round((ladder_centre - sensed) * mv, 4) + 0.0:.4f}")   # the ladder's centre against cmo
     print(f"untrimmed_worst_mv = {np.max(np.abs(untrimmed)) * mv:.4f}")
     print(f"untrimmed_rms_mv = {np.sqrt(np.mean(untrimmed ** 2)) * mv:.4f}")
     print(f"cal_normal_mv = {np.max(np.abs(cal_normal)) * mv:.4f}")

@@ -299,7 +299,10 @@ C`, extracted slice, 2026-12-26, 08:53 to 09:12 UTC, 8.5 to 9.4 minutes a run, t
 | 1.25 V, ff_hot | 2.65 | 2 | 1.75 | 3.41 | 1.38, 2.56 |
 
 Both rows hold at both corners. The least margin is at 1.15 V and ss_cold, the corner of the
-least input-pair overdrive, where level 15 ends 0.13 mV under the limit without mismatch. For
+least input-pair overdrive, where level 15 ends 0.13 mV under the limit without mismatch. With the
+three mismatch samples of the threshold_error row it gave 4.62, 4.18 and 3.52 mV (samples 1 to 3,
+level 15 each; `signoff sim` of a scratch configuration with the same command and samples = 3,
+2026-12-26 09:32 to 09:51 UTC, 9.6 to 9.8 minutes a run, not kept). For
 comparison, calibrate at 1.2 V with no mismatch (`signoff sim signoff/humslice.toml calibrate
 --corner C --samples 0`, 2026-12-26 09:12 to 09:31 UTC) gave 3.93 mV at ss_cold (level 15) and
 2.29 mV at ff_hot (level 14) on these benches, and 3.68 mV at ss_cold on the benches of commit
