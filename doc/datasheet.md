@@ -145,7 +145,13 @@ either, so it adds to every level's error by the sensitivity above with the refe
 whole CI's worst threshold error was 4.15 mV (ss_cold, sample 3, extracted slice), which leaves
 5 - 4.15 = 0.85 mV. Over the worst sensitivity, 0.613 mV/mV at ss_cold, that allows the reference
 driver 0.85 / 0.613 = 1.4 mV between (vrt + vrb)/2 and cmo. The estimate is linear and takes the
-worst level's sensitivity for whichever level is worst.
+worst level's sensitivity for whichever level is worst. On the present netlist and benches the
+worst at ss_cold and 1.2 V is 3.93 mV (no mismatch; 2.61 to 2.93 mV on the three samples,
+doc/design.md), which would allow 1.7 mV; 1.4 mV stands until a whole run on it.
+
+The benches' driver is instant, so the bus's kick reaches the ladder through cmo during a
+decision. At ss_cold that costs 0.25 mV at levels 1 and 15 and 0.25 mV of cal/normal difference
+against fixed ladder ends (doc/design.md); a slower real driver costs less.
 
 ## Power
 

@@ -323,3 +323,10 @@ ladder ends), which leaves 5 - 4.15 = 0.85 mV. Over the worst sensitivity, 0.613
 that allows 0.85 / 0.613 = 1.4 mV between the ladder's centre and cmo. The figure is linear in the
 offset and takes the worst level's sensitivity for whichever level is worst. It is the datasheet's
 condition on the reference driver.
+
+That 4.15 mV is from before the insel of commit 27d9e84 and these benches. On them, calibrate at
+ss_cold with the three mismatch samples (`signoff sim signoff/humslice.toml calibrate --corner
+ss_cold --samples 3 -j 2`, 2026-12-26 09:52 to 10:10 UTC) gave 2.93, 2.93 and 2.61 mV (levels 15,
+15, 14; cal/normal 2.0 to 2.25 mV, against 1.5 to 1.75 mV in that CI), and the run without mismatch
+3.93 mV, the worst at 1.2 V on these benches. (5 - 3.93) / 0.613 would allow 1.7 mV; the
+datasheet keeps 1.4 mV until a whole run at every corner stands on the present netlist.
