@@ -224,5 +224,109 @@ once, with one-cycle decisions:
    trip of step 4b, wider than the 5 mV limit; a level that ends at that window's edge is bisected
    again over +-64 mV about its ideal level (R11).
 
-`calibrate.py --fine` runs the same steps in the fine range: the ladder ends at vcm +- vfs/8 and
+`calibrate.py --fine` runs the same steps in the fine range: the ladder ends at cmo +- vfs/8 and
 fineb low.
+
+`calibrate.py --cm-offset V` moves the input bus's common mode to vcm + V (the corner's vcm stays
+the reference), and the ladder follows it through cmo. It prints bus_cm_v, cmo_v and
+ladder_centre_mv ((vrt + vrb)/2 less cmo at the operating point) besides the usual figures.
+
+## Common mode (design review R16)
+
+The four-input latch trips where the reference pair's drive equals the signal pair's, and each
+pair's drive goes with its own overdrive. An input common mode away from the ladder's centre
+therefore moves each level's trip in proportion to the level, most at levels 1 and 15. Cal mode
+puts both pairs on the slice's own taps, at the ladder's centre, and cannot see it.
+
+The array senses its input's common mode on a pin cmo: two equal sky130_fd_pr__res_high_po_0p35
+of l = 500 um from inp and inn at the bus feed (slice 1's end of the bus; cells/gen_humslice.py).
+The reference driver, outside the IP, places vrt and vrb at cmo +- vfs/4 (vfs/8 in the fine
+range). In every bench on the array (calibrate, noise, convert, inputs) it is two ideal
+voltage-controlled sources on cmo, with the quarter full scale in series and the same 1 ohm at
+each end as before (benches/rig.py, supplies). The three-slice decks on benches/slices3.inc have no
+ladder and keep their per-slice reference sources.
+
+Sizing. The kit's model in ngspice gives one resistor 498 kohm at tt, 430 kohm at ff_cold and
+572 kohm at ss_hot (an op of the resistor alone at each corner, 2026-12-26). The pair puts about
+1 Mohm across the bus. The bench `inputs` now also sets the bus to level 15 (175 mV) with the clock
+low and reads the line difference lost through the two 100 ohm sources (every dc load across the
+bus; nothing else draws), and runs .noise on v(inp) - v(inn) from 1 MHz to 20 GHz
+(`signoff sim signoff/humslice.toml inputs --corner C`, extracted slice, 2026-12-26 08:54 UTC):
+
+| corner | span loss at level 15 (mV) | across the bus (kohm, from the loss) | noise of the sense resistors (uV rms) | noise of all, line difference (uV rms) |
+|---|---|---|---|---|
+| tt | 0.0351 | 996.8 | 1.25 | 56.1 |
+| ss_hot | 0.0306 | 1144.4 | 1.12 | 62.6 |
+| ss_cold | 0.0326 | 1074.6 | 0.96 | 52.0 |
+| ff_cold | 0.0407 | 860.8 | 1.50 | 51.2 |
+| ff_hot | 0.0382 | 916.6 | 1.76 | 61.9 |
+
+Both are negligible: the loss is a sixth of the bisection's 0.25 mV resolution and against the
+ladder's own span loss of 0.22 to 0.30 mV, and 1.8 uV rms adds 1e-6 of the 1.5 mV noise budget in
+power. cmo's source resistance is 0.25 Mohm, so only a sensing input may load it. The resistors
+added 9 fF to each line's capacitance at tt (3.491 pF and 3.560 pF against 3.482 and 3.551).
+
+Sensitivity. The deck benches/cmsense.sp (doc/benches.md) bisects the code-zero trips of levels 1,
+8 and 15 at input common mode vcm - 5 mV and vcm + 5 mV, with the reference sources held (a ladder
+that does not follow the input) and with them moved by the same amount (the ladder on cmo), to
+0.0625 mV (`signoff sim signoff/humslice.toml cmsense --corner C`, extracted slice, 2026-12-26,
+08:53 to 09:01 UTC, 1.3 to 2.0 minutes a corner). mV of trip a mV of common mode, levels 1, 8, 15:
+
+| corner | references held | worst (sens_fixed) | ladder on cmo | worst (sens_cmo) |
+|---|---|---|---|---|
+| tt | +0.500, 0, -0.506 | 0.506 | -0.006, -0.006, -0.013 | 0.013 |
+| ss_hot | +0.500, -0.006, -0.513 | 0.513 | -0.013, -0.006, -0.019 | 0.019 |
+| ss_cold | +0.613, -0.006, -0.613 | 0.613 | -0.013, -0.019, -0.013 | 0.019 |
+| ff_cold | +0.494, 0, -0.500 | 0.500 | 0, -0.006, -0.006 | 0.006 |
+| ff_hot | +0.431, -0.006, -0.431 | 0.431 | -0.013, -0.019, -0.019 | 0.019 |
+
+With the references held, levels 1 and 15 move by 0.43 to 0.61 mV a mV, opposite ways, and level 8
+not at all. With the ladder on cmo the shift is within three steps of the bisection's resolution
+(0.00625 mV a mV) at every level and corner. The stretch row sens_fixed (0.25 mV a mV) is missed at
+every corner: a ladder that does not follow the input's common mode is not an option for this
+latch, which is why cmo exists.
+
+Threshold error with the input's common mode moved. calibrate --cm-offset -0.05 and +0.05 (benches
+calibrate_cm_low and calibrate_cm_high, own rows cm_low_threshold and cm_high_threshold, limit
+5 mV), no mismatch, the ladder on cmo (`signoff sim signoff/humslice.toml calibrate_cm_low --corner
+C`, extracted slice, 2026-12-26, 08:53 to 09:12 UTC, 8.5 to 9.4 minutes a run, two at once):
+
+| run | threshold error (mV) | worst level | cal/normal (mV) | untrimmed worst (mV) | level 1, level 15 error (mV) |
+|---|---|---|---|---|---|
+| 1.15 V, ss_cold | 4.87 | 15 | 2.50 | 3.10 | -1.43, 4.87 |
+| 1.25 V, ss_cold | 2.99 | 15 | 1.75 | 2.35 | 0.76, 2.99 |
+| 1.15 V, ff_hot | 2.60 | 11 | 2.00 | 2.41 | -0.81, 2.31 |
+| 1.25 V, ff_hot | 2.65 | 2 | 1.75 | 3.41 | 1.38, 2.56 |
+
+Both rows hold at both corners. The least margin is at 1.15 V and ss_cold, the corner of the
+least input-pair overdrive, where level 15 ends 0.13 mV under the limit without mismatch. With the
+three mismatch samples of the threshold_error row it gave 4.62, 4.18 and 3.52 mV (samples 1 to 3,
+level 15 each; `signoff sim` of a scratch configuration with the same command and samples = 3,
+2026-12-26 09:32 to 09:51 UTC, 9.6 to 9.8 minutes a run, not kept). For
+comparison, calibrate at 1.2 V with no mismatch (`signoff sim signoff/humslice.toml calibrate
+--corner C --samples 0`, 2026-12-26 09:12 to 09:31 UTC) gave 3.93 mV at ss_cold (level 15) and
+2.29 mV at ff_hot (level 14) on these benches, and 3.68 mV at ss_cold on the benches of commit
+27d9e84, whose ladder ends were fixed sources at vcm +- vfs/4 (same day, 09:22 UTC).
+
+The 0.25 mV between those two ss_cold runs, +0.25 mV at level 15 and -0.25 mV at level 1, is the
+bus's kick reaching the ladder: cmo follows the bus's common-mode sag during a decision through
+the sense resistors, and the ideal driver moves both ladder ends with it at once. A run at 1.15 V,
+ss_cold with the driver low-passed at 100 us (a scratch variant of the bench, not kept) gave
+4.62 mV against 4.87 mV: again 0.25 mV at levels 1 and 15, the other levels within 0.19 mV. A real
+driver, slower than a decision, sits between the two. A capacitor on cmo inside the array would
+keep the kick off the ladder for any driver; none has been added.
+
+Ladder centre against cmo. A difference between (vrt + vrb)/2 and cmo is the case of the
+references held, so the end levels move by sens_fixed a mV of it, and cal mode does not see it.
+The whole CI's worst threshold error was 4.15 mV (ss_cold, sample 3, extracted slice, on the fixed
+ladder ends), which leaves 5 - 4.15 = 0.85 mV. Over the worst sensitivity, 0.613 mV/mV at ss_cold,
+that allows 0.85 / 0.613 = 1.4 mV between the ladder's centre and cmo. The figure is linear in the
+offset and takes the worst level's sensitivity for whichever level is worst. It is the datasheet's
+condition on the reference driver.
+
+That 4.15 mV is from before the insel of commit 27d9e84 and these benches. On them, calibrate at
+ss_cold with the three mismatch samples (`signoff sim signoff/humslice.toml calibrate --corner
+ss_cold --samples 3 -j 2`, 2026-12-26 09:52 to 10:10 UTC) gave 2.93, 2.93 and 2.61 mV (levels 15,
+15, 14; cal/normal 2.0 to 2.25 mV, against 1.5 to 1.75 mV in that CI), and the run without mismatch
+3.93 mV, the worst at 1.2 V on these benches. (5 - 3.93) / 0.613 would allow 1.7 mV; the
+datasheet keeps 1.4 mV until a whole run at every corner stands on the present netlist.
