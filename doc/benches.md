@@ -76,27 +76,8 @@ Cycle k starts at tk = 0.5 + 4k ns (clk rises); the falling output starts at tk 
 
 ## convert.py
 
-<<<<<<< HEAD
 convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q reaches the RTL through a threshold bridge at vdd/2, and cal, fineb and every trim pin are driven by a bridge with 100 ps edges and then the bench's 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low, so the search begins at the falling edge of cycle 3. At log2n = 0 it takes 78 cycles (8 for the side, 8 for each of the five bits, 15 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 83). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
 
 ## logic.py
 
 logic: the calibration search in RTL, with no corner. It runs the cocotb bench of calsearch (tb/test_calsearch.py on Icarus) and the plain SystemVerilog reset test (tb/reset_test.sv), and prints failures (cocotb tests that failed) and unknown_outputs (output bits ever seen at x or z). Every listed cocotb test must report exactly once. A missing tool, a test that did not report or a reset test that printed no single count stops the bench with a non-zero exit. The cases and what each checks are in doc/logic.md.
-=======
-convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q reaches the RTL through a threshold bridge at vdd/2, and cal, fineb and every trim pin are driven by a bridge with 100 ps edges and then the bench's 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low. At log2n = 0 the search takes 30 cycles (2 for the side, 2 for each of the five bits, 9 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 34). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
-
-Runs with calsearch in the loop (`signoff sim`, 2026-12-25 21:19 to 21:53 UTC, extracted slice, the
-ladder and clock buffer as schematics):
-
-| corner | code_errors | aperture_ns | power_mw | codes found, slices 1 to 15 |
-|---|---|---|---|---|
-| tt | 0 | 0.005 | 3.399 | +1, then 0 |
-| tt, sample 1 | 0 | 0.005 | 3.404 | +1 0 +1 0 -2 -1 0 +1 +3 +2 0 +1 -6 -3 +2 |
-| tt, sample 2 | 0 | 0.005 | 3.405 | +1 +4 -4 -3 0 0 0 0 -2 0 +1 -3 +4 -2 +1 |
-| ss_hot | 0 | 0.075 | 3.156 | +1 +1, then 0 |
-| ss_cold | 0 | 0.075 | 3.060 | +1, then 0 |
-| ff_cold | 0 | -0.110 | 3.662 | all 0 |
-| ff_hot | 0 | 0.005 | 3.159 | +1 +1 +1 +1, then 0 |
-
-No slice was flagged out of range and no word was read between the logic levels.
->>>>>>> refs/heads/flow

@@ -44,11 +44,9 @@ the bus or a tap and one slice's pins. The extractor ties each feed-through to g
 1e15 ohm (its `Rfloat` lines), which layout/merge_fingers.py keeps.
 
 The clock's line stands on the axis about which the trim rows and the drain links are mirrored, so
-it crosses dp and dn, and every other pair, alike. Two short clock wires balance what runs beside
-one net of a pair. The dummies' clock track in channel 1 runs under dp for part of its length, so a
-clock wire as long runs over dn at the same distance, across the span of the drain pair. The
-core's devices couple the clock into gp more than into gn, so a 3 um clock wire lies beside gn's
-track in channel 0, where only the static cali line lies below it.
+it crosses dp and dn, and every other pair, alike. The dummies' clock track in channel 1 runs under
+dp for part of its length, so a clock wire runs over dn at the same distance, across the span of
+the drain pair, and balances it.
 
 ## Routing
 
@@ -105,8 +103,9 @@ build/extracted/slice_merged.spice (`extracted` key).
 layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes, and what the
 clk, cal and fineb lines and the switch gates' lines (cali, calb) couple into dp, dn and the four
 gates. Fixed nets are all but the drain and output nodes and the tail, which move while the latch
-decides. The tile is from `make couplings` on the drawing of 2026-12-26, 09:01 UTC; the drawing
-before it from the same script on its merged netlist (commit 1c9bba4, rebuilt 2026-12-26):
+decides. The tile is from `make couplings` on the drawing of 2026-12-26, 09:39 UTC; the drawing
+before it from the same script on its merged netlist (commit 1c9bba4, rebuilt 2026-12-26). The
+calibrate figures below are from runs of 09:15 to 09:38 UTC:
 
 | figure | target | tile (fF) | drawing before (fF) |
 |---|---|---|---|
@@ -115,19 +114,39 @@ before it from the same script on its merged netlist (commit 1c9bba4, rebuilt 20
 | dp to dn | at most 2 | 2.39 | 2.44 |
 | op, on total | | 9.91, 10.11 | 9.91, 10.10 |
 | op to on | | 3.59 | 3.59 |
-| gp, gn, rp, rn total | | 31.51, 36.31, 4.57, 4.98 | 29.66, 33.61, 4.15, 4.58 |
+| gp, gn, rp, rn total | | 31.51, 36.18, 4.57, 4.98 | 29.66, 33.61, 4.15, 4.58 |
 | clk to dp, dn | equal | 1.987, 1.975 | 1.203, 0.278 |
-| clk to gp, gn | equal | 0.561, 0.555 | 0.639, 0.348 |
-| clk to rp, rn | equal | 0.194, 0.195 | 0.288, 0.284 |
+| clk to gp, gn | equal | 0.560, 0.257 | 0.639, 0.348 |
+| clk to rp, rn | equal | 0.193, 0.194 | 0.288, 0.284 |
 | cal to gp, gn | | 0.272, 0.250 | 2.808, 4.347 |
-| cali to gp, gn | | 3.006, 4.689 | (no cali) |
-| calb to gp, gn | | 2.450, 2.580 | 2.450, 2.588 |
+| cali to gp, gn | | 3.006, 4.825 | (no cali) |
+| calb to gp, gn | | 2.450, 2.584 | 2.450, 2.588 |
 | fineb to dp, dn, gp, gn, rp, rn | | 0 | 0 |
 
-The clock now couples alike into each pair, within 0.012 fF, at the cost of 0.8 fF more on each
-drain node. The cal pin reaches only the local buffer, and the switch gates' own line cali, which
-is static in both modes, couples 1.7 fF more into gn than into gp, as cal did before. gp still
-carries 4.8 fF less than gn in all, most of it from the insel tracks of channel 1.
+The clock now couples alike into dp and dn (within 0.012 fF, at the cost of 0.8 fF more on each)
+and into rp and rn. Into the signal gates it still couples 0.30 fF more on gp than on gn. That
+imbalance lies in the core row's devices, not in the lines, and we left it, because balancing it
+made the cal/normal difference worse (below). The cal pin reaches only the local buffer, and the
+switch gates' own line cali, which is static in both modes, couples 1.8 fF more into gn than into
+gp, as cal did before. gp carries 4.7 fF less than gn in all, most of it from the insel tracks of
+channel 1.
+
+We tried a 3 um clock wire beside gn's track in channel 0 (clk to gp, gn 0.561, 0.555 fF). calibrate
+at tt without mismatch (extracted slice, 2026-12-26) gave these worst cal/normal differences and
+threshold errors, each with both dummies at 1.30 um a finger:
+
+| drawing | cal/normal worst (mV) | levels (mV) | threshold error (mV) |
+|---|---|---|---|
+| drawing before, insel with the local cal buffer | 2.00 | 0.75 to 2.00 | 3.34 |
+| tile, old insel, both clock wires | 3.25 | 1.50 to 3.25 | 3.78 |
+| tile, both clock wires | 3.50 | 2.25 to 3.50 | 4.34 |
+| tile, drain clock wire only (kept) | 2.25 | 1.25 to 2.25 | 3.34 |
+| tile, no clock wire | 2.00 | 1.00 to 2.00 | 4.03 |
+
+The clock's 0.3 fF more into gp had been offsetting part of the cal/normal difference, as its 0.9 fF
+more into dp had been offsetting a code-zero offset. We kept the drain wire, which leaves the
+cal/normal difference where it was within a step of the search's bisection, and dropped the gate
+wire.
 
 The two trim rows, extracted on their own, put 9.6 fF on each of dp and dn (gate ends, contacts,
 bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fingers alone. The
@@ -136,7 +155,7 @@ down.
 
 With the clock balanced on the drains, the code-zero offsets at tt moved from -1.2, -0.7, -0.6 mV
 (levels 1, 8, 15, trimrange on the drawing before, rebuilt, 2026-12-26) to -8.7, -7.8, -8.3 mV
-(trimrange, tt, tile before the gn clock wire, 2026-12-26): the clock's 0.93 fF more on dp had been
+(trimrange, tt, the tile, 2026-12-26): the clock's 0.93 fF more on dp had been
 cancelling a systematic offset of the rest of the drawing. Calibration trims it away, and the range
 at tt stays 61.2 mV.
 
