@@ -213,8 +213,9 @@ def main():
     trip_m1, edge_m1 = bisect(array, "vcs", np.zeros(N), LAST_WINDOW, rounds)
     final_mag, flagged = measure.last_step(mag, trip_m, trip_m1)
 
-    # 4a. Trim model points in cal mode (main range only)
-    if not c.fine:
+    # 4a. Trim model points in cal mode (main range at the corner's common mode only)
+    fit_model = not (c.fine or cm_offset)
+    if fit_model:
         points = trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged)
     array.set_codes(side, final_mag)
     array.set("vcal", 0)
@@ -241,8 +242,8 @@ def main():
     # A trip at the edge of the whole range may lie beyond it: report at least that window there.
     worst = np.where(edge_final, np.maximum(np.abs(error), CODE_ZERO_WINDOW), np.abs(error))
 
-    # 6. Noise and the model (main range only)
-    figures = {} if c.fine else model_figures(c, cell, array, trip0, edge0, trips, points, cm)
+    # 6. Noise and the model (main range at the corner's common mode only)
+    figures = model_figures(c, cell, array, trip0, edge0, trips, points, cm) if fit_model else {}
     array.close()
 
     mv = 1e3
