@@ -9,6 +9,7 @@ import measure
 import noise
 import rig
 import slice_devices
+import waveform
 from rig import N
 from spicepipe import SimError
 
@@ -105,6 +106,37 @@ def trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged):
     return trim.distinct(level[~edge], bank[~edge], magnitude[~edge], found[~edge]), int(np.sum(edge))
 
 
+def cal_gates(cell):
+    """Every slice's switch gates and the rail each ends on once cal is low."""
+    return {f"{k}:{role}": (f"v({noise.node(cell, k, role)})", rail)
+            for k in range(1, N + 1) for role, rail in (("cali", 0.0), ("calb", None))}
+
+
+def cal_settling(c, cell, array):
+    """cal from vdd to 0 as at the search's end, launched on the falling clock edge through the
+    logic's output cell: the time from the pin's vdd/2 crossing to the slowest switch gate within 2%
+    of vdd of its rail, and that gate."""
+    fall = rig.FIRST_EDGE + rig.PERIOD / 2
+    stop = fall + 2 * rig.PERIOD
+    gates = cal_gates(cell)
+    data = c.dir / "cal_settle.data"
+    # vcal keeps a PWL from here on, so an alter of its dc value no longer acts in a transient and
+    # cal stays at 0 for the rest of the run, as the bench needs.
+    array.sim.run(f"alter @vcal[pwl] = [ 0 {c.vdd} {fall:.4g} {c.vdd} {fall + 100e-12:.4g} 0 ]",
+                  f"tran 10p {stop:.4g} 0 10p",
+                  f"wrdata {data} v(cal) " + " ".join(node for node, _ in gates.values()), "destroy all")
+    array.sim.run(f"alter @vcal[pwl] = [ 0 0 {stop:.4g} 0 ]", "alter vcal dc = 0")
+    try:
+        table = np.loadtxt(data, ndmin=2)
+    except (OSError, ValueError) as garbled:
+        raise measure.MeasureError(f"{data} can't be read: {garbled}") from None
+    if table.shape[1] != 2 * (len(gates) + 1):
+        raise measure.MeasureError(f"{data} has {table.shape[1]} columns, not {2 * (len(gates) + 1)}")
+    waves = {name: (table[:, 2 * n + 3], c.vdd if rail is None else rail)
+             for n, (name, (_, rail)) in enumerate(gates.items())}
+    return waveform.settling(table[:, 0], table[:, 1], waves, c.vdd)
+
+
 def model_figures(c, cell, array, trip0, edge0, trips, points):
     """The noise estimate of this corner (DR9), the trim model's held-out error and the flash's
     ENOB. Slices 8 and 15 run at code zero about their trips of step 2 in this process, then the
@@ -154,6 +186,7 @@ def main():
     start = time.time()
     cell = slice_devices.find(slice_devices.read(c.netlist))
     save = [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)"] + noise.transient_vectors(cell)
+    save += ["v(cal)"] + [node for node, _ in cal_gates(cell).values()]
     deck = rig.write_deck(c, "calibrate", body(c), save)
     array = rig.Array(c, deck, c.dir / "calibrate.ngspice.log")
     ideal = measure.levels(c.vfs)
@@ -185,7 +218,7 @@ def main():
     if not c.fine:
         points = trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged)
     array.set_codes(side, final_mag)
-    array.set("vcal", 0)
+    settle, settle_gate = cal_settling(c, cell, array)
     kept = np.where(final_mag != mag, trip_m1, trip_m)
 
     # 4b. The same code's trip in normal mode, on the inp sources with the bus at zero: what cal
@@ -225,6 +258,10 @@ def main():
     print(f"untrimmed_worst_mv = {np.max(np.abs(untrimmed)) * mv:.4f}")
     print(f"untrimmed_rms_mv = {np.sqrt(np.mean(untrimmed ** 2)) * mv:.4f}")
     print(f"cal_normal_mv = {np.max(np.abs(cal_normal)) * mv:.4f}")
+    slowest_slice, slowest_gate = settle_gate.split(":")
+    print(f"note: cal_settle_ns ends at slice {slowest_slice}'s {slowest_gate}")
+    print(f"cal_settle_ns = {settle * 1e9:.4f}")
+    print(f"cal_settle_slice = {slowest_slice}")
     print(f"out_of_range = {int(np.sum(flagged))}")
     print(f"window_edges = {int(np.sum(edge0 | edge_m | (edge_m1 & ~flagged) | edge_n | edge_final))}")
     print(f"final_redone = {int(np.sum(redone))}")

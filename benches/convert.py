@@ -62,8 +62,9 @@ def logic_outputs():
 
 
 def logic(vvp):
-    """calsearch in the loop through d_cosim. Every q goes to it through a threshold bridge, and its
-    outputs drive cal, fineb and the trim pins through bridges and the 1 kohm of the bench."""
+    """calsearch in the loop through d_cosim. Every q goes to it through a threshold bridge. Its
+    outputs leave through bridges, cal and fineb then through the logic's output cells of the
+    supplies and the trim pins through 1 kohm."""
     start_at = FIRST_EDGE + START_CYCLE * PERIOD
     inputs = ["clk", "rst_n", "start", "zero", "zero", "zero", "zero", "zero"] + [f"q{k}" for k in range(N, 0, -1)]
     outputs = logic_outputs()

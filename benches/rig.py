@@ -42,8 +42,8 @@ class Corner:
 
 
 def supplies(c, control_sources=True):
-    """Supply, ladder ends through 1 ohm (DR2), and the bench clock through 50 ohm with 50 ps edges;
-    with control_sources, cal and fineb from sources through 1 kohm as well."""
+    """Supply, ladder ends through 1 ohm (DR2), the bench clock through 50 ohm with 50 ps edges, and
+    the logic's output cells on cal and fineb; with control_sources, sources for those cells too."""
     high = PERIOD / 2 - 50e-12
     quarter = 8 if c.fine else 4     # ladder ends at vcm +- vfs/4 of the range in use
     lines = [
@@ -60,7 +60,16 @@ def supplies(c, control_sources=True):
     ]
     if control_sources:
         lines += ["vcal cal_s 0 dc 0", f"vfineb fineb_s 0 dc {0 if c.fine else '{vdd}'}"]
-    return lines + ["rcal cal_s cal 1k", "rfineb fineb_s fineb 1k"]
+    return lines + logic_output_cells()
+
+
+def logic_output_cells():
+    """The logic's output cells from cal_s to cal and fineb_s to fineb, with their subcircuits, so
+    that every deck built on the supplies holds them."""
+    cells = (ROOT / "benches" / "logic_output.inc").read_text().splitlines()
+    # The cells run from a supply of their own, so i(vdd) stays the array's power.
+    return cells + ["vlogic lvdd 0 dc {vdd}", "xcal_out cal_s cal lvdd avss logic_buf_16",
+                    "xfineb_out fineb_s fineb lvdd avss logic_buf_4"]
 
 
 def trim_sources(c):
@@ -79,11 +88,12 @@ def trim_pins():
 
 
 def q_loads():
-    """Each q drives a logic input: an inverter of kit devices (the size of a small standard cell's
-    input), plus the wire that is in the SR latch's own estimate."""
+    """Each q drives its route to the logic and a flop's D pin, the latter as an inverter of kit
+    devices (the size of a small standard cell's input)."""
     lines = []
     for k in range(1, N + 1):
-        lines += [f"xlq{k}n qb{k} q{k} avss avss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        lines += [f"cwq{k} q{k} avss 31.2f  $ route to the logic, 400 um met2",
+                  f"xlq{k}n qb{k} q{k} avss avss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
                   f"xlq{k}p qb{k} q{k} avdd avdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86",
                   f"cwqb{k} qb{k} avss 1f  $ the load gate's own output wire"]
     return lines

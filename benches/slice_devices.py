@@ -194,6 +194,12 @@ def find(text, cell="slice"):
             break
         insel += more
 
+    # Switch gates: the PMOS from inp conducts at cal = 0, so its gate is cali and the NMOS's is calb
+    cali = one({d.gate for d in pmos if "inp" in d.channel()}, "cali, the gate of the PMOS switch on inp")
+    calb = one({d.gate for d in nmos if "inp" in d.channel()}, "calb, the gate of the NMOS switch on inp")
+    if {d.gate for d in pmos if "cp" in d.channel()} != {calb} or {d.gate for d in nmos if "cp" in d.channel()} != {cali}:
+        raise MeasureError(f"the switches on cp are not gated by calb (PMOS) and cali (NMOS), {calb} and {cali}")
+
     groups = {"signal_pair": needed("signal pair", pairs[gp] + pairs[gn]),
               "reference_pair": needed("reference pair", pairs["rp"] + pairs["rn"]),
               "tail": needed("tail devices", tail_devices),
@@ -206,5 +212,5 @@ def find(text, cell="slice"):
             if d.path in seen:
                 raise MeasureError(f"device {d.path} falls in groups {seen[d.path]} and {group}")
             seen[d.path] = group
-    nets = {"gp": gp, "gn": gn, "tail": tail, "dp": dp, "dn": dn, "op": op, "on": on}
+    nets = {"gp": gp, "gn": gn, "tail": tail, "dp": dp, "dn": dn, "op": op, "on": on, "cali": cali, "calb": calb}
     return SliceDevices(nets, groups)

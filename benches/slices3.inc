@@ -1,13 +1,14 @@
 * slices 1, 8 and 15 on the clock buffer
+.include logic_output.inc
 vdd vdd 0 dc {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clk_s clk 50
 xclk clk ck vdd 0 clkbuf
 cwck ck 0 60f  $ clock spine of the array, 400 um met2
 vcal cal_s 0 dc 0
-rcal cal_s cal 1k
+xcal_out cal_s cal vdd 0 logic_buf_16
 vfineb fineb_s 0 dc {fineb_level}
-rfineb fineb_s fineb 1k
+xfineb_out fineb_s fineb vdd 0 logic_buf_4
 vcmref cmref 0 dc {vcm}
 rcmref cmref 0 1meg
 vfsref fsref 0 dc {fullscale}
@@ -39,6 +40,7 @@ rtn1_2 tn1_s tn1_2 1k
 rtn1_1 tn1_s tn1_1 1k
 rtn1_0 tn1_s tn1_0 1k
 xs1 ip1 in1 rp1 rn1 rp1 rn1 ck cal fineb tp1_4 tp1_3 tp1_2 tp1_1 tp1_0 tn1_4 tn1_3 tn1_2 tn1_1 tn1_0 q1 vdd 0 slice
+cwq1 q1 0 31.2f  $ route to the logic, 400 um met2
 xlq1n qb1 q1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlq1p qb1 q1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb1 qb1 0 1f  $ the load gate's output wire
@@ -67,6 +69,7 @@ rtn8_2 tn8_s tn8_2 1k
 rtn8_1 tn8_s tn8_1 1k
 rtn8_0 tn8_s tn8_0 1k
 xs8 ip8 in8 rp8 rn8 rp8 rn8 ck cal fineb tp8_4 tp8_3 tp8_2 tp8_1 tp8_0 tn8_4 tn8_3 tn8_2 tn8_1 tn8_0 q8 vdd 0 slice
+cwq8 q8 0 31.2f  $ route to the logic, 400 um met2
 xlq8n qb8 q8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlq8p qb8 q8 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb8 qb8 0 1f  $ the load gate's output wire
@@ -95,6 +98,7 @@ rtn15_2 tn15_s tn15_2 1k
 rtn15_1 tn15_s tn15_1 1k
 rtn15_0 tn15_s tn15_0 1k
 xs15 ip15 in15 rp15 rn15 rp15 rn15 ck cal fineb tp15_4 tp15_3 tp15_2 tp15_1 tp15_0 tn15_4 tn15_3 tn15_2 tn15_1 tn15_0 q15 vdd 0 slice
+cwq15 q15 0 31.2f  $ route to the logic, 400 um met2
 xlq15n qb15 q15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlq15p qb15 q15 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb15 qb15 0 1f  $ the load gate's output wire
@@ -120,18 +124,18 @@ xd9 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt
 xd10 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd10 vdd 0 slice
 xd11 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd11 vdd 0 slice
 xd12 idp idn idr idr idr idr ck cal fineb idt idt idt idt idt idt idt idt idt idt qd12 vdd 0 slice
-cwqd qd1 0 1f  $ idle outputs: a short stub each
-cwqd2 qd2 0 1f
-cwqd3 qd3 0 1f
-cwqd4 qd4 0 1f
-cwqd5 qd5 0 1f
-cwqd6 qd6 0 1f
-cwqd7 qd7 0 1f
-cwqd8 qd8 0 1f
-cwqd9 qd9 0 1f
-cwqd10 qd10 0 1f
-cwqd11 qd11 0 1f
-cwqd12 qd12 0 1f
+cwqd1 qd1 0 31.2f  $ idle outputs: each on its route to the logic
+cwqd2 qd2 0 31.2f
+cwqd3 qd3 0 31.2f
+cwqd4 qd4 0 31.2f
+cwqd5 qd5 0 31.2f
+cwqd6 qd6 0 31.2f
+cwqd7 qd7 0 31.2f
+cwqd8 qd8 0 31.2f
+cwqd9 qd9 0 31.2f
+cwqd10 qd10 0 31.2f
+cwqd11 qd11 0 31.2f
+cwqd12 qd12 0 31.2f
 .options method=gear
 .save v(q1) v(q8) v(q15) v(clk) v(fsref) v(cmref) v(ddref)
 + v(xs1.op) v(xs1.on) v(xs8.op) v(xs8.on) v(xs15.op) v(xs15.on)

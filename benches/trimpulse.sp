@@ -1,13 +1,14 @@
 * trimpulse: trip shift of slice 8 at tn = 16 under a 10 mV, 0.3 ns pulse on its trim pins at each rising edge
+.include logic_output.inc
 vdd vdd 0 dc {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rclk clk_s clk 50
 xclk clk ck vdd 0 clkbuf
 cwck ck 0 60f  $ clock spine of the array, 400 um met2
 vcal cal_s 0 dc 0
-rcal cal_s cal 1k
+xcal_out cal_s cal vdd 0 logic_buf_16
 vfineb fineb_s 0 dc {vdd}
-rfineb fineb_s fineb 1k
+xfineb_out fineb_s fineb vdd 0 logic_buf_4
 vcmref cmref 0 dc {vcm}
 rcmref cmref 0 1meg
 vddref ddref 0 dc {vdd}
@@ -56,6 +57,7 @@ vtn0 tn0_s tn0_p dc {vdd}
 vktn0 tn0_p 0 pulse(0 0 0.5n 50p 50p 0.2n 4n)
 rtn0 tn0_s tn0 1k
 xs8 ip in rp rn rp rn ck cal fineb tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 q8 vdd 0 slice
+cwq q8 0 31.2f  $ route to the logic, 400 um met2
 xlqn qb q8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlqp qb q8 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cwqb qb 0 1f  $ the load gate's output wire

@@ -27,6 +27,37 @@ def crossing(t, v, level, edge, after=None):
     raise MeasureError(f"the waveform never crosses {level:.4g} on a {edge} after {after}")
 
 
+def settled(t, v, rail, band):
+    """The time after which v stays within band of rail: the last crossing into the band. v must end
+    inside the band and must lie outside it at its first sample, so that a node that never moved
+    gives no time."""
+    t, v = _samples(t, v)
+    if band <= 0:
+        raise MeasureError("a settling band must be positive")
+    outside = np.abs(v - rail) > band
+    if not outside[0]:
+        raise MeasureError(f"the waveform starts within {band:.3g} of {rail:.4g}: it has nothing to settle")
+    if outside[-1]:
+        raise MeasureError(f"the waveform ends {abs(v[-1] - rail):.3g} from {rail:.4g}, outside the band of {band:.3g}")
+    last = int(np.flatnonzero(outside)[-1])
+    edge = rail + band if v[last] > rail else rail - band
+    return t[last] + (t[last + 1] - t[last]) * (v[last] - edge) / (v[last] - v[last + 1])
+
+
+def settling(t, pin, gates, vdd, fraction=0.02):
+    """From a falling pin's vdd/2 crossing to the last of its gates settling within fraction vdd of
+    its rail. gates maps a name to (waveform, rail). Returns (time, name of the slowest gate)."""
+    if not gates:
+        raise MeasureError("no gates to settle")
+    start = crossing(t, pin, vdd / 2, "fall")
+    times = {name: settled(t, v, rail, fraction * vdd) - start for name, (v, rail) in gates.items()}
+    early = [name for name, time in times.items() if time <= 0]
+    if early:
+        raise MeasureError(f"{', '.join(early)} settled before the pin fell")
+    slowest = max(times, key=times.get)
+    return times[slowest], slowest
+
+
 def slope(t, v, at, span):
     """dv/dt at a time, from a straight-line fit over [at - span/2, at + span/2]."""
     t, v = _samples(t, v)

@@ -130,3 +130,57 @@ def test_read_codes_refuses_both_banks_or_a_missing_pin():
         convert.read_codes(text, 1.8, "start")
     with pytest.raises(convert.measure.MeasureError):
         convert.read_codes(pin_text([2] * 15).replace("tpb9_3_start", "tpb9_3_begin"), 1.8, "start")
+
+
+# ---- loads and drives of the array's pins ----
+
+ROUTE = "31.2f"
+DECKS = ["slices3.inc", "trimcurve.sp", "trimpulse.sp"]
+
+
+def test_every_q_carries_one_route_and_a_d_pin():
+    lines = rig.q_loads()
+    for k in range(1, rig.N + 1):
+        routes = [line.split() for line in lines if line.split()[1] == f"q{k}" and line.startswith("cwq")]
+        assert [words[3] for words in routes] == [ROUTE]
+        assert any(line.startswith(f"xlq{k}n qb{k} q{k} ") for line in lines)
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_decks_load_each_observed_q_with_the_same_route(deck):
+    text = (rig.ROOT / "benches" / deck).read_text().splitlines()
+    observed = {line.split()[2] for line in text if line.startswith("xlq")}
+    routes = {line.split()[1]: line.split()[3] for line in text if line.startswith("cwq") and not line.startswith("cwqb")}
+    assert observed and all(routes.get(q) == ROUTE for q in observed)
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_decks_drive_cal_and_fineb_through_the_logic_cells(deck):
+    text = (rig.ROOT / "benches" / deck).read_text()
+    assert ".include logic_output.inc" in text
+    assert "xcal_out cal_s cal vdd 0 logic_buf_16" in text and "xfineb_out fineb_s fineb vdd 0 logic_buf_4" in text
+    assert "rcal " not in text and "rfineb " not in text
+
+
+def test_command_benches_drive_cal_and_fineb_through_the_logic_cells():
+    for control in (True, False):
+        lines = rig.supplies(rig.Corner(ENV), control_sources=control)
+        assert "xcal_out cal_s cal lvdd avss logic_buf_16" in lines
+        assert "xfineb_out fineb_s fineb lvdd avss logic_buf_4" in lines
+        assert not any(line.startswith(("rcal", "rfineb")) for line in lines)
+
+
+def test_logic_cells_have_the_routed_cells_widths():
+    """buf_16: six input and sixteen output fingers, buf_4: one and four, at 0.65 um nfet and 1 um pfet."""
+    cells = {}
+    for line in (rig.ROOT / "benches" / "logic_output.inc").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            name = words[1]
+        elif words and words[0].startswith("XM"):
+            size = dict(w.split("=") for w in words[6:])
+            cells.setdefault(name, []).append((words[5], float(size["W"]), int(size["nf"])))
+    assert sorted(cells["logic_buf_16"]) == sorted([("sky130_fd_pr__nfet_01v8", 3.9, 6), ("sky130_fd_pr__pfet_01v8_hvt", 6.0, 6),
+                                                    ("sky130_fd_pr__nfet_01v8", 10.4, 16), ("sky130_fd_pr__pfet_01v8_hvt", 16.0, 16)])
+    assert sorted(cells["logic_buf_4"]) == sorted([("sky130_fd_pr__nfet_01v8", 0.65, 1), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 1),
+                                                   ("sky130_fd_pr__nfet_01v8", 2.6, 4), ("sky130_fd_pr__pfet_01v8_hvt", 4.0, 4)])

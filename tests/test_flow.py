@@ -1,4 +1,6 @@
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -56,3 +58,22 @@ def test_drc_markers_are_counted():
 def test_missing_drc_report_fails():
     with pytest.raises(FlowError):
         flow.drc_count(None)
+
+
+def test_cal_output_delay_is_the_settling_row():
+    root = Path(__file__).resolve().parent.parent
+    sdc = (root / "flow" / "calsearch.sdc").read_text()
+    delays = re.findall(r"(?m)^set_output_delay -clock clk -max (\S+) \[get_ports cal\]$", sdc)
+    rows = [s for s in tomllib.loads((root / "signoff" / "humslice.toml").read_text())["spec"] if s["name"] == "cal_settle"]
+    assert len(delays) == 1 and len(rows) == 1
+    assert float(delays[0]) == rows[0]["max"]
+    assert rows[0]["figure"] == "calibrate.cal_settle_ns"
+
+
+def test_pin_loads_follow_the_trim_bits():
+    sdc = (Path(__file__).resolve().parent.parent / "flow" / "calsearch.sdc").read_text()
+    loads = re.search(r"foreach bit \{0 1 2 3 4\} load \{([^}]*)\}", sdc)
+    assert loads, "the SDC sets no load a trim bit"
+    values = [float(v) for v in loads[1].split()]
+    assert values == sorted(values) and len(values) == 5      # the larger bit, the larger load
+    assert 0.031 < values[0] < values[-1] < 0.06

@@ -41,7 +41,8 @@ def without(text, *names):
 
 def test_schematic_form():
     found = slice_devices.find(SCHEMATIC)
-    assert found.nets == {"gp": "gp", "gn": "gn", "tail": "xcmp.mid", "dp": "dp", "dn": "dn", "op": "op", "on": "on"}
+    assert found.nets == {"gp": "gp", "gn": "gn", "tail": "xcmp.mid", "dp": "dp", "dn": "dn", "op": "op", "on": "on",
+                          "cali": "cal", "calb": "xsel.calb"}
     assert paths(found) == {"signal_pair": ["xcmp.xa", "xcmp.xc"], "reference_pair": ["xcmp.xb", "xcmp.xd"],
                             "tail": ["xcmp.xt0", "xcmp.xt1"],
                             "insel": ["xsel.xi1", "xsel.xi2"] + [f"xsel.xs{n}" for n in range(1, 9)],
@@ -50,7 +51,8 @@ def test_schematic_form():
 
 def test_extracted_form():
     found = slice_devices.find(EXTRACTED)
-    assert found.nets == {"gp": "gp", "gn": "gn", "tail": "a_30_8#", "dp": "dp", "dn": "dn", "op": "a_50_2#", "on": "a_50_6#"}
+    assert found.nets == {"gp": "gp", "gn": "gn", "tail": "a_30_8#", "dp": "dp", "dn": "dn", "op": "a_50_2#", "on": "a_50_6#",
+                          "cali": "cal", "calb": "a_10_4#"}
     assert paths(found) == {"signal_pair": ["x14", "x15", "x18", "x19"], "reference_pair": ["x16", "x17", "x20", "x21"],
                             "tail": ["x12", "x13"], "insel": sorted(f"x{n}" for n in range(12)),
                             "latch_nmos": ["x25", "x26"], "latch_pmos": ["x27", "x28"]}
@@ -73,7 +75,8 @@ def test_project_slice_keeps_the_schematic_groups():
     assert groups["tail"] == ["xcmp.xm0", "xcmp.xm13"]
     assert groups["latch_nmos"] == ["xcmp.xm5", "xcmp.xm7"]
     assert groups["latch_pmos"] == ["xcmp.xm6", "xcmp.xm8"]
-    assert all(p.startswith("xsel.") for p in groups["insel"]) and len(groups["insel"]) == 10
+    assert all(p.startswith("xsel.") for p in groups["insel"]) and len(groups["insel"]) == 14
+    assert (found.nets["cali"], found.nets["calb"]) == ("xsel.cali", "xsel.calb")
 
 
 # ---- ngspice names ----
@@ -114,6 +117,12 @@ def test_missing_finger_group_in_the_extracted_form():
 def test_pairs_without_a_common_source_are_refused():
     text = EXTRACTED.replace("X21 dn rp a_30_8#", "X21 dn rp a_31_8#").replace("X20 a_30_8# rp", "X20 a_31_8# rp")
     with pytest.raises(MeasureError, match="tail, the common source"):
+        slice_devices.find(text)
+
+
+def test_swapped_switch_gates_are_refused():
+    text = SCHEMATIC.replace("XS5 gp cal rp", "XS5 gp calb rp").replace("XS6 rp calb gp", "XS6 rp cal gp")
+    with pytest.raises(MeasureError, match="switches on cp"):
         slice_devices.find(text)
 
 

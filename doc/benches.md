@@ -3,7 +3,25 @@ What each bench does, and how. The rows that read them are in signoff/humslice.t
 locked limits file. Every figure a bench prints comes from the transistors of the netlist that
 signoff gives it (schematic or extracted), never from the model, unless it says so.
 
-## trimrange.sp
+## Loads and drives of the array's pins
+
+Every bench puts the same loads on q and drives cal and fineb the same way, in the command benches
+through benches/rig.py and in the decks through benches/slices3.inc, trimcurve.sp and trimpulse.sp.
+
+- Each q drives its route to calsearch and one flop's D pin. We take the route as 400 um of metal2
+  from the slice through the macro's edge to the logic, at the 0.14 um minimum width, with the
+  kit's nominal Magic values of 17.5 aF/um2 and 37.8 aF/um of fringe on each edge:
+  400 x 0.14 x 17.5 aF + 2 x 400 x 37.8 aF = 0.98 + 30.24 = 31.2 fF, a capacitor to ground (cwq).
+  Coupling to neighbouring routes is not in it. The D pin is an inverter of kit devices (0.42/0.15
+  nfet, 0.64/0.15 pfet), near the 1.68 to 1.98 fF that the tt Liberty gives the D pin of dfxtp_1
+  and dfrtp_1. The SDC uses the same route for the trim pins (doc/flow.md).
+- cal and fineb come from the output cells of the routed calsearch, sky130_fd_sc_hd__buf_16 on cal
+  and buf_4 on fineb (flow run of 2026-12-26 08:49 UTC), typed in kit devices of the cells' sizes
+  in benches/logic_output.inc. An ideal source, or convert's bridge, drives the cell's input.
+- The trim pins are still driven from sources or bridges through 1 kohm.
+
+Until 2026-12-26 q carried the inverter alone and cal and fineb came through 1 kohm.
+
 
 Trimrange: trim range and step of slices 1, 8 and 15, and reset hysteresis (DR13).
 
@@ -19,13 +37,13 @@ For each trim code (0, tp = 31, tn = 31) the trip point is bisected to about 0.0
 
 ## slices3.inc
 
-The including deck sets fullscale (the full scale of the levels) and fineb_level (the fine-range pin's source, through 1 kohm like the trim pins).
+The including deck sets fullscale (the full scale of the levels) and fineb_level (the source at the input of fineb's output cell).
 
 The circuit of the slice benches (trimrange, decision): slices k = 1, 8 and 15 with ideal-level
 
 references, on a clock buffer that also drives 12 more slices as its real clock load (architecture section 6). Included by the decks; their .control sections do the measuring.
 
-Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns; trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal through 1 kohm. Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the signal pair's common mode against the reference pair's, most at levels 1 and 15.
+Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns; trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal and fineb through the logic's output cells, and each q on its route and a D pin (above). Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the signal pair's common mode against the reference pair's, most at levels 1 and 15.
 
 
 ## comparator.sp
@@ -69,17 +87,11 @@ Cycle k starts at tk = 0.5 + 4k ns (clk rises); the falling output starts at tk 
 
 ## convert.py
 
-<<<<<<< HEAD
-convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q reaches the RTL through a threshold bridge at vdd/2, and cal, fineb and every trim pin are driven by a bridge with 100 ps edges and then the bench's 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low, so the search begins at the falling edge of cycle 3. At log2n = 0 it takes 78 cycles (8 for the side, 8 for each of the five bits, 15 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 83). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
-
-## logic.py
-
-logic: the calibration search in RTL, with no corner. It runs the cocotb bench of calsearch (tb/test_calsearch.py on Icarus) and the plain SystemVerilog reset test (tb/reset_test.sv), and prints failures (cocotb tests that failed) and unknown_outputs (output bits ever seen at x or z). Every listed cocotb test must report exactly once. A missing tool, a test that did not report or a reset test that printed no single count stops the bench with a non-zero exit. The cases and what each checks are in doc/logic.md.
-=======
-convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q reaches the RTL through a threshold bridge at vdd/2, and cal, fineb and every trim pin are driven by a bridge with 100 ps edges and then the bench's 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low. At log2n = 0 the search takes 30 cycles (2 for the side, 2 for each of the five bits, 9 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 34). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
+convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q carries the loads below and reaches the RTL through a threshold bridge at vdd/2. cal and fineb are driven by a bridge with 100 ps edges and then the logic's output cells below, and every trim pin by a bridge and then 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low, so the search begins at the falling edge of cycle 3. At log2n = 0 it takes 78 cycles (8 for the side, 8 for each of the five bits, 15 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 83). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
 
 Runs with calsearch in the loop (`signoff sim`, 2026-12-25 21:19 to 21:53 UTC, extracted slice, the
-ladder and clock buffer as schematics):
+ladder and clock buffer as schematics), made with the search of that time, which took 30 cycles at
+log2n = 0, and with cal driven through 1 kohm:
 
 | corner | code_errors | aperture_ns | power_mw | codes found, slices 1 to 15 |
 |---|---|---|---|---|
@@ -92,4 +104,7 @@ ladder and clock buffer as schematics):
 | ff_hot | 0 | 0.005 | 3.159 | +1 +1 +1 +1, then 0 |
 
 No slice was flagged out of range and no word was read between the logic levels.
->>>>>>> refs/heads/flow
+
+## logic.py
+
+logic: the calibration search in RTL, with no corner. It runs the cocotb bench of calsearch (tb/test_calsearch.py on Icarus) and the plain SystemVerilog reset test (tb/reset_test.sv), and prints failures (cocotb tests that failed) and unknown_outputs (output bits ever seen at x or z). Every listed cocotb test must report exactly once. A missing tool, a test that did not report or a reset test that printed no single count stops the bench with a non-zero exit. The cases and what each checks are in doc/logic.md.

@@ -40,8 +40,11 @@ it, so the rising edge that takes it lies in the middle of that window.
 | q[14:0], latest | 1.9 ns after the rising edge, taken on the next one | the limit of a 0.5 mV decision, counted from the array's clock pin, so the clock buffer is in it |
 | q[14:0], earliest | 0.162 ns after the rising edge | the buffer's 64.7 ps at ff_cold plus the SR latch's 97 ps at ff_cold, which no decision beats |
 | rst_n, start, log2n, fine | 1.0 ns latest, 0 earliest | logic of the same clock |
-| every output | 1.0 ns before the second rising edge after launch, earliest after the rising edge before it | cal settles through insel in 0.82 ns at ss_cold, the slowest of the array's control inputs. The first decision after a move settles and is not counted |
-| every output | 50 fF load | a trim line across the array |
+| every output but cal | 1.0 ns before the second rising edge after launch, earliest after the rising edge before it | the array's settling after the pin. The first decision after a move settles and is not counted |
+| cal | 1.5 ns before the second rising edge after launch | the cal_settle row's limit: the slices' cal buffers settle the switch gates in up to 1.03 ns (ss_cold, doc/benches.md) |
+| cal, fineb | 154 fF, 149 fF load | the array's pins, below |
+| tpb, tnb of bit 0 to 4 | 34, 35, 42, 48, 57 fF load | the array's pins, below |
+| done, out_of_range | 50 fF load | logic outside the macro, of unknown size |
 
 The outputs take a two-cycle setup multicycle and the matching one-cycle hold. An output launched
 on the falling edge has until the second rising edge after it, because the decision at the first
@@ -61,6 +64,29 @@ Without the multicycle the outputs cannot meet the slow corner with any RTL. At 
 clock tree alone takes 1.30 ns of the 2 ns after the falling edge, the flop 1.16 ns and the pin's
 inverter 0.28 ns (run of 22:37 UTC below). A pin may therefore still move during the evaluate phase
 of the settling decision at the slow corner (design review R15).
+
+### Pin loads
+
+Each load is what the array puts on the pin plus its wiring. The array's part comes from one
+transient of a single extracted slice at tt (build/extracted/slice_merged.spice, 2026-12-26 08:47
+UTC, ngspice run directly, not a signoff bench). Each pin was moved between the rails in 1 ns with
+the clock low, and the charge drawn from its source was divided by vdd. That charge holds the
+Miller part of the slice's own cal buffer and the wire's coupling to calx, cali and calb, which
+swing with cal. The trim bits were moved one at a time.
+
+| pin | one slice (fF) | wiring (fF) | load (fF) |
+|---|---|---|---|
+| cal | 8.24 | 30, the line along the array (cwcal) | 15 x 8.24 + 30 = 154 |
+| fineb | 7.93 | 30, the line along the array (cwfine) | 15 x 7.93 + 30 = 149 |
+| trim bit 4 | 24.86 | 31.2, route to the logic | 56.1, taken as 57 |
+| trim bit 3 | 16.25 | 31.2 | 47.5, taken as 48 |
+| trim bit 2 | 10.42 | 31.2 | 41.6, taken as 42 |
+| trim bit 1 | 3.33 | 31.2 | 34.5, taken as 35 |
+| trim bit 0 | 2.03 | 31.2 | 33.2, taken as 34 |
+
+A trim pin drives the channel of its bit's MOS capacitor in one slice, and its route is the one
+that the benches put on q (doc/benches.md). The SDC sets the loads port by port in a loop over the
+slices, tpb[5(k-1)+b] and tnb[5(k-1)+b] for bit b of slice k.
 
 The buffer and SR latch delays and the cal settling time are the locked corners of `make crossings`
 (doc/crossings.md, schematic, 2026-12-25). The 1.9 ns is the decision row's limit, measured from
@@ -93,13 +119,21 @@ up to 23:43, 2026-12-26 from 02:11). Slack is in ns, minutes are the bench's wal
 | 03:37 | clear central again, candidate codes in two edges (75f86be) | 0.0997 | 0.987 | 0.170 | 0.138 | 0 | 10.5 |
 | 03:48 | the same RTL again, on the project at caa14a8 | 0.0997 | 0.987 | 0.170 | 0.138 | 0 | 10.7 |
 | 04:48 | the end of counting written once, search_end from the next step_end, the same logic | 0.1077 | 0.9715 | 0.165 | 0.126 | 0 | 10.9 |
+| 08:49 | the array's pin loads in place of 50 fF on every output (cal buffered in the slice, 27d9e84 and the SDC of this note) | 0.0894 | 0.993 | 0.1222 | 0.1328 | 0 | 12.5 |
 
 The run of 23:12 went through a copy of the project at its commit, beside the one of 23:04. Two
 earlier runs with the multicycle (22:57 at df13cd3, 23:01 at d2dd62b) were stopped in global routing
 once timing repair stalled at -0.80 and -1.10 ns on the slices' code choice, which the next commit
 rebuilt. They give no figures.
 
-The run of 04:48 is the design as it stands. The runs of 03:37 and 03:48, on the RTL before two of
+The run of 08:49 is the design as it stands. It has the RTL of the run of 04:48 and the pin loads
+above, and every row is met. The flow drives cal with a buf_16 and fineb with a buf_4, and each trim
+pin with an inv_1 from its code flop. The worst setup path at the slow corner is a full-period path
+of the falling edge (trial to a slice's code_no_q, 0.089 ns), and the worst hold check is the
+removal of rst_n at a code flop (0.122 ns, slow). The outputs themselves keep at least 1.61 ns of
+setup slack at the slow corner, cal 1.90 ns (OpenSTA on the run's routed block, 09:10 UTC).
+
+The run of 04:48 was the design before the pin loads. The runs of 03:37 and 03:48, on the RTL before two of
 its expressions were rewritten with the same logic, gave the same figures to the last digit, so the
 flow repeats itself on one input, and the CI of 52bd136 repeated them once more. Every row is met in
 all three. Their routing DRC,
