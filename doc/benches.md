@@ -20,7 +20,19 @@ through benches/rig.py and in the decks through benches/slices3.inc, trimcurve.s
   in benches/logic_output.inc. An ideal source, or convert's bridge, drives the cell's input.
 - The trim pins are still driven from sources or bridges through 1 kohm.
 
-Until 2026-12-26 q carried the inverter alone and cal and fineb came through 1 kohm.
+Until 2026-12-26 q carried the inverter alone and cal and fineb came through 1 kohm. The route
+slows the SR latch's output, so the decision rows lose margin. Deck decision, extracted slice with
+the clock buffer as a schematic, one `signoff sim` a corner on 2026-12-26:
+
+| corner | 5 mV decision (ns) | 0.5 mV decision (ns) | before, 0.5 mV (ns) | run (UTC) |
+|---|---|---|---|---|
+| ss_hot | 1.508 | 1.731 | 1.614 | 09:03 to 09:10 |
+| ss_cold | 1.446 | 1.801 | 1.682 | 09:10 to 09:18 |
+
+Both rows hold: decision_time 1.508 ns against 1.7 (ss_hot) and decision_small 1.801 ns against
+1.9 (ss_cold). The earlier figures are from the whole run of 2026-12-25 22:10 UTC (ss_cold) and the
+design review (ss_hot), both before the slice's own cal buffer. The other corners were not run with the new loads. The fine range is in
+doc/fine_range.md.
 
 
 Trimrange: trim range and step of slices 1, 8 and 15, and reset hysteresis (DR13).
@@ -104,6 +116,30 @@ log2n = 0, and with cal driven through 1 kohm:
 | ff_hot | 0 | 0.005 | 3.159 | +1 +1 +1 +1, then 0 |
 
 No slice was flagged out of range and no word was read between the logic levels.
+
+## calibrate.py: cal's settling
+
+After the search's last step, calibrate takes cal from vdd to 0 in one transient, as calsearch
+does when it ends the search. The source at the input of cal's output cell falls in 100 ps at the
+bench clock's falling edge, and the run goes on for two periods with the clock running.
+cal_settle_ns is the time from cal's vdd/2 crossing at the array's pin to the moment when the last
+of the 30 switch gates (cali and calb of every slice) stays within 2% of vdd of its final rail,
+cali at 0 and calb at vdd. cal_settle_slice names that slice. A clock kick that takes a gate out of
+its band counts. A gate that starts inside its band, or ends outside it, stops the bench. From
+then on vcal holds a PWL at 0, so cal cannot be raised again in that run.
+
+| corner, sample | cal_settle_ns | slowest gate | run (UTC, 2026-12-26) |
+|---|---|---|---|
+| tt, sample 1 | 0.8013 | slice 11, calb | 09:42 to 09:52 |
+| ss_hot, sample 2 | 0.9997 | slice 10, calb | 09:31 to 09:41 |
+| ss_cold, sample 1 | 1.0255 | slice 11, calb | 09:19 to 09:28 |
+
+At ss_cold every cali settles 0.71 to 0.78 ns after the pin and every calb, one inverter later,
+0.98 to 1.03 ns. The row cal_settle holds the figure to 1.5 ns, the output delay that the SDC gives
+cal (doc/flow.md). The ff corners and the other samples were not run. The same three runs gave
+threshold_error_mv of 2.767 (tt), 3.683 (ss_hot) and 4.168 (ss_cold), and cal_normal_mv of 2.00,
+2.00 and 2.25, against 1.5 to 1.75 mV in the whole run of 2026-12-25 22:10 UTC, which came before
+the slice's own cal buffer and these bench changes.
 
 ## logic.py
 

@@ -8,7 +8,7 @@ mismatch makes it. The cell is finecap, one in each slice.
 | port | direction | function |
 |---|---|---|
 | dp, dn | inout | the comparator's drain nodes, each carrying one Cf |
-| fineb | in | fine range (Cf on) at 0 V, normal range at vdd. Static, from the pin through 1 kohm |
+| fineb | in | fine range (Cf on) at 0 V, normal range at vdd. Static, from the logic's output cell (a buf_4 in the routed block) |
 | vdd, vss | supply | the slice's own supply, which also carries Cf's charge |
 
 ## Circuit
@@ -155,3 +155,26 @@ cell and the drawing. Extracted slice, 2026-12-25:
 | normal-range trim range | ss_cold | 55.96 mV | 52.32 mV (18:59 run) | at least 40 |
 
 The plate's dip grows with Cf, as the same switch XFS carries twice the charge.
+
+## Fine decision at every corner
+
+The fine_decision row was first judged at ss_hot alone. It now runs at every corner, because
+ss_cold, where the normal range is slowest at 0.5 mV, might be the worst with Cf too. The runs
+below have q on its route to the logic and cal and fineb from the logic's output cells
+(doc/benches.md). Deck decision_fine, extracted slice with the clock buffer as a schematic, one
+`signoff sim` a corner on 2026-12-26, worst code and sign:
+
+| corner | 5 mV decision (ns) | 0.5 mV decision (ns) | plate dip (mV) | run (UTC) |
+|---|---|---|---|---|
+| tt | 1.301 | 1.469 | 30.6 | 09:30 to 09:37 |
+| ss_hot | 1.677 | 1.9004 | 31.5 | 09:24 to 09:30 |
+| ss_cold | 1.557 | 1.8976 | 25.2 | 09:18 to 09:24 |
+| ff_hot | 1.272 | 1.426 | 34.1 | 09:42 to 09:48 |
+| ff_cold | 1.030 | 1.152 | 30.4 | 09:37 to 09:42 |
+
+fine_decision misses at ss_hot, by 0.45 ps over its 1.9 ns, and holds at ss_cold by 2.4 ps. Before
+the route it was 1.787 ns at ss_hot (whole run of 2026-12-25 22:10 UTC). The same deck at ss_hot
+with q's route taken out and the 1 fF stubs of the idle slices put back (slices3.inc
+without its route lines, 09:52 to 09:59 UTC) gave 1.792 ns, so the route's 31.2 fF costs 0.109 ns
+there. The slow corners have almost no margin left.
+
