@@ -106,10 +106,10 @@ def trim_points(array, side, mag, trip_m, trip_m1, edge_m, edge_m1, flagged):
     return trim.distinct(level[~edge], bank[~edge], magnitude[~edge], found[~edge]), int(np.sum(edge))
 
 
-def cal_gates(cell):
+def cal_gates(cell, vdd):
     """Every slice's switch gates and the rail each ends on once cal is low."""
     return {f"{k}:{role}": (f"v({noise.node(cell, k, role)})", rail)
-            for k in range(1, N + 1) for role, rail in (("cali", 0.0), ("calb", None))}
+            for k in range(1, N + 1) for role, rail in (("cali", 0.0), ("calb", vdd))}
 
 
 def cal_settling(c, cell, array):
@@ -118,7 +118,7 @@ def cal_settling(c, cell, array):
     of vdd of its rail, and that gate."""
     fall = rig.FIRST_EDGE + rig.PERIOD / 2
     stop = fall + 2 * rig.PERIOD
-    gates = cal_gates(cell)
+    gates = cal_gates(cell, c.vdd)
     data = c.dir / "cal_settle.data"
     # vcal keeps a PWL from here on, so an alter of its dc value no longer acts in a transient and
     # cal stays at 0 for the rest of the run, as the bench needs.
@@ -132,8 +132,7 @@ def cal_settling(c, cell, array):
         raise measure.MeasureError(f"{data} can't be read: {garbled}") from None
     if table.shape[1] != 2 * (len(gates) + 1):
         raise measure.MeasureError(f"{data} has {table.shape[1]} columns, not {2 * (len(gates) + 1)}")
-    waves = {name: (table[:, 2 * n + 3], c.vdd if rail is None else rail)
-             for n, (name, (_, rail)) in enumerate(gates.items())}
+    waves = {name: (table[:, 2 * n + 3], rail) for n, (name, (_, rail)) in enumerate(gates.items())}
     return waveform.settling(table[:, 0], table[:, 1], waves, c.vdd)
 
 
@@ -186,7 +185,7 @@ def main():
     start = time.time()
     cell = slice_devices.find(slice_devices.read(c.netlist))
     save = [f"v(t{k})" for k in range(1, N + 1)] + ["v(vrt)", "v(vrb)"] + noise.transient_vectors(cell)
-    save += ["v(cal)"] + [node for node, _ in cal_gates(cell).values()]
+    save += ["v(cal)"] + [node for node, _ in cal_gates(cell, c.vdd).values()]
     deck = rig.write_deck(c, "calibrate", body(c), save)
     array = rig.Array(c, deck, c.dir / "calibrate.ngspice.log")
     ideal = measure.levels(c.vfs)

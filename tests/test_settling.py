@@ -1,11 +1,16 @@
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import calibrate  # noqa: E402
+import slice_devices  # noqa: E402
 import waveform  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -112,3 +117,49 @@ def test_missing_or_garbled_waveform_fails(bad):
         waveform.settling(T, pin_falling_at(2e-9), {"cali": (bad, 0.0)}, VDD)
     with pytest.raises(MeasureError):
         waveform.settling(T, bad, {"cali": (exponential(2.1e-9, 0.1e-9, 0.0), 0.0)}, VDD)
+
+
+# ---- CALIBRATE'S TRANSIENT ----
+
+class WaveformSim:
+    """Stands for ngspice: writes a wrdata table of the asked nodes, slice 9's calb the slowest."""
+
+    def __init__(self, swap=False):
+        self.swap = swap
+        self.lines = []
+
+    def run(self, *lines):
+        self.lines += lines
+        for line in lines:
+            if line.startswith("wrdata"):
+                _, path, *nodes = line.split()
+                columns = []
+                for node in nodes:
+                    if node == "v(cal)":
+                        v = pin_falling_at(2.6e-9)
+                    else:
+                        calb = node.endswith("calb)") != self.swap
+                        tau = 0.3e-9 if node.startswith("v(xarr.xs9.") and calb else 0.1e-9
+                        v = exponential(2.7e-9, tau, VDD if calb else 0.0)
+                    columns += [T, v]
+                np.savetxt(path, np.column_stack(columns))
+        return ""
+
+
+def cal_settling(tmp_path, sim):
+    cell = slice_devices.find((ROOT / "tests" / "cases" / "slice_schematic.spice").read_text())
+    corner = types.SimpleNamespace(vdd=VDD, dir=tmp_path)
+    return calibrate.cal_settling(corner, cell, types.SimpleNamespace(sim=sim))
+
+
+def test_calibrate_reads_each_gate_from_its_own_column(tmp_path):
+    sim = WaveformSim()
+    time, slowest = cal_settling(tmp_path, sim)
+    assert slowest == "9:calb"
+    assert time == pytest.approx(0.1e-9 + 0.3e-9 * math.log(50), abs=5e-12)
+    assert any(line.startswith("alter @vcal[pwl]") for line in sim.lines)
+
+
+def test_calibrate_refuses_gates_on_the_wrong_rails(tmp_path):
+    with pytest.raises(MeasureError):
+        cal_settling(tmp_path, WaveformSim(swap=True))

@@ -132,6 +132,10 @@ pin with an inv_1 from its code flop. The worst setup path at the slow corner is
 of the falling edge (trial to a slice's code_no_q, 0.089 ns), and the worst hold check is the
 removal of rst_n at a code flop (0.122 ns, slow). The outputs themselves keep at least 1.61 ns of
 setup slack at the slow corner, cal 1.90 ns (OpenSTA on the run's routed block, 09:10 UTC).
+That run still gave cal the 1.0 ns output delay of the others. With the 1.5 ns that the SDC now
+gives it, the same routed block, timed again by OpenSTA without a new route (09:24 UTC), keeps cal
+at 1.40 ns of setup slack at the slow corner and the same worst slacks at both corners. The next
+flow run will route with it.
 
 The run of 04:48 was the design before the pin loads. The runs of 03:37 and 03:48, on the RTL before two of
 its expressions were rewritten with the same logic, gave the same figures to the last digit, so the
