@@ -117,6 +117,17 @@ log2n = 0, and with cal driven through 1 kohm:
 
 No slice was flagged out of range and no word was read between the logic levels.
 
+With the logic's output cells on cal and fineb and each q on its route, `signoff sim` at tt
+(2026-12-26, extracted slice) gave:
+
+| run | code_errors | aperture_ns | power_mw | codes found, slices 1 to 15 |
+|---|---|---|---|---|
+| tt, 09:48 to 09:59 UTC | 0 | 0.005 | 3.486 | all 0 |
+| tt, sample 1, 09:59 to 10:12 UTC | 0 | 0.005 | 3.492 | +2 +4 +2 0 0 0 0 -4 0 +3 +1 +1 +5 0 -8 |
+
+The other corners were not run. power_mw leaves out the logic's cells, which run from a source of
+their own, and holds the charge of q's routes.
+
 ## calibrate.py: cal's settling
 
 After the search's last step, calibrate takes cal from vdd to 0 in one transient, as calsearch
@@ -139,7 +150,10 @@ At ss_cold every cali settles 0.71 to 0.78 ns after the pin and every calb, one 
 cal (doc/flow.md). The ff corners and the other samples were not run. The same three runs gave
 threshold_error_mv of 2.767 (tt), 3.683 (ss_hot) and 4.168 (ss_cold), and cal_normal_mv of 2.00,
 2.00 and 2.25, against 1.5 to 1.75 mV in the whole run of 2026-12-25 22:10 UTC, which came before
-the slice's own cal buffer and these bench changes.
+the slice's own cal buffer and these bench changes. The logic's cells in the deck change the
+mismatch draw of a numbered sample (slice 15's untrimmed offset at ss_cold, sample 1, is 22.4 mV
+here and 7.3 mV in the same run with the earlier drive and no route), so a sample's figures before
+and after cannot be compared one to one.
 
 ## logic.py
 
