@@ -124,6 +124,7 @@ With the logic's output cells on cal and fineb and each q on its route, `signoff
 |---|---|---|---|---|
 | tt, 09:48 to 09:59 UTC | 0 | 0.005 | 3.486 | all 0 |
 | tt, sample 1, 09:59 to 10:12 UTC | 0 | 0.005 | 3.492 | +2 +4 +2 0 0 0 0 -4 0 +3 +1 +1 +5 0 -8 |
+| tt, sample 2, 10:12 to 10:25 UTC | 0 | 0.020 | 3.495 | 0 -1 +3 +2 0 +3 +2 +1 0 +3 -4 -1 -5 -1 -4 |
 
 The other corners were not run. power_mw leaves out the logic's cells, which run from a source of
 their own, and holds the charge of q's routes.
