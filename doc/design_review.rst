@@ -3,7 +3,8 @@ humslice design review
 
 The plan was reviewed before any circuit existed (DR1 to DR13), read again against the
 specification (C1 to C4), and the first circuit and the changed plan were reviewed after they landed
-(R1 to R13). R14 and R15 came from runs of the flow, R16 from the plan's section on the common mode. Each finding below is a case that fails, with its severity, what was done about it and
+(R1 to R13). R14 and R15 came from runs of the flow. R16 to R19 are the review of the landed specification, and
+R20 to R24 the reading of the plan for the drawn core. Each finding below is a case that fails, with its severity, what was done about it and
 the test or run that covers it. Severity is *high* where a binding row fails or passes wrongly,
 *medium* where a budget or a figure is off but no row flips by itself, and *low* for form.
 
@@ -249,3 +250,74 @@ figures are in the README's results table with their source (schematic, extracte
        sens_fixed, missed), 0.019 at most on cmo; own rows cm_low_threshold and
        cm_high_threshold (calibrate at 1.15 and 1.25 V, ss_cold and ff_hot, no mismatch): 4.87 mV
        worst (1.15 V, ss_cold). Runs of 2026-12-26 in doc/design.md, Common mode.
+   * - R17
+     - cal carried about 1.1 pF (59 fF of switch gate and 16.5 fF of wire a slice) straight from
+       calsearch's output, whose SDC load was 50 fF, and every bench drove it through 1 kohm from
+       an ideal source. In normal mode the switches' channels coupled that digital line onto the
+       bus.
+     - medium
+     - A local buffer in each slice's insel (XMB1 to XMB4, from the slice's own supply) drives the
+       switch gates, so the cal pin sees one small inverter a slice. The benches drive cal through
+       transistors of the logic's output cell, and the SDC loads each output with the macro's pin
+       load (doc/flow.md).
+     - calibrate prints cal_settle_ns, cal's settling at the switch gates after its fall; flow
+       bench at both corners with the new loads; CI run.
+   * - R18
+     - The fine range's 0.5 mV decision was judged at ss_hot alone, while in the normal range
+       ss_cold is the slower corner, and q drove an inverter and 1 fF, lighter than its route to
+       the logic.
+     - medium
+     - fine_decision at every corner; every bench loads q with an estimate of its route to the
+       logic (doc/benches.md).
+     - fine_decision row at five corners; decision and decision_small rows; CI run.
+   * - R19
+     - The drawn slice coupled ck 1.203 fF into dp against 0.278 fF into dn, and 0.639 fF into gp
+       against 0.348 fF into gn.
+     - medium
+     - The slice redrawn as a tile: ck, cal and fineb on straight metal4 lines that cross each
+       pair alike, and a clock wire over dn that balances the dummies' clock track under dp (1.987
+       against 1.975 fF). A wire that balanced gp and gn raised the cal/normal difference at tt
+       from 2.25 to 3.5 mV, so the gate imbalance (0.560 against 0.257 fF, in the core row's
+       devices) was kept. Dummies re-fitted on the tile: 1.30 um for both, as before.
+     - layout/couplings.py before and after (doc/layout.md); make refit at tt (doc/layout.md);
+       cal_normal and threshold_error at every corner and sample in the CI run.
+   * - R20
+     - The benches have no per-slice nodes on a drawn macro: on one bus pair and shared taps the
+       normal path needs 225 cycles in place of 15, the cal path has no node, and LVS against the
+       split array fails.
+     - high
+     - The slice's bus and tap pins meet metal4 feed-throughs that the array cell joins to them
+       (doc/layout.md); a script of the drawn core will give each slice's pins their own node in
+       the array's extraction.
+     - Planned with the drawn core: calibrate on the drawn core and lvs of signoff/array.toml.
+       Not built yet.
+   * - R21
+     - A capacitance-only extraction makes ck one node, so a skew row reads 0 even for a
+       one-ended spine.
+     - medium
+     - The skew row lives in signoff/array.toml, extracted with resistance, on a short deck; the
+       whole-circuit benches keep capacitance only.
+     - Planned with the drawn core: the row in signoff/array.toml. Not built yet.
+   * - R22
+     - R16's 0.25 mV a mV goal is out of reach: 0.6 mV a mV is r/Vov_s at ss_cold, and 0.25
+       needs 0.7 V of overdrive, which a 1.2 V gate cannot give there.
+     - medium
+     - The common mode is an interface condition (cmo, the reference driver about it, a stated
+       tolerance); 0.25 mV a mV is a stretch row.
+     - cmsense (stretch row sens_fixed, missed at every corner: 0.43 to 0.61 mV/mV) and the rows
+       cm_low_threshold and cm_high_threshold.
+   * - R23
+     - The first work order on the slice and the core was oversized and its parts collided: the
+       slice's cell, drawing and dummy fit change together, and a 45-minute CI contradicted the
+       cost note.
+     - low
+     - The slice's work, with the dummy refit and the planted faults rebased, is done before the
+       ladder, clock buffer and macro are drawn; the CI stays under 60 minutes.
+     - The CI run's wall time (README); fault_layout, fault_noise and fault_trim caught in it.
+   * - R24
+     - The ladder's fold puts slice 8 at one end of the stack, so a clock buffer and bus fed beside
+       it arrive about 40 ps late at the far end.
+     - medium
+     - The clock buffer and the bus are fed at the stack's geometric middle.
+     - Planned with the drawn core: signoff/array.toml's row (ck's spread and the bus's delay to
+       slices 1 and 8 at ss_hot, 10 ps each). Not built yet.

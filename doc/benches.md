@@ -3,7 +3,37 @@ What each bench does, and how. The rows that read them are in signoff/humslice.t
 locked limits file. Every figure a bench prints comes from the transistors of the netlist that
 signoff gives it (schematic or extracted), never from the model, unless it says so.
 
-## trimrange.sp
+## Loads and drives of the array's pins
+
+Every bench puts the same loads on q and drives cal and fineb the same way, in the command benches
+through benches/rig.py and in the decks through benches/slices3.inc, trimcurve.sp and trimpulse.sp.
+
+- Each q drives its route to calsearch and one flop's D pin. We take the route as 400 um of metal2
+  from the slice through the macro's edge to the logic, at the 0.14 um minimum width, with the
+  kit's nominal Magic values of 17.5 aF/um2 and 37.8 aF/um of fringe on each edge:
+  400 x 0.14 x 17.5 aF + 2 x 400 x 37.8 aF = 0.98 + 30.24 = 31.2 fF, a capacitor to ground (cwq).
+  Coupling to neighbouring routes is not in it. The D pin is an inverter of kit devices (0.42/0.15
+  nfet, 0.64/0.15 pfet), near the 1.68 to 1.98 fF that the tt Liberty gives the D pin of dfxtp_1
+  and dfrtp_1. The SDC uses the same route for the trim pins (doc/flow.md).
+- cal and fineb come from the output cells of the routed calsearch, sky130_fd_sc_hd__buf_16 on cal
+  and buf_4 on fineb (flow run of 2026-12-26 08:49 UTC), typed in kit devices of the cells' sizes
+  in benches/logic_output.inc. An ideal source, or convert's bridge, drives the cell's input.
+- The trim pins are still driven from sources or bridges through 1 kohm.
+
+Until 2026-12-26 q carried the inverter alone and cal and fineb came through 1 kohm. The route
+slows the SR latch's output, so the decision rows lose margin. Deck decision, extracted slice with
+the clock buffer as a schematic, one `signoff sim` a corner on 2026-12-26:
+
+| corner | 5 mV decision (ns) | 0.5 mV decision (ns) | before, 0.5 mV (ns) | run (UTC) |
+|---|---|---|---|---|
+| ss_hot | 1.508 | 1.731 | 1.614 | 09:03 to 09:10 |
+| ss_cold | 1.446 | 1.801 | 1.682 | 09:10 to 09:18 |
+
+Both rows hold: decision_time 1.508 ns against 1.7 (ss_hot) and decision_small 1.801 ns against
+1.9 (ss_cold). The earlier figures are from the whole run of 2026-12-25 22:10 UTC (ss_cold) and the
+design review (ss_hot), both before the slice's own cal buffer. The other corners were not run with the new loads. The fine range is in
+doc/fine_range.md.
+
 
 Trimrange: trim range and step of slices 1, 8 and 15, and reset hysteresis (DR13).
 
@@ -26,13 +56,13 @@ Code zero. Each slice's trip at vcm is bisected over +-64 mV about its level (11
 
 ## slices3.inc
 
-The including deck sets fullscale (the full scale of the levels) and fineb_level (the fine-range pin's source, through 1 kohm like the trim pins).
+The including deck sets fullscale (the full scale of the levels) and fineb_level (the source at the input of fineb's output cell).
 
 The circuit of the slice benches (trimrange, decision): slices k = 1, 8 and 15 with ideal-level
 
 references, on a clock buffer that also drives 12 more slices as its real clock load (architecture section 6). Included by the decks; their .control sections do the measuring.
 
-Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns; trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal through 1 kohm. Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the signal pair's common mode against the reference pair's, most at levels 1 and 15.
+Sources: inputs through 100 ohm; references from ideal sources through 300 ohm (about a ladder tap's source resistance); clock from 50 ohm with 50 ps edges, first rising edge at 0.5 ns, period 4 ns; trim pins from sources through 1 kohm, one source a bank (codes 0 and 31 only); cal and fineb through the logic's output cells, and each q on its route and a D pin (above). Each input side has a pulse source in series (vpre* on inp, vpren* on inn, +-half of it), that holds an overdrive for the first cycle only (0 V unless a deck sets it): a decision before the measured one. Half on each side keeps the common mode: the four-input latch's trip moves with the signal pair's common mode against the reference pair's, most at levels 1 and 15.
 
 
 ## comparator.sp
@@ -76,7 +106,62 @@ Cycle k starts at tk = 0.5 + 4k ns (clk rises); the falling output starts at tk 
 
 ## convert.py
 
-convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q reaches the RTL through a threshold bridge at vdd/2, and cal, fineb and every trim pin are driven by a bridge with 100 ps edges and then the bench's 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low, so the search begins at the falling edge of cycle 3. At log2n = 0 it takes 78 cycles (8 for the side, 8 for each of the five bits, 15 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 83). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
+convert: the whole circuit, the top cell humslice, converting at one corner (architecture section 6), with calsearch (rtl/calsearch.sv) in the loop. Icarus runs the RTL inside ngspice through d_cosim, and benches/calsearch_pins.sv gathers its ports into vectors of at most 32 bits, because Icarus's bridge reads only 32 bits of a port and a wider port stalls the run. Each q carries the loads below and reaches the RTL through a threshold bridge at vdd/2. cal and fineb are driven by a bridge with 100 ps edges and then the logic's output cells below, and every trim pin by a bridge and then 1 kohm. The RTL's outputs follow its falling clock edge by 0.3 ns. Bridge delays are all set in the deck, since XSPICE's 1 ns default is half a reset phase. Reset is released in cycle 1 and start is seen at the falling edge of cycle 2, with log2n = 0 and fine low, so the search begins at the falling edge of cycle 3. At log2n = 0 it takes 78 cycles (8 for the side, 8 for each of the five bits, 15 for each of the two last counts, which tie on transistors that are silent in transient, so m is kept). The ramp starts one settling cycle after the codes land (cycle 83). The run checks that done is high and cal low from then on and that the codes on the pins stay the same to the end, and prints each slice's code (code_k, positive on the dp bank) and the out-of-range count. With the codes found, the clock runs on for a differential ramp over the full scale (32 cycles), one settling cycle, and a 0.9 full-scale sine at 15/64 of the clock (64 samples, 15 whole periods). The ramp ends at +full scale/2 and the input steps back to zero 0.45 ns before the settling cycle's edge; a full-scale step in 50 ps is no signal of the specification (the sine's steepest slope is 66 mV a ns), so that cycle's word is not judged, and the sine starts one cycle later. A word is an error if it is no thermometer code or lies more than one level from the ideal code of the input at the clock edge plus the aperture delay, which the same run fits (DR7). power_mw is the average power from the vdd source over the sine's whole cycles; the bench sources of the input, references, clock, cal and trim pins are excluded.
+
+Runs with calsearch in the loop (`signoff sim`, 2026-12-25 21:19 to 21:53 UTC, extracted slice, the
+ladder and clock buffer as schematics), made with the search of that time, which took 30 cycles at
+log2n = 0, and with cal driven through 1 kohm:
+
+| corner | code_errors | aperture_ns | power_mw | codes found, slices 1 to 15 |
+|---|---|---|---|---|
+| tt | 0 | 0.005 | 3.399 | +1, then 0 |
+| tt, sample 1 | 0 | 0.005 | 3.404 | +1 0 +1 0 -2 -1 0 +1 +3 +2 0 +1 -6 -3 +2 |
+| tt, sample 2 | 0 | 0.005 | 3.405 | +1 +4 -4 -3 0 0 0 0 -2 0 +1 -3 +4 -2 +1 |
+| ss_hot | 0 | 0.075 | 3.156 | +1 +1, then 0 |
+| ss_cold | 0 | 0.075 | 3.060 | +1, then 0 |
+| ff_cold | 0 | -0.110 | 3.662 | all 0 |
+| ff_hot | 0 | 0.005 | 3.159 | +1 +1 +1 +1, then 0 |
+
+No slice was flagged out of range and no word was read between the logic levels.
+
+With the logic's output cells on cal and fineb and each q on its route, `signoff sim` at tt
+(2026-12-26, extracted slice) gave:
+
+| run | code_errors | aperture_ns | power_mw | codes found, slices 1 to 15 |
+|---|---|---|---|---|
+| tt, 09:48 to 09:59 UTC | 0 | 0.005 | 3.486 | all 0 |
+| tt, sample 1, 09:59 to 10:12 UTC | 0 | 0.005 | 3.492 | +2 +4 +2 0 0 0 0 -4 0 +3 +1 +1 +5 0 -8 |
+| tt, sample 2, 10:12 to 10:25 UTC | 0 | 0.020 | 3.495 | 0 -1 +3 +2 0 +3 +2 +1 0 +3 -4 -1 -5 -1 -4 |
+
+The other corners were not run. power_mw leaves out the logic's cells, which run from a source of
+their own, and holds the charge of q's routes.
+
+## calibrate.py: cal's settling
+
+After the search's last step, calibrate takes cal from vdd to 0 in one transient, as calsearch
+does when it ends the search. The source at the input of cal's output cell falls in 100 ps at the
+bench clock's falling edge, and the run goes on for two periods with the clock running.
+cal_settle_ns is the time from cal's vdd/2 crossing at the array's pin to the moment when the last
+of the 30 switch gates (cali and calb of every slice) stays within 2% of vdd of its final rail,
+cali at 0 and calb at vdd. cal_settle_slice names that slice. A clock kick that takes a gate out of
+its band counts. A gate that starts inside its band, or ends outside it, stops the bench. From
+then on vcal holds a PWL at 0, so cal cannot be raised again in that run.
+
+| corner, sample | cal_settle_ns | slowest gate | run (UTC, 2026-12-26) |
+|---|---|---|---|
+| tt, sample 1 | 0.8013 | slice 11, calb | 09:42 to 09:52 |
+| ss_hot, sample 2 | 0.9997 | slice 10, calb | 09:31 to 09:41 |
+| ss_cold, sample 1 | 1.0255 | slice 11, calb | 09:19 to 09:28 |
+
+At ss_cold every cali settles 0.71 to 0.78 ns after the pin and every calb, one inverter later,
+0.98 to 1.03 ns. The row cal_settle holds the figure to 1.5 ns, the output delay that the SDC gives
+cal (doc/flow.md). The ff corners and the other samples were not run. The same three runs gave
+threshold_error_mv of 2.767 (tt), 3.683 (ss_hot) and 4.168 (ss_cold), and cal_normal_mv of 2.00,
+2.00 and 2.25, against 1.5 to 1.75 mV in the whole run of 2026-12-25 22:10 UTC, which came before
+the slice's own cal buffer and these bench changes. The logic's cells in the deck change the
+mismatch draw of a numbered sample (slice 15's untrimmed offset at ss_cold, sample 1, is 22.4 mV
+here and 7.3 mV in the same run with the earlier drive and no route), so a sample's figures before
+and after cannot be compared one to one.
 
 ## logic.py
 
