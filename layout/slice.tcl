@@ -321,8 +321,8 @@ draw_row 0 0.0 [list \
     [list n vdd [list \
         [list xm11 p 0.15 2 2 clk {vdd dp vdd}] \
         [list xm12 p 0.15 2 2 clk {vdd dn vdd} 0 1] \
-        [list xmpr p 0.15 1.26 1 op {vdd r} 1] \
-        [list xmps p 0.15 1.26 1 on {s vdd} 1 1] \
+        [list xmpr p 0.15 2 1 op {vdd r} 1] \
+        [list xmps p 0.15 2 1 on {s vdd} 1 1] \
         [list xm6 p 0.15 1 1 op {vdd on} 0 0 0] \
         [list xm8 p 0.15 1 1 on {op vdd} 0 1 0] \
         [list xm9 p 0.15 1 1 clk {vdd op}] \
@@ -334,9 +334,9 @@ draw_row 0 0.0 [list \
         [list xfi2 p 0.15 0.84 1 fineb {fine vdd}] \
         [list xfp p 0.15 0.84 1 fine {plate vdd}]] down] \
     [list p vss [list \
-        [list xmnq1 n 0.15 1 2 r {vss q vss}] \
+        [list xmnq1 n 0.15 2 2 r {vss q vss}] \
         [list xmnq2 n 0.15 0.42 1 qb {q vss}] \
-        [list xmnb1 n 0.15 1.2 1 s {qb vss}] \
+        [list xmnb1 n 0.15 2 1 s {qb vss}] \
         [list xmnb2 n 0.15 0.42 1 q {qb vss}] \
         [list xfi1 n 0.15 0.42 1 fineb {fine vss}] \
         [list xfs n 0.15 2 2 fine {vss plate vss}]] down]]
