@@ -216,10 +216,12 @@ runs of 2026-12-25, 20:58 to 21:10 UTC (trimcurve and overdrive, extracted slice
 
 ## Layout
 
-The slice is drawn in Magic (layout/slice.tcl, doc/layout.md): 88.4 um by 27.8 um, 2453 um2, 56 MOS
-after its equal fingers are merged (104 as Magic extracts them), zero DRC errors in Magic and the
-KLayout deck and an LVS match (`signoff run signoff/slice.toml`). The ladder, clock buffer and the
-array around the slices are not drawn.
+The slice is drawn in Magic as a tile of the array (layout/slice.tcl, doc/layout.md): 98.0 um by
+31.0 um, 3042 um2, 60 MOS after its equal fingers are merged (108 as Magic extracts them), with its
+rails across the bottom, its bus and tap pins at metal4 feed-throughs, the trim pins and q on the
+right edge and clk, cal and fineb on straight metal4 lines from edge to edge. It has zero DRC errors
+in Magic and the KLayout deck and an LVS match (`signoff run signoff/slice.toml`). The ladder,
+clock buffer and the array around the slices are not drawn.
 
 ## Not met
 

@@ -85,6 +85,9 @@ the drain pair, and balances it.
 | XC0 of both trim banks | W 0.42 | W 0.52 | the same unit |
 | XM11, XM12 | W 4, nf 1 | W 4, nf 2 | shared drain strip: half the drain junction on dp and dn, and no taller than the quad |
 | XCFP, XCFN | L 0.5, W 4, nf 4 | L 2, W 1, nf 1 | the fine-range cell's present Cf |
+| XMPR, XMPS | W 1.26 | W 2 | r's rise, and so q's fall into its 31 fF route (2026-12-26) |
+| XMNQ1 | W 2, nf 2 | W 4, nf 2 | q's fall into its route, the slow edge of the 0.5 mV decisions |
+| XMNB1 | W 1.2 | W 2 | the same stage of q's rise |
 
 Extracted on its own, the lower trim row loaded dp with 7.3 fF with fingers of 0.42 (bar, bit 0 and
 Cf, 2026-12-25) and 5.3 fF with fingers of two 0.42 units. With that drawing trimrange gave 36.0 mV

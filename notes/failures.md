@@ -90,6 +90,31 @@ It is listed in signoff/pending with its best figure.
   as the row changed. Fix: tail switch past the latch NMOS (0.64 against 0.35 fF), dummies re-fitted
   to 1.3 um fingers: 1.5 mV worst.
 
+## Slice as a tile
+- The code-zero offsets at tt moved from about -1 mV to -8 mV once the clock was balanced on dp and
+  dn (trimrange, tt, 2026-12-26). Cause: the old drawing's 0.93 fF more clock on dp had been
+  cancelling a systematic offset of the rest of the slice. Fix: none needed, calibration trims it
+  and the range at tt stays 61 mV.
+- The rp and rn tracks, run along channel 0 to the slice's left edge, coupled 2.1 fF between gn and
+  rp (couplings.py). Cause: the rp/rn pair shared its free track with gn's, over 47 um. Fix: the tap
+  feed-throughs stand between the insel switches and the quad, so rp, rn, cp and cn reach them with
+  a few um of track.
+- A 3 um clock wire beside gn, which balanced the clock into gp and gn, raised the worst cal/normal
+  difference at tt from 2.25 to 3.5 mV and the threshold error from 3.34 to 4.34 mV (calibrate, tt,
+  no mismatch). Cause: the 0.3 fF more on gp had been offsetting part of the cal/normal
+  difference. Fix: the wire removed (doc/layout.md).
+- make refit failed in each scratch copy with "No module named 'model'". Cause: the copy took
+  cells, benches, layout, signoff, tests and the Makefile, not model/, which calibrate imports.
+  Fix: model/ copied too.
+- The fine range's 0.5 mV decision missed 1.9 ns at ss_hot once q carried its 31 fF route: 1.9004 ns
+  on the drawing before the tile, and unfinished on the tile (decision_fine, 2026-12-26). Cause: q's
+  fall into the route through XMNQ1 (W 2), whose gate r rises through XMPR (W 1.26). Fix: XMPR and
+  XMPS W 2, XMNQ1 W 4, XMNB1 W 2: 1.881 ns at ss_hot and 1.868 ns at ss_cold. Wider PMOS in the NOR
+  (W 8) made it 44 ps slower on the schematic, as they load r, and a two-inverter buffer after the
+  NOR left the decision unfinished at both corners.
+- doc/benches.md held merge-conflict markers from an earlier merge of the flow branch. Fix: resolved
+  to the present convert text.
+
 ## calsearch in the convert bench
 - convert stopped in a clean clone at /tmp/ci.Hd0s (first whole CI of 4db88fe, 2026-12-25): Icarus
   could not open the compiled RTL. Cause: ngspice lowers the case of d_cosim's sim_args, and the
