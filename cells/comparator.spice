@@ -19,8 +19,8 @@ XD3  clk  rp  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.6 nf=2 ad=0.377 as=0.75
 XD4  clk  rn  clk  vss sky130_fd_pr__nfet_01v8 L=0.4 W=2.6 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36  $ reference gate
 
 * LATCH
-XM5  on   op  dp   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L 0.3: less Vt mismatch into the offset
-XM7  op   on  dn   vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L 0.3
+XM5  on   op  dp   vss sky130_fd_pr__nfet_01v8 L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ L 0.3: less Vt mismatch; W 3 for q's route at ss_cold
+XM7  op   on  dn   vss sky130_fd_pr__nfet_01v8 L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ L 0.3
 XM6  on   op  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small: decision time flat from W 0.6 to 2
 XM8  op   on  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small
 

@@ -313,8 +313,8 @@ draw_row 0 0.0 [list \
         [list xquad n $l_input $w_input 8 {gp rn gn rp rp gn rn gp} {tail dp tail dn tail dn tail dp tail}] \
         [list xdr2 n $l_input $w_dummy_ref 2 {rn rp} {clk clk clk}] \
         [list xds2 n $l_input $w_dummy_sig 2 {gn gp} {clk clk clk}] \
-        [list xm5 n 0.3 2 1 op {dp on} 0 0 0] \
-        [list xm7 n 0.3 2 1 on {op dn} 0 1 0] \
+        [list xm5 n 0.3 3 1 op {dp on} 0 0 0] \
+        [list xm7 n 0.3 3 1 on {op dn} 0 1 0] \
         [list xm0 n 0.15 1.68 1 clk {tail vss}] \
         [list xmnr n 0.15 0.42 1 op {vss r} 1] \
         [list xmns n 0.15 0.42 1 on {s vss} 1 1]] down] \
@@ -691,7 +691,6 @@ proc pack {c} {
         if {[llength $group] == 1} {
             while {[occupied $c $k $a $b $next]} {incr k}
             set slot($next) $k
-            set ::slot_of($c,$next) $k
             lappend slots($c,$k) [list $a $b net]
             set track($c,$next) [expr {$y0 + $sign * $k * $track_pitch}]
             continue
@@ -713,7 +712,6 @@ proc pack {c} {
         lappend slots($c,[expr {$k + 1}]) [list $a $b net]
         foreach net $group j [list $k [expr {$k + 2}]] {
             set slot($net) $j
-            set ::slot_of($c,$net) $j
             lappend slots($c,$j) [list $a $b net]
             set track($c,$net) [expr {$y0 + $sign * $j * $track_pitch}]
         }
@@ -811,18 +809,6 @@ foreach key [array names track] {
     set extra [expr {max(0.25, (0.8 - ($b - $a)) / 2)}]
     track $track($key) [expr {$a - $extra}] [expr {$b + $extra}]
 }
-
-# CLOCK BALANCE
-# The dummies' clock track runs under dp for part of its length. A clock wire as long runs over dn
-# at the same distance, tied to the clock line, so that the clock couples into both alike.
-lassign $span(1,clk) a b
-lassign $span(1,dp) a2 b2
-set a [expr {max($a, $a2)}]
-set y_balance [expr {2 * ($track(1,dp) + $track(1,dn)) / 2.0 - $track(1,clk)}]
-set k [expr {round(($y_balance - $track(1,dp)) / $track_pitch) + $slot_of(1,dp)}]
-if {[occupied 1 $k [expr {$a2 - 0.6}] [expr {$b2 + 0.6}] net]} {error "no room for the clock's balance wire over dn"}
-track $y_balance [expr {$a2 - 0.25}] [expr {$b2 + 0.25}]
-via3 $line_x(clk) $y_balance
 
 # RAILS
 # vss and vdd run across the whole tile under the bottom channel, each tied to its track there by
