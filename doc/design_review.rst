@@ -275,10 +275,10 @@ figures are in the README's results table with their source (schematic, extracte
        against 0.348 fF into gn.
      - medium
      - The slice redrawn as a tile: ck, cal and fineb on straight metal4 lines that cross each
-       pair alike, and a clock wire over dn that balances the dummies' clock track under dp (1.987
-       against 1.975 fF). A wire that balanced gp and gn raised the cal/normal difference at tt
-       from 2.25 to 3.5 mV, so the gate imbalance (0.560 against 0.257 fF, in the core row's
-       devices) was kept. Dummies re-fitted on the tile: 1.30 um for both, as before.
+       pair alike. The local imbalance is kept (ck into dp, dn 1.558, 0.514 fF; gp, gn 0.563,
+       0.253 fF): a wire that balanced the drains slowed the latch past the hysteresis row with
+       q's route, and one that balanced the gates raised the cal/normal difference at tt from
+       2.25 to 3.5 mV. Dummies re-fitted on the tile: 1.30 um for both, as before.
      - layout/couplings.py before and after (doc/layout.md); make refit at tt (doc/layout.md);
        cal_normal and threshold_error at every corner and sample in the CI run.
    * - R20

@@ -44,9 +44,10 @@ the bus or a tap and one slice's pins. The extractor ties each feed-through to g
 1e15 ohm (its `Rfloat` lines), which layout/merge_fingers.py keeps.
 
 The clock's line stands on the axis about which the trim rows and the drain links are mirrored, so
-it crosses dp and dn, and every other pair, alike. The dummies' clock track in channel 1 runs under
-dp for part of its length, so a clock wire runs over dn at the same distance, across the span of
-the drain pair, and balances it.
+it crosses dp and dn, and every other pair, alike. What is left of the clock's imbalance is local:
+the dummies' clock track in channel 1 runs under dp for 11 um, and the core row's devices couple
+more into gp. A clock wire over dn balanced the drains and one beside gn balanced the gates, and we
+dropped both (below).
 
 ## Routing
 
@@ -88,6 +89,7 @@ the drain pair, and balances it.
 | XMPR, XMPS | W 1.26 | W 2 | r's rise, and so q's fall into its 31 fF route (2026-12-26) |
 | XMNQ1 | W 2, nf 2 | W 4, nf 2 | q's fall into its route, the slow edge of the 0.5 mV decisions |
 | XMNB1 | W 1.2 | W 2 | the same stage of q's rise |
+| XM5, XM7 | W 2 | W 3 | regeneration with q's route: hysteresis 0.22 against 0.28 mV at ss_cold |
 
 Extracted on its own, the lower trim row loaded dp with 7.3 fF with fingers of 0.42 (bar, bit 0 and
 Cf, 2026-12-25) and 5.3 fF with fingers of two 0.42 units. With that drawing trimrange gave 36.0 mV
@@ -106,50 +108,50 @@ build/extracted/slice_merged.spice (`extracted` key).
 layout/couplings.py reads the wiring capacitance of the drain, output and gate nodes, and what the
 clk, cal and fineb lines and the switch gates' lines (cali, calb) couple into dp, dn and the four
 gates. Fixed nets are all but the drain and output nodes and the tail, which move while the latch
-decides. The tile is from `make couplings` on the drawing of 2026-12-26, 09:39 UTC; the drawing
-before it from the same script on its merged netlist (commit 1c9bba4, rebuilt 2026-12-26). The
-calibrate figures below are from runs of 09:15 to 09:38 UTC:
+decides. The tile is from `make couplings` on the drawing of 2026-12-26, 11:22 UTC (commit 268ab0a); the drawing
+before it from the same script on its merged netlist (commit 1c9bba4, rebuilt 2026-12-26):
 
 | figure | target | tile (fF) | drawing before (fF) |
 |---|---|---|---|
-| dp, dn total | | 21.72, 22.05 | 21.44, 21.73 |
-| dp, dn to fixed nets | at most 6 | 16.94, 17.00 | 16.54, 16.63 |
-| dp to dn | at most 2 | 2.39 | 2.44 |
-| op, on total | | 9.91, 10.11 | 9.91, 10.10 |
-| op to on | | 3.59 | 3.59 |
-| gp, gn, rp, rn total | | 31.51, 36.18, 4.57, 4.98 | 29.66, 33.61, 4.15, 4.58 |
-| clk to dp, dn | equal | 1.987, 1.975 | 1.203, 0.278 |
-| clk to gp, gn | equal | 0.560, 0.257 | 0.639, 0.348 |
+| dp, dn total | | 21.61, 21.47 | 21.44, 21.73 |
+| dp, dn to fixed nets | at most 6 | 16.61, 16.20 | 16.54, 16.63 |
+| dp to dn | at most 2 | 2.50 | 2.44 |
+| op, on total | | 10.77, 10.73 | 9.91, 10.10 |
+| op to on | | 3.96 | 3.59 |
+| gp, gn, rp, rn total | | 31.48, 36.15, 4.56, 4.96 | 29.66, 33.61, 4.15, 4.58 |
+| clk to dp, dn | equal | 1.558, 0.514 | 1.203, 0.278 |
+| clk to gp, gn | equal | 0.563, 0.253 | 0.639, 0.348 |
 | clk to rp, rn | equal | 0.193, 0.194 | 0.288, 0.284 |
 | cal to gp, gn | | 0.272, 0.250 | 2.808, 4.347 |
-| cali to gp, gn | | 3.006, 4.825 | (no cali) |
-| calb to gp, gn | | 2.450, 2.584 | 2.450, 2.588 |
+| cali to gp, gn | | 3.006, 4.827 | (no cali) |
+| calb to gp, gn | | 2.450, 2.586 | 2.450, 2.588 |
 | fineb to dp, dn, gp, gn, rp, rn | | 0 | 0 |
 
-The clock now couples alike into dp and dn (within 0.012 fF, at the cost of 0.8 fF more on each)
-and into rp and rn. Into the signal gates it still couples 0.30 fF more on gp than on gn. That
-imbalance lies in the core row's devices, not in the lines, and we left it, because balancing it
-made the cal/normal difference worse (below). The cal pin reaches only the local buffer, and the
-switch gates' own line cali, which is static in both modes, couples 1.8 fF more into gn than into
-gp, as cal did before. gp carries 4.7 fF less than gn in all, most of it from the insel tracks of
-channel 1.
+The clock's straight line adds 0.35 fF to dp and 0.24 fF to dn, and couples alike into rp and rn.
+The cal pin reaches only the local buffer, and the switch gates' own line cali, which is static in
+both modes, couples 1.8 fF more into gn than into gp, as cal did before. gp carries 4.7 fF less
+than gn in all, most of it from the insel tracks of channel 1. op and on gained 0.7 fF from the
+wider SR latch inputs and latch NMOS.
 
-We tried a 3 um clock wire beside gn's track in channel 0 (clk to gp, gn 0.561, 0.555 fF). calibrate
-at tt without mismatch (extracted slice, 2026-12-26) gave these worst cal/normal differences and
-threshold errors, each with both dummies at 1.30 um a finger:
+Two clock wires were drawn and dropped. A wire over dn, as long as the dummies' track under dp,
+balanced the drains (1.987 against 1.975 fF) at the cost of 0.8 fF more on dn, which slowed the
+latch: with q's route it left the hysteresis at ss_cold at 0.28 mV (row: 0.25), and 0.22 mV without
+it, with the latch NMOS at W 3 (trimrange, ss_cold, 2026-12-26, 11:14 to 11:20 UTC). The drain
+imbalance is a fixed offset that the trim takes out. A 3 um wire beside gn balanced the gates
+(0.561 against 0.555 fF) and made the cal/normal difference worse. calibrate at tt without
+mismatch (extracted slice, 2026-12-26, 09:15 to 09:38 UTC) gave these worst cal/normal differences
+and threshold errors, each with both dummies at 1.30 um a finger and the latch NMOS at W 2:
 
 | drawing | cal/normal worst (mV) | levels (mV) | threshold error (mV) |
 |---|---|---|---|
 | drawing before, insel with the local cal buffer | 2.00 | 0.75 to 2.00 | 3.34 |
 | tile, old insel, both clock wires | 3.25 | 1.50 to 3.25 | 3.78 |
 | tile, both clock wires | 3.50 | 2.25 to 3.50 | 4.34 |
-| tile, drain clock wire only (kept) | 2.25 | 1.25 to 2.25 | 3.34 |
+| tile, drain clock wire only | 2.25 | 1.25 to 2.25 | 3.34 |
 | tile, no clock wire | 2.00 | 1.00 to 2.00 | 4.03 |
 
 The clock's 0.3 fF more into gp had been offsetting part of the cal/normal difference, as its 0.9 fF
-more into dp had been offsetting a code-zero offset. We kept the drain wire, which leaves the
-cal/normal difference where it was within a step of the search's bisection, and dropped the gate
-wire.
+more into dp had been offsetting a code-zero offset.
 
 The two trim rows, extracted on their own, put 9.6 fF on each of dp and dn (gate ends, contacts,
 bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fingers alone. The
@@ -236,3 +238,18 @@ slice, tt, no mismatch:
 | 1.68, past the latch | 1.15, 1.20 | 1.50 | 0.75, 1.50 |
 
 We kept 1.30 um for both. The cal/normal own row (0.5 mV) is still not met on the drawn slice.
+
+On the tile (`make refit` at tt, 2026-12-26, 09:39 to 09:54 UTC, with the drain clock wire and the
+latch NMOS at W 2) the three points gave:
+
+| signal, reference finger (um) | worst cal/normal (mV) | level 1, level 8, level 15 (mV) |
+|---|---|---|
+| 1.30, 1.30 | 2.25 | 1.50, 1.50, 2.25 |
+| 1.15, 1.30 | 3.00 | 1.00, 1.50, 3.00 |
+| 1.30, 1.15 | 3.25 | 2.00, 1.75, 1.50 |
+
+The plane fit picks 1.30 um for both again (predicted worst 2.25 mV), and no point of a grid up to
+2.5 um does better, as the end levels tilt in opposite ways with the two widths while the middle
+holds about 1.5 mV. The difference left is common to all levels, which a pair of dummy widths does
+not move. The final drawing drops the drain clock wire and widens the latch NMOS; its cal/normal
+figures are those of the CI run, and the refit was not run again on it.

@@ -93,8 +93,8 @@ It is listed in signoff/pending with its best figure.
 ## Slice as a tile
 - The code-zero offsets at tt moved from about -1 mV to -8 mV once the clock was balanced on dp and
   dn (trimrange, tt, 2026-12-26). Cause: the old drawing's 0.93 fF more clock on dp had been
-  cancelling a systematic offset of the rest of the slice. Fix: none needed, calibration trims it
-  and the range at tt stays 61 mV.
+  cancelling a systematic offset of the rest of the slice. Calibration trims it (range 61 mV at tt),
+  and the drain wire was later dropped for speed (below).
 - The rp and rn tracks, run along channel 0 to the slice's left edge, coupled 2.1 fF between gn and
   rp (couplings.py). Cause: the rp/rn pair shared its free track with gn's, over 47 um. Fix: the tap
   feed-throughs stand between the insel switches and the quad, so rp, rn, cp and cn reach them with
@@ -112,6 +112,11 @@ It is listed in signoff/pending with its best figure.
   XMPS W 2, XMNQ1 W 4, XMNB1 W 2: 1.881 ns at ss_hot and 1.868 ns at ss_cold. Wider PMOS in the NOR
   (W 8) made it 44 ps slower on the schematic, as they load r, and a two-inverter buffer after the
   NOR left the decision unfinished at both corners.
+- Hysteresis at ss_cold 0.28 mV against its 0.25 mV row once q carried its route (trimrange,
+  ss_cold, 2026-12-26, 10:47 UTC), 0.19 mV in the last CI. Cause: a decision within about 0.14 mV of
+  the trip was not finished at the read, so it kept the previous q. Resizing the SR latch alone moved
+  it between 0.28 and 0.34 mV. Fix: the drain clock wire dropped (0.8 fF less on dn) and the latch
+  NMOS XM5, XM7 widened from W 2 to W 3: 0.22 mV, and the fine 0.5 mV decision 1.853 ns at ss_hot.
 - doc/benches.md held merge-conflict markers from an earlier merge of the flow branch. Fix: resolved
   to the present convert text.
 
