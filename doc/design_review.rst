@@ -260,8 +260,9 @@ figures are in the README's results table with their source (schematic, extracte
        switch gates, so the cal pin sees one small inverter a slice. The benches drive cal through
        transistors of the logic's output cell, and the SDC loads each output with the macro's pin
        load (doc/flow.md).
-     - calibrate prints cal_settle_ns, cal's settling at the switch gates after its fall; flow
-       bench at both corners with the new loads; CI run.
+     - Own row cal_settle (calibrate, at most 1.5 ns, the SDC's output delay for cal): 0.684 to
+       1.069 ns in the CI run; flow bench at both corners with the new loads (setup 0.0894 ns at
+       slow).
    * - R18
      - The fine range's 0.5 mV decision was judged at ss_hot alone, while in the normal range
        ss_cold is the slower corner, and q drove an inverter and 1 fF, lighter than its route to
@@ -269,7 +270,8 @@ figures are in the README's results table with their source (schematic, extracte
      - medium
      - fine_decision at every corner; every bench loads q with an estimate of its route to the
        logic (doc/benches.md).
-     - fine_decision row at five corners; decision and decision_small rows; CI run.
+     - fine_decision row at five corners (1.853 ns at ss_hot in the CI run, after the SR latch's
+       q path and the latch NMOS were widened for the route); decision and decision_small rows.
    * - R19
      - The drawn slice coupled ck 1.203 fF into dp against 0.278 fF into dn, and 0.639 fF into gp
        against 0.348 fF into gn.

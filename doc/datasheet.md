@@ -50,34 +50,33 @@ their fast one with ff.
 
 ## Results per corner
 
-From the whole `signoff run signoff/humslice.toml` of 2026-12-25, 22:10 to 23:20 UTC, on the
-working tree at commit a61b0f7 (the model merged; calsearch was then the unpipelined version, which
-the analog rows do not see). The whole CI on a clean clone of commit 52bd136 (2026-12-26, 04:00 to
-04:45 UTC) gave the same figure in every cell of this table and of the fine range's, with
-calsearch as it stands in convert. The slice is the extracted layout, the ladder and clock buffer
-are schematics. Worst of three mismatch samples where a row has samples.
+From the whole CI on a clean clone of commit 268ab0a (`signoff run signoff/humslice.toml`,
+2026-12-26, 11:27 to 13:00 UTC). The slice is the extracted tile (Magic's netlist with equal fingers
+merged), the ladder and clock buffer are schematics, and the array's wires are estimates. Worst of
+three mismatch samples where a row has samples. Adding the logic's output cells to the decks
+changed each sample's mismatch draw, so a sample here is not the same draw as in earlier runs.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| threshold error after trim (mV) | <= 5 | 2.34 | 3.16 | 4.15 | 3.23 | 2.31 | extracted slice |
-| trim range, smaller sign (mV) | >= 40 | 63.46 | 62.29 | 52.32 | 65.21 | 68.96 | extracted slice |
-| trim step at level 8 (mV) | | 2.05 | 2.01 | 1.69 | 2.11 | 2.22 | extracted slice |
-| decision, 5 mV, worst code (ns) | <= 1.7 at ss_hot | 1.073 | 1.398 | 1.318 | 0.837 | 1.052 | extracted slice |
-| decision, 0.5 mV (ns) | <= 1.9 (own) | 1.242 | 1.614 | 1.682 | 0.959 | 1.200 | extracted slice |
-| hysteresis (mV) | <= 0.25 (own) | 0 | 0.031 | 0.188 | 0.031 | 0 | extracted slice |
-| input-referred noise (mV rms) | <= 1.5 (1.0 stretch) | 0.897 | 1.041 | 0.761 | 0.810 | 1.106 | estimate, extracted slice |
-| ENOB, 0.9 FS at 59.99 MHz (bits) | >= 3.5 (3.7 stretch) | 3.893 | 3.854 | 3.855 | 3.893 | 3.887 | model with the run's trips and noise |
-| model against transistors (mV) | <= 1.5 | 0.592 | 0.911 | 0.795 | 0.643 | 0.887 | model, held-out points |
-| cal mode against normal mode (mV) | <= 0.5 (own) | 1.50 | 1.50 | 1.75 | 1.75 | 1.50 | extracted slice, missed |
+| threshold error after trim (mV) | <= 5 | 3.58 | 3.93 | 3.92 | 4.10 | 3.43 | extracted slice |
+| trim range, smaller sign (mV) | >= 40 | 61.46 | 60.41 | 50.68 | 63.22 | 66.86 | extracted slice |
+| trim step at level 8 (mV) | | 2.00 | 1.96 | 1.64 | 2.05 | 2.17 | extracted slice |
+| decision, 5 mV, worst code (ns) | <= 1.7 at ss_hot | 1.127 | 1.454 | 1.392 | 0.887 | 1.098 | extracted slice |
+| decision, 0.5 mV (ns) | <= 1.9 (own) | 1.302 | 1.687 | 1.738 | 1.014 | 1.261 | extracted slice |
+| hysteresis (mV) | <= 0.25 (own) | 0.031 | 0.094 | 0.219 | 0 | 0 | extracted slice |
+| input-referred noise (mV rms) | <= 1.5 (1.0 stretch) | 0.885 | 1.030 | 0.757 | 0.802 | 1.090 | estimate, extracted slice |
+| ENOB, 0.9 FS at 59.99 MHz (bits) | >= 3.5 (3.7 stretch) | 3.874 | 3.865 | 3.866 | 3.884 | 3.890 | model with the run's trips and noise |
+| model against transistors (mV) | <= 1.5 | 0.690 | 0.666 | 1.009 | 0.786 | 0.685 | model, held-out points |
+| cal mode against normal mode (mV) | <= 0.5 (own) | 2.00 | 2.50 | 2.50 | 2.75 | 2.00 | extracted slice, missed |
+| cal's settling at the switch gates (ns) | <= 1.5 (own) | 0.826 | 1.026 | 1.069 | 0.684 | 0.795 | extracted slice |
 | code errors, ramp and sine | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice |
-| power (mW) | <= 4.0 at tt | 3.40 | 3.16 | 3.06 | 3.66 | 3.16 | extracted slice |
-| aperture delay (ns) | | 0.005 | 0.075 | 0.075 | -0.110 | 0.005 | extracted slice |
+| power (mW) | <= 4.0 at tt | 3.68 | 3.40 | 3.31 | 3.97 | 3.42 | extracted slice |
+| aperture delay (ns) | | 0.05 | 0.13 | 0.07 | -0.07 | 0.05 | extracted slice |
 
-In the run of 22:10 convert ran the unpipelined calsearch (a 30-cycle search). In the CI of
-52bd136 it ran calsearch as it stands (a 78-cycle search) and gave the same code errors, power and
-aperture at every corner, and 0 code errors on two mismatch samples at tt. A figure of 0 ns
-aperture means the input at the clock edge, a positive one a later instant. ENOB against an exact
-4-bit flash on the same record is 3.944 bits.
+q carries an estimate of its route to the logic in every bench (31.2 fF, doc/benches.md), which
+slowed the decisions by about 0.1 ns and raised the power at tt from 3.40 to 3.68 mW against the
+CI of 52bd136. A figure of 0 ns aperture means the input at the clock edge, a positive one a later
+instant. ENOB against an exact 4-bit flash on the same record is 3.944 bits.
 
 cal mode sees each slice against its own taps only, so the kick of the other fourteen slices on the
 shared taps and the level dependence of the taps' sag are not trimmed out. This is the cal/normal
@@ -89,11 +88,17 @@ Same run. The levels are (k - 8) x 12.5 mV.
 
 | figure | limit (own) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| trim step at level 8 (mV) | <= 1.6 at tt | 1.43 | 1.41 | 1.19 | 1.46 | 1.55 | extracted slice |
-| trim range (mV) | >= 30 | 44.24 | 43.65 | 36.74 | 45.29 | 48.11 | extracted slice |
-| threshold error, 2 samples (mV) | <= 2.5 | | | | 1.74 | 1.66 | extracted slice |
-| decision, 0.5 mV (ns) | <= 1.9 | | 1.787 | | | | extracted slice |
-| local plate's dip at the end of phase 1 (mV) | | 30.7 | 31.6 | 25.4 | 30.5 | 34.1 | extracted slice |
+| trim step at level 8 (mV) | <= 1.6 at tt | 1.40 | 1.38 | 1.16 | 1.44 | 1.52 | extracted slice |
+| trim range (mV) | >= 30 | 43.30 | 42.60 | 35.92 | 44.36 | 47.05 | extracted slice |
+| threshold error, 2 samples (mV) | <= 2.5 | | | | 3.13 | 2.30 | extracted slice, missed at ff_cold |
+| decision, 0.5 mV (ns) | <= 1.9 | 1.429 | 1.853 | 1.822 | 1.119 | 1.388 | extracted slice |
+| hysteresis (mV, no row) | | 0.031 | 0.219 | 0.344 | 0.031 | 0.031 | extracted slice |
+| local plate's dip at the end of phase 1 (mV) | | 30.5 | 31.5 | 25.8 | 30.2 | 34.0 | extracted slice |
+
+The fine threshold error misses its 2.5 mV at ff_cold (3.13 and 2.69 mV on the two samples, level
+15 both times), where the CI of 52bd136 gave 1.74 mV. It carries the cal/normal difference, which
+the tile and the local cal buffer raised by 0.5 to 1 mV (doc/layout.md), and in the fine range that
+difference is a fifth of a level.
 
 ## Input
 
@@ -120,12 +125,12 @@ input's common mode on cmo, and the reference driver places the ladder's ends at
 the benches that driver is ideal (controlled sources on cmo, 1 ohm at each end).
 
 Trip shift a mV of input common mode, code zero, worst of levels 1, 8 and 15 (cmsense, extracted
-slice, 2026-12-26 08:53 to 09:01 UTC). Levels 1 and 15 move oppositely, level 8 does not:
+slice, CI of 268ab0a). Levels 1 and 15 move oppositely, level 8 does not:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| references held (mV/mV) | <= 0.25 (stretch) | 0.506 | 0.513 | 0.613 | 0.500 | 0.431 | extracted slice, missed |
-| ladder on cmo (mV/mV) | | 0.013 | 0.019 | 0.019 | 0.006 | 0.019 | extracted slice |
+| references held (mV/mV) | <= 0.25 (stretch) | 0.513 | 0.513 | 0.619 | 0.494 | 0.431 | extracted slice, missed |
+| ladder on cmo (mV/mV) | | 0.013 | 0.013 | 0.006 | 0.013 | 0.013 | extracted slice |
 
 Threshold error after trim with the input bus moved and the ladder on cmo, no mismatch (calibrate
 --cm-offset, extracted slice, 2026-12-26 08:53 to 09:12 UTC, 8.5 to 9.4 minutes a run):

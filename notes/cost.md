@@ -56,3 +56,23 @@ planted faults finished. Minutes are the benches' minutes_run figures.
 The longest chain is convert, which starts after the layout is extracted and runs 14.5 minutes
 beside the others. We cut no cycles: the search's 78 cycles are the least that calsearch takes at
 log2n = 0 (22 N + 56), and calibrate's 151 decisions are the bisections that the model fit needs.
+
+## The whole CI on the slice as a tile
+
+A clean clone of 268ab0a ran `.ci/run` with an empty HOME from 11:22 UTC on 2026-12-26, with
+signoff running up to eight simulations at a time and nothing else on the machine. The slice is
+now 60 MOS and 372 capacitors, q carries its 31 fF route, cal and fineb are driven through the
+logic's output cells, and the run holds four more calibrate runs (the common-mode rows), five
+cmsense runs and four more fine decision runs than the CI of c202b68.
+
+| run | decisions or cycles | minutes |
+|---|---|---|
+| calibrate, 15 runs | 151 one-cycle decisions each, cal's settling, then the noise estimate and the flash replay | 13.35 to 16.80 |
+| convert, 7 runs | 78 search cycles of calsearch through d_cosim, one settling cycle, 97 cycles of ramp and sine | 19.30 to 20.51 (first two) |
+
+Before the CI, on the shared machine with the helpers' runs, calibrate at ss_cold took 12.2
+minutes without mismatch and 11.4 to 12.6 minutes on three samples (09:55 to 10:12 UTC, the tile
+with the drain clock wire), and convert at tt 11.0 to 13.1 minutes on the nominal draw and two
+samples (09:48 to 10:25 UTC, the drawing before the tile). Each run is 1.3 to 1.5 times as long as
+in the CI of c202b68, from the tile's extra capacitors, q's route and the logic cells' transistors,
+and eight runs at a time on eight cores slow each of them further.

@@ -117,6 +117,10 @@ It is listed in signoff/pending with its best figure.
   the trip was not finished at the read, so it kept the previous q. Resizing the SR latch alone moved
   it between 0.28 and 0.34 mV. Fix: the drain clock wire dropped (0.8 fF less on dn) and the latch
   NMOS XM5, XM7 widened from W 2 to W 3: 0.22 mV, and the fine 0.5 mV decision 1.853 ns at ss_hot.
+- fine_threshold missed in the CI of 268ab0a: 3.13 mV at ff_cold sample 1 against 2.5 mV (1.74 mV
+  in the CI of 52bd136). Cause: the cal/normal difference, which the fine range's levels do not
+  scale down, rose by 0.5 to 1 mV with the local cal buffer and the tile (cal_normal 1.75 to 2.75 mV
+  over the corners). Fix: none yet; CI fails on the row until it is mended.
 - doc/benches.md held merge-conflict markers from an earlier merge of the flow branch. Fix: resolved
   to the present convert text.
 
