@@ -245,11 +245,12 @@ figures are in the README's results table with their source (schematic, extracte
      - A pin cmo senses the input's common mode (two equal 0.5 Mohm res_high_po from inp and inn);
        the reference driver places vrt and vrb at cmo +- vfs/4, ideal sources on cmo in the
        benches. Span loss 0.031 to 0.041 mV at level 15 and 1.0 to 1.8 uV rms of noise (bench
-       inputs). The ladder's centre must sit within 1.4 mV of cmo (doc/datasheet.md).
+       inputs). The ladder's centre must sit within 1.7 mV of cmo (doc/datasheet.md).
      - cmsense at every corner: 0.43 to 0.61 mV/mV with the references held (stretch row
        sens_fixed, missed), 0.019 at most on cmo; own rows cm_low_threshold and
        cm_high_threshold (calibrate at 1.15 and 1.25 V, ss_cold and ff_hot, no mismatch): 4.87 mV
-       worst (1.15 V, ss_cold). Runs of 2026-12-26 in doc/design.md, Common mode.
+       worst (1.15 V, ss_cold) before the tile and cmo's decoupling (doc/design.md, Common mode),
+       3.99 mV (1.25 V, ss_cold) in the CI run.
    * - R17
      - cal carried about 1.1 pF (59 fF of switch gate and 16.5 fF of wire a slice) straight from
        calsearch's output, whose SDC load was 50 fF, and every bench drove it through 1 kohm from

@@ -28,7 +28,9 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 ## Results
 
 Figures of the whole CI on a clean clone of commit 268ab0a (`.ci/run` with an empty HOME,
-2026-12-26, 11:22 to CI_END UTC, CI_WALL minutes). The slice is simulated as its drawn and extracted layout
+2026-12-26, 11:22 to 13:04 UTC, 102 minutes). That CI fails: `signoff run signoff/humslice.toml`
+ended SIGNOFF FAIL on the own row fine_threshold (below), with every other row met or listed in
+signoff/pending. The commits after 268ab0a change documents only. The slice is simulated as its drawn and extracted layout
 (Magic's netlist with equal fingers merged, every capacitor kept), the ladder and clock buffer are
 schematics, and the array's wires are estimates. signoff labels every row of
 signoff/humslice.toml "met on the schematic" or "missed on the schematic" while the ladder and the
@@ -61,12 +63,12 @@ rows from the design reviews.
 | fine_range (own) | >= 30 mV | 35.92 mV | ss_cold | extracted slice | met |
 | fine_decision (own) | <= 1.9 ns | 1.853 ns (1.822 at ss_cold) | ss_hot | extracted slice | met at every corner |
 | fine_threshold (own) | <= 2.5 mV | 3.13 mV (2.69 on sample 2, 2.30 at ff_hot) | ff_cold sample 1 | extracted slice | missed: CI fails on it (signoff/pending) |
-| cm_low_threshold (own) | <= 5 mV | CMLOW | CMLOWW | extracted slice, input at 1.15 V | met |
-| cm_high_threshold (own) | <= 5 mV | CMHIGH | CMHIGHW | extracted slice, input at 1.25 V | met |
+| cm_low_threshold (own) | <= 5 mV | 3.87 mV (2.81 at ff_hot) | ss_cold | extracted slice, input at 1.15 V | met |
+| cm_high_threshold (own) | <= 5 mV | 3.99 mV (3.06 at ff_hot) | ss_cold | extracted slice, input at 1.25 V | met |
 | sens_fixed (own) | <= 0.25 mV/mV | 0.619 mV/mV (0.006 with the ladder on cmo) | ss_cold | extracted slice, ladder held | missed (stretch, gates nothing) |
 
 The planted faults (fault_noise, fault_trim, fault_logic here, fault_layout in signoff/slice.toml)
-are judged by the CI run: FAULTS. signoff/slice.toml gave SIGNOFF PASS. The slice is a
+are judged by the CI run: all four were caught. signoff/slice.toml gave SIGNOFF PASS. The slice is a
 3042 um2 tile with 60 MOS (doc/layout.md). The schematic's figures before the layout are in
 doc/design.md and the review table.
 

@@ -40,7 +40,7 @@ is launched on the falling edge of clk, so nothing moves while the array evaluat
 | temperature | -20 to 100 C |
 | clock | 250 MHz, 50% duty |
 | input common mode | 1.2 V; 1.15 and 1.25 V shown without mismatch (Common mode below) |
-| ladder centre, (vrt + vrb)/2 | cmo within 1.4 mV (Common mode below) |
+| ladder centre, (vrt + vrb)/2 | cmo within 1.7 mV (Common mode below) |
 | full scale (differential, peak-to-peak) | 0.4 V, or 0.2 V with fineb low |
 | input source | 100 ohm a line (the benches' source) |
 
@@ -51,7 +51,7 @@ their fast one with ff.
 ## Results per corner
 
 From the whole CI on a clean clone of commit 268ab0a (`signoff run signoff/humslice.toml`,
-2026-12-26, 11:27 to 13:00 UTC). The slice is the extracted tile (Magic's netlist with equal fingers
+2026-12-26, from 11:27 UTC). The slice is the extracted tile (Magic's netlist with equal fingers
 merged), the ladder and clock buffer are schematics, and the array's wires are estimates. Worst of
 three mismatch samples where a row has samples. Adding the logic's output cells to the decks
 changed each sample's mismatch draw, so a sample here is not the same draw as in earlier runs.
@@ -133,30 +133,25 @@ slice, CI of 268ab0a). Levels 1 and 15 move oppositely, level 8 does not:
 | ladder on cmo (mV/mV) | | 0.013 | 0.013 | 0.006 | 0.013 | 0.013 | extracted slice |
 
 Threshold error after trim with the input bus moved and the ladder on cmo, no mismatch (calibrate
---cm-offset, extracted slice, 2026-12-26 08:53 to 09:12 UTC, 8.5 to 9.4 minutes a run):
+--cm-offset, extracted slice, CI of 268ab0a, 11.5 to 12.8 minutes a run):
 
 | input common mode | limit (own) | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| 1.15 V (cm_low_threshold) | <= 5 mV | 4.87 (level 15) | 2.60 (level 11) | extracted slice |
-| 1.25 V (cm_high_threshold) | <= 5 mV | 2.99 (level 15) | 2.65 (level 2) | extracted slice |
+| 1.15 V (cm_low_threshold) | <= 5 mV | 3.87 (level 15) | 2.81 (level 15) | extracted slice |
+| 1.25 V (cm_high_threshold) | <= 5 mV | 3.99 (level 15) | 3.06 (level 15) | extracted slice |
 
-At 1.15 V and ss_cold the input pair has the least overdrive, and its level 15 comes within
-0.13 mV of the limit without mismatch. The three mismatch samples of the threshold_error row gave
-4.62, 4.18 and 3.52 mV there, level 15 each time (a scratch bench of calibrate --cm-offset -0.05
-with samples = 3, 2026-12-26 09:32 to 09:51 UTC, not kept). The rows judge no mismatch.
+cmo now carries its own decoupling (a W 8, L 2 nfet, about 35 ns with the sense resistors), so the
+bus's kick during a decision no longer reaches the ladder through an ideal driver. Before it, on
+the drawing before the tile, 1.15 V at ss_cold gave 4.87 mV (calibrate_cm_low, 2026-12-26, 08:53
+UTC, doc/design.md).
 
 Ladder centre against cmo. Cal mode does not see a difference between the ladder's centre and cmo
 either, so it adds to every level's error by the sensitivity above with the references held. The
-whole CI's worst threshold error was 4.15 mV (ss_cold, sample 3, extracted slice), which leaves
-5 - 4.15 = 0.85 mV. Over the worst sensitivity, 0.613 mV/mV at ss_cold, that allows the reference
-driver 0.85 / 0.613 = 1.4 mV between (vrt + vrb)/2 and cmo. The estimate is linear and takes the
-worst level's sensitivity for whichever level is worst. On the present netlist and benches the
-worst at ss_cold and 1.2 V is 3.93 mV (no mismatch; 2.61 to 2.93 mV on the three samples,
-doc/design.md), which would allow 1.7 mV; 1.4 mV stands until a whole run on it.
-
-The benches' driver is instant, so the bus's kick reaches the ladder through cmo during a
-decision. At ss_cold that costs 0.25 mV at levels 1 and 15 and 0.25 mV of cal/normal difference
-against fixed ladder ends (doc/design.md); a slower real driver costs less.
+CI of 268ab0a's worst threshold error was 4.10 mV (ff_cold, sample 2, sensitivity 0.494 mV/mV there)
+and 3.92 mV at ss_cold (0.619 mV/mV). The tighter of the two, (5 - 3.92) / 0.619 = 1.7 mV at ss_cold
+against (5 - 4.10) / 0.494 = 1.8 mV at ff_cold, allows the reference driver 1.7 mV between
+(vrt + vrb)/2 and cmo. The estimate is linear and takes the worst level's sensitivity for whichever
+level is worst; it is a calculation from the run's figures, not a run with the centre moved.
 
 ## Power
 

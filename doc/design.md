@@ -329,4 +329,6 @@ ss_cold with the three mismatch samples (`signoff sim signoff/humslice.toml cali
 ss_cold --samples 3 -j 2`, 2026-12-26 09:52 to 10:10 UTC) gave 2.93, 2.93 and 2.61 mV (levels 15,
 15, 14; cal/normal 2.0 to 2.25 mV, against 1.5 to 1.75 mV in that CI), and the run without mismatch
 3.93 mV, the worst at 1.2 V on these benches. (5 - 3.93) / 0.613 would allow 1.7 mV; the
-datasheet keeps 1.4 mV until a whole run at every corner stands on the present netlist.
+datasheet kept 1.4 mV until a whole run at every corner stood on the present netlist. The CI of
+268ab0a (the tile, cmo decoupled) gave 3.92 mV at ss_cold and 4.10 mV at ff_cold, so the datasheet
+now states 1.7 mV (doc/datasheet.md, Common mode).

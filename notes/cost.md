@@ -68,7 +68,9 @@ cmsense runs and four more fine decision runs than the CI of c202b68.
 | run | decisions or cycles | minutes |
 |---|---|---|
 | calibrate, 15 runs | 151 one-cycle decisions each, cal's settling, then the noise estimate and the flash replay | 13.35 to 16.80 |
-| convert, 7 runs | 78 search cycles of calsearch through d_cosim, one settling cycle, 97 cycles of ramp and sine | 19.30 to 20.51 (first two) |
+| convert, 7 runs | 78 search cycles of calsearch through d_cosim, one settling cycle, 97 cycles of ramp and sine | 19.16 to 21.69 |
+| calibrate_cm_low, calibrate_cm_high, 4 runs | as calibrate, without the trim model's points and the noise estimate | 11.54 to 12.76 |
+| calibrate_fine, 4 runs | as calibrate, fine range | 10.66 to 12.85 |
 
 Before the CI, on the shared machine with the helpers' runs, calibrate at ss_cold took 12.2
 minutes without mismatch and 11.4 to 12.6 minutes on three samples (09:55 to 10:12 UTC, the tile
@@ -76,3 +78,8 @@ with the drain clock wire), and convert at tt 11.0 to 13.1 minutes on the nomina
 samples (09:48 to 10:25 UTC, the drawing before the tile). Each run is 1.3 to 1.5 times as long as
 in the CI of c202b68, from the tile's extra capacitors, q's route and the logic cells' transistors,
 and eight runs at a time on eight cores slow each of them further.
+
+The whole CI took 102 minutes of wall time (11:22 to 13:04 UTC): the slice's sign-off 4 minutes,
+the specification's rows 86 minutes (5161 s) and the three planted faults 10 minutes. That is past
+the 60-minute aim on 8 cores. The run ended SIGNOFF FAIL on fine_threshold, so make stopped before
+printing its own wall time line. We cut no cycles in this work.
