@@ -2,7 +2,7 @@
 * LOCAL CAL BUFFER
 * The switch gates are driven from the slice's own supply, so the cal line from the logic sees one
 * small gate a slice and, in normal mode, its noise does not reach the bus through the channels.
-XMB1 calx cal vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cal pin's only load: about 2 fF
+XMB1 calx cal vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the cal pin's only gate: about 2 fF, 8 fF with wire and Miller charge
 XMB2 calx cal vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fan-out 3.6 into cali's driver
 XMB3 cali calx vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ cali drives 46 um of gate, as calb's driver
 XMB4 cali calx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the same as calb's driver

@@ -158,11 +158,11 @@ bars and Cf of 23 fingers a side), so the 6 fF target cannot be met with kit fin
 rest lies in the core row's devices, channel 1 and the two columns that bring the upper trim row
 down.
 
-With the clock balanced on the drains, the code-zero offsets at tt moved from -1.2, -0.7, -0.6 mV
+While the drain clock wire was drawn, the code-zero offsets at tt moved from -1.2, -0.7, -0.6 mV
 (levels 1, 8, 15, trimrange on the drawing before, rebuilt, 2026-12-26) to -8.7, -7.8, -8.3 mV
-(trimrange, tt, the tile, 2026-12-26): the clock's 0.93 fF more on dp had been
-cancelling a systematic offset of the rest of the drawing. Calibration trims it away, and the range
-at tt stays 61.2 mV.
+(trimrange, tt, the tile with that wire, 2026-12-26): the clock's 0.93 fF more on dp had been
+cancelling a systematic offset of the rest of the drawing. The final drawing's offsets were not
+read separately; calibration trims them, and its range at tt is 61.5 mV (CI of 268ab0a).
 
 ## Sign-off state
 
