@@ -114,7 +114,9 @@ def write_deck(c, name, body, save=()):
     deck = c.dir / f"{name}.sp"
     text = [f"* {name} at {c.name} {c.seed}", f".include {c.header}", f".include {c.netlist}",
             f".include {ROOT / 'cells' / 'humslice.spice'}", *body,
-            ".options method=gear", ".save i(vdd) " + " ".join([f"v(q{k})" for k in range(1, N + 1)] + list(save)), ".end"]
+            # KLU: the same trips to the last digit at tt, and each cycle's run a third faster than
+            # the default sparse solver on the array's 1500 devices (notes/cost.md)
+            ".options method=gear klu", ".save i(vdd) " + " ".join([f"v(q{k})" for k in range(1, N + 1)] + list(save)), ".end"]
     deck.write_text("\n".join(text) + "\n")
     return deck
 

@@ -281,9 +281,14 @@ figures are in the README's results table with their source (schematic, extracte
        pair alike. The local imbalance is kept (ck into dp, dn 1.558, 0.514 fF; gp, gn 0.563,
        0.253 fF): a wire that balanced the drains slowed the latch past the hysteresis row with
        q's route, and one that balanced the gates raised the cal/normal difference at tt from
-       2.25 to 3.5 mV. Dummies re-fitted on the tile: 1.30 um for both, as before.
+       2.25 to 3.5 mV. Dummies re-fitted on the tile: 1.30 um for both, as before. The gate
+       imbalance is then set on purpose: a metal4 spur of the clock line over gp's track takes ck
+       into gp to 0.949 fF (gn 0.309 fF), which moved the cal/normal difference common to all
+       levels from +1 to +2 mV to -0.5 to +1 mV at tt and brought the fine range's threshold
+       error at ff_cold from 3.13 to about 1 mV.
      - layout/couplings.py before and after (doc/layout.md); make refit at tt (doc/layout.md);
-       cal_normal and threshold_error at every corner and sample in the CI run.
+       the clock spur's runs (doc/layout.md); cal_normal, threshold_error and fine_threshold at
+       every corner and sample in the CI run.
    * - R20
      - The benches have no per-slice nodes on a drawn macro: on one bus pair and shared taps the
        normal path needs 225 cycles in place of 15, the cal path has no node, and LVS against the

@@ -3,6 +3,7 @@ set w_input     2.0    ;# XM1-XM4 finger width, W 4 in two fingers each
 set l_input     0.4
 set w_dummy_sig 1.3    ;# XD1, XD2 finger width, fitted on the extracted slice at tt (make refit)
 set w_dummy_ref 1.3    ;# XD3, XD4 finger width, fitted on the extracted slice at tt (make refit)
+set clk_spur    5.6    ;# clock spur over gp's track, um: centres cal/normal on zero at tt and ff_cold
 set w_unit      0.52   ;# trim unit, bit 0
 set w_trim      1.04   ;# trim finger of two units: half the gate ends and bars a unit
 set w_fine      2.0    ;# Cf, one finger a side
@@ -865,6 +866,25 @@ foreach col $columns {
 }
 foreach net $feeds x $feed_x {
     rect m4 [expr {$x - 0.17}] [expr {$y_bottom + 0.2}] [expr {$x + 0.17}] [expr {$y_top - 0.2}]
+}
+
+# CLOCK SPUR
+# A metal4 spur of the clock line runs left over gp's track in channel 0 and ends above it, short
+# of every other metal4: clk couples into gp alone. Without it, the slice converts about 1.5 mV
+# above the threshold that cal mode trims (the layout note's spur table).
+if {$clk_spur > 0} {
+    lassign $span(0,gp) a b
+    set spur_end [expr {$b + 0.25 - $clk_spur}]
+    foreach col $columns {
+        lassign $col net x c1 c2
+        if {$net != "clk" && $c1 <= 0 && $c2 >= 0 && [llength [lindex $col 4]] && $x > $spur_end - 0.8 && $x < $line_x(clk)} {
+            error "the clock spur meets the $net column at $x"
+        }
+    }
+    foreach x $feed_x {
+        if {$x > $spur_end - 0.8 && $x < $line_x(clk)} {error "the clock spur meets a feed-through at $x"}
+    }
+    rect m4 $spur_end [expr {$track(0,gp) - 0.3}] $line_x(clk) [expr {$track(0,gp) + 0.9}]
 }
 
 # PORTS

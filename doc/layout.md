@@ -253,3 +253,52 @@ The plane fit picks 1.30 um for both again (predicted worst 2.25 mV), and no poi
 holds about 1.5 mV. The difference left is common to all levels, which a pair of dummy widths does
 not move. The final drawing drops the drain clock wire and widens the latch NMOS; its cal/normal
 figures are those of the CI run, and the refit was not run again on it.
+
+## Clock spur over gp
+
+On the final tile the slice converted 1 to 2 mV above the threshold that cal mode trims, at every
+level (cal/normal +1.00 to +2.00 mV at tt), and the fine range, whose levels are half as far apart,
+missed its 2.5 mV threshold-error row at ff_cold (CI of 268ab0a). In cal mode gp and gn sit on the
+taps, in normal mode on the bus, so a kick into one gate of the pair at the clock's edge settles
+differently in the two modes. We added ideal capacitors to the extracted tile to find a knob
+(calibrate or calibrate_fine, no mismatch, 2026-12-26, 14:39 to 14:57 UTC):
+
+| change to the extracted tile | corner, range | cal/normal over the levels (mV) | threshold error (mV) |
+|---|---|---|---|
+| none | tt | +1.00 to +2.00 | 4.28 |
+| cali into gn 4.83 fF cut to gp's 3.01 fF | tt | +1.00 to +2.00 | 4.28 |
+| 0.3 fF from clk to gp | tt | -0.25 to +1.00 | 2.72 |
+| 0.6 fF from clk to gp | tt | -2.00 to 0.00 | 1.46 |
+| none | ff_cold, fine | +1.50 to +2.00 | 2.59 |
+| 0.6 fF from clk to gp | ff_cold, fine | -1.50 to -0.50 | 1.38 |
+
+cali's wiring does not matter here: the benches' supplies are ideal, so cali is a quiet node. The
+clock's coupling into gp moves the difference by about -4 mV a fF at both corners and in both
+ranges. The drawing takes it as a metal4 spur of the clock line, 1.2 um wide and 5.6 um long, that
+runs left over gp's track in channel 0 and ends short of the next column (`clk_spur` in
+layout/slice.tcl; the script stops if the spur would meet another metal4 column or a
+feed-through). A 0.34 um spur of 5 um added 0.19 fF into gp and 0.03 fF into gn; the 1.2 um spur,
+which overhangs gp's track towards the row and not towards gn, adds 0.39 and 0.06 fF. Couplings on
+the final tile (layout/couplings.py):
+
+| from clk into | dp | dn | gp | gn | rp | rn |
+|---|---|---|---|---|---|---|
+| without the spur (fF) | 1.558 | 0.514 | 0.563 | 0.253 | 0.193 | 0.194 |
+| with the spur (fF) | 1.596 | 0.523 | 0.949 | 0.309 | 0.209 | 0.220 |
+
+The extracted tile with the spur, no mismatch, calibrate and calibrate_fine on 2026-12-26 (14:59 to
+15:35 UTC; KLU for the ff and ss_hot runs):
+
+| corner, range | cal/normal over the levels (mV) | threshold error (mV) |
+|---|---|---|
+| tt | -0.50 to +1.00 | 1.53 |
+| ss_cold | -0.50 to +1.25 | 2.43 |
+| ss_hot | -0.25 to +0.75 | 2.11 |
+| ff_cold | -1.00 to +1.50 | 1.86 |
+| ff_hot | -0.75 to +1.00 | 1.60 |
+| ff_cold, fine, samples 1 and 2 | -0.25 to +0.50 | 1.06, 0.94 |
+| ff_hot, fine, samples 1 and 2 | -0.25 to +0.25 | 1.15, 1.01 |
+
+What is left of the cal/normal difference changes sign along the levels, which a pair of dummy
+widths or the spur does not take out, and it still misses the 0.5 mV budget in the main range.
+The dummies were not re-fitted with the spur.

@@ -120,7 +120,12 @@ It is listed in signoff/pending with its best figure.
 - fine_threshold missed in the CI of 268ab0a: 3.13 mV at ff_cold sample 1 against 2.5 mV (1.74 mV
   in the CI of 52bd136). Cause: the cal/normal difference, which the fine range's levels do not
   scale down, rose by 0.5 to 1 mV with the local cal buffer and the tile (cal_normal 1.75 to 2.75 mV
-  over the corners). Fix: none yet; CI fails on the row until it is mended.
+  over the corners). Balancing cali's wiring into gp and gn (3.0 against 4.8 fF) changed nothing
+  (calibrate, tt: the benches' supplies are ideal, so cali is a quiet node). Fix: a metal4 spur of
+  the clock line over gp's track (5.6 um, clk into gp 0.95 fF, into gn 0.31 fF), after ideal
+  capacitors from clk to gp had moved the difference by about -4 mV a fF at tt and in the fine range
+  at ff_cold: cal/normal -0.25 to +0.5 mV and fine threshold error 0.94 to 1.15 mV at ff_cold and
+  ff_hot, samples 1 and 2 (calibrate_fine, 2026-12-26, 14:59 UTC; the layout note's clock spur).
 - doc/benches.md held merge-conflict markers from an earlier merge of the flow branch. Fix: resolved
   to the present convert text.
 
