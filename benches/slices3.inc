@@ -136,7 +136,8 @@ cwqd9 qd9 0 31.2f
 cwqd10 qd10 0 31.2f
 cwqd11 qd11 0 31.2f
 cwqd12 qd12 0 31.2f
-.options method=gear
+* KLU: the decision deck at tt gave the same figures in two thirds of the time
+.options method=gear klu
 .save v(q1) v(q8) v(q15) v(clk) v(fsref) v(cmref) v(ddref)
 + v(xs1.op) v(xs1.on) v(xs8.op) v(xs8.on) v(xs15.op) v(xs15.on)
 + v(xs1.xfc.plate) v(xs8.xfc.plate) v(xs15.xfc.plate)

@@ -27,12 +27,11 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 
 ## Results
 
-Figures of the whole CI on a clean clone of commit 268ab0a (`.ci/run` with an empty HOME,
-2026-12-26, 11:22 to 13:04 UTC, 102 minutes). That CI fails: `signoff run signoff/humslice.toml`
-ended SIGNOFF FAIL on the own row fine_threshold (below), with every other row met or listed in
-signoff/pending. The commits after 268ab0a change documents only. The slice is simulated as its drawn and extracted layout
+Figures of the whole CI on a clean clone of commit 06008c5 (`.ci/run` with an empty HOME,
+2026-12-26, 15:27 to 16:39 UTC, 72 minutes, exit 0). `signoff run signoff/humslice.toml` ended
+SIGNOFF OPEN: every row is met except cal_normal, which signoff/pending lists. The slice is simulated as its drawn and extracted layout
 (Magic's netlist with equal fingers merged, every capacitor kept), the ladder and clock buffer are
-schematics, and the array's wires are estimates. signoff labels every row of
+schematics in these runs, and the array's wires are estimates. signoff labels every row of
 signoff/humslice.toml "met on the schematic" or "missed on the schematic" while the ladder and the
 clock buffer are schematics, although the slice in those runs is its extraction (the run's
 cells.spice holds it). doc/datasheet.md has every figure per corner. (own) marks the project's
@@ -40,37 +39,38 @@ rows from the design reviews.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| threshold_error | <= 5 mV | 4.10 mV (least 2.38) | ff_cold sample 2 | extracted slice | met at 5 corners x 3 samples |
-| trim_range | >= 40 mV | 50.68 mV (up to 66.86) | ss_cold | extracted slice | met at every corner |
-| decision_time | <= 1.7 ns | 1.454 ns | ss_hot | extracted slice | met |
-| noise | <= 1.5 mV rms | 1.090 mV (least 0.757) | ff_hot | estimate, extracted slice | met at every corner |
+| threshold_error | <= 5 mV | 2.94 mV (least 1.22) | ss_cold sample 3 | extracted slice | met at 5 corners x 3 samples |
+| trim_range | >= 40 mV | 50.68 mV (up to 66.97) | ss_cold | extracted slice | met at every corner |
+| decision_time | <= 1.7 ns | 1.455 ns | ss_hot | extracted slice | met |
+| noise | <= 1.5 mV rms | 1.090 mV (least 0.756) | ff_hot | estimate, extracted slice | met at every corner |
 | noise_stretch | <= 1.0 mV | 1.090 mV | ff_hot | estimate, extracted slice | missed at ff_hot and ss_hot (stretch, gates nothing) |
-| power | <= 4 mW | 3.68 mW at tt (3.31 to 3.97 over the corners) | tt | extracted slice | met |
-| enob | >= 3.5 bits | 3.865 bits (up to 3.906) | ss_hot sample 2 | model | met at 5 corners x 3 samples |
-| enob_stretch | >= 3.7 bits | 3.865 bits | ss_hot sample 2 | model | met |
-| model_agreement | <= 1.5 mV | 1.009 mV | ss_cold sample 2 | model against extracted slice | met |
+| power | <= 4 mW | 3.69 mW at tt (3.32 to 3.99 over the corners) | tt | extracted slice | met |
+| enob | >= 3.5 bits | 3.869 bits (up to 3.931) | ss_cold sample 3 | model | met at 5 corners x 3 samples |
+| enob_stretch | >= 3.7 bits | 3.869 bits | ss_cold sample 3 | model | met |
+| model_agreement | <= 1.5 mV | 1.080 mV | ss_cold sample 2 | model against extracted slice | met |
 | function_tt, function | 0 errors | 0 | every corner | extracted slice, calsearch in the loop | met |
 | logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0, 0 | no corner | RTL | met |
 | flow_violations | 0 | 0 | slow and fast | routed block | met |
-| flow_setup_slack | >= 0 ns | 0.0894 ns (0.993 at fast) | slow (ss_n40C_1v60) | routed block | met |
-| flow_hold_slack | >= 0 ns | 0.1222 ns (0.1328 at fast) | slow | routed block | met |
-| decision_small (own) | <= 1.9 ns | 1.738 ns | ss_cold | extracted slice | met |
-| hysteresis (own) | <= 0.25 mV | 0.219 mV | ss_cold | extracted slice | met |
-| cal_normal (own) | <= 0.5 mV | 2.75 mV (least 1.75) | ff_cold sample 3 | extracted slice | missed, out of reach, pending |
-| cal_settle (own) | <= 1.5 ns | 1.069 ns | ss_cold sample 1 | extracted slice | met |
+| flow_setup_slack | >= 0 ns | 0.0894 ns | slow (ss_n40C_1v60) | routed block | met |
+| flow_hold_slack | >= 0 ns | 0.1222 ns | slow | routed block | met |
 | convert_trimmed (own) | 0 errors | 0 | tt, 2 samples | extracted slice | met |
+| fine_threshold (own) | <= 2.5 mV | 1.17 mV (least 0.83) | ff_hot sample 1 | extracted slice | met at ff_cold and ff_hot, 2 samples |
+| cm_low_threshold (own) | <= 5 mV | 3.26 mV (1.15 at ff_hot) | ss_cold | extracted slice, input at 1.15 V | met |
+| cm_high_threshold (own) | <= 5 mV | 1.65 mV (1.29 at ss_cold) | ff_hot | extracted slice, input at 1.25 V | met |
+| decision_small (own) | <= 1.9 ns | 1.739 ns | ss_cold | extracted slice | met |
+| hysteresis (own) | <= 0.25 mV | 0.219 mV | ss_cold | extracted slice | met |
+| cal_normal (own) | <= 0.5 mV | 1.50 mV (least 0.50) | ss_cold sample 3 | extracted slice | missed, out of reach, pending |
+| cal_settle (own) | <= 1.5 ns | 1.068 ns | ss_cold sample 1 | extracted slice | met |
 | fine_step (own) | <= 1.6 mV | 1.404 mV | tt | extracted slice | met |
-| fine_range (own) | >= 30 mV | 35.92 mV | ss_cold | extracted slice | met |
-| fine_decision (own) | <= 1.9 ns | 1.853 ns (1.822 at ss_cold) | ss_hot | extracted slice | met at every corner |
-| fine_threshold (own) | <= 2.5 mV | 3.13 mV (2.69 on sample 2, 2.30 at ff_hot) | ff_cold sample 1 | extracted slice | missed: CI fails on it (signoff/pending) |
-| cm_low_threshold (own) | <= 5 mV | 3.87 mV (2.81 at ff_hot) | ss_cold | extracted slice, input at 1.15 V | met |
-| cm_high_threshold (own) | <= 5 mV | 3.99 mV (3.06 at ff_hot) | ss_cold | extracted slice, input at 1.25 V | met |
+| fine_range (own) | >= 30 mV | 36.04 mV | ss_cold | extracted slice | met |
+| fine_decision (own) | <= 1.9 ns | 1.856 ns (1.820 at ss_cold) | ss_hot | extracted slice | met at every corner |
 | sens_fixed (own) | <= 0.25 mV/mV | 0.619 mV/mV (0.006 with the ladder on cmo) | ss_cold | extracted slice, ladder held | missed (stretch, gates nothing) |
 
-The planted faults (fault_noise, fault_trim, fault_logic here, fault_layout in signoff/slice.toml)
-are judged by the CI run: all four were caught. signoff/slice.toml gave SIGNOFF PASS. The slice is a
-3042 um2 tile with 60 MOS (doc/layout.md). The schematic's figures before the layout are in
-doc/design.md and the review table.
+The clock spur over gp (doc/layout.md) took the worst threshold error from 4.10 to 2.94 mV and the
+fine range's from 3.13 to 1.17 mV against the CI of 268ab0a. The planted faults (fault_noise,
+fault_trim, fault_logic here, fault_layout in signoff/slice.toml) were all caught in that run, and
+signoff/slice.toml gave SIGNOFF PASS. The slice is a 3042 um2 tile with 60 MOS (doc/layout.md). The
+schematic's figures before the layout are in doc/design.md and the review table.
 
 ## Set-up
 

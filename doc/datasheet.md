@@ -40,7 +40,7 @@ is launched on the falling edge of clk, so nothing moves while the array evaluat
 | temperature | -20 to 100 C |
 | clock | 250 MHz, 50% duty |
 | input common mode | 1.2 V; 1.15 and 1.25 V shown without mismatch (Common mode below) |
-| ladder centre, (vrt + vrb)/2 | cmo within 1.7 mV (Common mode below) |
+| ladder centre, (vrt + vrb)/2 | cmo within 3.3 mV (Common mode below) |
 | full scale (differential, peak-to-peak) | 0.4 V, or 0.2 V with fineb low |
 | input source | 100 ohm a line (the benches' source) |
 
@@ -50,37 +50,39 @@ their fast one with ff.
 
 ## Results per corner
 
-From the whole CI on a clean clone of commit 268ab0a (`signoff run signoff/humslice.toml`,
-2026-12-26, from 11:27 UTC). The slice is the extracted tile (Magic's netlist with equal fingers
+From the whole CI on a clean clone of commit 06008c5 (`signoff run signoff/humslice.toml`,
+2026-12-26, from 15:31 UTC). The slice is the extracted tile (Magic's netlist with equal fingers
 merged), the ladder and clock buffer are schematics, and the array's wires are estimates. Worst of
 three mismatch samples where a row has samples. Adding the logic's output cells to the decks
 changed each sample's mismatch draw, so a sample here is not the same draw as in earlier runs.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| threshold error after trim (mV) | <= 5 | 3.58 | 3.93 | 3.92 | 4.10 | 3.43 | extracted slice |
-| trim range, smaller sign (mV) | >= 40 | 61.46 | 60.41 | 50.68 | 63.22 | 66.86 | extracted slice |
+| threshold error after trim (mV) | <= 5 | 1.76 | 2.26 | 2.94 | 2.33 | 1.91 | extracted slice |
+| trim range, smaller sign (mV) | >= 40 | 61.58 | 60.41 | 50.68 | 63.22 | 66.97 | extracted slice |
 | trim step at level 8 (mV) | | 2.00 | 1.96 | 1.64 | 2.05 | 2.17 | extracted slice |
-| decision, 5 mV, worst code (ns) | <= 1.7 at ss_hot | 1.127 | 1.454 | 1.392 | 0.887 | 1.098 | extracted slice |
-| decision, 0.5 mV (ns) | <= 1.9 (own) | 1.302 | 1.687 | 1.738 | 1.014 | 1.261 | extracted slice |
-| hysteresis (mV) | <= 0.25 (own) | 0.031 | 0.094 | 0.219 | 0 | 0 | extracted slice |
-| input-referred noise (mV rms) | <= 1.5 (1.0 stretch) | 0.885 | 1.030 | 0.757 | 0.802 | 1.090 | estimate, extracted slice |
-| ENOB, 0.9 FS at 59.99 MHz (bits) | >= 3.5 (3.7 stretch) | 3.874 | 3.865 | 3.866 | 3.884 | 3.890 | model with the run's trips and noise |
-| model against transistors (mV) | <= 1.5 | 0.690 | 0.666 | 1.009 | 0.786 | 0.685 | model, held-out points |
-| cal mode against normal mode (mV) | <= 0.5 (own) | 2.00 | 2.50 | 2.50 | 2.75 | 2.00 | extracted slice, missed |
-| cal's settling at the switch gates (ns) | <= 1.5 (own) | 0.826 | 1.026 | 1.069 | 0.684 | 0.795 | extracted slice |
+| decision, 5 mV, worst code (ns) | <= 1.7 at ss_hot | 1.128 | 1.455 | 1.393 | 0.888 | 1.100 | extracted slice |
+| decision, 0.5 mV (ns) | <= 1.9 (own) | 1.301 | 1.684 | 1.739 | 1.016 | 1.267 | extracted slice |
+| hysteresis (mV) | <= 0.25 (own) | 0.031 | 0.063 | 0.219 | 0.031 | 0 | extracted slice |
+| input-referred noise (mV rms) | <= 1.5 (1.0 stretch) | 0.886 | 1.030 | 0.756 | 0.799 | 1.090 | estimate, extracted slice |
+| ENOB, 0.9 FS at 59.99 MHz (bits) | >= 3.5 (3.7 stretch) | 3.893 | 3.880 | 3.869 | 3.914 | 3.898 | model with the run's trips and noise |
+| model against transistors (mV) | <= 1.5 | 0.777 | 0.987 | 1.080 | 0.783 | 0.837 | model, held-out points |
+| cal mode against normal mode (mV) | <= 0.5 (own) | 1.00 | 1.00 | 1.50 | 1.50 | 1.00 | extracted slice, missed |
+| cal's settling at the switch gates (ns) | <= 1.5 (own) | 0.826 | 1.026 | 1.068 | 0.684 | 0.795 | extracted slice |
 | code errors, ramp and sine | 0 | 0 | 0 | 0 | 0 | 0 | extracted slice |
-| power (mW) | <= 4.0 at tt | 3.68 | 3.40 | 3.31 | 3.97 | 3.42 | extracted slice |
-| aperture delay (ns) | | 0.05 | 0.13 | 0.07 | -0.07 | 0.05 | extracted slice |
+| power (mW) | <= 4.0 at tt | 3.69 | 3.42 | 3.32 | 3.99 | 3.43 | extracted slice |
+| aperture delay (ns) | | 0.005 | 0.13 | 0.075 | -0.11 | 0.005 | extracted slice |
 
 q carries an estimate of its route to the logic in every bench (31.2 fF, doc/benches.md), which
 slowed the decisions by about 0.1 ns and raised the power at tt from 3.40 to 3.68 mW against the
-CI of 52bd136. A figure of 0 ns aperture means the input at the clock edge, a positive one a later
+CI of 52bd136 (the clock spur added 0.01 mW). A figure of 0 ns aperture means the input at the clock edge, a positive one a later
 instant. ENOB against an exact 4-bit flash on the same record is 3.944 bits.
 
 cal mode sees each slice against its own taps only, so the kick of the other fourteen slices on the
 shared taps and the level dependence of the taps' sag are not trimmed out. This is the cal/normal
 row above, which misses its 0.5 mV budget. The threshold errors include it and stay within 5 mV.
+The clock spur over gp (doc/layout.md) took out most of a difference that had been common to all
+levels, so the threshold error's worst fell from 4.10 mV in the CI of 268ab0a to 2.94 mV.
 
 ## Fine range (fineb low, 0.2 V full scale)
 
@@ -89,16 +91,15 @@ Same run. The levels are (k - 8) x 12.5 mV.
 | figure | limit (own) | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
 | trim step at level 8 (mV) | <= 1.6 at tt | 1.40 | 1.38 | 1.16 | 1.44 | 1.52 | extracted slice |
-| trim range (mV) | >= 30 | 43.30 | 42.60 | 35.92 | 44.36 | 47.05 | extracted slice |
-| threshold error, 2 samples (mV) | <= 2.5 | | | | 3.13 | 2.30 | extracted slice, missed at ff_cold |
-| decision, 0.5 mV (ns) | <= 1.9 | 1.429 | 1.853 | 1.822 | 1.119 | 1.388 | extracted slice |
-| hysteresis (mV, no row) | | 0.031 | 0.219 | 0.344 | 0.031 | 0.031 | extracted slice |
-| local plate's dip at the end of phase 1 (mV) | | 30.5 | 31.5 | 25.8 | 30.2 | 34.0 | extracted slice |
+| trim range (mV) | >= 30 | 43.30 | 42.60 | 36.04 | 44.36 | 47.05 | extracted slice |
+| threshold error, 2 samples (mV) | <= 2.5 | | | | 0.99 | 1.17 | extracted slice |
+| decision, 0.5 mV (ns) | <= 1.9 | 1.431 | 1.856 | 1.820 | 1.119 | 1.392 | extracted slice |
+| hysteresis (mV, no row) | | 0.031 | 0.250 | 0.344 | 0.031 | 0.031 | extracted slice |
+| local plate's dip at the end of phase 1 (mV) | | 30.3 | 31.3 | 25.5 | 30.0 | 33.9 | extracted slice |
 
-The fine threshold error misses its 2.5 mV at ff_cold (3.13 and 2.69 mV on the two samples, level
-15 both times), where the CI of 52bd136 gave 1.74 mV. It carries the cal/normal difference, which
-the tile and the local cal buffer raised by 0.5 to 1 mV (doc/layout.md), and in the fine range that
-difference is a fifth of a level.
+The fine threshold error carries the cal/normal difference, which does not scale down with the
+levels. It missed 2.5 mV in the CI of 268ab0a (3.13 mV at ff_cold) and is 0.83 to 1.17 mV with the
+clock spur, whose fine cal/normal difference is 0.25 to 0.5 mV at ff_cold and ff_hot.
 
 ## Input
 
@@ -125,20 +126,20 @@ input's common mode on cmo, and the reference driver places the ladder's ends at
 the benches that driver is ideal (controlled sources on cmo, 1 ohm at each end).
 
 Trip shift a mV of input common mode, code zero, worst of levels 1, 8 and 15 (cmsense, extracted
-slice, CI of 268ab0a). Levels 1 and 15 move oppositely, level 8 does not:
+slice, CI of 06008c5). Levels 1 and 15 move oppositely, level 8 does not:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| references held (mV/mV) | <= 0.25 (stretch) | 0.513 | 0.513 | 0.619 | 0.494 | 0.431 | extracted slice, missed |
-| ladder on cmo (mV/mV) | | 0.013 | 0.013 | 0.006 | 0.013 | 0.013 | extracted slice |
+| references held (mV/mV) | <= 0.25 (stretch) | 0.513 | 0.513 | 0.619 | 0.500 | 0.438 | extracted slice, missed |
+| ladder on cmo (mV/mV) | | 0.013 | 0.013 | 0.006 | 0.006 | 0.019 | extracted slice |
 
 Threshold error after trim with the input bus moved and the ladder on cmo, no mismatch (calibrate
---cm-offset, extracted slice, CI of 268ab0a, 11.5 to 12.8 minutes a run):
+--cm-offset, extracted slice, CI of 06008c5, 4.0 to 5.7 minutes a run):
 
 | input common mode | limit (own) | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| 1.15 V (cm_low_threshold) | <= 5 mV | 3.87 (level 15) | 2.81 (level 15) | extracted slice |
-| 1.25 V (cm_high_threshold) | <= 5 mV | 3.99 (level 15) | 3.06 (level 15) | extracted slice |
+| 1.15 V (cm_low_threshold) | <= 5 mV | 3.26 (level 15) | 1.15 (level 14) | extracted slice |
+| 1.25 V (cm_high_threshold) | <= 5 mV | 1.29 (level 15) | 1.65 (level 6) | extracted slice |
 
 cmo now carries its own decoupling (a W 8, L 2 nfet, about 35 ns with the sense resistors), so the
 bus's kick during a decision no longer reaches the ladder through an ideal driver. Before it, on
@@ -147,17 +148,17 @@ UTC, doc/design.md).
 
 Ladder centre against cmo. Cal mode does not see a difference between the ladder's centre and cmo
 either, so it adds to every level's error by the sensitivity above with the references held. The
-CI of 268ab0a's worst threshold error was 4.10 mV (ff_cold, sample 2, sensitivity 0.494 mV/mV there)
-and 3.92 mV at ss_cold (0.619 mV/mV). The tighter of the two, (5 - 3.92) / 0.619 = 1.7 mV at ss_cold
-against (5 - 4.10) / 0.494 = 1.8 mV at ff_cold, allows the reference driver 1.7 mV between
-(vrt + vrb)/2 and cmo. The estimate is linear and takes the worst level's sensitivity for whichever
+CI of 06008c5's worst threshold error was 2.94 mV at ss_cold (sensitivity 0.619 mV/mV there) and
+2.33 mV at ff_cold (0.500 mV/mV). The tightest corner, (5 - 2.94) / 0.619 = 3.3 mV at ss_cold
+against (5 - 2.33) / 0.500 = 5.3 mV at ff_cold and more elsewhere, allows the reference driver
+3.3 mV between (vrt + vrb)/2 and cmo (1.7 mV in the CI of 268ab0a, before the clock spur). The estimate is linear and takes the worst level's sensitivity for whichever
 level is worst; it is a calculation from the run's figures, not a run with the centre moved.
 
 ## Power
 
-3.40 mW at tt from avdd, clock buffer included and the bench's reference sources excluded, while
-converting the 0.9 full-scale sine (convert, run above). That is 0.91 pJ a comparator a cycle with
-the buffer's share. The range over the corners is 3.06 to 3.66 mW.
+3.69 mW at tt from avdd, clock buffer included and the bench's reference sources excluded, while
+converting the 0.9 full-scale sine (convert, CI of 06008c5). That is 0.98 pJ a comparator a cycle
+with the buffer's share. The range over the corners is 3.32 to 3.99 mW (ff_cold).
 
 ## Calibration
 
@@ -199,8 +200,10 @@ allowance. Added to the worst of them, 4.15 mV at ss_cold, it gives 4.66 mV at N
 
 ## Plots
 
-Made by doc/plots.py (`make curves`, then `make plots`) from the whole run above and from the curve
-runs of 2026-12-25, 20:58 to 21:10 UTC (trimcurve and overdrive, extracted slice).
+Made by doc/plots.py (`make curves`, then `make plots`) from the whole run of 2026-12-25, 22:10 UTC,
+and from the curve runs of 2026-12-25, 20:58 to 21:10 UTC (trimcurve and overdrive, extracted slice
+as drawn before the tile). They were not redrawn for the tile or the clock spur, so they show the
+earlier slice: the threshold errors of the tables above are smaller than the plot's.
 
 ![trip point of slice 8 against its code](trim_curve.png)
 

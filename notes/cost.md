@@ -83,3 +83,27 @@ The whole CI took 102 minutes of wall time (11:22 to 13:04 UTC): the slice's sig
 the specification's rows 86 minutes (5161 s) and the three planted faults 10 minutes. That is past
 the 60-minute aim on 8 cores. The run ended SIGNOFF FAIL on fine_threshold, so make stopped before
 printing its own wall time line. We cut no cycles in this work.
+
+## Cutting the CI's time
+
+Three changes, measured before the next whole CI:
+
+- KLU. The array decks now ask ngspice for its KLU solver (`.options klu`). One calibrate deck at tt
+  on an otherwise quiet core (2026-12-26, 14:45 UTC) took 0.37 s for the operating point and 1.9 to
+  2.0 s a one-cycle decision with KLU, against 0.56 s and 2.6 to 2.8 s with the default solver.
+  calibrate at tt without mismatch printed the same trips, errors and cal/normal differences to the
+  last digit with either solver (runs of 14:39 and 14:43 UTC), noise at tt gave 0.8855 against
+  0.8856 mV (1.7 against 2.7 minutes), and convert at tt with KLU gave 0 code errors and 3.69 mW in
+  12.5 minutes. The three-slice deck benches keep the default solver.
+- calibrate's final trips are bisected in +-3.5 mV about the trip of step 4b instead of +-6 mV:
+  five rounds instead of six, 136 decisions a run instead of 151. Every final trip of the 23
+  calibrate runs in the CI of 268ab0a lay within 1.8 mV of that trip (each level's error less its
+  cal residual and its cal/normal difference). A trip at the window's edge is bisected again over
+  the code-zero window, and calibrate prints how many were (final_redone).
+- The own rows whose benches run longest (convert_trimmed, fine_threshold and the two common-mode
+  rows) come first among the own rows, so signoff starts those runs before the short deck
+  benches. In the CI of 268ab0a the four common-mode runs started last (12:38 UTC) and ran 14
+  minutes with half the cores idle.
+
+A larger max step was not taken: a one-cycle decision with 50 ps instead of 20 ps took 2.1 against
+2.4 s, and the step bounds the decision's timing.
