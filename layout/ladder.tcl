@@ -9,7 +9,7 @@ set ring_y      4.315
 set units       26       ;# a row: a dummy, eight segments of three, a dummy
 set tap_offset  1.0      ;# the lines of t_k and t_(16-k) either side of their common boundary
 set line_width  0.8
-set feed_width  1.0      ;# vrt, vrb and t8 carry the ladder's current
+set feed_width  3.0      ;# vrt and vrb carry the ladder's current
 set decap_x     4.5      ;# decoupling device from its tap line
 set decap_y     16.2
 
@@ -102,10 +102,30 @@ proc tap_line {net x row side width} {
     lappend lines [list $net $x $width]
 }
 
-strap 0 s 1 3
-strap 1 n 1 3
-tap_line vrb [expr {[unit_x 2] - $tap_offset}] 0 s $feed_width
-tap_line vrt [expr {[unit_x 2] + $tap_offset}] 1 n $feed_width
+# The ends and the fold carry the ladder's current, so they are fed from vias over their whole
+# straps and a metal4 plate: a single stack added about 3 ohm at each end, 0.3 mV at t1.
+proc feed {net row side first last x1 x2 x_line width {pin 1}} {
+    global y_top lines
+    lassign [head_y $row $side] y1 y2
+    strap $row $side $first $last
+    set a [expr {[unit_x $first] - 2.6}]
+    set b [expr {[unit_x $last] + 2.6}]
+    rect m3 [expr {$a - 0.1}] [expr {$y1 + 0.05}] [expr {$b + 0.1}] [expr {$y2 - 0.05}]
+    box values [grid $a]um [grid [expr {$y1 + 0.2}]]um [grid $b]um [grid [expr {$y2 - 0.2}]]um
+    sky130::via2_draw
+    box values [grid $x1]um [grid [expr {$y1 + 0.2}]]um [grid $x2]um [grid [expr {$y2 - 0.2}]]um
+    sky130::via3_draw
+    rect m4 [expr {$x1 - 0.1}] [expr {$y1 + 0.05}] [expr {$x2 + 0.1}] [expr {$y2 - 0.05}]
+    if {$pin} {
+        rect m4 [expr {$x_line - $width / 2}] $y1 [expr {$x_line + $width / 2}] $y_top
+        lappend lines [list $net $x_line $width]
+    }
+}
+
+set x_vrb [unit_x 1]
+set x_vrt [unit_x 2]
+feed vrb 0 s 1 3 [expr {[unit_x 1] - 2.5}] [expr {[unit_x 3] + 1.0}] $x_vrb $feed_width
+feed vrt 1 n 1 3 [expr {$x_vrb + $feed_width / 2 + 0.7}] [expr {[unit_x 3] + 1.0}] $x_vrt $feed_width
 
 for {set k 1} {$k <= 7} {incr k} {
     set first [expr {3 * $k - 2}]
@@ -119,12 +139,14 @@ for {set k 1} {$k <= 7} {incr k} {
     tap_line t[expr {16 - $k}] [expr {$boundary + $tap_offset}] 1 $other $line_width
 }
 
-strap 0 s 22 24
-strap 1 n 22 24
+# t8 joins the two rows through one metal4 sheet over column 8, clear of t9's line.
 set x8 [unit_x 23]
-tap_line t8 $x8 0 s $feed_width
-lassign [head_y 1 n] y1 y2
-stack $x8 [expr {($y1 + $y2) / 2}] [expr {$feed_width / 2 - 0.15}] 0.55
+set sheet [expr {[unit_x [expr {3 * 7 + 0.5}]] + $tap_offset + $line_width / 2 + 0.5}]
+feed t8 0 s 22 24 $sheet [expr {[unit_x 24] + 2.5}] $x8 $line_width
+feed t8 1 n 22 24 $sheet [expr {[unit_x 24] + 2.5}] $x8 $line_width 0
+lassign [head_y 0 s] y1
+lassign [head_y 1 n] - y2
+rect m4 $sheet [expr {$y1 + 0.05}] [expr {[unit_x 24] + 2.6}] [expr {$y2 - 0.05}]
 
 # DUMMIES AND RING
 # The end units of both rows have all four heads on one metal2 plate, tied to the guard ring
