@@ -36,6 +36,23 @@ couplings: build/extracted/slice_merged.spice
 	$(PYTHON) layout/couplings.py build/extracted/slice.spice
 	$(PYTHON) layout/couplings.py build/extracted/slice_merged.spice
 
+# The ladder, drawn, and its extraction with wire resistance that signoff/ladder.toml signs off.
+.PHONY: ladder ladder_extracted
+ladder: build/layout/ladder.gds
+
+build/layout/ladder.gds: layout/ladder.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ladder.tcl </dev/null
+
+ladder_extracted: build/extracted/ladder_rc.spice
+
+build/extracted/ladder_rc.spice: build/layout/ladder.gds
+	$(SIGNOFF) extract signoff/ladder.toml ladder -D netlist= --out build/signoff/ladder_extract
+	cp build/extracted/ladder.spice $@.tmp
+	mv $@.tmp $@
+
+doc/ladder_layout.png: build/layout/ladder.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py build/layout/ladder.gds $@
+
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
