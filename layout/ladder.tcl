@@ -68,8 +68,8 @@ generate sky130_fd_pr__res_high_po_5p73 resistors $p \
     [expr {($units - 1) * $unit_pitch / 2}] [expr {$row_pitch / 2}]
 
 # HEAD STRAPS
-# A strap joins the heads of units first..last on one side of a row in metal2. Taps are taken at
-# the strap's middle, where the current of one segment turns into the next.
+# A strap joins the heads of units first..last on one side of a row in metal2. A tap is taken
+# 1 um from the middle of its strap, where the current of one segment turns into the next.
 proc head_y {row side} {
     set centre [expr {$row * $::row_pitch}]
     if {$side == "n"} {
