@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout merged couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs blocks crossings curves plots flow
+.PHONY: check test netlist layout merged clkbuf clkbuf_load couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs blocks crossings curves plots flow
 
 # The test command: the project's own tests, the generated netlist, the slice's layout and merged
 # extraction, then sign-off whole, then the list of what is not met.
@@ -35,6 +35,21 @@ build/extracted/slice_merged.spice: build/layout/slice.gds layout/merge_fingers.
 couplings: build/extracted/slice_merged.spice
 	$(PYTHON) layout/couplings.py build/extracted/slice.spice
 	$(PYTHON) layout/couplings.py build/extracted/slice_merged.spice
+
+# The clock buffer, drawn and extracted on its own; its fingers merged as the slice's are.
+clkbuf: build/layout/clkbuf.gds build/extracted/clkbuf_merged.spice
+
+build/layout/clkbuf.gds: layout/clkbuf.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/clkbuf.tcl </dev/null
+
+build/extracted/clkbuf_merged.spice: build/layout/clkbuf.gds layout/merge_fingers.py layout/netlist.py
+	$(SIGNOFF) extract signoff/clkbuf.toml clkbuf -D merged= --out build/signoff/clkbuf_extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/clkbuf.spice > $@.tmp
+	mv $@.tmp $@
+
+# One extracted slice's charge on clk at each edge, the load of the buffer's edge bench.
+clkbuf_load: layout merged
+	$(SIGNOFF) sim benches/clock_load.toml slice_clock_load --corner ss_hot --out build/signoff/clkbuf_load
 
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
