@@ -36,7 +36,7 @@ couplings: build/extracted/slice_merged.spice
 	$(PYTHON) layout/couplings.py build/extracted/slice.spice
 	$(PYTHON) layout/couplings.py build/extracted/slice_merged.spice
 
-# The clock buffer, drawn and extracted on its own; its fingers merged as the slice's are.
+# The clock buffer, drawn and extracted on its own, with its fingers merged as the slice's are.
 clkbuf: build/layout/clkbuf.gds build/extracted/clkbuf_merged.spice
 
 build/layout/clkbuf.gds: layout/clkbuf.tcl
@@ -50,6 +50,9 @@ build/extracted/clkbuf_merged.spice: build/layout/clkbuf.gds layout/merge_finger
 # One extracted slice's charge on clk at each edge, the load of the buffer's edge bench.
 clkbuf_load: layout merged
 	$(SIGNOFF) sim benches/clock_load.toml slice_clock_load --corner ss_hot --out build/signoff/clkbuf_load
+
+doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py build/layout/clkbuf.gds $@
 
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@

@@ -56,11 +56,10 @@ proc via3_area {x1 y1 x2 y2} {
 }
 
 # DEVICES
-# A device is centred on y = 0 of its row with its left gate strap at x + 0.1 and its first strip
-# at x + 0.48. The gate contacts alternate between the top and bottom ends; a metal1 bar joins
-# each end and a strap at each side joins the bars. Strips 0, 2, ... are the source and 1, 3, ...
-# the drain, each taken up to a metal2 strap over one half of the diffusion. place() keeps the
-# strips, the bars and the straps.
+# A device is centred on its row with its left gate strap at x + 0.1 and its first strip
+# at x + 0.48. The gate contacts alternate between the top and bottom ends. A metal1 bar joins
+# each end, and a strap at the left, or at both sides, joins the bars. Strips 0, 2, ... are the
+# source and 1, 3, ... the drain, each taken up to a metal2 strap over one half of the diffusion.
 proc device {name type x y_row {drain_up 0} {right_strap 0}} {
     global w_finger l_gate pitch nf place
     set n $nf($name)
@@ -195,7 +194,7 @@ rect m3 0 [expr {$y_gap - 0.2}] [expr {$x_clk + 0.19}] [expr {$y_gap + 0.2}]
 
 # CKB
 # Stage 1's drains join in a metal2 riser over the n device, which feeds a metal2 line along the
-# gap between the rows; stubs from that line reach stage 2's inner gate bars.
+# gap between the rows. Stubs from that line reach stage 2's inner gate bars.
 lassign $place(xmn1) - - - - - - xs0
 set riser [list [expr {$xs0 + 1.0}] [expr {$xs0 + 2.0}]]
 rect m2 [lindex $riser 0] [lindex [lindex $place(xmn1) 9] 1] [lindex $riser 1] [lindex [lindex $place(xmp1) 9] 0]
