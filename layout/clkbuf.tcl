@@ -1,11 +1,14 @@
 # PARAMETERS
-set w_finger   5.0
 set l_gate     0.15
 set pitch      0.48    ;# finger pitch of the kit's generator with gate contacts alternating
-set nf(xmn1)   6
-set nf(xmp1)   16
-set nf(xmn2)   16
-set nf(xmp2)   48
+set finger(xmn1) 5.0   ;# W / nf of the schematic
+set finger(xmp1) 5.5
+set finger(xmn2) 6.0
+set finger(xmp2) 7.0
+set nf(xmn1)   4
+set nf(xmp1)   8
+set nf(xmn2)   8
+set nf(xmp2)   16
 
 set ring_margin 0.6
 set row_gap     2.0    ;# between the n ring and the p ring, room for ckb's metal2
@@ -61,8 +64,9 @@ proc via3_area {x1 y1 x2 y2} {
 # each end, and a strap at the left, or at both sides, joins the bars. Strips 0, 2, ... are the
 # source and 1, 3, ... the drain, each taken up to a metal2 strap over one half of the diffusion.
 proc device {name type x y_row {drain_up 0} {right_strap 0}} {
-    global w_finger l_gate pitch nf place
+    global finger l_gate pitch nf place
     set n $nf($name)
+    set w_finger $finger($name)
     if {$type == "n"} {
         set cell sky130_fd_pr__nfet_01v8
         set pad_offset 0.275
@@ -139,13 +143,12 @@ proc ring_taps {x1 x2 y} {
 # ROWS
 # The n row is centred on y = 0 and the p row above it. Stage 1 stands at the left, stage 2 to its
 # right with the n device centred under the p device, so that ck's metal4 runs straight up over
-# both.
+# both. Each row is as high as its widest device.
 load clkbuf -force
 tech unlock *
 
-set half [expr {$w_finger / 2.0}]
-set n_high [expr {$half + 0.275 + 0.25 + 0.45}]
-set p_high [expr {$half + 0.32 + 0.25 + 0.45}]
+set n_high [expr {max($finger(xmn1), $finger(xmn2)) / 2.0 + 0.275 + 0.25 + 0.45}]
+set p_high [expr {max($finger(xmp1), $finger(xmp2)) / 2.0 + 0.32 + 0.25 + 0.45}]
 set y_n 0.0
 set y_p [grid [expr {$n_high + $row_gap + $p_high}]]
 
