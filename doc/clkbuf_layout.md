@@ -31,11 +31,27 @@ ways, has 470 um2 at 8.42 aF/um2 and two edges at 36.68 aF/um (the kit's Magic t
 all, and we take 40 fF. Each slice's own clk line, 31 um of metal4 from edge to edge, is already in
 its 82.85 fF. If the array joins those lines into the spine, the 40 fF is margin.
 
-The load is therefore 15 x 82.85 fF + 40 fF = 1.28 pF at ss_hot. The schematic's comments assumed
-about 540 fF (blk_clkbuf's charge with the schematic slice loads and 60 fF of spine), so the drawn
-slices more than double it.
+The load is therefore 15 x 82.85 fF + 40 fF = 1.28 pF at ss_hot. The schematic's comments once
+assumed about 540 fF (blk_clkbuf's charge with the schematic slice loads and 60 fF of spine), so
+the drawn slices more than double it.
 
 ## Sizes
+
+We keep the buffer's original sizes. Every array bench drives the real load, 15 extracted slices
+each with its own clk load, through the schematic buffer with these sizes, and the decision rows
+were met with the edge it gives. In the CI of 268ab0a (extracted slices, schematic buffer)
+decision_time was 1.454 ns against 1.7 ns at ss_hot, decision_small 1.738 ns against 1.9 ns at
+ss_cold, and fine_decision 1.853 ns against 1.9 ns at ss_hot. No row of the product asks for a
+faster edge.
+
+| device | W (um) | nf | finger (um) |
+|---|---|---|---|
+| XMN1 | 20 | 4 | 5.0 |
+| XMP1 | 44 | 8 | 5.5 |
+| XMN2 | 48 | 8 | 6.0 |
+| XMP2 | 112 | 16 | 7.0 |
+
+Stage 1 drives stage 2's 160 um of gate, a fan-out of about 2.5.
 
 benches/clkbuf_edge.sp drives the buffer through 50 ohm with 50 ps edges and loads ck with 1.28 pF.
 The edge is ck's 10-90% rise or fall time, the slower of the two. The power is the bench's supply
@@ -43,34 +59,38 @@ power, of which 1.04 mW at tt charges the load itself.
 
 | stage 1 N/P (um) | stage 2 N/P (um) | rise/fall ss_hot (ps) | rise/fall tt (ps) | power tt (mW) | source |
 |---|---|---|---|---|---|
-| 20/44 | 48/112 | 162.5/131.7 | 139.0/103.0 | 1.335 | schematic, before |
-| 30/80 | 80/240 | 89.1/87.8 | 74.3/68.6 | 1.597 | schematic, now |
-| 30/80 | 80/240 | 96.1/95.1 | 80.1/74.5 | 1.735 | extracted, now |
-| 40/90 | 90/260 | 81.9/80.0 | 68.5/62.7 | 1.655 | schematic |
-| 48/120 | 112/320 | 70.0/67.1 | 58.3/52.7 | 1.790 | schematic |
+| 20/44 | 48/112 | 162.5/131.7 | 139.0/103.0 | 1.335 | schematic, kept |
+| 20/44 | 48/112 | 169.0/138.1 | 144.4/108.1 | 1.409 | extracted, kept |
+| 30/80 | 80/240 | 89.1/87.8 | 74.3/68.6 | 1.597 | schematic, not kept |
+| 30/80 | 80/240 | 96.1/95.1 | 80.1/74.5 | 1.735 | extracted (drawing of f33cd4d), not kept |
+| 40/90 | 90/260 | 81.9/80.0 | 68.5/62.7 | 1.655 | schematic, not kept |
+| 48/120 | 112/320 | 70.0/67.1 | 58.3/52.7 | 1.790 | schematic, not kept |
 
-All rows are `signoff sim signoff/clkbuf.toml clkbuf_edge` on 2026-12-26, with `--schematic`
-where marked. The other sizes were set in a working copy of the cell and not kept.
+Every row is `signoff sim signoff/clkbuf.toml clkbuf_edge` on 2026-12-26, with `--schematic` where
+marked. The larger sizes were set in a working copy of the cell, and 30/80 with 80/240 was drawn
+and signed off in commit f33cd4d against a 100 ps edge. They were not kept for two reasons:
 
-The old sizes miss the 70 ps aim of their comments at ss_hot by more than twice. We keep the
-smallest buffer that meets 100 ps on the extracted layout:
+- Nothing in the product needs an edge under 100 ps, and the decision rows already hold with the
+  original one.
+- Power. At tt, 30/80 with 80/240 takes 0.26 mW more than the original sizes on the schematic and
+  0.40 mW more once drawn. Added to convert's 3.68 mW at tt (CI of 268ab0a), that is about 3.94 mW
+  and 4.08 mW against the 4.0 mW power row.
 
-- Stage 2, 80/240 um in 5 um fingers (nf 16 and 48). The 70 ps aim would need about 112/320 um.
-- Stage 1, 30/80 um (nf 6 and 16), a fan-out of about 2.9 into stage 2's 320 um of gate.
-- Every step up costs supply power. At tt the chosen buffer takes 0.26 mW more than the old one on
-  the schematic and 0.40 mW more once drawn. Added to convert's 3.68 mW at tt (CI of 268ab0a),
-  that is about 3.94 mW with the schematic and about 4.08 mW with the drawn buffer, against a limit
-  of 4.0 mW. This is an estimate from the bench's difference, not an array run.
+The drawn original buffer takes 0.07 mW more than its schematic at tt and is about 6.5 ps slower
+at ss_hot. These are the bench's differences, not an array run, and the array benches still
+instantiate the schematic.
 
-Note that every array bench instantiates cells/clkbuf.spice, so the new sizes reach calibrate,
-convert, noise and the other whole-circuit benches. None of them has been run with it.
+The sign-off row bounds ck's slower edge at ss_hot at 200 ps on the extracted buffer. That keeps
+the edge near the one with which the decision rows were met. No array run has been made with a
+slower edge.
 
 ## Drawing
 
 The cell is one row of PMOS over one row of NMOS, each row in one tap ring: an n-well with its n+
 ring for the PMOS and a p+ ring for the NMOS. Stage 1 stands at the left and stage 2 to its right,
-with XMN2 centred under XMP2. Each device is one generator cell of 5 um fingers drawn with guard 0,
-so the rings are the script's own.
+with XMN2 centred under XMP2. Each device is one generator cell drawn with guard 0, in the
+fingers of the table above, so the rings are the script's own. Each row is as high as its widest
+device (XMN2's 6 um and XMP2's 7 um).
 
 - Strips 0, 2, ... are the source and 1, 3, ... the drain. Each strip is taken up by a column of
   via1 to a metal2 strap over one half of the diffusion, the source strap on the rail's side.
@@ -79,41 +99,42 @@ so the rings are the script's own.
 - clk joins the stage 1 gate straps in metal2 and leaves on metal3 at the left edge.
 - ckb joins stage 1's drain straps in a metal2 riser, then runs in metal2 along the gap between
   the rows, with stubs every 2 um up to XMP2's lower gate bar and down to XMN2's upper one.
-- vdd and vss are metal3 rails, 3.5 um wide, from edge to edge over the source straps and the
-  ring's outer edge, tapped down to the ring every 2 um.
+- vdd and vss are metal3 rails from edge to edge over the source straps and the ring's outer edge,
+  tapped down to the ring every 2 um. vdd is 4.52 um wide and vss 3.98 um.
 - ck: both stage 2 drain straps go up to metal3 through via2 over their whole area, and one metal4
-  plate, 7.94 um wide over XMN2, joins them through via3 and runs from the bottom edge to the top
+  plate, 4.10 um wide over XMN2, joins them through via3 and runs from the bottom edge to the top
   edge.
 
 | port | layer | place |
 |---|---|---|
 | clk | metal3 | left edge, 0.4 um wide, between the rows |
-| ck | metal4 | the whole plate, x 18.13 to 26.07 um, bottom edge to top edge |
+| ck | metal4 | the whole plate, x 8.53 to 12.63 um, bottom edge to top edge |
 | vdd | metal3 | top rail, left edge to right edge |
 | vss | metal3 | bottom rail, left edge to right edge |
 
-The cell is 35.30 um by 16.69 um, 589.16 um2 (signoff's clkbuf.area_um2).
+The cell is 16.10 um by 19.69 um, 317.01 um2 (signoff's clkbuf.area_um2).
 
 ## Extraction and sign-off
 
-Magic extracts one device a finger, 86 in all. layout/merge_fingers.py, unchanged, joins them into
+Magic extracts one device a finger, 36 in all. layout/merge_fingers.py, unchanged, joins them into
 the schematic's four devices and keeps every capacitor, which gives
 build/extracted/clkbuf_merged.spice. signoff/clkbuf.toml signs off on that netlist (`extracted`
 key) at tt, ss_hot and ff_cold, the locked limits file's definitions.
 
 | figure | value | source |
 |---|---|---|
-| wiring on ck | 84.6 fF (53.5 to vdd, 21.1 to vss, 9.9 to ckb) | extracted, merged netlist |
-| wiring on ckb | 62.1 fF | extracted, merged netlist |
-| all wiring | 196.6 fF | signoff's pex figure |
+| wiring on ck | 44.2 fF (25.8 to vdd, 13.6 to vss, 4.9 to ckb) | extracted, merged netlist |
+| wiring on ckb | 35.0 fF | extracted, merged netlist |
+| all wiring | 99.6 fF | signoff's pex figure |
 | DRC | 0 in Magic's full rules, 0 in the kit's KLayout deck | signoff run |
 | LVS | 4 devices and 4 ports match | signoff run |
-| ck edge at ss_hot, limit 100 ps | rise 96.1 ps, fall 95.1 ps | extracted, clkbuf_edge |
-| ck edge at tt | rise 80.1 ps, fall 74.5 ps | extracted, clkbuf_edge |
-| ck edge at ff_cold | rise 65.8 ps, fall 56.6 ps | extracted, clkbuf_edge |
-| clk to ck delay at ss_hot | 121.5 ps rising, 136.5 ps falling | extracted, clkbuf_edge |
+| ck edge at ss_hot, limit 200 ps | rise 169.0 ps, fall 138.1 ps | extracted, clkbuf_edge |
+| ck edge at tt | rise 144.4 ps, fall 108.1 ps | extracted, clkbuf_edge |
+| ck edge at ff_cold | rise 122.0 ps, fall 78.7 ps | extracted, clkbuf_edge |
+| clk to ck delay at ss_hot | 145.9 ps rising, 155.6 ps falling | extracted, clkbuf_edge |
 
 The DRC, LVS and ss_hot rows are from `signoff run signoff/clkbuf.toml` on 2026-12-26, which ends
 SIGNOFF PASS. The tt and ff_cold rows are from `signoff sim signoff/clkbuf.toml clkbuf_edge` on the
-same drawing. The extracted wiring adds about 7 ps to the schematic's edge at ss_hot, most of it
-from ck's own 84.6 fF, which lies in the fingers' strips and straps.
+same drawing. The extracted wiring adds about 6.5 ps to the schematic's edge at ss_hot. ck's own
+44.2 fF, which lies in the fingers' strips and straps, adds 3.5% to the load, and the drawn drain
+junctions are larger than the schematic's.
