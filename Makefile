@@ -4,7 +4,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
 
-.PHONY: check test netlist layout merged clkbuf clkbuf_load couplings refit signoff pending convert calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs blocks crossings curves plots flow
+.PHONY: check test netlist layout merged clkbuf clkbuf_load couplings refit signoff signoff_blocks signoff_top pending convert calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs blocks crossings curves plots flow
 
 # The test command: the project's own tests, the generated netlist, the drawn blocks and their
 # extractions, then sign-off whole, then the list of what is not met.
@@ -74,10 +74,16 @@ doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
+# The blocks' sign-offs run beside the whole circuit's, each printed when it ends.
 signoff:
+	$(MAKE) -j2 --output-sync=target signoff_blocks signoff_top
+
+signoff_blocks:
 	$(SIGNOFF) run signoff/slice.toml
 	$(SIGNOFF) run signoff/ladder.toml
 	$(SIGNOFF) run signoff/clkbuf.toml
+
+signoff_top:
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -223,8 +223,14 @@ The slice is drawn in Magic as a tile of the array (layout/slice.tcl, doc/layout
 31.0 um, 3042 um2, 60 MOS after its equal fingers are merged (108 as Magic extracts them), with its
 rails across the bottom, its bus and tap pins at metal4 feed-throughs, the trim pins and q on the
 right edge and clk, cal and fineb on straight metal4 lines from edge to edge. It has zero DRC errors
-in Magic and the KLayout deck and an LVS match (`signoff run signoff/slice.toml`). The ladder,
-clock buffer and the array around the slices are not drawn.
+in Magic and the KLayout deck and an LVS match (`signoff run signoff/slice.toml`).
+
+The ladder (layout/ladder.tcl, doc/ladder_layout.md, 3888 um2) and the clock buffer
+(layout/clkbuf.tcl, doc/clkbuf_layout.md, 317 um2) are drawn and signed off on their own
+configurations, each with one row on the block alone: the extracted ladder's level error, 0.046 mV
+at most against 0.5 mV, and the buffer's edge into the 1.28 pF of 15 extracted slices and a spine,
+169 ps at ss_hot against 200 ps. The whole-circuit benches still use their schematics, and the
+array around the slices (stack, bus, spine, taps) is not drawn.
 
 ## Not met
 
