@@ -107,3 +107,20 @@ Three changes, measured before the next whole CI:
 
 A larger max step was not taken: a one-cycle decision with 50 ps instead of 20 ps took 2.1 against
 2.4 s, and the step bounds the decision's timing.
+
+The CI of 06008c5 (clean clone, empty HOME, 2026-12-26, 15:27 to 16:39 UTC) took 72 minutes of
+wall time with these three changes: the slice's sign-off 4.5 minutes, the specification's rows 56
+minutes (3370 s, against 86) and the planted faults 11.5 minutes (689 s). calibrate took 9.0 to 11.5
+minutes a run, convert 13.0 to 14.7, calibrate_fine 5.6 to 6.4 and the common-mode runs 4.0 to 5.7.
+The three-slice deck benches then made up much of the rest: decision 5.9 to 8.6 minutes a corner,
+decision_fine 5.0 to 6.7, trimrange 3.8 to 5.2, trimrange_fine 3.3 to 3.9 and cmsense about 2,
+about 115 core-minutes in all, and fault_trim's five trimrange runs on two cores were the faults'
+longest (10.5 minutes).
+
+Two more changes followed:
+
+- KLU in the three-slice decks (benches/slices3.inc). The decision deck at tt took 141 s with KLU
+  against 206 s without, with the same figures to the last digit (copies of that CI's deck, run side
+  by side at 16:32 UTC).
+- The blocks' sign-offs (slice, ladder, clock buffer) run beside the whole circuit's, as two jobs of
+  one make, so the slice's 4.5 minutes no longer come first.

@@ -6,6 +6,10 @@ Each entry gives what failed, where it was seen, the cause and the fix.
 - R_ladder 1637 ohm at ss_hot, outside the plan's 1.2 to 1.6 kohm window (blk_ladder). Cause: the
   kit's res_high_po spread is 1.39:1 over the corners. Fix: none; the nominal holds the span loss at
   ff_cold (0.30 mV) and the kick settles in 1.42 ns at ss_hot. The window is a plan budget only.
+- The drawn ladder's first cut gave 0.29 to 0.36 mV of level error at t1 (ladder_levels, extracted
+  with wire resistance, 2026-12-26). Cause: vrt and vrb came in through a single via stack each,
+  about 3 ohm in series with the end segments. Fix: via arrays over the whole end and fold straps
+  and a metal4 sheet across the fold, 0.046 mV at most (doc/ladder_layout.md).
 
 ## insel
 - 10.8 kohm at 1.1 V, ss_cold, PMOS bodies on vdd (blk_insel). Cause: pfet threshold plus 0.6 V of
@@ -19,6 +23,11 @@ Each entry gives what failed, where it was seen, the cause and the fix.
 - ck rise 92 ps at ss_hot (blk_clkbuf). Cause: output pfet too weak. Fix: a larger stage 2.
 - ck rise 113 ps at tt after the gate-charge dummies were added (one-cycle run of the top cell).
   Cause: the dummies load the low end of each edge. Fix: stages 20/44 and 48/112 um, 70 ps at ss_hot.
+- Those sizes give 163 ps at ss_hot into the real load, 1.28 pF of 15 extracted slices and a spine,
+  not 70 ps (clkbuf_edge, schematic, 2026-12-26). Cause: the 70 ps was against an estimate of
+  540 fF. Meeting 100 ps took 30/80 and 80/240 um and about 0.3 mW more at tt. Fix: none needed.
+  The decision rows were met with the slower edge, since every array bench already drives the
+  extracted slices' clk load, so the sizes stay and the block's row is 200 ps (doc/clkbuf_layout.md).
 
 ## SR latch
 - q 0.207 ns rise at ss_hot (blk_srlatch). Cause: series pfets and pull-down too narrow. Fix: 4/4 um
