@@ -20,7 +20,7 @@ netlist:
 
 layout: build/layout/slice.gds
 
-build/layout/slice.gds: layout/slice.tcl
+build/layout/slice.gds: layout/slice.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl </dev/null
 
 # Magic extracts one device a finger; the slice is signed off on its fingers merged.
@@ -40,7 +40,7 @@ couplings: build/extracted/slice_merged.spice
 .PHONY: ladder ladder_extracted
 ladder: build/layout/ladder.gds
 
-build/layout/ladder.gds: layout/ladder.tcl
+build/layout/ladder.gds: layout/ladder.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ladder.tcl </dev/null
 
 ladder_extracted: build/extracted/ladder_rc.spice
@@ -56,7 +56,7 @@ doc/ladder_layout.png: build/layout/ladder.gds layout/plot.py
 # The clock buffer, drawn and extracted on its own, with its fingers merged as the slice's are.
 clkbuf: build/layout/clkbuf.gds build/extracted/clkbuf_merged.spice
 
-build/layout/clkbuf.gds: layout/clkbuf.tcl
+build/layout/clkbuf.gds: layout/clkbuf.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/clkbuf.tcl </dev/null
 
 build/extracted/clkbuf_merged.spice: build/layout/clkbuf.gds layout/merge_fingers.py layout/netlist.py

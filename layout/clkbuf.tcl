@@ -16,21 +16,10 @@ set edge        0.6    ;# ring to the left edge
 set stub_pitch  2.0    ;# ckb stubs to the stage 2 gate bars
 set tap_pitch   2.0    ;# ring taps under the rails
 
-proc grid {v} {return [expr {round($v * 200) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source layout/draw.tcl
 
 # VIAS
 # A via drawn over an area is cut into an array when the GDS is written.
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
 proc via1_column {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
@@ -40,11 +29,6 @@ proc via1_column {x y1 y2} {
 proc via2 {x y} {
     box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
     sky130::via2_draw
-}
-
-proc mcon {x y} {
-    box values [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
-    sky130::mcon_draw vert
 }
 
 # Metal2 to metal3 over a whole strap, kept 0.1 um inside it.

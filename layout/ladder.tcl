@@ -13,27 +13,11 @@ set feed_width  3.0      ;# vrt and vrb carry the ladder's current
 set decap_x     4.5      ;# decoupling device from its tap line
 set decap_y     16.2
 
-proc grid {v} {return [expr {round($v * 200) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
 proc unit_x {i} {return [expr {$i * $::unit_pitch}]}
 
+source layout/draw.tcl
+
 # VIAS
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc mcon {x y} {
-    box values [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
-    sky130::mcon_draw vert
-}
-
 # metal2 up to metal4 at (x, y): via2 and via3 arrays of the given half sizes
 proc stack {x y half_x half_y} {
     rect m2 [expr {$x - $half_x - 0.1}] [expr {$y - $half_y - 0.1}] [expr {$x + $half_x + 0.1}] [expr {$y + $half_y + 0.1}]

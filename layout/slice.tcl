@@ -15,22 +15,9 @@ set track_width 0.34
 set rail_width  0.8
 set feed_pitch  1.0    ;# bus and tap feed-throughs on metal4 at the left edge
 
-proc grid {v} {return [expr {round($v * 200) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source layout/draw.tcl
 
 # VIAS
-# Own via1: the kit's via1_draw widens metal1 sideways, which does not fit between strips 0.44 um
-# apart.
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
 proc via2 {x y} {
     set x [grid $x]
     set y [grid $y]
@@ -43,11 +30,6 @@ proc via3 {x y} {
     set y [grid $y]
     box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
     sky130::via3_draw
-}
-
-proc mcon {x y} {
-    box values [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
-    sky130::mcon_draw vert
 }
 
 # DEVICES
