@@ -74,17 +74,20 @@ doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
-# The blocks' sign-offs run beside the whole circuit's, each printed when it ends.
+# The blocks' sign-offs run beside the whole circuit's, each printed when it ends. The runs get
+# no MAKEFLAGS: the flow bench's own make of the stock flow fails when it inherits -j2.
+NOMAKEFLAGS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
+
 signoff:
 	$(MAKE) -j2 --output-sync=target signoff_blocks signoff_top
 
 signoff_blocks:
-	$(SIGNOFF) run signoff/slice.toml
-	$(SIGNOFF) run signoff/ladder.toml
-	$(SIGNOFF) run signoff/clkbuf.toml
+	$(NOMAKEFLAGS) $(SIGNOFF) run signoff/slice.toml
+	$(NOMAKEFLAGS) $(SIGNOFF) run signoff/ladder.toml
+	$(NOMAKEFLAGS) $(SIGNOFF) run signoff/clkbuf.toml
 
 signoff_top:
-	$(SIGNOFF) run $(CONFIG)
+	$(NOMAKEFLAGS) $(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built ----"

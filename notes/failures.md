@@ -170,3 +170,9 @@ It is listed in signoff/pending with its best figure.
   the evaluate phase, and signoff counts a bench that stops as an error, not a caught fault. Fix: the
   bench times such a latch again from 4 mV beside its trip and says so (imbalance_mv); the fault
   then gives 1.63 mV at ss_hot.
+
+## CI
+- The flow bench stopped in the CI of c8c0901 (clean clone, 2026-12-26, 16:43 UTC) with "No rule to
+  make target .../2_1_floorplan.sdc". Cause: the sign-offs ran as two jobs of `make -j2`, and the
+  flow script's make of the stock flow inherited MAKEFLAGS with -j2 and the job server, which that
+  flow does not take. Fix: the sign-off recipes run without MAKEFLAGS.
