@@ -312,7 +312,7 @@ figures are in the README's results table with their source (schematic, extracte
      - medium
      - The common mode is an interface condition (cmo, the reference driver about it, a stated
        tolerance); 0.25 mV a mV is a stretch row.
-     - cmsense (stretch row sens_fixed, missed at every corner: 0.43 to 0.61 mV/mV) and the rows
+     - cmsense (stretch row sens_fixed, missed at every corner: 0.44 to 0.62 mV/mV in the CI run) and the rows
        cm_low_threshold and cm_high_threshold.
    * - R23
      - The first work order on the slice and the core was oversized and its parts collided: the

@@ -28,8 +28,11 @@ output, and one clock buffer drives the array. It runs from 1.8 V (1.71 to 1.89 
 ## Results
 
 Figures of the whole CI on a clean clone of commit 06008c5 (`.ci/run` with an empty HOME,
-2026-12-26, 15:27 to 16:39 UTC, 72 minutes, exit 0). `signoff run signoff/humslice.toml` ended
-SIGNOFF OPEN: every row is met except cal_normal, which signoff/pending lists. The slice is simulated as its drawn and extracted layout
+2026-12-26, 15:27 to 16:39 UTC, 72 minutes, exit 0). The CI of 6288060 (17:35 to 18:26 UTC, 51
+minutes on 8 cores, exit 0), which adds the drawn ladder and clock buffer with their own sign-offs
+and the faster runs of notes/cost.md, gave every figure the same. `signoff run
+signoff/humslice.toml` ended SIGNOFF OPEN in both: every row is met except cal_normal, which
+signoff/pending lists. The slice is simulated as its drawn and extracted layout
 (Magic's netlist with equal fingers merged, every capacitor kept), the ladder and clock buffer are
 schematics in these runs, and the array's wires are estimates. signoff labels every row of
 signoff/humslice.toml "met on the schematic" or "missed on the schematic" while the ladder and the
@@ -68,8 +71,9 @@ rows from the design reviews.
 
 The clock spur over gp (doc/layout.md) took the worst threshold error from 4.10 to 2.94 mV and the
 fine range's from 3.13 to 1.17 mV against the CI of 268ab0a. The planted faults (fault_noise,
-fault_trim, fault_logic here, fault_layout in signoff/slice.toml) were all caught in that run, and
-signoff/slice.toml gave SIGNOFF PASS. The slice is a 3042 um2 tile with 60 MOS (doc/layout.md). The
+fault_trim, fault_logic here, fault_layout in signoff/slice.toml) were all caught in both runs, and
+signoff/slice.toml gave SIGNOFF PASS, as signoff/ladder.toml and signoff/clkbuf.toml did in the CI
+of 6288060. The slice is a 3042 um2 tile with 60 MOS (doc/layout.md). The
 schematic's figures before the layout are in doc/design.md and the review table.
 
 ## Set-up

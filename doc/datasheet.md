@@ -51,7 +51,8 @@ their fast one with ff.
 ## Results per corner
 
 From the whole CI on a clean clone of commit 06008c5 (`signoff run signoff/humslice.toml`,
-2026-12-26, from 15:31 UTC). The slice is the extracted tile (Magic's netlist with equal fingers
+2026-12-26, from 15:31 UTC). The CI of 6288060 (from 17:36 UTC) gave every figure of the rows the
+same. The slice is the extracted tile (Magic's netlist with equal fingers
 merged), the ladder and clock buffer are schematics, and the array's wires are estimates. Worst of
 three mismatch samples where a row has samples. Adding the logic's output cells to the decks
 changed each sample's mismatch draw, so a sample here is not the same draw as in earlier runs.

@@ -124,3 +124,14 @@ Two more changes followed:
   by side at 16:32 UTC).
 - The blocks' sign-offs (slice, ladder, clock buffer) run beside the whole circuit's, as two jobs of
   one make, so the slice's 4.5 minutes no longer come first.
+
+The CI of c8c0901 (16:43 to 17:33 UTC) ran the sign-offs side by side for the first time and took
+50 minutes, but its flow bench failed (notes/failures.md, CI), so it is not counted. The CI of
+6288060 (clean clone, empty HOME, 2026-12-26, 17:35 to 18:26 UTC) passed in 51 minutes of wall time,
+as make printed it: the three block sign-offs ran beside the whole circuit's, whose rows took 45
+minutes (2701 s) and its planted faults 6 minutes (349 s). Every figure of the rows equals the CI of
+06008c5's. A helper drew layout in Magic on one core during that run. The 60-minute aim on 8 cores
+is met. The 30-minute aim is not: a calibrate run took 7.4 to 10.5 minutes in that CI and convert
+10.7 to 12.1, and both run at every corner. At tt and ss_cold, the corners the slice's timing was
+first taken at, calibrate took 10.2 to 10.5 and 7.7 to 9.4 minutes on three samples, and convert
+10.7 (12.0 and 12.1 on two samples) and 11.6 minutes.
