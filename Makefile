@@ -68,6 +68,17 @@ build/extracted/clkbuf_merged.spice: build/layout/clkbuf.gds layout/merge_finger
 clkbuf_load: layout merged
 	$(SIGNOFF) sim benches/clock_load.toml slice_clock_load --corner ss_hot --out build/signoff/clkbuf_load
 
+# The macro: the drawn leaves placed and joined, and its LVS schematic. Not part of check.
+.PHONY: array
+array: build/layout/array.gds build/layout/array.spice
+
+build/layout/array.gds: layout/array.tcl layout/draw.tcl build/layout/slice.gds build/layout/ladder.gds build/layout/clkbuf.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl </dev/null
+
+build/layout/array.spice: cells/humslice.spice layout/array_schematic.py
+	$(PYTHON) layout/array_schematic.py > $@.tmp
+	mv $@.tmp $@
+
 doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/clkbuf.gds $@
 
