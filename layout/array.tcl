@@ -7,6 +7,23 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
+proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
+    sky130::via2_draw
+}
+
+proc generate {cell name params x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell tmp_$name {*}$params
+    set def [instance list celldef tmp_$name]
+    select cell tmp_$name
+    delete
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
 proc port {net layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
@@ -132,15 +149,57 @@ foreach dy {-3.5 -2.5 -1.5} {strap_vias $vss_strap [expr {$buffer_y + $dy}]}
 rect metal3 [lindex $vdd_strap 0] [expr {$buffer_y + 13.0}] [expr {$buffer_x + 0.5}] [expr {$buffer_y + 15.0}]
 foreach dy {13.5 14.5} {strap_vias $vdd_strap [expr {$buffer_y + $dy}]}
 
+# BUS DECOUPLING
+# Each slice has its own NMOS on each bus line, in a column west of the supply straps: strips
+# and ring to avss on metal3, gate bars to the bus feed-through on metal3.
+set q [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set q w 4
+dict set q l 2
+dict set q nf 2
+set decap_x -11.6
+set decap_y {0.5 11.0}              ;# above the tile's origin, one a bus line
+
+proc decap {name x y gate_x} {
+    global q vss_strap
+    generate sky130_fd_pr__nfet_01v8 $name $q $x $y
+    foreach strip {-2.29 0 2.29} {via1 [expr {$x + $strip}] $y}
+    foreach ring {-2.86 2.86} strip {-2.29 2.29} {
+        mcon [expr {$x + $ring}] $y
+        rect m1 [expr {$x + min($ring, $strip) - 0.115}] [expr {$y - 0.115}] [expr {$x + max($ring, $strip) + 0.115}] [expr {$y + 0.115}]
+    }
+    rect m2 [expr {$x - 2.42}] [expr {$y - 0.3}] [expr {$x + 2.42}] [expr {$y + 0.3}]
+    foreach finger {-1.145 1.145} {via2 [expr {$x + $finger}] $y}
+    rect m3 [expr {$x - 1.45}] [expr {$y - 0.3}] [lindex $vss_strap 1] [expr {$y + 0.3}]
+    strap_vias $vss_strap $y
+
+    set yg [expr {$y - 2.275}]
+    foreach finger {-1.145 1.145} {via1 [expr {$x + $finger}] $yg}
+    rect m2 [expr {$x - 1.275}] [expr {$yg - 0.16}] [expr {$x + 2.3}] [expr {$yg + 0.16}]
+    via2 [expr {$x + 2.0}] $yg
+    if {$gate_x ne ""} {
+        rect m3 [expr {$x + 1.8}] [expr {$yg - 0.2}] [expr {$gate_x + 0.3}] [expr {$yg + 0.2}]
+        via3 $gate_x $yg
+    }
+    return $yg
+}
+
+for {set i 0} {$i < 15} {incr i} {
+    set k [lindex $order $i]
+    foreach dy $decap_y net {p n} bus [list $busp_x $busn_x] {
+        decap cb$net$k $decap_x [expr {$origin($i) + $dy}] $bus
+    }
+}
+
 # LADDER
 # Turned so that its north edge faces the stack: its x becomes the macro's y, and t1/t15 come
 # lowest, next to slices 1 and 15. Each tap line runs east on metal4 to its own column, along the
 # column to its pair's channel, and on metal3 along the channel to its feed-through.
-set columns_x -9.0                  ;# the column nearest the straps
+set columns_x -16.0                 ;# the column nearest the decoupling
 set column_pitch 1.6
 set column_count 8
 set ladder_east [expr {$columns_x - ($column_count - 1) * $column_pitch - 1.2}]
-set ladder_y [grid [expr {$stack_top / 2.0 - 77.6}]]
+# Its lower vss pin lies in the channel below tile 5, which no tap line uses.
+set ladder_y [grid [expr {$bottom(5) - 1.2}]]
 box 0 0 0 0
 getcell ladder 90v child 0um 0um parent [grid [expr {$ladder_east - 19.4}]]um [grid $ladder_y]um
 
@@ -185,7 +244,7 @@ for {set p 0} {$p < 8} {incr p} {
 }
 
 # Ladder's vss to the strap, on metal3 under the columns
-foreach pin {0.0 155.25} {
+foreach pin {0.0} {
     set y [expr {$ladder_y + $pin}]
     via3 [expr {$ladder_east - 0.3}] $y
     rect metal3 [expr {$ladder_east - 0.5}] [expr {$y - 0.3}] [lindex $vss_strap 1] [expr {$y + 0.3}]
