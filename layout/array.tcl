@@ -190,6 +190,64 @@ for {set i 0} {$i < 15} {incr i} {
     }
 }
 
+# COMMON-MODE SENSE
+# Below the ladder: the two snake resistors from inp and inn to cmo, and cmo's own decoupling
+# device. Each resistor's ends face down; its inp or inn end runs east under the tile above on
+# metal3 to the bus feed-through, and the cmo ends meet on a metal4 line.
+set r [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+dict set r l 25.085                 ;# 20 fingers, 500 um as Magic counts the bends
+dict set r nx 20
+dict set r snake 1
+set sense_x -43.1
+set sense_end 7.885                 ;# an end's centre from the resistor's centre, x and -y
+set sense_ring 8.625
+set cmo_x [expr {$sense_x + $sense_end}]
+set spine_x -30.6
+
+proc sense_end {x y} {
+    mcon $x [expr {$y - 0.6}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.8}] [expr {$x + 0.15}] [expr {$y + 0.8}]
+    via1 $x [expr {$y + 0.5}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.65}] [expr {$x + 0.15}] [expr {$y + 0.65}]
+    via2 $x [expr {$y - 0.5}]
+}
+
+set cmo_low 1e9
+foreach net {p n} tile {1 2} line {16.5 18.5} bus [list $busp_x $busn_x] {
+    set line_y [expr {$origin($tile) + $line}]
+    set end_y [expr {$line_y + 3.0}]
+    set y [expr {$end_y + 11.465}]
+    generate sky130_fd_pr__res_high_po_0p35 rcm$net $r $sense_x $y
+
+    set x [expr {$sense_x - $sense_end}]
+    sense_end $x $end_y
+    rect m3 [expr {$x - 0.2}] [expr {$line_y - 0.2}] [expr {$x + 0.2}] [expr {$end_y - 0.3}]
+    rect m3 [expr {$x - 0.2}] [expr {$line_y - 0.2}] [expr {$bus + 0.3}] [expr {$line_y + 0.2}]
+    via3 $bus $line_y
+
+    sense_end $cmo_x $end_y
+    rect m3 [expr {$cmo_x - 0.16}] [expr {$end_y - 1.5}] [expr {$cmo_x + 0.16}] [expr {$end_y - 0.3}]
+    via3 $cmo_x [expr {$end_y - 1.3}]
+    set cmo_low [expr {min($cmo_low, $end_y - 1.7)}]
+
+    mcon [expr {$sense_x + $sense_ring}] $y
+    rect m1 [expr {$sense_x + $sense_ring - 0.1}] [expr {$y - 0.2}] [expr {$spine_x - 1.5}] [expr {$y + 0.2}]
+    via1 [expr {$spine_x - 2.2}] $y
+    rect m2 [expr {$spine_x - 2.4}] [expr {$y - 0.16}] [expr {$spine_x - 1.0}] [expr {$y + 0.16}]
+    via2 [expr {$spine_x - 1.2}] $y
+    rect m3 [expr {$spine_x - 1.4}] [expr {$y - 0.2}] [expr {$spine_x + 0.2}] [expr {$y + 0.2}]
+    via3 $spine_x $y
+    if {$net eq "p"} {set spine_low [expr {$y - 0.4}]}
+}
+
+set cmo_decap_y [expr {$origin(4) - 6.04}]
+set gate_y [decap ccmo $sense_x $cmo_decap_y ""]
+rect m3 [expr {$sense_x + 1.8}] [expr {$gate_y - 0.2}] [expr {$cmo_x + 0.3}] [expr {$gate_y + 0.2}]
+via3 $cmo_x $gate_y
+rect m4 [expr {$cmo_x - 0.4}] $cmo_low [expr {$cmo_x + 0.4}] [expr {$gate_y + 0.4}]
+via3 $spine_x $cmo_decap_y
+rect m4 [expr {$spine_x - 0.4}] $spine_low [expr {$spine_x + 0.4}] [expr {$cmo_decap_y + 0.4}]
+
 # LADDER
 # Turned so that its north edge faces the stack: its x becomes the macro's y, and t1/t15 come
 # lowest, next to slices 1 and 15. Each tap line runs east on metal4 to its own column, along the
@@ -284,6 +342,8 @@ for {set i 0} {$i < 15} {incr i} {
         port $name metal3 [expr {$east - 0.2}] [expr {$y - 0.1}] $east [expr {$y + 0.1}]
     }
 }
+
+port cmo metal4 [expr {$cmo_x - 0.4}] $cmo_low [expr {$cmo_x + 0.4}] [expr {$cmo_low + 0.4}]
 
 # OUTPUT
 select top cell
