@@ -345,6 +345,20 @@ for {set i 0} {$i < 15} {incr i} {
 
 port cmo metal4 [expr {$cmo_x - 0.4}] $cmo_low [expr {$cmo_x + 0.4}] [expr {$cmo_low + 0.4}]
 
+# GUARD RING
+# One p+ ring on avss around the macro, tapped up to the vss strap at the bottom.
+select top cell
+box values [grid -53.83]um -1.5um [grid [expr {$east + 1.5}]]um [grid [expr {$stack_top + 1.5}]]um
+sky130::subconn_guard_draw
+rect metal4 {*}[lindex $vss_strap 0] -1.85 {*}[lindex $vss_strap 1] 0
+foreach x {-5.45 -4.95} {
+    mcon $x -1.5
+    via1 $x -1.5
+    via2 $x -1.5
+    via3 $x -1.5
+}
+foreach layer {m1 m2 m3} {rect $layer -5.65 -1.75 -4.75 -1.25}
+
 # OUTPUT
 select top cell
 puts "array: box [box values], stack top $stack_top, ladder at $ladder_y"
