@@ -68,6 +68,12 @@ build/extracted/clkbuf_merged.spice: build/layout/clkbuf.gds layout/merge_finger
 clkbuf_load: layout merged
 	$(SIGNOFF) sim benches/clock_load.toml slice_clock_load --corner ss_hot --out build/signoff/clkbuf_load
 
+doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py build/layout/clkbuf.gds $@
+
+doc/slice_layout.png: build/layout/slice.gds layout/plot.py
+	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
+
 # The macro: the drawn leaves placed and joined, and its LVS schematic. Not part of check.
 .PHONY: array
 array: build/layout/array.gds build/layout/array.spice
@@ -78,12 +84,6 @@ build/layout/array.gds: layout/array.tcl layout/draw.tcl build/layout/slice.gds 
 build/layout/array.spice: cells/humslice.spice layout/array_schematic.py
 	$(PYTHON) layout/array_schematic.py > $@.tmp
 	mv $@.tmp $@
-
-doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
-	$$PYTHON_EXE layout/plot.py build/layout/clkbuf.gds $@
-
-doc/slice_layout.png: build/layout/slice.gds layout/plot.py
-	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
 # The blocks' sign-offs run beside the whole circuit's, each printed when it ends. The runs get
 # no MAKEFLAGS: the flow bench's own make of the stock flow fails when it inherits -j2.

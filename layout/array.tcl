@@ -1,5 +1,7 @@
 source layout/draw.tcl
 
+# VIAS
+
 proc via3 {x y} {
     set x [grid $x]
     set y [grid $y]
@@ -41,7 +43,6 @@ select top cell
 set order {1 15 2 14 3 13 4 12 5 11 6 10 7 9 8}
 set tile_height 31.04
 set tile_low -9.88                  ;# tile's bottom edge, in its own coordinates
-set tile_high 21.16
 set channel 2.4
 set middle 7
 set buffer_height 19.69
@@ -131,8 +132,8 @@ for {set i 0} {$i < 15} {incr i} {
 set vss_strap {-5.8 -4.6}
 set vdd_strap {-7.6 -6.4}
 set tile_west -3.8
-rect metal4 {*}[lindex $vss_strap 0] 0 {*}[lindex $vss_strap 1] $stack_top
-rect metal4 {*}[lindex $vdd_strap 0] 0 {*}[lindex $vdd_strap 1] $stack_top
+rect metal4 [lindex $vss_strap 0] 0 [lindex $vss_strap 1] $stack_top
+rect metal4 [lindex $vdd_strap 0] 0 [lindex $vdd_strap 1] $stack_top
 proc strap_vias {strap y} {
     lassign $strap a b
     for {set x [expr {$a + 0.3}]} {$x < $b - 0.2} {set x [expr {$x + 0.5}]} {via3 $x $y}
@@ -192,8 +193,8 @@ for {set i 0} {$i < 15} {incr i} {
 
 # COMMON-MODE SENSE
 # Below the ladder: the two snake resistors from inp and inn to cmo, and cmo's own decoupling
-# device. Each resistor's ends face down; its inp or inn end runs east under the tile above on
-# metal3 to the bus feed-through, and the cmo ends meet on a metal4 line.
+# device. Both ends of a resistor face down. Its inp or inn end runs east on metal3, level with
+# tile 1 or 2, to the bus feed-through, and the cmo ends meet on a metal4 line.
 set r [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set r l 25.085                 ;# 20 fingers, 500 um as Magic counts the bends
 dict set r nx 20
@@ -323,8 +324,8 @@ foreach {net dy x} [list inp 2.0 $busp_x inn 3.0 $busn_x] {
 foreach {net x} [list cal $cal_x fineb $fineb_x] {
     port $net metal4 [expr {$x - $line_half}] 0 [expr {$x + $line_half}] 0.2
 }
-port avss metal4 {*}[lindex $vss_strap 0] 0 {*}[lindex $vss_strap 1] 0.5
-port avdd metal4 {*}[lindex $vdd_strap 0] 0 {*}[lindex $vdd_strap 1] 0.5
+port avss metal4 [lindex $vss_strap 0] 0 [lindex $vss_strap 1] 0.5
+port avdd metal4 [lindex $vdd_strap 0] 0 [lindex $vdd_strap 1] 0.5
 foreach {net width} {vrb 3.0 vrt 3.0} {
     set y [expr {$ladder_y + [dict get $ladder_pin $net]}]
     port $net metal4 [expr {$ladder_east - 0.4}] [expr {$y - $width / 2}] $ladder_east [expr {$y + $width / 2}]
@@ -350,7 +351,7 @@ port cmo metal4 [expr {$cmo_x - 0.4}] $cmo_low [expr {$cmo_x + 0.4}] [expr {$cmo
 select top cell
 box values [grid -53.83]um -1.5um [grid [expr {$east + 1.5}]]um [grid [expr {$stack_top + 1.5}]]um
 sky130::subconn_guard_draw
-rect metal4 {*}[lindex $vss_strap 0] -1.85 {*}[lindex $vss_strap 1] 0
+rect metal4 [lindex $vss_strap 0] -1.85 [lindex $vss_strap 1] 0
 foreach x {-5.45 -4.95} {
     mcon $x -1.5
     via1 $x -1.5

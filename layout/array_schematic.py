@@ -1,5 +1,3 @@
-"""Write the macro's LVS schematic: humslice_array with its bus and tap ports joined as the
-drawn cell joins them, and without the estimated wire capacitors."""
 import re
 import sys
 
@@ -7,6 +5,7 @@ text = open("cells/humslice.spice").read()
 body = re.search(r"^\.subckt humslice_array (.*?)\n(.*?)^\.ends humslice_array", text, re.S | re.M)
 ports = body.group(1).split()
 
+# Bus and tap ports joined as the drawing joins them
 joined = {}
 for k in range(1, 16):
     joined[f"inp{k}"] = "inp"
@@ -20,6 +19,7 @@ for port in ports:
     if name not in outer and not re.fullmatch(r"t\d+", name):
         outer.append(name)
 
+# The estimated wire capacitors are left out: LVS refuses ideal elements.
 lines = [".subckt array " + " ".join(outer)]
 for line in body.group(2).splitlines():
     if not line.strip() or line.startswith("*") or line.lower().startswith("c"):
