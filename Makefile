@@ -74,6 +74,17 @@ doc/clkbuf_layout.png: build/layout/clkbuf.gds layout/plot.py
 doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 	$$PYTHON_EXE layout/plot.py build/layout/slice.gds $@
 
+# The macro: the drawn leaves placed and joined, and its LVS schematic. Not part of check.
+.PHONY: array
+array: build/layout/array.gds build/layout/array.spice
+
+build/layout/array.gds: layout/array.tcl layout/draw.tcl build/layout/slice.gds build/layout/ladder.gds build/layout/clkbuf.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl </dev/null
+
+build/layout/array.spice: cells/humslice.spice layout/array_schematic.py
+	$(PYTHON) layout/array_schematic.py > $@.tmp
+	mv $@.tmp $@
+
 # The blocks' sign-offs run beside the whole circuit's, each printed when it ends. The runs get
 # no MAKEFLAGS: the flow bench's own make of the stock flow fails when it inherits -j2.
 NOMAKEFLAGS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
