@@ -16,16 +16,6 @@ proc via2 {x y} {
     sky130::via2_draw
 }
 
-proc generate {cell name params x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::$cell tmp_$name {*}$params
-    set def [instance list celldef tmp_$name]
-    select cell tmp_$name
-    delete
-    getcell $def child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
 proc port {net layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer

@@ -17,3 +17,14 @@ proc mcon {x y} {
     box values [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
     sky130::mcon_draw vert
 }
+
+# A kit device, generated as its own cell and placed at (x, y) under the given name.
+proc generate {cell name params x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell tmp_$name {*}$params
+    set def [instance list celldef tmp_$name]
+    select cell tmp_$name
+    delete
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}

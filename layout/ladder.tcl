@@ -28,17 +28,6 @@ proc stack {x y half_x half_y} {
     sky130::via3_draw
 }
 
-# DEVICES
-proc generate {cell name params x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::$cell tmp_$name {*}$params
-    set def [instance list celldef tmp_$name]
-    select cell tmp_$name
-    delete
-    getcell $def child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
 load ladder
 
 # RESISTOR ROWS

@@ -97,15 +97,15 @@ power_mw and each slice's code. `make check` is what CI (.ci/run) runs.
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ladder, insel, comparator, trimbank, finecap, srlatch, slice, clkbuf; humslice.spice (array core and top cell) is typed by cells/gen_humslice.py |
-| layout/ | slice.tcl, ladder.tcl and clkbuf.tcl (the blocks drawn in Magic with the kit's generators), merge_fingers.py (the signed-off netlist: Magic's fingers merged, every capacitor kept), couplings.py, refit_dummies.py, plot.py |
+| layout/ | slice.tcl, ladder.tcl and clkbuf.tcl (the blocks drawn in Magic with the kit's generators), array.tcl (the macro, a first cut) with array_schematic.py, draw.tcl (shared procedures), merge_fingers.py (the signed-off netlist: Magic's fingers merged, every capacitor kept), couplings.py, refit_dummies.py, plot.py |
 | benches/ | trimrange, decision, cmsense and the fine-range twins (ngspice decks on slices3.inc), calibrate.py, convert.py, noise.py and logic.py (command benches), the measurements (measure.py, waveform.py, slice_devices.py), blocks/ (block check decks), ladder_levels.sp and clkbuf_edge.sp (the drawn blocks' rows), slice_clock_load.sp with clock_load.toml (one slice's load on clk), crossings.toml (corners outside CI) |
 | model/ | trim.py (trip point against trim code, its fit and held-out error), ladder.py (level errors), noise.py (the three-phase noise estimate), flash.py (ENOB replay and output spectrum), search.py (the calibration search, one definition for the RTL bench, the model and the transistor benches) |
 | rtl/ | calsearch.sv (the calibration search in SystemVerilog, doc/logic.md) |
 | tb/ | the cocotb bench of calsearch and its Icarus reset test, run by benches/logic.py |
-| signoff/ | humslice.toml (the whole circuit), slice.toml, ladder.toml and clkbuf.toml (the drawn blocks, kind analog), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
+| signoff/ | humslice.toml (the whole circuit), slice.toml, ladder.toml and clkbuf.toml (the drawn blocks, kind analog), array.toml (the macro's drc and lvs, not in CI yet), humslice.limits.toml (the locked limits, copied), pending (what is not met or not built) |
 | tests/ | tests of the measurements and scripts; cases/ (own inputs), faults/ (planted faults) |
 | notes/ | failures.md (design failures, cause and fix), cost.md (run cost) |
-| doc/ | datasheet.md (with its plots, drawn by plots.py), design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, model.md, fine_range.md, crossings.md, logic.md, flow.md, ladder_layout.md, clkbuf_layout.md and the blocks' pictures |
+| doc/ | datasheet.md (with its plots, drawn by plots.py), design_review.rst (each finding with its test or run), design.md, benches.md, layout.md, noise.md, model.md, fine_range.md, crossings.md, logic.md, flow.md, ladder_layout.md, clkbuf_layout.md, array_layout.md and the blocks' pictures |
 
 ## Interface notes
 

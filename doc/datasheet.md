@@ -230,8 +230,11 @@ The ladder (layout/ladder.tcl, doc/ladder_layout.md, 3888 um2) and the clock buf
 (layout/clkbuf.tcl, doc/clkbuf_layout.md, 317 um2) are drawn and signed off on their own
 configurations, each with one row on the block alone: the extracted ladder's level error, 0.046 mV
 at most against 0.5 mV, and the buffer's edge into the 1.28 pF of 15 extracted slices and a spine,
-169 ps at ss_hot against 200 ps. The whole-circuit benches still use their schematics, and the
-array around the slices (stack, bus, spine, taps) is not drawn.
+169 ps at ss_hot against 200 ps. The whole-circuit benches still use their schematics. A first
+cut of the macro (layout/array.tcl, doc/array_layout.md, 149.9 x 524.5 um with its guard ring)
+stacks the 15 slices beside the ladder with the clock buffer in the middle and passes drc and lvs
+of signoff/array.toml (run of 2026-12-26, 18:35 UTC). Its wiring is not extracted yet, so no
+figure above comes from it.
 
 ## Not met
 
