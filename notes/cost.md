@@ -135,3 +135,7 @@ is met. The 30-minute aim is not: a calibrate run took 7.4 to 10.5 minutes in th
 10.7 to 12.1, and both run at every corner. At tt and ss_cold, the corners the slice's timing was
 first taken at, calibrate took 10.2 to 10.5 and 7.7 to 9.4 minutes on three samples, and convert
 10.7 (12.0 and 12.1 on two samples) and 11.6 minutes.
+
+The CI of e81cca1 (clean clone, empty HOME, 2026-12-26, 18:35 to 19:21 UTC), with nothing else on
+the machine, passed in 45 minutes as make printed it (rows 2388 s, faults 333 s), with every figure
+the same.
