@@ -3,6 +3,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/humslice.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: check test netlist layout merged clkbuf clkbuf_load couplings refit signoff signoff_blocks signoff_top pending convert calibrate trimrange decision noise trimrange_fine decision_fine cmsense inputs blocks crossings curves plots flow
 
@@ -21,7 +22,7 @@ netlist:
 layout: build/layout/slice.gds
 
 build/layout/slice.gds: layout/slice.tcl layout/draw.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl </dev/null
+	$(MAGIC) layout/slice.tcl </dev/null
 
 # Magic extracts one device a finger; the slice is signed off on its fingers merged.
 merged: build/extracted/slice_merged.spice
@@ -41,7 +42,7 @@ couplings: build/extracted/slice_merged.spice
 ladder: build/layout/ladder.gds
 
 build/layout/ladder.gds: layout/ladder.tcl layout/draw.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ladder.tcl </dev/null
+	$(MAGIC) layout/ladder.tcl </dev/null
 
 ladder_extracted: build/extracted/ladder_rc.spice
 
@@ -57,7 +58,7 @@ doc/ladder_layout.png: build/layout/ladder.gds layout/plot.py
 clkbuf: build/layout/clkbuf.gds build/extracted/clkbuf_merged.spice
 
 build/layout/clkbuf.gds: layout/clkbuf.tcl layout/draw.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/clkbuf.tcl </dev/null
+	$(MAGIC) layout/clkbuf.tcl </dev/null
 
 build/extracted/clkbuf_merged.spice: build/layout/clkbuf.gds layout/merge_fingers.py layout/netlist.py
 	$(SIGNOFF) extract signoff/clkbuf.toml clkbuf -D merged= --out build/signoff/clkbuf_extract
@@ -79,7 +80,7 @@ doc/slice_layout.png: build/layout/slice.gds layout/plot.py
 array: build/layout/array.gds build/layout/array.spice
 
 build/layout/array.gds: layout/array.tcl layout/draw.tcl build/layout/slice.gds build/layout/ladder.gds build/layout/clkbuf.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl </dev/null
+	$(MAGIC) layout/array.tcl </dev/null
 
 build/layout/array.spice: cells/humslice.spice layout/array_schematic.py
 	$(PYTHON) layout/array_schematic.py > $@.tmp

@@ -19,7 +19,7 @@ from model.noise import NoiseModelError, worst as worst_estimate  # noqa: E402
 
 CODE_ZERO_WINDOW = 0.064   # +-64 mV about each level: four times the untrimmed offset budget's sigma and more
 LAST_WINDOW = 0.008        # +-8 mV about zero in cal mode: a step (<= 3.8 mV) and margin
-FINAL_WINDOW = 0.0035      # +-3.5 mV about the trip of step 4b, five rounds: every final trip of the CI of 268ab0a lay within 1.8 mV of it; one at the edge is bisected again
+FINAL_WINDOW = 0.0035      # +-3.5 mV about step 4b's trip, five rounds: final trips lay within 1.8 mV of it
 RESOLUTION = 0.00025       # 0.25 mV (DR5)
 MODEL_WINDOW = 0.016       # +-16 mV about the predicted trip of a model point
 MODEL_CODES = (12, 31)     # two more magnitudes on each bank of every slice for the trim model
